@@ -1,0 +1,36 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup rtl netlists test typical signoff clean
+
+all: rtl netlists
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+netlists: setup
+	$(PYTHON) benches/make_break.py --check
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+typical: all
+	signoff sim signoff/telzero.toml function --corner tt
+
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

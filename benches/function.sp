@@ -1,0 +1,32 @@
+telzero whole circuit at noise gain 2: enable, ready, then offset on common-mode plateaus of 0, 0.3 and 0.6 V
+
+.include ../design/telzero.spice
+
+.param level0={-vdd/2} level3={0.6-vdd/2} level6={1.2-vdd/2}
+
+vsup vdd 0 dc {vdd}
+vrefsup isup 0 dc {vdd}
+iref isup iref dc 2u
+riref isup iref 100meg
+
+vclock clocksource 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclock clocksource clk 1k
+venable enablesource 0 pwl(0 0 23u 0 23.005u {vdd})
+renable enablesource en 1k
+
+vcm src 0 pwl(0 0 300u 0 302u 0.3 480u 0.3 482u 0.6)
+rin src inp 1k
+vlevel lev 0 pwl(0 {level0} 300u {level0} 302u {level3} 480u {level3} 482u {level6})
+xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+
+xtz vdd 0 inp inn out iref clk en ready telzero
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inp) v(inn) v(src) v(en) v(clk) v(ready) v(xtz.xamp.sa) v(xtz.xamp.sz) v(xtz.xamp.sb) i(vsup)
+tran 20n 660u 0 100n
+wrdata function.txt v(inp) v(inn) v(src) v(en) v(clk) v(ready) v(xtz.xamp.sa) v(xtz.xamp.sz) v(xtz.xamp.sb) i(vsup)
+.endc

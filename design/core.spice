@@ -1,0 +1,66 @@
+.include tgate.spice
+
+.subckt core vdd vss vbn inp inn gp vref_aux sm fm_p fm_n sn fn_p fn_n nout ca_p ca_n cb_p cb_n
++ sa sa_b sb sb_b sra sra_b srb srb_b sz sz_b
+* main pair, 6 uA a side: gm 95 uS near weak inversion, 25.6 um^2 for offset,
+* l=0.8 for a lower Vsg under the tail at vcm 0.6
+xm1 fm_p gp sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2 fm_n inn sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* folding sinks, 12.4 uA a side (0.95 uA a unit at 0.26 V): 6 main, 2.5 auxiliary, 3.9 branch
+* unit vbn devices repeated: wider nfets run 1.0 to 1.5 times the unit density across corners
+xsink_p1 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p2 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p3 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p4 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p5 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p6 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p7 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p8 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p9 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p10 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p11 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p12 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_p13 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n1 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n2 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n3 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n4 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n5 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n6 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n7 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n8 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n9 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n10 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n11 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n12 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n13 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nulling pair, 0.5 uA a side, gm 6.3 uS, long L for a low drain conductance
+xn1 fn_p ng sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2 fn_n inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* folding sinks, unit, 0.96 uA: pair 0.5, auxiliary 0.15, cascode 0.32
+xsink_p fn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_n fn_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimate
+cw_ng ng vss 1f
+* nulling input
+xsz inn ng sz sz_b vdd vss tgate
+xsb inp ng sb sb_b vdd vss tgate
+* hold pair CA
+xsa_p nout ca_p sa sa_b vdd vss tgate
+xsa_n vref_aux ca_n sa sa_b vdd vss tgate
+xsra_p vref_aux ca_p sra sra_b vdd vss tgate
+xsra_n vref_aux ca_n sra sra_b vdd vss tgate
+* hold pair CB
+xsb_p nout cb_p sb sb_b vdd vss tgate
+xsb_n vref_aux cb_n sb sb_b vdd vss tgate
+xsrb_p vref_aux cb_p srb srb_b vdd vss tgate
+xsrb_n vref_aux cb_n srb srb_b vdd vss tgate
+* hold capacitors, 4 pF with the 0.15 um edge growth
+* bottom plates on vdd: vref_aux and the auxiliary tails follow vdd, so the held
+* difference must too, or supply ripple reaches the input through the auxiliary pairs
+xca_p ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xca_n ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcb_p cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcb_n cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+.ends core

@@ -1,0 +1,142 @@
+"""Figures of the project's benches, from the tables that their decks write."""
+
+import numpy as np
+
+from . import loop, offset, sequence
+from .edges import crossings
+from .waves import need
+
+STATES = {"r": "state r", "b": "static phase b"}
+NULLING_LOOPS = {"a": "phase a", "b1": "phase b, noise gain 1", "b10": "phase b, noise gain 10"}
+
+
+def ac(input_table, supply_table):
+    """Open-loop gain A = -v(out)/v(inn) and supply gain v(out)/v(vdd) in each state; the worse of the states."""
+    frequency = input_table["frequency"].real
+    if not np.array_equal(frequency, supply_table["frequency"].real):
+        raise ValueError("the two sweeps differ in frequency")
+    found = {}
+    for state in STATES:
+        output, inverting = need(input_table, f"v(out{state})", f"v(inn{state})")
+        gain = -output / inverting
+        supply = need(supply_table, f"v(out{state})")[0] / need(supply_table, "v(vdd)")[0]
+        crossing, margin = loop.margin(frequency, gain)
+        found[state] = {
+            "a0_db": loop.decibels(gain[0]),
+            "ugb_mhz": (crossing or 0.0) / 1e6,
+            "pm_deg": margin,
+            "psrr_10k_db": loop.decibels(loop.at(frequency, gain, 1e4) / loop.at(frequency, supply, 1e4)),
+            "psrr_100k_db": loop.decibels(loop.at(frequency, gain, 1e5) / loop.at(frequency, supply, 1e5)),
+        }
+    worse = {name: min(found[state][name] for state in STATES) for name in found["r"]}
+    for state in STATES:
+        worse |= {f"{name.split('_')[0]}_{state}_{name.split('_', 1)[1]}": value for name, value in found[state].items()}
+    return worse
+
+
+def nulling(voltage_table, current_table):
+    """Nulling loop gain by double injection at the nulling output; the lowest margin of the three loops."""
+    frequency = voltage_table["frequency"].real
+    if not np.array_equal(frequency, current_table["frequency"].real):
+        raise ValueError("the two sweeps differ in frequency")
+    found = {}
+    for name in NULLING_LOOPS:
+        driving, loaded = need(voltage_table, f"v(namp{name})", f"v(ncore{name})")
+        # ngspice's i(vz) runs from the core side to the amplifier side, against the loop
+        probe = -need(current_table, f"i(vz{name})")[0]
+        gain = loop.double_injection((driving, loaded), (probe, np.ones_like(probe)))
+        crossing, margin = loop.margin(frequency, gain)
+        found[f"pm_{name}_deg"] = margin
+        found[f"fc_{name}_khz"] = (crossing or 0.0) / 1e3
+        found[f"t0_{name}_db"] = loop.decibels(gain[0])
+        found[f"t0_{name}_sign"] = float(np.sign(gain[0].real))
+    found["pm_deg"] = min(found[f"pm_{name}_deg"] for name in NULLING_LOOPS)
+    return found
+
+
+def _clock_period(time, clock, level):
+    edges = crossings(time, clock, level, rising=True)
+    if len(edges) < 3:
+        raise ValueError("fewer than three clock edges")
+    return float(np.median(np.diff(edges)))
+
+
+def _enabled_spans(time, enable, level):
+    rises = crossings(time, enable, level, rising=True)
+    falls = crossings(time, enable, level, rising=False)
+    spans = []
+    for rise in rises:
+        after = falls[falls > rise]
+        spans.append((rise, after[0] if len(after) else time[-1]))
+    if not spans:
+        raise ValueError("enable never rises")
+    return spans
+
+
+def offset_bench(table, vdd):
+    """Raw offset in state r with nothing injected; then, for each enable pulse, the final offset of the
+    worse phase and the clock cycles from enable until every phase stays within the band."""
+    time, inp, inn, injected, enable, clock, phase_a, phase_b = need(
+        table, "time", "v(inp)", "v(inn)", "injected", "v(en)", "v(clk)", "v(xamp.sa)", "v(xamp.sb)")
+    level = vdd / 2
+    difference = inp - inn
+    period = _clock_period(time, clock, level)
+    spans = _enabled_spans(time, enable, level)
+
+    quiet = (time > 10e-6) & (time < spans[0][0]) & (np.abs(injected) < 1e-6)
+    if np.count_nonzero(quiet) < 10 or not np.all(np.diff(np.nonzero(quiet)[0]) == 1):
+        raise ValueError("no single stretch of state r with nothing injected before enable")
+    quiet_times = time[quiet]
+    found = {"vos_raw_uv": offset.window_mean(time, difference, quiet_times[0], quiet_times[-1]) * 1e6}
+
+    worst, settle = [], []
+    for number, (start, stop) in enumerate(spans, start=1):
+        windows = offset.measure(time, difference, offset.phase_windows(time, phase_a, phase_b, level, start, stop))
+        values = offset.final(windows)
+        sign = "pos" if np.interp((start + stop) / 2, time, injected) > 0 else "neg"
+        found[f"vos_{sign}_a_uv"] = values["A"] * 1e6
+        found[f"vos_{sign}_b_uv"] = values["B"] * 1e6
+        worst.append(abs(offset.worst(values)) * 1e6)
+        settle.append((offset.settle_time(windows, values) - start) / period)
+    found["vos_max_uv"] = max(worst)
+    found["settle_cycles"] = max(settle)
+    return found
+
+
+def function_bench(table, vdd):
+    """The whole circuit: ready count, break-before-make gap, supply current after ready, and the final
+    offset of the worse phase on each common-mode plateau after ready."""
+    time, inp, inn, common, enable, clock, ready, phase_a, input_short, phase_b, supply = need(
+        table, "time", "v(inp)", "v(inn)", "v(src)", "v(en)", "v(clk)", "v(ready)",
+        "v(xtz.xamp.sa)", "v(xtz.xamp.sz)", "v(xtz.xamp.sb)", "i(vsup)")
+    level = vdd / 2
+    difference = inp - inn
+    found = {"ready_cycles": float(sequence.ready_edges(time, clock, enable, ready, level))}
+    readied = crossings(time, ready, level, rising=True)[0]
+
+    enabled = crossings(time, enable, level, rising=True)[0]
+    after = time >= enabled
+    gaps = sequence.gaps(time[after], [phase_a[after], input_short[after]], phase_b[after], level)
+    if not gaps:
+        raise ValueError("no phase change to time")
+    found["gap_min_ns"] = min(gaps) * 1e9
+    # vsup's current runs into its positive node, so the supply current is its negative
+    found["idd_ua"] = -sequence.whole_cycles_mean(time, supply, clock, level, readied, time[-1]) * 1e6
+
+    windows = offset.measure(time, difference, offset.phase_windows(time, phase_a, phase_b, level, readied))
+    plateaus = {}
+    for window in windows:
+        first, last = np.interp([window.start, window.stop], time, common)
+        if abs(first - last) < 1e-3:
+            plateaus.setdefault(round(float(first), 2), []).append(window)
+    if not plateaus:
+        raise ValueError("no phase lies on a common-mode plateau after ready")
+    worst = []
+    for common_mode, group in sorted(plateaus.items()):
+        values = offset.final(group)
+        name = f"{common_mode:.2f}".replace(".", "p")
+        found[f"vos_cm{name}_a_uv"] = values["A"] * 1e6
+        found[f"vos_cm{name}_b_uv"] = values["B"] * 1e6
+        worst.append(abs(offset.worst(values)) * 1e6)
+    found["vos_max_uv"] = max(worst)
+    return found

@@ -1,0 +1,104 @@
+# telzero
+
+telzero is an auto-zeroed precision error amplifier for the battery-current and regulation loops of
+power-management chips on SKY130. It holds its input offset under 100 uV after auto-zero over
+process, 1.71 to 1.89 V and -40 to 125 C, with input common mode from 0 to 0.6 V for low-side
+shunts. Offset is removed by auxiliary-input nulling: a nulling amplifier first zeroes its own offset
+through an auxiliary pair, then corrects the main amplifier through the main amplifier's auxiliary
+pair, and both corrections are held on MIM capacitors. The main path is never switched, so the
+output stays valid throughout. The phases come from a sequencer written in SystemVerilog.
+
+## Block diagram
+
+```
+              +-------------------------- main amplifier --------------------------+
+ inp ---+---->| M1 (gp)   folded cascode   class-A nfet stage, Miller 7 pF         |---> out
+        |     | M2 (inn)  + MA pair (cb_p, cb_n)                                   |     10 pF
+ inn ---|--+->|                                                                    |
+        |  |  +-------------------------------^------------------------------------+
+        |  |                                  | cb_p, cb_n (4 pF each)
+        |  |  +------- nulling amplifier -----+--------------+     phase B: nout -> cb_p
+        |  +->| N2 (inn)  folded cascode, single stage      |---> nout
+        +-sb->| N1 (ng)   + NA pair (ca_p, ca_n)           |     phase A: nout -> ca_p
+   inn -sz--->|                                            |
+              +--------------------^-----------------------+
+                                   | ca_p, ca_n (4 pF each)
+ iref ---> bias (vbn, vbnc, vbp, vbpc, vref_aux)
+ clk, en ---> sequencer (d_cosim) ---> drivers (break-before-make) ---> sa, sb, sz, sra, srb
+                                  \---> ready
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire
+loads, no layout yet), in one run of `signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
+27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
+at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
+
+| Row | Limit | Typical | Worst (where) | Status |
+|---|---|---|---|---|
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 26.6 uV | 38.8 uV (ff_hot) | met |
+| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 48.7 uV (sample 17) | met |
+| offset at typical (stretch) | at most 30 uV | 26.6 uV | | met |
+| raw offset of the main pair, sigma of 20 samples | reported | 4.25 mV | | reported |
+| settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
+| supply current | at most 180 uA | 89.8 uA | | met |
+| open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.8 dB | 96.9 dB (ff_hot, 0 V) | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.02 MHz | 1.67 MHz (ss_hot, 0.6 V) | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.3 deg (ff_hot, 0 V) | met |
+| PSRR from vdd at 10 kHz | at least 40 dB | 63.7 dB | 59.8 dB (ss_hot, 0.6 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 44.4 dB | 42.4 dB (ss_hot, 0.6 V) | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.2 deg | 70.5 deg (ss_cold, 0.6 V) | met |
+| model against transistors | at most 20 uV | | | not built |
+| sequencer bench, reset test, flow and slack | 0 failures, no negative slack | | | not built |
+
+Offset in a transient is the mean of inp minus inn at the pins, taken separately over phase A and
+phase B, each phase from its own switches closing to the other phase's switches closing, so the
+update glitches count in the phase that they start. The printed offset is the phase of larger
+magnitude, averaged over the last four auto-zero cycles. The open items are listed in
+`signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inp, inn | input | differential input, common mode 0 to 0.6 V |
+| out | output | single-ended, drives 10 pF and the feedback network, linear from 0.15 V to vdd - 0.2 V |
+| iref | input | 2 uA sunk into a diode-connected nfet |
+| clk | input | 100 kHz auto-zero clock, 1.8 V CMOS levels |
+| en | input | asynchronous enable, active high |
+| ready | output | high from the 16th rising clock edge after en is sampled high |
+
+en must be low whenever vdd or iref is absent, and may rise only after both have settled (30 us
+after iref, for vref_aux). The block is powered down by removing iref, with en low. While en is low
+the corrections are held at zero and the amplifier shows its raw offset.
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the machine: it judges every row of
+the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with
+d_cosim, Icarus Verilog 13, make and Python 3 with venv. Python packages (numpy and pytest) are
+installed into build/venv by the Makefile. The measurement code uses numpy only, so scipy is not
+installed.
+
+On a fresh machine, from the project's root:
+
+    make typical    # the whole circuit at typical: offset on each plateau, ready, supply current
+    make test       # builds everything and passes the tests of the measurement code
+
+CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, which runs
+`signoff run` on every configuration in signoff/.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks (offset, function, ac, nulling) and the script that reads their tables |
+| telzero/ | measurement code |
+| tests/ | tests of the measurement code, their cases and the planted faults |
+| signoff/ | the configuration, the locked limits and the open items |
+| doc/ | design notes and the design review |

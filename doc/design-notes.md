@@ -1,0 +1,110 @@
+# Design notes
+
+The scheme is the nulling-amplifier auto-zero amplifier of the ICL7650 family, as described in
+section 2.3 (Auto-zero amplifier AZA) of "Two-stage operational amplifier with automatic offset
+compensation" (master's thesis, in Czech). System figures below come from the benches in benches/,
+run by signoff on the schematic. Device figures (gm, currents, ratios) come from operating-point
+runs of each block on its own during design, which are not kept as benches.
+
+## Choices
+
+### Clock and phases
+The clock is 100 kHz. Phase A (nulling amplifier zeroes itself onto CA) takes a whole clock period
+and phase B (nulling amplifier corrects the main amplifier onto CB) the next, so one auto-zero cycle
+is 20 us. The drivers' break-before-make gap is 28 ns (ff_hot) to 62 ns (ss_hot), printed as
+gap_min_ns by the function bench.
+
+### Main amplifier
+The main pair M1/M2 is pfet_01v8_lvt w=32 l=0.8 at 6 uA a side (gm 95 uS, 25.6 um^2), wells on vdd.
+Its tail is a pfet_01v8 w=38 l=2 (12 uA, Vdsat 0.11 to 0.16 V). The folding sinks are 13 unit
+nfets a side (12.4 uA). The auxiliary pair MA is pfet_01v8_lvt w=1.5 l=0.5 at 2.5 uA a side (gm 24
+uS), so B_M is 0.25 at tt (0.24 to 0.28 over the corners). The class-A stage is an nfet w=10 l=0.5
+at about 45 uA (gm 590 uS) with a pfet w=160 l=2 load. Cc is 7 pF (MIM 59 x 59 um), with about
+3 kOhm of res_high_po in series. The ac bench gives 2.0 MHz and 80 deg at tt, 1.67 MHz at ss_hot.
+
+### Nulling amplifier
+The nulling pair N1/N2 is pfet_01v8_lvt w=8 l=8 at 0.5 uA a side (gm_N 6.3 uS), in moderate
+inversion. Its gain comes from long cascodes (nfet w=8 l=8) over unit sinks and a pfet w=4 l=4
+mirror with l=1 cascodes: A_N is 81.5 dB at tt. NA is pfet_01v8_lvt w=6 l=4 at 0.15 uA a side
+(gm 2.45 uS), so B_N is 0.39. The nulling bench gives a DC loop gain of 73.5 dB in phase A at tt,
+which agrees with A_N B_N.
+
+### Nulling loop crossover
+gm_N was chosen for the loop crossovers and not for speed of the amplifier itself: with 4 pF holds
+the phase-A loop crosses at 79 to 110 kHz and the phase-B loop (noise gain 10) at 45 to 74 kHz over
+the corners, with at least 70.5 deg. Phase B is kept above the plan's one-fifth rule (about 26 kHz at
+ss_hot) because a faster loop removes more of the charge that nout carries between CA and CB at
+each phase change. Phase A does not involve the main loop, so it is faster still.
+
+### Hold capacitors and switches
+CA and CB are 4 pF on each plate (MIM 44.57 x 44.57 um), equal, since an error on CA reaches the
+input unreduced. The switches are transmission gates of nfet and pfet w=0.84 l=0.15 with half-size
+dummies on the hold side. nout carries 11.7 fF, so each phase change moves a hold by 0.29% of the
+difference between the two holds.
+
+### Bias
+Every current is mirrored from the 2 uA at iref, so the block has no start-up circuit and draws
+under 1 nA with iref removed. vbp is referred to vdd. vref_aux comes from an lvt replica 0.3 V
+under vdd, buffered by a follower: 0.89 V at tt, 0.57 V at ss_cold, 0.82 V at ss_hot, 1.24 V at
+ff_hot. The block draws 9.2 uA including iref.
+
+### Sequencer
+The sequencer has ten flip-flops. en passes through two flip-flops cleared while en is low, phi_a
+doubles as the parity bit, and one register drives both reset requests. ready rises at the 16th
+rising edge after en is sampled high (ready_cycles is 17 counted from en's own edge).
+
+### Simulation time
+The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU. All of
+`signoff run` took 2.5 minutes on 8 cores (18 CPU minutes), with the 20 mismatch samples of the
+offset bench.
+
+## Failures
+
+### Current does not scale with width
+Cause: the unit bias devices (nfet w=1 l=2, pfet w=2 l=2) are narrow, and narrow-width effects
+changed their density. An nfet w=12 carried 15.4 uA at tt where 12 were meant, a pfet w=10 carried
+3.3 uA where 5 were meant. Fix: sinks are repeated unit instances, and the wide pfet sources were
+sized by simulation.
+
+### Main amplifier bandwidth short with 8 pF
+Cause: with Cc 8 pF and the first pair (w=25 l=1, gm 90 uS) the UGB was 1.66 MHz at tt, pointing to
+about 1.4 MHz at ss_hot with high capacitance. Fix: pair w=32 l=0.8 and Cc 7 pF.
+
+### Supply rejection of the main amplifier at ff_hot
+Cause: at ff, 125 C, 1.71 V and 0 V common mode the PSRR was 58 dB at 10 kHz. The mirror node follows
+vdd and pulls the folding node through the NMOS cascode, while the main pair runs near triode. Fix:
+NMOS cascodes at l=1, giving 63 dB there.
+
+### Nulling gain 66 dB in the first cut
+Cause: L=0.5 cascodes over 1.25 uA sinks; the sink's output conductance set the gain. Fix: cascodes
+at the same density with L=8, unit sinks, the pair at w=8 l=8, giving 81.5 dB.
+
+### Nulling output floor at ss_cold
+Cause: vref_aux at ss_cold (about 0.58 V) sat too near the nulling amplifier's output floor
+(about 0.43 V). Fix: a wider NA at lower current, which lowers its Vsg and raises vref_aux.
+
+### Supply rejection in phase B was 28 dB
+Cause: the hold capacitors had their bottom plates on vss while vref_aux, which ties the minus
+plates, follows vdd (its replica is referred to vdd, as the auxiliary tails are). In phase B cb_n
+then moved with vdd and cb_p did not, and B_M carried the difference to the input: 28 dB at 10 kHz
+in phase B against 68 dB in state R. Fix: the bottom plates of all four holds on vdd, which is low
+impedance as the kit asks. Phase B now gives 63.7 dB at tt.
+
+### vref_aux follower output impedance
+Cause: a follower at the replica's current density had only about 12 uS, an output impedance of
+81 kOhm. Fix: a wide weak-inversion pair on three unit tails, 35 to 50 kOhm.
+
+### Sequencer outputs unknown at power-up
+Cause: Icarus clears the registers on an edge of en, where the cells clear on its level, and
+d_cosim starts its outputs low, so at the operating point every request was low and the registers
+stayed unknown until the first clock. Fix: the d_cosim wrapper in telzero.spice gives en an early
+edge at power-up and holds the reset requests high through the operating point. This is part of the
+simulation wrapper of the logic, not of an analog block.
+
+## Open
+
+- vref_aux noise: about 100 uV rms above 50 kHz on a 4 pF plate (estimated from .noise of the
+  bias block, not from a transient), about 25 uV a sample at the input through B_N.
+- MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
+  corrections but stays monotonic.
+- The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
