@@ -14,6 +14,10 @@ elif bench == "nulling":
     found = figures.nulling(waves.read(folder / "nulling_voltage.txt"), waves.read(folder / "nulling_current.txt"))
 elif bench in ("offset", "function"):
     found = getattr(figures, f"{bench}_bench")(waves.read(folder / f"{bench}.txt"), float(os.environ["SIGNOFF_VDD"]))
+elif bench == "windup":
+    found = figures.windup_bench(waves.read(folder / "windup.txt"), float(os.environ["SIGNOFF_VDD"]))
+elif bench == "powerup":
+    found = figures.function_bench(waves.read(folder / "powerup.txt"), float(os.environ["SIGNOFF_VDD"]))
 else:
     raise SystemExit(f"no bench {bench}")
 for name, value in found.items():

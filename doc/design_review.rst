@@ -68,7 +68,9 @@ the bench or run that covers it, or the open item that says it is not covered ye
      - serious
      - Not fixed yet. A saturation detector that holds CB in reset and ready low, then restarts the
        count, changes the architecture and needs its own review.
-     - open item wind-up in signoff/pending.
+     - windup bench, row overload_recovery: out saturated for 100 us with about 16 mV across the
+       inputs leaves 52.9 mV of false offset at tt (61.6 mV at ss_hot) with ready high, inside
+       100 uV again 44 us later at tt. Listed open in signoff/pending.
    * - S2
      - A whole-cycle mean hides offsets that differ between phase A and phase B.
      - moderate
@@ -90,7 +92,9 @@ the bench or run that covers it, or the open item that says it is not covered ye
      - moderate
      - Rule stated in the pin table: en low whenever vdd or iref is absent, rising only after both
        have settled.
-     - open item power-sequence in signoff/pending: the sequence is not simulated yet.
+     - powerup bench, row power_up: vdd and iref ramp from zero with en low, en rises 30 us later;
+       2.7 uV at tt and 9.8 uV worst (ff_hot) after ready. Removing iref with en high is outside
+       the rule and is not simulated.
    * - S5
      - If phi_ra closes the nulling input onto inn in state R, the static phase B bench (phi_b with
        phi_ra) shorts inp to inn and reads a margin too high.

@@ -140,3 +140,22 @@ def function_bench(table, vdd):
         worst.append(abs(offset.worst(values)) * 1e6)
     found["vos_max_uv"] = max(worst)
     return found
+
+
+def windup_bench(table, vdd):
+    """Out driven into saturation while enabled: the worst phase offset, with ready high, from the
+    first phase that starts after the level source has returned to its first value."""
+    time, inp, inn, level_source, ready, phase_a, phase_b = need(
+        table, "time", "v(inp)", "v(inn)", "v(lev)", "v(ready)", "v(xtz.xamp.sa)", "v(xtz.xamp.sb)")
+    level = vdd / 2
+    moved = np.nonzero(np.abs(level_source - level_source[0]) > 1e-3)[0]
+    if not len(moved) or moved[-1] + 1 >= len(time):
+        raise ValueError("the level source never moves and returns")
+    returned = time[moved[-1] + 1]
+    windows = offset.measure(time, inp - inn, offset.phase_windows(time, phase_a, phase_b, level, returned))
+    windows = [window for window in windows if np.interp(window.start, time, ready) > level]
+    if len(windows) < 2:
+        raise ValueError("no phase with ready high after the overload")
+    worst = max(windows, key=lambda window: abs(window.mean))
+    settled = offset.settle_time(windows, offset.final(windows))
+    return {"vos_recovery_uv": abs(worst.mean) * 1e6, "recovery_us": (settled - returned) * 1e6}

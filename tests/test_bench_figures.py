@@ -122,3 +122,30 @@ def test_function_bench_without_ready_fails():
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(ValueError):
         figures.function_bench(table, VDD)
+
+
+def windup_table(false_offset):
+    """The function bench's signals with the level source moved from 200 to 300 us, and a false
+    offset after it returns that decays with 10 us."""
+    table = function_table({0.0: (0.0, 0.0), 0.3: (0.0, 0.0), 0.6: (0.0, 0.0)})
+    time = table["time"]
+    table["v(lev)"] = np.where((time > 200e-6) & (time < 300e-6), -1.2, -0.9)
+    table["v(inp)"] = table["v(inn)"] + np.where(time > 300e-6, false_offset * np.exp(-(time - 300e-6) / 10e-6), 0.0)
+    return table
+
+
+@pytest.mark.parametrize("false_offset", [-50e-3, 20e-3])
+def test_windup_known_answer(false_offset):
+    found = figures.windup_bench(windup_table(false_offset), VDD)
+    # the first phase after the return starts one gap after 300 us: the mean of the decay over it
+    first = 300e-6 + GAP
+    expected = abs(false_offset) * 10e-6 / PERIOD * (np.exp(-(first - 300e-6) / 10e-6) - np.exp(-(first + PERIOD - 300e-6) / 10e-6))
+    assert found["vos_recovery_uv"] == pytest.approx(expected * 1e6, rel=0.02)
+    assert found["recovery_us"] > 30
+
+
+def test_windup_without_overload_fails():
+    table = windup_table(1e-3)
+    table["v(lev)"] = np.full_like(table["time"], -0.9)
+    with pytest.raises(ValueError):
+        figures.windup_bench(table, VDD)

@@ -30,7 +30,7 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire
+Rows marked own row are the project's, from its design review. Every figure below comes from the schematic (transistors with junction areas and estimated wire
 loads, no layout yet), in one run of `signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
 at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
@@ -44,6 +44,8 @@ at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 | settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
 | supply current | at most 180 uA | 89.8 uA | | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
+| offset with ready high after out was saturated for 100 us (own row) | at most 100 uV | 52.9 mV | 61.6 mV (ss_hot) | missed: no saturation detector yet |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.8 dB | 96.9 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 2.02 MHz | 1.67 MHz (ss_hot, 0.6 V) | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.3 deg (ff_hot, 0 V) | met |

@@ -55,8 +55,8 @@ rising edge after en is sampled high (ready_cycles is 17 counted from en's own e
 
 ### Simulation time
 The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU. All of
-`signoff run` took 2.5 minutes on 8 cores (18 CPU minutes), with the 20 mismatch samples of the
-offset bench.
+`signoff run` took 2.7 minutes on 8 cores (19 CPU minutes), with the 20 mismatch samples of the
+offset bench and the power-up and overload benches.
 
 ## Failures
 
