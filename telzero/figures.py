@@ -10,11 +10,17 @@ STATES = {"r": "state r", "b": "static phase b"}
 NULLING_LOOPS = {"a": "phase a", "b1": "phase b, noise gain 1", "b10": "phase b, noise gain 10"}
 
 
+def _sweep(first, second):
+    """The frequencies that two ac runs share."""
+    frequency, other = need(first, "frequency")[0].real, need(second, "frequency")[0].real
+    if not np.array_equal(frequency, other):
+        raise ValueError("the two sweeps differ in frequency")
+    return frequency
+
+
 def ac(input_table, supply_table):
     """Open-loop gain A = -v(out)/v(inn) and supply gain v(out)/v(vdd) in each state; the worse of the states."""
-    frequency = input_table["frequency"].real
-    if not np.array_equal(frequency, supply_table["frequency"].real):
-        raise ValueError("the two sweeps differ in frequency")
+    frequency = _sweep(input_table, supply_table)
     found = {}
     for state in STATES:
         output, inverting = need(input_table, f"v(out{state})", f"v(inn{state})")
@@ -36,9 +42,7 @@ def ac(input_table, supply_table):
 
 def nulling(voltage_table, current_table):
     """Nulling loop gain by double injection at the nulling output; the lowest margin of the three loops."""
-    frequency = voltage_table["frequency"].real
-    if not np.array_equal(frequency, current_table["frequency"].real):
-        raise ValueError("the two sweeps differ in frequency")
+    frequency = _sweep(voltage_table, current_table)
     found = {}
     for name in NULLING_LOOPS:
         driving, loaded = need(voltage_table, f"v(namp{name})", f"v(ncore{name})")
