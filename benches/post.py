@@ -8,16 +8,15 @@ from telzero import figures, waves  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 bench = sys.argv[1]
-if bench == "ac":
-    found = figures.ac(waves.read(folder / "ac_input.txt"), waves.read(folder / "ac_supply.txt"))
-elif bench == "nulling":
-    found = figures.nulling(waves.read(folder / "nulling_voltage.txt"), waves.read(folder / "nulling_current.txt"))
-elif bench in ("offset", "function"):
-    found = getattr(figures, f"{bench}_bench")(waves.read(folder / f"{bench}.txt"), float(os.environ["SIGNOFF_VDD"]))
-elif bench == "windup":
-    found = figures.windup_bench(waves.read(folder / "windup.txt"), float(os.environ["SIGNOFF_VDD"]))
-elif bench == "powerup":
-    found = figures.function_bench(waves.read(folder / "powerup.txt"), float(os.environ["SIGNOFF_VDD"]))
+ac_runs = {"ac": (figures.ac, "ac_input.txt", "ac_supply.txt"),
+           "nulling": (figures.nulling, "nulling_voltage.txt", "nulling_current.txt")}
+transients = {"offset": figures.offset_bench, "function": figures.function_bench,
+              "powerup": figures.function_bench, "windup": figures.windup_bench}
+if bench in ac_runs:
+    measure, first, second = ac_runs[bench]
+    found = measure(waves.read(folder / first), waves.read(folder / second))
+elif bench in transients:
+    found = transients[bench](waves.read(folder / f"{bench}.txt"), float(os.environ["SIGNOFF_VDD"]))
 else:
     raise SystemExit(f"no bench {bench}")
 for name, value in found.items():

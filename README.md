@@ -30,8 +30,9 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Rows marked own row are the project's, from its design review. Every figure below comes from the schematic (transistors with junction areas and estimated wire
-loads, no layout yet), in one run of `signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
+Rows marked own row are the project's, from its design review. Every figure below comes from the
+schematic (transistors with junction areas and estimated wire loads, no layout yet), in one run of
+`signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
 at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 

@@ -103,8 +103,9 @@ simulation wrapper of the logic, not of an analog block.
 
 ## Open
 
-- vref_aux noise: about 100 uV rms above 50 kHz on a 4 pF plate (estimated from .noise of the
-  bias block, not from a transient), about 25 uV a sample at the input through B_N.
+- vref_aux noise: about 100 uV rms above 50 kHz on a 4 pF plate, about 25 uV a sample at the input
+  through B_N. This is an estimate from a .noise run of the bias block during design (schematic),
+  not kept as a bench; transients carry no device noise.
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
