@@ -1,6 +1,7 @@
 telzero whole circuit at noise gain 2: enable, ready, then offset on common-mode plateaus of 0, 0.3 and 0.6 V
 
 .include ../design/telzero.spice
+.include ../rtl/sequencer.spice
 
 .param level0={-vdd/2} level3={0.6-vdd/2} level6={1.2-vdd/2}
 

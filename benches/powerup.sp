@@ -1,6 +1,7 @@
 telzero power-up: vdd and iref ramp from zero with en low, en rises 30 us after both have settled
 
 .include ../design/telzero.spice
+.include ../rtl/sequencer.spice
 
 .param level3={0.6-vdd/2}
 

@@ -1,6 +1,7 @@
 telzero overload: the level source drives out into saturation for 100 us while enabled, then returns
 
 .include ../design/telzero.spice
+.include ../rtl/sequencer.spice
 
 .param level3={0.6-vdd/2}
 * -1.21 V leaves about 16 mV across the inputs with out saturated high
