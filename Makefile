@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl netlists test typical signoff clean
+.PHONY: all setup rtl netlists test typical signoff crossings clean
 
 all: rtl netlists
 
@@ -34,3 +34,6 @@ signoff: all
 
 clean:
 	rm -rf build
+
+crossings: all
+	crossings/run

@@ -1,5 +1,10 @@
 telzero open-loop gain, unity-gain bandwidth, margin and supply rejection
 
+.include ../design/bias.spice
+.include ../design/core.spice
+.include ../design/main_amp.spice
+.include ../design/null_amp.spice
+.include ../design/drivers.spice
 .include ../design/telzero_amp.spice
 
 .param vcm=0.3
