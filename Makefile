@@ -3,7 +3,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl netlists test typical signoff clean
+# klayout.db is in the EDA python that PYTHON_EXE names
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: all setup rtl netlists layout test typical signoff clean
 
 all: rtl netlists
 
@@ -19,6 +22,12 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/core.py $@
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check

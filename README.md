@@ -100,6 +100,7 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
 | rtl/ | the sequencer |
+| layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) |
 | benches/ | ngspice decks (offset, function, ac, nulling) and the script that reads their tables |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |

@@ -109,3 +109,103 @@ simulation wrapper of the logic, not of an analog block.
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
+
+## Drawn core
+
+The drawn core comes from layout/core.py, run by `make layout`, which writes build/gds/core.gds.
+The script draws every shape from the kit's layers (the kit's KLayout device generators are not
+used). It holds plain functions for one row of fingers (`row`), taps, a common-centroid pair or
+unit array (`pair`), a MIM unit and a MIM column array (`mim`, `mim_array`), the transmission
+gate (`tgate`) and a hold pair with its four switches (`hold`). Until the core netlist is settled
+the file holds trial cells only. Each was checked with `signoff run` on a configuration of kind
+analog kept in build/ with schematics of the same devices; every trial cell passes Magic's and
+KLayout's DRC and the LVS match, and the whole run takes about 5 s.
+
+| Trial cell | Content | Size (um) |
+|---|---|---|
+| trial_nfet | nfet_01v8 w=1 l=0.5, 2 fingers, substrate tap | 2.5 x 3.0 |
+| trial_pfet | pfet_01v8 and pfet_01v8_lvt w=2 l=0.5, 4 fingers each, 1 um apart in one well | 8.8 x 4.2 |
+| trial_tgate | the tgate cell (switches w=0.84, dummies w=0.42, l=0.15) with both taps | 5.7 x 2.9 |
+| trial_pair | M1/M2 as ABBAABBA, 16 fingers w=4 l=0.8, a dummy at each end | 25.7 x 7.1 |
+| trial_cross | N1/N2 as a 2x2 cross (AB over BA), 8 fingers w=2 l=8, four dummies | 55.8 x 9.2 |
+| trial_sinks | 16 unit sinks w=1 l=2 (ABBA over BAAB), a dummy at each row end | 28.8 x 6.9 |
+| trial_mim | 8 MIM units of 22.21 um (ABBA columns, two rows), dummy columns | 104.8 x 49.9 |
+| trial_hold | a hold pair with its four switches, buses and rails | 104.8 x 60.0 |
+
+### What LVS needs
+
+Each answer below comes from a `signoff run --only lvs` of a trial cell against a schematic
+changed in one point.
+
+| Case | Result |
+|---|---|
+| MIM units in parallel | merged by summed area, within 1%; the schematic repeats the unit (4 instances of w=22.21 l=22.21 a plate), or gives it m=4 |
+| one 4 pF MIM (44.57 um) against 4 units | passes only because the two areas differ by 0.68%, under the 1% tolerance; smaller units would fail |
+| MIM with mult=4 | fails: only m multiplies |
+| MIM with its terminals swapped | fails: the top plate (capm, met4) comes first |
+| dummy with every terminal on one net (sinks on vss, MIM dummies on vdd) | dropped on both sides; listing it in the schematic or not both pass |
+| dummy with its gate tied off and source and drain on a net (pair dummies on sm) | kept: fails unless the schematic lists it (one w=8 or two w=4 both pass, as parallel devices merge) |
+| tgate hold-side dummies (drain tied to source, gate on a control) | kept: fail unless listed, as design/tgate.spice does |
+| ad, as, pd, ps | not compared (odd or missing values pass); the extracted netlist carries Magic's own |
+| fingers | merged into one device of summed width; widths must agree within 1% |
+| well and substrate | an n-well with no tap leaves the pfet bodies on a net of their own; with no substrate tap the nfet bodies fall on untied_substrate; a second ground label on another substrate tap is reported as shorted to vss |
+| port labels | every port needs a label on a drawn metal of the top cell; labels inside a subcell or on a metal that is not drawn under them leave the port unlabelled |
+
+The core schematic therefore needs, before the core is drawn: the hold capacitors as 4 repeated
+units of w=22.21 l=22.21 a plate (4 pF with the 0.15 um edge growth, as now), two pfet_01v8_lvt
+dummies w=4 l=0.8 from sm to sm with gate and body on vdd, and four w=2 l=8 from sn to sn.
+
+### Floorplan
+
+The two hold pairs are stacked with their switch rows facing each other, and the amplifier devices
+lie in a row below. The estimate, from the trial cells' sizes, is 105 x 140 um, about 15,000 um^2,
+of which the MIM units are 8,600 um^2 (57%).
+
+| Part | Place | Size (um) |
+|---|---|---|
+| CA: columns D A B B A D (ca_p on A, ca_n on B), two rows of 22.21 um units, tracks in a vdd ring, switches sa_p sa_n sra_n sra_p | top, switches below the array | 104.8 x 60.0 |
+| CB: the same, mirrored, switches sb_p sb_n srb_n srb_p | under CA, sharing CA's vss rail | 104.8 x 60.0 |
+| N1/N2 (2x2 cross), M1/M2 (ABBAABBA), xsz and xsb beside N1 so that ng stays short | row under CB | 99 x 9.2 |
+| folding sinks, two rows of 16 fingers, dummies at the ends | bottom row | 42.4 x 6.9 |
+
+Each plate's column drops a met4 stub across both plate tracks to the switch under it, so each
+plate has the same tracks, stubs and switches; the control buses cross all four switches of a pair.
+The extraction of trial_hold (capacitance only) gives these wiring capacitances of the two plates:
+
+| Plate | to vdd | to vss | to sa, sa_b, sra, sra_b | to the other plate |
+|---|---|---|---|---|
+| ca_p | 33.72 fF | 6.68 fF | 0.40, 0.31, 0.54, 0.27 fF | 11.0 fF |
+| ca_n | 33.77 fF | 6.66 fF | 0.39, 0.27, 0.57, 0.33 fF | 11.0 fF |
+
+With 4 pF to vdd on each plate, the plates follow vdd within about 1e-5 of each other, far inside
+the 0.5% of the budget. The sinks come in two-unit letters around a shared drain: 13 units a side
+do not split that way, so the odd main unit of each side and the two nulling units take the four
+row ends, where the end dummies share a drain and must be listed in the schematic as the pairs'
+dummies are.
+
+### Choices
+
+- The MIM unit is 22.21 x 22.21 um, 1 pF with the kit's 0.15 um edge growth, four to a plate in
+  ABBA columns of two rows, so each pair is common-centroid in both directions. The dummy columns
+  are 4 um wide, with their top plates tied to the vdd bottom plate, so LVS drops them.
+- The top plate is a 2 um met4 strap down each column on via3. Magic counts met4 over capm as
+  coupling to the met3 plate beneath, which the capm shields in silicon: a full met4 plate added
+  190 fF to vdd on each plate (4.8% of the hold), the strap 34 fF.
+- The plate tracks sit in a met3 ring on vdd, 1.2 um from it on their outer sides, so each track
+  sees vdd on one side and the other track on the other.
+- The tgate is point-symmetric: substrate tap, nfet dummy, nfet switch, pfet switch, pfet dummy,
+  well tap. ctl meets both of its gates on one met2 rail above and ctl_b on one below, b leaves up
+  and a down, so rows of tgates share control buses without crossings.
+- Each pair's A gates meet a rail above the row and B's one below; the drain rails over the fingers
+  run source, drain A, source, drain B, source, so each drain rail lies between two source rails.
+
+### Failures
+
+- Implant notch: a half-size dummy beside its switch left a 0.02 um gap in nsdm and psdm (nsdm.1,
+  psdm.1). Fix: one implant box over each half of the tgate.
+- via2 pads on rails at 0.40 um pitch broke met2 spacing. Fix: rails at 0.42 um and the via2's
+  met2 pad along the rail.
+- An end dummy's gate bar beside a neighbour's bar on the same side broke npc and met1 spacing and
+  shorted vbn to vss in the sink array. Fix: each end dummy takes the side away from its neighbour.
+- In the two-row cross the dummies' gates missed the tap between the rows and floated. Fix: a tap
+  above every row at a fixed pitch.
