@@ -240,7 +240,7 @@ def pair(cell, x, y, model, w, l, patterns, source, drains, gates, dummy, body):
     Returns those lines and the tap met1 boxes.
     """
     kind = "n" if model.startswith("pfet") else "p"
-    nets = [gates["A"], drains["A"], source, drains["B"], gates["B"]]
+    nets = list(dict.fromkeys([gates["A"], drains["A"], source, drains["B"], gates["B"]]))
     pitch = w + 2.11
     taps, ends, width = [], {net: [] for net in nets}, None
     for r, pattern in enumerate(patterns):

@@ -128,7 +128,7 @@ KLayout's DRC and the LVS match, and the whole run takes about 5 s.
 | trial_tgate | the tgate cell (switches w=0.84, dummies w=0.42, l=0.15) with both taps | 5.7 x 2.9 |
 | trial_pair | M1/M2 as ABBAABBA, 16 fingers w=4 l=0.8, a dummy at each end | 25.7 x 7.1 |
 | trial_cross | N1/N2 as a 2x2 cross (AB over BA), 8 fingers w=2 l=8, four dummies | 55.8 x 9.2 |
-| trial_sinks | 16 unit sinks w=1 l=2 (ABBA over BAAB), a dummy at each row end | 28.8 x 6.9 |
+| trial_sinks | 16 unit sinks w=1 l=2 (ABBA over BAAB), a dummy at each row end | 27.8 x 6.9 |
 | trial_mim | 8 MIM units of 22.21 um (ABBA columns, two rows), dummy columns | 104.8 x 49.9 |
 | trial_hold | a hold pair with its four switches, buses and rails | 104.8 x 60.0 |
 
