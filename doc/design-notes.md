@@ -166,7 +166,7 @@ of which the MIM units are 8,600 um^2 (57%).
 | CA: columns D A B B A D (ca_p on A, ca_n on B), two rows of 22.21 um units, tracks in a vdd ring, switches sa_p sa_n sra_n sra_p | top, switches below the array | 104.8 x 60.0 |
 | CB: the same, mirrored, switches sb_p sb_n srb_n srb_p | under CA, sharing CA's vss rail | 104.8 x 60.0 |
 | N1/N2 (2x2 cross), M1/M2 (ABBAABBA), xsz and xsb beside N1 so that ng stays short | row under CB | 99 x 9.2 |
-| folding sinks, two rows of 16 fingers, dummies at the ends | bottom row | 42.4 x 6.9 |
+| folding sinks, two rows of 16 fingers, dummies at the ends | bottom row | 41 x 6.9 |
 
 Each plate's column drops a met4 stub across both plate tracks to the switch under it, so each
 plate has the same tracks, stubs and switches; the control buses cross all four switches of a pair.
