@@ -3,6 +3,7 @@
 module sequencer (
     input  logic clk,
     input  logic en,
+    input  logic overload,
     output logic phi_a,
     output logic phi_b,
     output logic phi_ra,
@@ -13,7 +14,16 @@ module sequencer (
     logic       en_meta;
     logic       run;
     logic       reset_req;
+    logic       first;
+    logic       overload_meta;
+    logic       overload_sync;
+    logic       caught;
+    logic       held;
+    logic       stop;
     logic [3:0] count;
+
+    // en low or the flag
+    assign stop = !en || overload;
 
     // en synchroniser
     always_ff @(posedge clk or negedge en)
@@ -25,29 +35,59 @@ module sequencer (
             run     <= en_meta;
         end
 
-    // phase requests; phi_a is also the parity bit, so A always comes first
+    // overload latch
+    // caught is set by the flag at once, so no pulse between edges is missed, and falls at the
+    // first edge after it; the synchroniser carries it two edges further, so the latch clears on
+    // the third rising edge that finds the flag low, 20 to 30 us after it fell.
+    always_ff @(posedge clk or posedge stop)
+        if (stop)
+            caught <= 1'b1;
+        else
+            caught <= 1'b0;
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) begin
+            overload_meta <= 1'b0;
+            overload_sync <= 1'b0;
+        end else begin
+            overload_meta <= caught && en_meta;
+            overload_sync <= overload_meta;
+        end
+
+    assign held = (caught && en_meta) || overload_meta || overload_sync;
+
+    // phase requests; first marks the first period of each cycle, so A always comes first,
+    // and A also takes B's period while the latch is set
     always_ff @(posedge clk or negedge en)
         if (!en) begin
             reset_req <= 1'b1;
+            first     <= 1'b0;
             phi_a     <= 1'b0;
-            phi_b     <= 1'b0;
         end else begin
             reset_req <= !run;
-            phi_a     <= run && !phi_a;
-            phi_b     <= run && phi_a;
+            first     <= run && !first;
+            phi_a     <= run && (!first || held);
         end
+
+    // phase b drops at once with the flag and starts again only with a period
+    always_ff @(posedge clk or posedge stop)
+        if (stop)
+            phi_b <= 1'b0;
+        else
+            phi_b <= run && first && !held;
 
     assign phi_ra = reset_req;
     assign phi_rb = reset_req;
 
-    // ready at the 16th rising edge after the one that samples en high
-    always_ff @(posedge clk or negedge en)
-        if (!en) begin
+    // ready at the 16th rising edge after the one that samples en high, or after the one that
+    // clears the latch; the flag drops it at once
+    always_ff @(posedge clk or posedge stop)
+        if (stop) begin
             count <= 4'd0;
             ready <= 1'b0;
-        end else if (run && !ready) begin
+        end else if (en_meta && !held && !ready) begin
             count <= count + 4'd1;
-            ready <= (count == 4'd14);
+            ready <= (count == 4'd15);
         end
 
 endmodule

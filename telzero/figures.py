@@ -7,6 +7,9 @@ from .edges import crossings
 from .waves import need
 
 STATES = {"r": "state r", "b": "static phase b"}
+# linear range of out: above vss and below vdd by these
+OUT_LOW = 0.15
+OUT_HEADROOM = 0.2
 NULLING_LOOPS = {"a": "phase a", "b1": "phase b, noise gain 1", "b10": "phase b, noise gain 10"}
 
 
@@ -146,20 +149,101 @@ def function_bench(table, vdd):
     return found
 
 
+def _time_high(time, control, level, start, stop):
+    """Time within [start, stop] during which the control is at or above the level."""
+    rises = list(crossings(time, control, level, rising=True))
+    falls = list(crossings(time, control, level, rising=False))
+    if control[0] >= level:
+        rises.insert(0, time[0])
+    if control[-1] >= level:
+        falls.append(time[-1])
+    return sum(max(0.0, min(fall, stop) - max(rise, start)) for rise, fall in zip(rises, falls))
+
+
+def overload_span(time, out, vdd):
+    """First instant that out leaves its linear range and last instant that it comes back."""
+    low, high = OUT_LOW, vdd - OUT_HEADROOM
+    left = np.concatenate([crossings(time, out, high, rising=True), crossings(time, out, low, rising=False)])
+    back = np.concatenate([crossings(time, out, high, rising=False), crossings(time, out, low, rising=True)])
+    if not len(left):
+        raise ValueError("out never leaves its linear range")
+    start = left.min()
+    back = back[back > start]
+    if not len(back) or not low <= out[-1] <= high:
+        raise ValueError("out does not come back into its linear range")
+    return start, back.max()
+
+
 def windup_bench(table, vdd):
-    """Out driven into saturation while enabled: the worst phase offset, with ready high, from the
-    first phase that starts after the level source has returned to its first value."""
-    time, inp, inn, level_source, ready, phase_a, phase_b = need(
-        table, "time", "v(inp)", "v(inn)", "v(lev)", "v(ready)", "v(xtz.xamp.sa)", "v(xtz.xamp.sb)")
+    """Out driven to a rail while enabled, after ready. Figures: the worst phase offset in every window
+    after out is back in its linear range during which ready is high; clock periods from out's return
+    to ready; how long phase B's switch and ready stayed high while out was outside its range; and
+    how long after out's return phase B first closes again."""
+    time, inp, inn, out, clock, ready, phase_a, phase_b = need(
+        table, "time", "v(inp)", "v(inn)", "v(out)", "v(clk)", "v(ready)", "v(xtz.xamp.sa)", "v(xtz.xamp.sb)")
     level = vdd / 2
-    moved = np.nonzero(np.abs(level_source - level_source[0]) > 1e-3)[0]
-    if not len(moved) or moved[-1] + 1 >= len(time):
-        raise ValueError("the level source never moves and returns")
-    returned = time[moved[-1] + 1]
-    windows = offset.measure(time, inp - inn, offset.phase_windows(time, phase_a, phase_b, level, returned))
-    windows = [window for window in windows if np.interp(window.start, time, ready) > level]
-    if len(windows) < 2:
-        raise ValueError("no phase with ready high after the overload")
-    worst = max(windows, key=lambda window: abs(window.mean))
-    settled = offset.settle_time(windows, offset.final(windows))
-    return {"vos_recovery_uv": abs(worst.mean) * 1e6, "recovery_us": (settled - returned) * 1e6}
+    start, stop = overload_span(time, out, vdd)
+    if np.interp(start, time, ready) < level:
+        raise ValueError("ready is not high when out leaves its linear range")
+    period = _clock_period(time, clock, level)
+    found = {"overload_us": (stop - start) * 1e6,
+             "switch_delay_ns": _time_high(time, phase_b, level, start, stop) * 1e9,
+             "ready_overload_ns": _time_high(time, ready, level, start, stop) * 1e9}
+
+    resumed = crossings(time, phase_b, level, rising=True)
+    resumed = resumed[resumed > stop]
+    readied = crossings(time, ready, level, rising=True)
+    readied = readied[readied > stop]
+    if not len(resumed) or not len(readied):
+        raise ValueError("phase b or ready never returns after the overload")
+    found["b_resume_us"] = (resumed[0] - stop) * 1e6
+    found["ready_cycles"] = (readied[0] - stop) / period
+
+    windows = offset.phase_windows(time, phase_a, phase_b, level, stop)
+    # a window counts when ready is high for most of it: ready rises at a clock edge, a gap before
+    # the next phase's switches close, so the phase before it would otherwise count too
+    windows = [window for window in windows
+               if _time_high(time, ready, level, window.start, window.stop) > (window.stop - window.start) / 2]
+    if len(windows) < 2 * offset.FINAL_CYCLES:
+        raise ValueError(f"only {len(windows)} phases with ready high after the overload, {2 * offset.FINAL_CYCLES} needed")
+    windows = offset.measure(time, inp - inn, windows)
+    found["vos_recovery_uv"] = max(abs(window.mean) for window in windows) * 1e6
+    return found
+
+
+def overload_bench(table, vdd):
+    """The overload detector alone: its four thresholds from the slow sweep (the first crossings of
+    the flag on each side), its worst delay from the fast steps (the last rises of the flag), its
+    current while out is in range, and its flag with iref removed as a share of vdd."""
+    time, out, flag, unbiased, supply = need(table, "time", "v(out)", "v(flag)", "v(flagoff)", "i(vdet)")
+    level = vdd / 2
+    found = {}
+    delays = []
+    for side, upper in (("high", True), ("low", False)):
+        rises = crossings(time, flag, level, rising=True)
+        falls = crossings(time, flag, level, rising=False)
+        rises = rises[(np.interp(rises, time, out) > level) == upper]
+        falls = falls[(np.interp(falls, time, out) > level) == upper]
+        if not len(rises) or not len(falls):
+            raise ValueError(f"the flag does not both rise and fall at the {side} edge")
+        enter, leave = np.interp([rises[0], falls[0]], time, out)
+        if upper:
+            enter, leave = vdd - enter, vdd - leave
+        found[f"{side}_enter_mv"] = enter * 1e3
+        found[f"{side}_exit_mv"] = leave * 1e3
+        found[f"{side}_hysteresis_mv"] = (leave - enter) * 1e3
+        threshold = vdd - enter if upper else enter
+        passed = crossings(time, out, threshold, rising=upper)
+        passed = passed[passed <= rises[-1]]
+        if not len(passed):
+            raise ValueError(f"out never passes the {side} threshold before the flag rises")
+        delays.append(rises[-1] - passed[-1])
+    found["delay_ns"] = max(delays) * 1e9
+
+    quiet = (time > 1e-6) & (np.abs(out - out[0]) < 1e-3) & (flag < level)
+    if np.count_nonzero(quiet) < 10:
+        raise ValueError("no quiet stretch with out in range and the flag low")
+    # vdet's current runs into its positive node, so the detector's current is its negative
+    found["idd_ua"] = -float(np.mean(supply[quiet])) * 1e6
+    found["unbiased_flag_pct"] = float(np.min(unbiased[time > 1e-6])) / vdd * 100
+    return found
