@@ -66,11 +66,22 @@ the bench or run that covers it, or the open item that says it is not covered ye
      - Out saturated while enabled (loop out of regulation): each phase B integrates the input
        error, CB winds up to a rail and MA adds about 50 mV of false offset, with ready high.
      - serious
-     - Not fixed yet. A saturation detector that holds CB in reset and ready low, then restarts the
-       count, changes the architecture and needs its own review.
-     - windup bench, row overload_recovery: out saturated for 100 us with about 16 mV across the
-       inputs leaves 52.9 mV of false offset at tt (61.6 mV at ss_hot) with ready high, inside
-       100 uV again 44 us later at tt. Listed open in signoff/pending.
+     - An overload detector on out (window comparator with hysteresis at the edges of the linear
+       range) sets the sequencer's overload latch, which drops phase B and ready at once; the latch
+       clears a whole auto-zero cycle after out is back, and ready follows 16 edges later.
+     - windup bench, row overload_recovery: out driven to each rail for 3 us inside phase B,
+       3 us across the edge from A to B and 300 us; 2.7 uV at tt and 9.8 uV worst (ff_hot) with
+       ready high. overload bench, rows overload_low_enter to overload_unbiased.
+   * - P1
+     - An overload of a few microseconds inside phase B, back before the next edge, escapes a
+       synchronised detector, and a detector that only opens sb closes it again mid-phase onto a
+       railed nulling output.
+     - serious
+     - The flag sets the latch asynchronously; only a rising edge clears it, on the third edge
+       that finds the flag low, and phase B closes again only at a phase start.
+     - windup bench cases 1 and 2 (3 us inside phase B, 3 us across the edge from A to B) at
+       every corner: phase B opens 136 to 257 ns after out leaves its range, and does not close
+       again until 34 to 39 us after out is back.
    * - S2
      - A whole-cycle mean hides offsets that differ between phase A and phase B.
      - moderate

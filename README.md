@@ -24,8 +24,9 @@ output stays valid throughout. The phases come from a sequencer written in Syste
               +--------------------^-----------------------+
                                    | ca_p, ca_n (4 pF each)
  iref ---> bias (vbn, vbnc, vbp, vbpc, vref_aux)
- clk, en ---> sequencer (d_cosim) ---> drivers (break-before-make) ---> sa, sb, sz, sra, srb
-                                  \---> ready
+ out ---> overload detector ---> overload
+ clk, en, overload ---> sequencer (d_cosim) ---> drivers (break-before-make) ---> sa, sb, sz, sra, srb
+                                            \---> ready
 ```
 
 ## Results
@@ -34,7 +35,8 @@ Rows marked own row are the project's, from its design review. Every figure belo
 schematic (transistors with junction areas and estimated wire loads, no layout yet), in one run of
 `signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
-at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
+at 1.89 V and 125 C, and where stated 20 mismatch samples at tt. The overload rows come from
+`signoff sim` runs of the overload and windup benches at the four corners, on the same schematic.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
@@ -46,7 +48,10 @@ at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
 | supply current | at most 180 uA | 89.8 uA | | met |
 | offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
-| offset with ready high after out was saturated for 100 us (own row) | at most 100 uV | 52.9 mV | 61.6 mV (ss_hot) | missed: no saturation detector yet |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
+| overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
+| overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
+| overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.8 dB | 96.9 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 2.02 MHz | 1.67 MHz (ss_hot, 0.6 V) | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.3 deg (ff_hot, 0 V) | met |
@@ -72,7 +77,7 @@ magnitude, averaged over the last four auto-zero cycles. The open items are list
 | iref | input | 2 uA sunk into a diode-connected nfet |
 | clk | input | 100 kHz auto-zero clock, 1.8 V CMOS levels |
 | en | input | asynchronous enable, active high |
-| ready | output | high from the 16th rising clock edge after en is sampled high |
+| ready | output | high from the 16th rising clock edge after en is sampled high; low at once when out leaves its linear range, and high again 16 rising edges after the sequencer clears its overload latch |
 
 en must be low whenever vdd or iref is absent, and may rise only after both have settled (30 us
 after iref, for vref_aux). The block is powered down by removing iref, with en low. While en is low

@@ -49,14 +49,77 @@ under vdd, buffered by a follower: 0.89 V at tt, 0.57 V at ss_cold, 0.82 V at ss
 ff_hot. The block draws 9.2 uA including iref.
 
 ### Sequencer
-The sequencer has ten flip-flops. en passes through two flip-flops cleared while en is low, phi_a
-doubles as the parity bit, and one register drives both reset requests. ready rises at the 16th
+The sequencer has fourteen flip-flops. en passes through two flip-flops cleared while en is low, the
+flop first marks the first period of each cycle, and one register drives both reset requests. ready rises at the 16th
 rising edge after en is sampled high (ready_cycles is 17 counted from en's own edge).
 
 ### Simulation time
 The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU. All of
 `signoff run` took 2.7 minutes on 8 cores (19 CPU minutes), with the 20 mismatch samples of the
 offset bench and the power-up and overload benches.
+
+### Overload detector
+The detector (design/overload.spice) is a window comparator on out made of two common-gate
+comparators. At the top edge 0.5 uA from vbn flows through 180 kOhm of res_high_po_0p35, which sets
+a reference about 90 mV under vdd, so the edge follows vdd. A diode-connected pfet (w=2 l=1) sits
+at the reference and drives the gate of a matched pfet whose source is out. That device outruns its
+own 0.5 uA sink only once out is above the reference. The bottom edge is the same in nfets, on
+0.5 uA from vbp through 140 kOhm. Inside the linear range both sense devices are off, so out
+carries no load. While an edge is flagged, a switched source of about 0.23 uA adds to its resistor
+current, which moves the exit level inward by 29 to 50 mV. The flag is a NAND of both edges and a
+bias-present node, buffered to vdd and vss levels. With iref removed, vbn falls and a weak pfet
+(four w=0.42 l=20 in series, 0.1 to 0.2 uA) pulls the node unbiased high against a vbn unit of
+about 1 uA that otherwise holds it low. That forces the flag high, the safe
+level, because it holds phase B and ready off, and parks both sense nodes at a rail so that no
+gate draws current.
+
+The overload bench (benches/overload.sp) sweeps out at 9 mV/us through a 1 kOhm source, then steps
+it at 1.8 V/us. Figures from `signoff sim` on the schematic, top edge in mV under vdd:
+
+| Corner | Bottom enter | Bottom exit | Top enter | Top exit | Delay | Current |
+|---|---|---|---|---|---|---|
+| tt | 71.3 mV | 102.1 mV | 86.0 mV | 128.1 mV | 26 ns | 1.13 uA |
+| ss_cold | 74.2 mV | 106.9 mV | 91.4 mV | 142.2 mV | 26 ns | 1.09 uA |
+| ss_hot | 82.2 mV | 118.8 mV | 97.5 mV | 138.9 mV | 30 ns | 1.07 uA |
+| ff_hot | 68.2 mV | 97.9 mV | 80.5 mV | 114.5 mV | 28 ns | 1.17 uA |
+
+With iref removed the flag stays at vdd over the whole sweep at every corner. The saturated levels
+of the output stage were taken from a DC sweep of the level source at noise gain 2 in a static
+phase B (schematic, exploratory deck): out stops 9 to 21 mV above vss (21 mV at ss_hot) and 20 to
+36 mV under vdd (36 mV at ff_hot with the level source at -2 V). The rows therefore hold both
+bottom thresholds between 40 and 150 mV and both top thresholds between 50 and 200 mV under vdd.
+
+### Overload latch
+The sequencer takes the flag as the input overload. The flag or en low clears phi_b, the ready
+count and ready asynchronously, and sets the flop caught. caught falls at the first rising edge
+after the flag, and two more flops carry it as a synchroniser. The latch is the OR of the three, so
+it clears on the third rising edge that finds the flag low, 20 to 30 us after the flag fell. While
+the latch is set, phase A takes phase B's period, so the nulling output stays in a loop. Phase B
+closes again only at the start of a B period, and ready rises 16 rising edges after the clear.
+`synth -top sequencer` after read_slang gives 14 flops (12 with asynchronous clear, 2 with
+asynchronous set, all mapped by dfflibmap onto sky130_fd_sc_hd) and no latch. A short Icarus bench
+(not kept) checked that the requests never overlap, the latch clears 20.0 to 30.0 us after the flag
+falls, ready returns 16 edges after the clear, no phase B runs during a 300 us flag, en low clears
+everything with the flag high, and no output is unknown after en falls.
+
+### Overload recovery bench
+The windup bench drives out to a rail with the level source of the noise-gain-2 network, 0.3 V past
+the rail, with 100 ns edges. The deck parameter rail picks the rail and overload_case the length:
+3 us inside a phase B, 3 us across the edge from phase A to phase B, and 300 us. Figures from
+`signoff sim` on the schematic (the last column gives the high rail, then the low):
+
+| Corner | Offset with ready high | Clock periods from out's return to ready | Phase B closed after out left its range |
+|---|---|---|---|
+| tt | 2.7 uV | 18.4, 18.9, 18.7 | 173 ns, 176 ns |
+| ss_cold | 2.4 uV | 18.4, 18.9, 18.7 | 148 ns, 136 ns |
+| ss_hot | 2.8 uV | 18.4, 18.9, 18.7 | 201 ns, 255 ns |
+| ff_hot | 9.8 uV | 18.4, 18.9, 18.7 | 227 ns, 257 ns |
+
+The periods to ready are for the three cases in order. Phase B stays open in the case across the
+edge, because it never closes during the overload. Most of the time to opening is out's approach
+from the edge of the linear range to the flag's threshold, and the detector itself takes 26 to 30 ns.
+Phase B first closes again 34 to 39 us after out is back. The six cases take about 30 s of CPU each
+at tt and 45 s for the long one.
 
 ## Failures
 
@@ -101,6 +164,24 @@ stayed unknown until the first clock. Fix: the d_cosim wrapper in telzero.spice 
 edge at power-up and holds the reset requests high through the operating point. This is part of the
 simulation wrapper of the logic, not of an analog block.
 
+### Overload hysteresis too wide
+Cause: the first hysteresis sources (nfet w=1 l=5 at vbn, pfet w=2 l=5 at vbp) carried 0.5 and
+0.4 uA, not 0.2: at tt the top edge left only at 177 mV under vdd and the bottom at 136 mV, close
+to the linear range's edges. Fix: l=12 and l=9, and 140 kOhm in place of 150 kOhm at the bottom.
+The exits are now 114 to 142 mV under vdd and 98 to 119 mV.
+
+### Overload detector current at ff_hot
+Cause: the detector's gates were at minimum length, and at ff, 125 C their off-state leakage added
+0.77 uA: the detector drew 2.12 uA against 1.26 uA at tt. Fix: every gate at l=0.5, and the
+always-on pull-up of four l=20 devices in place of two. It now draws 1.07 to 1.17 uA at every
+corner, with 26 to 30 ns of delay.
+
+### Overload latch with two asynchronous controls
+Cause: the first latch was a flop set by the flag and cleared by en, both asynchronously.
+read_slang refuses two asynchronous loads, and the form with one load of value en gives
+$_ALDFF_ cells that dfflibmap does not map onto sky130_fd_sc_hd. Fix: the flag sets only caught,
+en clears only the synchroniser after it, and the latch is their OR.
+
 ## Open
 
 - vref_aux noise: about 100 uV rms above 50 kHz on a 4 pF plate, about 25 uV a sample at the input
@@ -109,3 +190,12 @@ simulation wrapper of the logic, not of an analog block.
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
+- Phase B winds CB while the main amplifier slews. With 100 ns edges on the level source, the
+  error across the inputs reaches 0.48 V while out slews through its linear range, and phase B
+  writes about 140 mV onto cb_p before out leaves the range (tt): -32.9 mV of offset in the next
+  phase. The latch keeps ready low until this has decayed, so overload_recovery is met. A fast step
+  that stays inside the linear range does the same with ready high: an exploratory run at tt with
+  out stepped by 0.6 V in 100 ns inside a phase B left -954 uV and then -235 uV in the next two
+  phases. No row covers it. A fix would treat a fully steered nulling amplifier (or a slewing main
+  amplifier) as an overload.
+- The overload thresholds were run at the four corners without mismatch samples.
