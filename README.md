@@ -35,8 +35,7 @@ Rows marked own row are the project's, from its design review. Every figure belo
 schematic (transistors with junction areas and estimated wire loads, no layout yet), in one run of
 `signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
-at 1.89 V and 125 C, and where stated 20 mismatch samples at tt. The overload rows come from
-`signoff sim` runs of the overload and windup benches at the four corners, on the same schematic.
+at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
@@ -46,7 +45,7 @@ at 1.89 V and 125 C, and where stated 20 mismatch samples at tt. The overload ro
 | raw offset of the main pair, sigma of 20 samples | reported | 4.25 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
-| supply current | at most 180 uA | 89.8 uA | | met |
+| supply current | at most 180 uA | 90.9 uA | | met |
 | offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
 | offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
 | overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |

@@ -69,9 +69,8 @@ carries no load. While an edge is flagged, a switched source of about 0.23 uA ad
 current, which moves the exit level inward by 29 to 50 mV. The flag is a NAND of both edges and a
 bias-present node, buffered to vdd and vss levels. With iref removed, vbn falls and a weak pfet
 (four w=0.42 l=20 in series, 0.1 to 0.2 uA) pulls the node unbiased high against a vbn unit of
-about 1 uA that otherwise holds it low. That forces the flag high, the safe
-level, because it holds phase B and ready off, and parks both sense nodes at a rail so that no
-gate draws current.
+about 1 uA that otherwise holds it low. That forces the flag high, the safe level, because it holds
+phase B and ready off, and parks both sense nodes at a rail so that no gate draws current.
 
 The overload bench (benches/overload.sp) sweeps out at 9 mV/us through a 1 kOhm source, then steps
 it at 1.8 V/us. Figures from `signoff sim` on the schematic, top edge in mV under vdd:
@@ -94,7 +93,9 @@ The sequencer takes the flag as the input overload. The flag or en low clears ph
 count and ready asynchronously, and sets the flop caught. caught falls at the first rising edge
 after the flag, and two more flops carry it as a synchroniser. The latch is the OR of the three, so
 it clears on the third rising edge that finds the flag low, 20 to 30 us after the flag fell. While
-the latch is set, phase A takes phase B's period, so the nulling output stays in a loop. Phase B
+the latch is set, phase A takes phase B's period, so the nulling output stays in a loop. phi_a is
+registered, so for the rest of a B period that the flag cuts short neither phase runs and the
+nulling output rails; the next phase A charges its 11.7 fF onto CA+ and settles it. Phase B
 closes again only at the start of a B period, and ready rises 16 rising edges after the clear.
 `synth -top sequencer` after read_slang gives 14 flops (12 with asynchronous clear, 2 with
 asynchronous set, all mapped by dfflibmap onto sky130_fd_sc_hd) and no latch. A short Icarus bench
@@ -119,7 +120,8 @@ The periods to ready are for the three cases in order. Phase B stays open in the
 edge, because it never closes during the overload. Most of the time to opening is out's approach
 from the edge of the linear range to the flag's threshold, and the detector itself takes 26 to 30 ns.
 Phase B first closes again 34 to 39 us after out is back. The six cases take about 30 s of CPU each
-at tt and 45 s for the long one.
+at tt and 45 s for the long one. With the detector and the 24 windup runs, all of `signoff run` took
+10.4 minutes on 3 cores.
 
 ## Failures
 
