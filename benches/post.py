@@ -11,7 +11,8 @@ bench = sys.argv[1]
 ac_runs = {"ac": (figures.ac, "ac_input.txt", "ac_supply.txt"),
            "nulling": (figures.nulling, "nulling_voltage.txt", "nulling_current.txt")}
 transients = {"offset": figures.offset_bench, "function": figures.function_bench,
-              "powerup": figures.function_bench, "windup": figures.windup_bench}
+              "powerup": figures.function_bench, "windup": figures.windup_bench,
+              "ripple": figures.ripple_bench}
 if bench in ac_runs:
     measure, first, second = ac_runs[bench]
     found = measure(waves.read(folder / first), waves.read(folder / second))

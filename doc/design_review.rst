@@ -102,3 +102,13 @@ the bench or run that covers it, or the open item that says it is not covered ye
      - phi_rb alone (with phase A) closes the nulling input onto inn: the drivers make
        sz = (phase A or phi_rb).
      - nulling bench in static phase B with phi_ra; the sz gate in the drivers block.
+   * - L1
+     - 20 mV p-p of ripple on vdd locked to the clock, peak at the switch openings, stored as
+       offset: the minus plates followed vdd with 0.87 (the follower's capacitor to vss and its
+       supply error), the plus plates with 1.00.
+     - serious
+     - vref_aux is the replica node itself, decoupled to vdd by its gates and MIM; the plates of
+       each pair now differ by at most 0.37% (phase A) and 0.72% (phase B, input coupling) from
+       vdd between 100 kHz and 50 MHz.
+     - ripple bench, rows ripple_locked, ripple_square, ripple_unlocked and ground_bounce at every
+       corner: 72.2 uV at tt and 97.7 uV worst (square, ss_hot), against 725 uV at tt before.

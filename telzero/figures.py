@@ -163,3 +163,39 @@ def windup_bench(table, vdd):
     worst = max(windows, key=lambda window: abs(window.mean))
     settled = offset.settle_time(windows, offset.final(windows))
     return {"vos_recovery_uv": abs(worst.mean) * 1e6, "recovery_us": (settled - returned) * 1e6}
+
+
+def ripple_bench(table, vdd):
+    """Offset under supply ripple or ground bounce: for each enable pulse, the final offset of each
+    phase, whose windows must all have ready high throughout; the worst of both phases and both signs."""
+    time, inp, inn, injected, enable, ready, phase_a, phase_b, supply, ground = need(
+        table, "time", "v(inp)", "v(inn)", "injected", "v(en)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)",
+        "supply", "v(vss)")
+    level = vdd / 2
+    difference = inp - inn
+    found, worst, used = {}, [], []
+    for start, stop in _enabled_spans(time, enable, level):
+        windows = offset.measure(time, difference, offset.phase_windows(time, phase_a, phase_b, level, start, stop))
+        final = offset.final_windows(windows)
+        for window in final:
+            inside = (time > window.start) & (time < window.stop)
+            edges = np.interp([window.start, window.stop], time, ready)
+            if min(edges.min(), ready[inside].min(initial=np.inf)) <= level:
+                raise ValueError(f"ready is low in the phase {window.phase} window from {window.start:g} s")
+        values = offset.final(final)
+        sign = "pos" if np.interp((start + stop) / 2, time, injected) > 0 else "neg"
+        if f"vos_{sign}_a_uv" in found:
+            raise ValueError(f"two enable pulses with {sign} injection")
+        found[f"vos_{sign}_a_uv"] = values["A"] * 1e6
+        found[f"vos_{sign}_b_uv"] = values["B"] * 1e6
+        worst.append(abs(offset.worst(values)) * 1e6)
+        used += final
+    if len(worst) != 2:
+        raise ValueError("the run needs one enable pulse with each sign injected")
+    inside = np.zeros_like(time, dtype=bool)
+    for window in used:
+        inside |= (time >= window.start) & (time <= window.stop)
+    found["supply_pp_mv"] = float(np.ptp(supply[inside])) * 1e3
+    found["ground_pp_mv"] = float(np.ptp(ground[inside])) * 1e3
+    found["vos_max_uv"] = max(worst)
+    return found

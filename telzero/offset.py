@@ -62,6 +62,17 @@ def final(windows, cycles=FINAL_CYCLES):
     return values
 
 
+def final_windows(windows, cycles=FINAL_CYCLES):
+    """The windows that make up the final value: the last few of each phase."""
+    chosen = []
+    for phase in ("A", "B"):
+        own = [window for window in windows if window.phase == phase]
+        if len(own) < cycles:
+            raise ValueError(f"only {len(own)} phase {phase} windows, {cycles} needed for the final value")
+        chosen += own[-cycles:]
+    return sorted(chosen, key=lambda window: window.start)
+
+
 def worst(values):
     """The final value of larger magnitude, either phase."""
     return max(values.values(), key=abs)

@@ -31,28 +31,31 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 ## Results
 
 Rows marked own row are the project's, from its design review. Every figure below comes from the
-schematic (transistors with junction areas and estimated wire loads, no layout yet), in one run of
-`signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
-27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
+schematic (transistors with junction areas and estimated wire loads, no layout yet), from `signoff`
+runs of the benches of signoff/telzero.toml. Typical is tt, 1.8 V, 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
 at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 26.6 uV | 38.8 uV (ff_hot) | met |
-| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 48.7 uV (sample 17) | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 26.6 uV | 39.1 uV (ff_hot) | met |
+| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 40.3 uV (sample 10) | met |
 | offset at typical (stretch) | at most 30 uV | 26.6 uV | | met |
-| raw offset of the main pair, sigma of 20 samples | reported | 4.25 mV | | reported |
+| raw offset of the main pair, sigma of 20 samples | reported | 3.68 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
-| supply current | at most 180 uA | 89.8 uA | | met |
-| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.3 uV (ff_hot) | met |
+| supply current | at most 180 uA | 86.6 uA | | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 10.1 uV (ff_hot) | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the switch openings (own row) | at most 100 uV | 33.2 uV | 46.1 uV (ss_cold) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 72.2 uV | 97.7 uV (ss_hot) | met |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 26.7 uV | 39.2 uV (ff_hot) | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 44.6 uV | 63.2 uV (ss_cold) | met |
 | offset with ready high after out was saturated for 100 us (own row) | at most 100 uV | 52.9 mV | 61.6 mV (ss_hot) | missed: no saturation detector yet |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.8 dB | 96.9 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 2.02 MHz | 1.67 MHz (ss_hot, 0.6 V) | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.3 deg (ff_hot, 0 V) | met |
-| PSRR from vdd at 10 kHz | at least 40 dB | 63.7 dB | 59.8 dB (ss_hot, 0.6 V) | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 44.4 dB | 42.4 dB (ss_hot, 0.6 V) | met |
-| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.2 deg | 70.5 deg (ss_cold, 0.6 V) | met |
+| PSRR from vdd at 10 kHz | at least 40 dB | 68.0 dB | 64.4 dB (ss_cold, 0.6 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 66.1 dB | 63.3 dB (ss_cold, 0 V) | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.2 deg | 70.4 deg (ss_cold, 0.6 V) | met |
 | model against transistors | at most 20 uV | | | not built |
 | sequencer bench, reset test, flow and slack | 0 failures, no negative slack | | | not built |
 
@@ -100,7 +103,7 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks (offset, function, ac, nulling) and the script that reads their tables |
+| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, ripple) and the script that reads their tables |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configuration, the locked limits and the open items |

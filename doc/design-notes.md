@@ -45,8 +45,9 @@ difference between the two holds.
 ### Bias
 Every current is mirrored from the 2 uA at iref, so the block has no start-up circuit and draws
 under 1 nA with iref removed. vbp is referred to vdd. vref_aux comes from an lvt replica 0.3 V
-under vdd, buffered by a follower: 0.89 V at tt, 0.57 V at ss_cold, 0.82 V at ss_hot, 1.24 V at
-ff_hot. The block draws 9.2 uA including iref.
+under vdd, taken straight from the replica node and decoupled to vdd (see Supply ripple at the
+sampling instant): 0.89 V at tt, 0.56 V at ss_cold, 0.82 V at ss_hot, 1.25 V at ff_hot. The block
+draws about 6 uA including iref.
 
 ### Sequencer
 The sequencer has ten flip-flops. en passes through two flip-flops cleared while en is low, phi_a
@@ -101,11 +102,203 @@ stayed unknown until the first clock. Fix: the d_cosim wrapper in telzero.spice 
 edge at power-up and holds the reset requests high through the operating point. This is part of the
 simulation wrapper of the logic, not of an analog block.
 
+## Supply ripple at the sampling instant
+
+A hold pair stores the difference of its two plates at the instant that its switches open. The
+plus plate follows nout and the minus plate follows vref_aux, and the bottom plates of all four
+holds are on vdd. Supply ripple is therefore stored as offset unless both plates follow vdd (and
+vss) alike at that instant, within the 0.5% that the architecture budgets. Ripple from logic on the
+same supply is locked to the clock, so it is at the same phase at every opening and does not
+average out. The phase switches open 4.7 ns after the clock's rising edge starts (tt), and the next
+phase closes 28 to 62 ns later.
+
+### Coupling of the plates
+The table gives the transfer from vdd and from vss to each plate of the pair that is tracking, with
+the other pair held: phase A (phi_a alone, ca_p on nout and ca_n on vref_aux) and phase B (phi_b
+alone, cb_p on nout and cb_n on vref_aux). It comes from scratch .ac runs of telzero_amp at tt, 0 V
+common mode, noise gain 2 (schematic), not kept as a bench. The difference is the magnitude of the
+complex difference, the share of the ripple that a pair stores.
+
+| Plate, from vdd | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 10 MHz | 50 MHz | worst, 0.1 to 50 MHz |
+|---|---|---|---|---|---|---|---|
+| ca_p, first circuit | 0.979 | 0.982 | 0.997 | 1.003 | 0.996 | 0.996 | |
+| ca_n, first circuit | 0.978 | 0.960 | 0.896 | 0.868 | 0.871 | 0.976 | |
+| CA difference, first circuit | 2.2% | 6.1% | 12.2% | 14.0% | 13.4% | 6.0% | 14.3% |
+| CB difference, first circuit | 2.5% | 6.3% | 11.9% | 13.2% | 13.9% | 6.2% | 14.3% |
+| ca_p, now | 0.999 | 1.000 | 1.000 | 1.000 | 0.996 | 0.996 | |
+| ca_n, now | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 | |
+| CA difference, now | 0.06% | 0.09% | 0.11% | 0.16% | 0.37% | 0.30% | 0.37% |
+| CB difference, now | 0.13% | 0.26% | 0.60% | 0.72% | 0.30% | 0.44% | 0.72% |
+
+| Plate, from vss | 100 kHz | 300 kHz | 1 MHz | 2 MHz | 10 MHz | 50 MHz | worst, 0.1 to 50 MHz |
+|---|---|---|---|---|---|---|---|
+| CA difference, first circuit | 2.2% | 6.0% | 12.2% | 13.9% | 13.5% | 6.1% | 14.2% |
+| CB difference, first circuit | 12.5% | 15.6% | 15.2% | 10.9% | 13.8% | 6.1% | 16.4% |
+| CA difference, now | 0.05% | 0.06% | 0.05% | 0.10% | 0.27% | 0.34% | 0.34% |
+| CB difference, now | 10.8% | 12.3% | 9.9% | 6.2% | 0.17% | 0.34% | 12.3% |
+
+Each source of coupling, as found:
+- Plus plate through nout: 0.996 to 1.003 of vdd at every frequency. In phase A the nulling loop
+  makes nout follow vref_aux below its 100 kHz crossover, and above it the 4 pF hold to vdd
+  dominates; the 0.4% left above 5 MHz is nout's own capacitance to vss (cascode drain, switches,
+  wire), behind the switch.
+- Minus plate through vref_aux: 0.87 of vdd in the first circuit. The 0.8 pF MIM of the follower's
+  output was on vss, and the follower itself followed its vdd-referred input with a gain of 0.983
+  (DC sweep of vdd), so the minus plate fell short of the plus plate by 1.7% below the follower's
+  bandwidth and by 13% above it. Now the replica node itself follows vdd with 1.0002 at DC and
+  0.999 above 30 kHz.
+- Bottom plates: on vdd, so a held plate follows vdd with its own 4 pF; the two plates of a pair
+  are alike there.
+- Switch charge: the switch gates swing from vdd to vss, so the charge injected at opening depends
+  on the ripple at that instant. It is common to the two plates of a pair. Across an opening the
+  held difference changes by 2.0 to 2.7 uV with no ripple and by at most 2.4 uV more with 10 mV of
+  ripple or 40 mV of bounce at that instant (scratch transients at tt, final circuit).
+- CB from vss in phase B, 6 to 12% from 100 kHz to 2 MHz: this is no plate coupling. The class-A
+  nfet output stage and the inputs move with vss, so inp - inn carries the negative-rail
+  rejection of the main loop (about 16 dB at 300 kHz), and phase B integrates that real input
+  error onto CB. Its 0.6 to 0.7% from vdd at 1 to 2 MHz has the same origin (see Input coupling
+  below). Bounce pulses at the openings reach CB only through the few ns before opening.
+
+Held differences at the opening, from scratch transients of the ripple bench cut to 75 us (tt,
+schematic), each the held value 30 ns after opening less that of a run without ripple:
+
+| Case | CA, first circuit | CB, first circuit | CA, now | CB, now |
+|---|---|---|---|---|
+| 2 MHz sine, peak at the opening (10 mV) | +1372 uV | -936 to -983 uV | +13 uV | -86 to -87 uV |
+| 500 kHz square, rising edge ending at the opening | +1866 uV | -1209 to -1272 uV | -49 uV | +56 to +60 uV |
+| vss up 40 mV around the opening | not run | not run | +49 uV | -14 to -15 uV |
+
+### vref_aux taken from the replica and decoupled to vdd
+The follower and its 0.8 pF to vss are gone. The replica node (330 kOhm of res_high_po_0p35 from
+vdd, an lvt diode w=2 l=1 at 0.9 uA, a cascoded sink of four units two deep) is vref_aux itself.
+Its eight lvt gates (w=10 l=15, about 8 pF) already sat on vdd, and the 0.8 pF MIM moves to vdd
+too (bottom plate on vdd, the low-impedance side), so vref_aux carries about 9 pF to vdd plus the
+connected minus plates. vref_aux is a 330 kOhm node at DC; above 30 kHz the capacitance to vdd sets
+its impedance, below the follower's 35 to 50 kOhm from 500 kHz up. It only feeds gates and
+switches, and a switch opening moves it by about 27 uV, which settles within 1 us and which the
+nulling loop tracks. The levels stay where the follower put them: 0.888 V at tt, 0.565 V at
+ss_cold, 0.818 V at ss_hot, 1.250 V at ff_hot (0.571, 0.820 and 1.242 V before). The supply
+current falls by 3.2 uA. vref_aux noise above 50 kHz falls from 116 to 60 uV rms (.noise of
+telzero_amp in phase A at tt, schematic), since the follower's own noise is gone.
+
+Figures after the change, by `signoff sim` on the schematic:
+
+| Bench | tt | worst (where) | before (tt, worst) |
+|---|---|---|---|
+| offset, 20 mV in both signs | 26.6 uV | 39.1 uV (ff_hot) | 26.6 uV, 38.8 uV (ff_hot) |
+| offset, 20 mismatch samples | | 40.3 uV (sample 10) | 48.7 uV (sample 17) |
+| settle | 5.2 cycles | 6.2 cycles (ss_hot, ff_hot) | 5.2, 6.2 |
+| function, offset after ready | 3.5 uV | 10.3 uV (ff_hot) | 3.5 uV, 10.1 uV (ff_hot) |
+| supply current | 86.6 uA | | 89.8 uA |
+| power_up | 2.7 uV | 10.1 uV (ff_hot) | 2.7 uV, 9.8 uV (ff_hot) |
+| PSRR at 10 kHz | 68.0 dB | 64.4 dB (ss_cold, 0.6 V) | 63.7 dB, 59.8 dB (ss_hot, 0.6 V) |
+| PSRR at 100 kHz | 66.1 dB | 63.3 dB (ss_cold, 0 V) | 44.4 dB, 42.4 dB (ss_hot, 0.6 V) |
+| dc_gain, ugb, phase margin | 103.8 dB, 2.02 MHz, 80.1 deg | 96.9 dB (ff_hot), 1.67 MHz (ss_hot), 77.3 deg (ff_hot) | unchanged |
+| nulling phase margin | 72.2 deg | 70.4 deg (ss_cold, 0.6 V) | 72.2, 70.5 deg |
+
+The raw-offset sigma of the 20 samples reads 3.68 mV against 4.25 mV before: the bias block has
+fewer devices, so the fixed seeds fall on other devices.
+
+### Ripple bench
+benches/ripple.sp is the offset bench's circuit (telzero_amp, the sequencer's simulation view,
+the injection source between inp and gp, 0 V common mode, the noise-gain-2 network of
+res_high_po, 10 pF of MIM) with sources in series with vdd and between the bench's ground and the
+block's vss. en is pulsed once for +20 mV and once for -20 mV injected, each pulse long enough
+for ready (16 rising edges) and four more auto-zero cycles: 497 us in all. The figure is the
+project's final value (per-phase means over each phase window, last four auto-zero cycles, the
+larger magnitude of both phases and both signs); the measurement fails if ready is low anywhere
+in those windows. Each case is a row parameter, so signoff runs them in parallel:
+
+| Row | Case |
+|---|---|
+| ripple_locked | 20 mV p-p sine at 2 MHz on vdd, peak (sine_deg 0) or trough (180) at every opening |
+| ripple_square | 500 kHz square of 20 mV p-p with 20 ns edges, a rising or a falling edge ending at every opening |
+| ripple_unlocked | 20 mV p-p sine at 1.9371 MHz, not locked |
+| ground_bounce | the block's vss 40 mV up or down, 5 ns edges, 30 ns flat around every opening |
+
+The opening is placed at 5 us + 4.7 ns after each 10 us (tt); at the other corners the drivers
+move it by a few ns, which a 2 MHz sine and a 30 ns pulse do not notice. The edge of the square
+was placed by scratch runs at tt on a first version of the change: ending at the opening gave a
+phase-B shift of -43 uV, lying in the gap -16 uV, and 300 ns before the opening +8 uV. The time step is at most 20 ns, with
+breakpoints at every edge of the sources; a run at 10 ns changed the square case by 0.3 uV. One
+run takes 43 s of CPU at tt (59 s at 10 ns).
+
+signoff refuses a row parameter that appears only inside another .param, so the ripple's phase
+and the square's delay are written out in the source lines.
+
+Results, `signoff sim ... ripple` on the schematic:
+
+| Row | tt | ss_cold | ss_hot | ff_hot | first circuit, tt |
+|---|---|---|---|---|---|
+| ripple_locked | 33.2 uV | 46.1 uV | 44.9 uV | 44.2 uV | 555 uV |
+| ripple_square | 72.2 uV | 94.6 uV | 97.7 uV | 77.2 uV | 725 uV |
+| ripple_unlocked | 26.7 uV | 31.3 uV | 35.6 uV | 39.2 uV | 41.0 uV |
+| ground_bounce | 44.6 uV | 63.2 uV | 51.3 uV | 48.4 uV | 1980 uV |
+
+With no ripple the same bench gives 26.6 uV at tt, so the ripple adds +-18 uV (sine) and up to
+46 uV (square) at tt. The first-circuit column is from scratch runs of this bench on the first
+circuit (peak case: 548 uV).
+
+### Input coupling, the square case's remaining term
+The square case is the largest, and its phase-B shift (-46 uV at tt, about -62 uV at ss_cold
+and ss_hot) is mostly no plate coupling. A vdd edge couples into inn, which sits behind the 25 kOhm of
+the feedback network: 0.55 of vdd at 10 MHz (.ac, tt), mostly through the nulling pair's gate
+capacitance to its n-well on vdd. inp - inn then shows -8 mV for about 20 ns. In the gap ng holds
+the value that inn had when sz opened, while inn recovers, so the open nulling amplifier sees up to
+5.7 mV (182 pV s over the 39 ns gap); its fold nodes deliver that charge into cb_p after sb
+closes, together with the main loop's recovery (81 pV s), and CB starts phase B about 500 uV off.
+The phase-B loop removes it with its 2.6 us time constant, which leaves the shift in the phase-B
+mean. The longer gap at ss_hot (62 ns) makes it worse there. With the feedback network made
+frequency-flat by 10 pF across each resistor, the phase-B shift falls from -46 to -19 uV at tt
+(scratch run), which confirms the path. The architecture's 30 uV for supply coupling is exceeded
+in this case; the row holds with 2.3 uV to spare at ss_hot.
+
+### Failures
+
+#### Ripple locked to the clock stored as offset
+Cause: see Coupling of the plates; the minus plates followed vdd with 0.87 against 1.00 for the
+plus plates. The ripple bench gave 548 uV (peak), 555 uV (trough), 725 uV (square) and 1980 uV
+(bounce) at tt on the first circuit. Fix: vref_aux from the replica, decoupled to vdd, as above.
+
+#### Decoupling to vdd alone left 1.6% from 200 kHz to 1 MHz
+Cause: with the follower's MIM moved to vdd the difference fell to 0.7% at 2 MHz, but the follower
+followed its input with 0.983, so from 200 kHz to 1 MHz the minus plate stayed 1.6% short of the
+plus plate, and after a supply step the error lasted for the nulling loop's time constant. Fix: no
+follower.
+
+#### A replica at 8 uA and 38 kOhm for a low impedance was noisy
+Cause: to keep the follower's impedance, the replica first ran at 8 uA into 38 kOhm, with eight
+sink units. The sink's larger gm carried vbn's noise (the reference diodes' flicker) onto vref_aux:
+211 uV rms above 50 kHz against 116 before. One lvt diode of w=18 also sat 26 to 35 mV low against
+the unit's density (nine units of w=2 fixed that). Fix: the 0.9 uA replica as it was, which gives
+60 uV rms; the ripple figures were the same within 3 uV.
+
+#### A trim capacitor to vss on vref_aux made the mid band worse
+Cause: 54 fF of MIM to vss, meant to give vref_aux nout's 0.4% share of capacitance to vss,
+lowered ca_n by 0.5% from 1 to 5 MHz, where nout is held at 1.000 by the amplifier, not by its
+parasitics, and did nothing above 10 MHz, where the plates are behind their switches. Fix: removed.
+
+#### Smaller nulling pair for less input coupling
+Cause: the nulling pair's gates at 64 um^2 dominate inn's coupling to vdd. At w=4 l=4 the coupling
+at 10 MHz fell from 0.55 to 0.24 and the nulling loop kept its crossovers (100, 63, 61 kHz) and
+margin, but the offset without ripple moved by -10 uV in phase B (ng's smaller capacitance makes
+the switch charge a larger step), and the square case was 68.1 uV at tt against 72.2. w=6 l=6
+gave 66.6 uV, w=2 l=2 113 uV. Not taken: the gain is inside the scatter of the other terms.
+
+#### Nulling pair wells on their source
+Cause: the same coupling falls 4.4 times with the wells on sn, but at ff_hot and 0 V common mode N2
+then runs at |Vds| 0.10 V against a Vdsat of 0.22 V, which is the headroom case that the plan's
+review fixed with the wells on vdd. Not taken.
+
 ## Open
 
-- vref_aux noise: about 100 uV rms above 50 kHz on a 4 pF plate, about 25 uV a sample at the input
-  through B_N. This is an estimate from a .noise run of the bias block during design (schematic),
-  not kept as a bench; transients carry no device noise.
+- vref_aux noise: about 60 uV rms above 50 kHz in phase A, about 25 uV a sample at the input
+  through B_N. This is an estimate from a .noise run of telzero_amp during design (schematic), not
+  kept as a bench; transients carry no device noise.
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
+- ripple_square holds with 2.3 uV to spare at ss_hot (97.7 uV). Its remaining term is the input
+  coupling described under Input coupling, the square case's remaining term. The ripple bench runs
+  no mismatch samples.
+- vref_aux has no follower, so there is no reference-buffer loop whose margin a bench could show.
