@@ -6,6 +6,9 @@
 * l=0.8 for a lower Vsg under the tail at vcm 0.6
 xm1 fm_p gp sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm2 fm_n inn sm vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* end dummies of the finger row, off, source and drain on sm
+xm_dummy1 sm vdd sm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dummy2 sm vdd sm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * folding sinks, 12.4 uA a side (0.95 uA a unit at 0.26 V): 6 main, 2.5 auxiliary, 3.9 branch
 * unit vbn devices repeated: wider nfets run 1.0 to 1.5 times the unit density across corners
 xsink_p1 fm_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,11 +41,19 @@ xsink_n13 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 * nulling pair, 0.5 uA a side, gm 6.3 uS, long L for a low drain conductance
 xn1 fn_p ng sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 fn_n inn sn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* end dummies of both finger rows, off, source and drain on sn
+xn_dummy1 sn vdd sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy2 sn vdd sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy3 sn vdd sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy4 sn vdd sn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * folding sinks, unit, 0.96 uA: pair 0.5, auxiliary 0.15, cascode 0.32
 xsink_p fn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_n fn_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimate
-cw_ng ng vss 1f
+* sink row ends: the odd main units and the nulling units share a drain with an off dummy
+xsink_dummy1 fm_p vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_dummy2 fm_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_dummy3 fn_p vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_dummy4 fn_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nulling input
 xsz inn ng sz sz_b vdd vss tgate
 xsb inp ng sb sb_b vdd vss tgate
@@ -56,11 +67,23 @@ xsb_p nout cb_p sb sb_b vdd vss tgate
 xsb_n vref_aux cb_n sb sb_b vdd vss tgate
 xsrb_p vref_aux cb_p srb srb_b vdd vss tgate
 xsrb_n vref_aux cb_n srb srb_b vdd vss tgate
-* hold capacitors, 4 pF with the 0.15 um edge growth
+* hold capacitors, 4 pF a plate as four 1 pF units (22.21 um with the 0.15 um edge growth)
 * bottom plates on vdd: vref_aux and the auxiliary tails follow vdd, so the held
 * difference must too, or supply ripple reaches the input through the auxiliary pairs
-xca_p ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xca_n ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xcb_p cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xcb_n cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xca_p1 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_p2 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_p3 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_p4 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_n1 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_n2 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_n3 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xca_n4 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p1 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p2 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p3 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p4 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n1 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n2 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n3 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n4 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .ends core
