@@ -4,11 +4,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # klayout.db is in the EDA python that PYTHON_EXE names
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: all setup rtl netlists layout test typical signoff crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)

@@ -5,6 +5,7 @@ telzero open-loop gain, unity-gain bandwidth, margin and supply rejection
 .include ../design/main_amp.spice
 .include ../design/null_amp.spice
 .include ../design/drivers.spice
+.include ../design/overload.spice
 .include ../design/telzero_amp.spice
 
 .param vcm=0.3

@@ -435,114 +435,264 @@ def hold(cell, gate, x, y, unit, rows, nets, switches, controls):
     return buses
 
 
-def trial_nfet(layout, switch):
-    cell = layout.create_cell("trial_nfet")
-    drawn = row(cell, 0, 0, "nfet_01v8", 1.0, 0.5, ["s", "d", "s"], ["g", "g"], top=("g",))
-    ground = tap(cell, -0.2, -1.3, 2.07, -0.89, "p")
-    for box in drawn.on("s"):
-        rect(cell, "met1", um(box.left), um(ground.top) - 0.1, um(box.right), um(box.bottom) + 0.1)
-    label(cell, "met1", um(ground.center().x), um(ground.center().y), "vss")
-    for net in ("d", "g"):
-        box = drawn.on(net)[0]
-        label(cell, "met1", um(box.center().x), um(box.center().y), net)
+
+def sinks(cell, x, y, w, l, rows, drains, gate, source):
+    """Rows of unit nfets on one gate net, each row an end unit, two-unit letters and an end unit.
+
+    rows gives for each row the left end unit's drain net, the letters, and the right end unit's
+    drain net; drains maps each letter to its net. An off dummy at each row end shares the end
+    unit's drain, with its gate and source on the source net. Every gate bar lies above its row
+    and the dummies' below. Sources drop to the tap under their row, drains leave on met2 rails,
+    and every net leaves on a vertical met3 line right of the rows. Returns those lines.
+    """
+    pitch = w + 2.11
+    nets = list(dict.fromkeys(list(drains.values()) + [row[0] for row in rows] + [row[2] for row in rows]))
+    nets += [gate, source]
+    ends, taps, width = {net: [] for net in nets}, [], None
+    for r, (left, pattern, right) in enumerate(rows):
+        base = y + r * pitch
+        sd, gates = [source, left, source], [source, gate]
+        for letter in pattern:
+            sd += [drains[letter], source]
+            gates += [gate, gate]
+        sd += [right, source]
+        gates += [gate, source]
+        above = [False] + [True] * (len(gates) - 2) + [False]
+        drawn = row(cell, x, base, "nfet_01v8", w, l, sd, gates, top=above)
+        width = um(drawn.box.width())
+        if r == 0:
+            taps.append(tap(cell, x - 0.2, base - 1.26, x + width + 0.2, base - 0.85, "p"))
+        taps.append(tap(cell, x - 0.2, base + w + 0.85, x + width + 0.2, base + w + 1.26, "p"))
+
+        # drains on met2 rails from their first strip to the row's right end
+        order = list(dict.fromkeys([drains[letter] for letter in pattern] + [left, right]))
+        last = um(drawn.strips[-1][1].center().x)
+        for k, net in enumerate(order):
+            yr = base + (w - (len(order) - 1) * 0.42) / 2 + k * 0.42
+            strips = [um(box.center().x) for name, box in drawn.strips if name == net]
+            for xs in strips:
+                via1(cell, xs, yr)
+            wire(cell, "met2", strips[0], yr, last, yr, 0.26)
+            ends[net].append((last, yr))
+
+        # sources down to the tap under the row; the outer ones through their dummy's bar
+        strips = [box for name, box in drawn.strips if name == source]
+        bars = [box for name, box in drawn.bars if name == source]
+        for box in strips[1:-1]:
+            rect(cell, "met1", um(box.left), base - 1.2, um(box.right), um(box.bottom))
+        for box in (strips[0], strips[-1]):
+            rect(cell, "met1", um(box.left), um(bars[0].bottom), um(box.right), um(box.bottom))
+        for box in bars:
+            rect(cell, "met1", um(box.left), base - 1.2, um(box.right), um(box.top))
+
+        # gate bar to its line from the bar's right end
+        bar = [box for name, box in drawn.bars if name == gate][-1]
+        yb = um(bar.center().y)
+        via1(cell, um(bar.right) - 0.3, yb)
+        ends[gate].append((um(bar.right) - 0.3, yb))
+
+    lines = {}
+    for k, net in enumerate(nets):
+        xl = x + width + 1.0 + k * 1.0
+        if net == source:
+            for box in taps:
+                yc = um(box.center().y)
+                wire(cell, "met1", um(box.right) - 0.2, yc, xl, yc, 0.29)
+                stack(cell, xl, yc, 3)
+            lines[net] = wire(cell, "met3", xl, um(taps[0].center().y) - 0.25, xl, um(taps[-1].center().y) + 0.25, 0.5)
+            continue
+        for x0, y0 in ends[net]:
+            wire(cell, "met2", x0, y0, xl, y0, 0.26)
+            via2(cell, xl, y0)
+        low, high = min(y0 for _, y0 in ends[net]), max(y0 for _, y0 in ends[net])
+        lines[net] = wire(cell, "met3", xl, low - 0.25, xl, high + 0.25, 0.5)
+    return lines
+
+
+def placed(parent, child, trans):
+    """Places a cell drawn on its own into parent under trans, and flattens it one level."""
+    instance = parent.insert(db.CellInstArray(child.cell_index(), trans))
+    instance.flatten(1)
+    parent.layout().delete_cell(child.cell_index())
+
+
+def extend(cell, box, layer, x0=None, x1=None, y0=None, y1=None):
+    """A rectangle grown from box to the given edges."""
+    return rect(cell, layer, um(box.left) if x0 is None else x0, um(box.bottom) if y0 is None else y0,
+                um(box.right) if x1 is None else x1, um(box.top) if y1 is None else y1)
+
+
+def core(layout, switch):
+    """The drawn core: both hold pairs, the input pairs with the nulling input switches, and the sinks.
+
+    CA lies on top and CB, mirrored, under it, so their switch rows face each other across one
+    vss rail on y = 0. The amplifier row lies under CB: the two nulling input switches, the
+    nulling pair (drawn mirrored, so that its lines face the switches) and the main pair. A channel
+    of met4 tracks under it joins the pairs to the sinks and carries their nets to the right edge.
+    The switch controls leave at the left edge; nout, vref_aux and the plates at the right edge.
+    """
+    cell = layout.create_cell("core")
+    gate = switch[0]
+    unit, rows = 22.21, 2
+    ports = {}
+
+    # hold pairs
+    base_a = 13.9
+    buses_a = hold(cell, gate, 0, base_a, unit, rows, {"A": "ca_p", "B": "ca_n"},
+                   [("nout", "sa"), ("vref_aux", "sa"), ("vref_aux", "sra"), ("vref_aux", "sra")], ["sa", "sra"])
+    drawn = layout.create_cell("hold_b")
+    buses_b = hold(drawn, gate, 0, 0, unit, rows, {"A": "cb_p", "B": "cb_n"},
+                   [("nout", "sb"), ("vref_aux", "sb"), ("vref_aux", "srb"), ("vref_aux", "srb")], ["sb", "srb"])
+    mirror = db.Trans(db.Trans.M0, 0, buses_a["vss"].center().y + buses_b["vss"].center().y)
+    placed(cell, drawn, mirror)
+    buses_b = {net: box.transformed(mirror) for net, box in buses_b.items()}
+    plate_a, plate_b = um(cell.bbox().top), um(cell.bbox().bottom)
+    left, right = -5.0, 104.0
+
+    # controls to the left edge
+    for buses in (buses_a, buses_b):
+        for net in [net for net in buses if net.startswith("s")]:
+            box = extend(cell, buses[net], "met2", x0=left)
+            ports[net] = ("met2", left + 0.3, um(box.center().y))
+
+    # nout and vref_aux joined at the right, where they leave
+    for k, net in enumerate(("nout", "vref_aux")):
+        xj = 100.5 + k
+        box = extend(cell, buses_a[net], "met2", x1=right)
+        ports[net] = ("met2", right - 0.3, um(box.center().y))
+        extend(cell, buses_b[net], "met2", x1=xj + 0.2)
+        y0, y1 = um(buses_b[net].center().y), um(buses_a[net].center().y)
+        via2(cell, xj, y0)
+        via2(cell, xj, y1)
+        wire(cell, "met3", xj, y0, xj, y1, 0.5)
+
+    # plate tracks to the right edge on met4
+    for buses, nets in ((buses_a, ("ca_p", "ca_n")), (buses_b, ("cb_p", "cb_n"))):
+        for net in nets:
+            track = buses[net]
+            yt = um(track.center().y)
+            via3(cell, um(track.right) - 0.4, yt)
+            wire(cell, "met4", um(track.right) - 0.4, yt, right, yt, 0.5)
+            ports[net] = ("met4", right - 0.3, yt)
+
+    # both holds' vdd rails joined at the left, the shared vss rail to the left channel
+    x_vdd, x_vss, x_sb, x_sb_b = 1.25, -4.5, -2.5, -3.5
+    for buses in (buses_a, buses_b):
+        extend(cell, buses["vdd"], "met1", x0=x_vdd - 0.25)
+        stack(cell, x_vdd, um(buses["vdd"].center().y), 3)
+    wire(cell, "met3", x_vdd, um(buses_b["vdd"].center().y), x_vdd, um(buses_a["vdd"].center().y), 0.5)
+    extend(cell, buses_a["vss"], "met1", x0=x_vss - 0.25)
+    stack(cell, x_vss, 0, 3)
+    ports["vss"] = ("met1", x_vss + 0.6, 0)
+    ports["vdd"] = ("met3", -1.0, plate_a - 20)
+
+    # amplifier row: vdd rail under CB's plate, then the switches, the nulling and the main pair
+    y_vdd = plate_b - 1.2
+    for xs in (30.0, 60.0, 80.0):
+        stack(cell, xs, y_vdd, 3)
+        rect(cell, "met3", xs - 0.25, y_vdd - 0.25, xs + 0.25, plate_b + 0.1)
+    y_ng, y_sz, y_sb = y_vdd - 1.0, y_vdd - 1.5, y_vdd - 2.0
+    y_row = y_vdd - 4.4
+    y_sb_b, y_sz_b, y_inp, y_gnd = y_row - 1.4, y_row - 1.9, y_row - 2.4, y_row - 3.0
+    switches = {"sb": -0.5, "sz": 6.3}
+    for net, xo in switches.items():
+        cell.insert(db.CellInstArray(gate.cell_index(), db.Trans(db.Point(nm(xo), nm(y_row)))))
+        rect(cell, "met1", xo + 4.33, y_row + TGATE_TOP, xo + 4.74, y_vdd)
+        rect(cell, "met1", xo - 0.68, y_gnd, xo - 0.27, y_row + TGATE_BOTTOM)
+        for xs, y0, y1 in ((0.6, y_row + TGATE_TOP, y_ng), (3.4, y_row + TGATE_TOP, y_sb if net == "sb" else y_sz),
+                           (1.0, y_row + TGATE_BOTTOM, y_sb_b if net == "sb" else y_sz_b)):
+            rect(cell, "met3", xo + xs - 0.15, min(y0, y1), xo + xs + 0.15, max(y0, y1))
+    wire(cell, "met1", switches["sb"] - 0.8, y_vdd, 96.0, y_vdd, 0.29)
+    wire(cell, "met1", x_vss, y_gnd, switches["sz"] - 0.27, y_gnd, 0.4)
+    stack(cell, x_vss, y_gnd, 3)
+
+    # switch controls: sb from CB's bus down the left channel, sz from the edge
+    xsb, xsz = switches["sb"], switches["sz"]
+    for net, xline, y, xs in (("sb", x_sb, y_sb, xsb + 3.4), ("sb_b", x_sb_b, y_sb_b, xsb + 1.0)):
+        y_bus = um(buses_b[net].center().y)
+        via2(cell, xline, y_bus)
+        wire(cell, "met3", xline, y_bus, xline, y, 0.5)
+        via2(cell, xline, y)
+        wire(cell, "met2", xline, y, xs, y, 0.26)
+        via2(cell, xs, y)
+    for net, y, xs in (("sz", y_sz, xsz + 3.4), ("sz_b", y_sz_b, xsz + 1.0)):
+        wire(cell, "met2", left, y, xs, y, 0.26)
+        via2(cell, xs, y)
+        ports[net] = ("met2", left + 0.3, y)
+    via1(cell, xsb + 2.03, y_inp)
+    rect(cell, "met1", xsb + 1.9, y_inp, xsb + 2.16, y_row + TGATE_BOTTOM)
+    wire(cell, "met2", left, y_inp, xsb + 2.03, y_inp, 0.26)
+    ports["inp"] = ("met2", left + 0.3, y_inp)
+
+    # nulling pair, mirrored so its lines lie left of it, facing the switches
+    drawn = layout.create_cell("nulling_pair")
+    lines_n, taps_n = pair(drawn, 0, 0, "pfet_01v8_lvt", 2.0, 8.0, ["AB", "BA"], "sn",
+                           {"A": "fn_p", "B": "fn_n"}, {"A": "ng", "B": "inn"}, "vdd", "vdd")
+    top = max(um(box.center().y) for box in taps_n)
+    width = max(um(box.right) for box in taps_n) - 0.2
+    x_n = 17.5
+    flip = db.Trans(db.Trans.M90, nm(x_n + width), nm(y_vdd - top))
+    placed(cell, drawn, flip)
+    lines_n = {net: box.transformed(flip) for net, box in lines_n.items()}
+    bottom_n = y_vdd - top + min(um(box.center().y) for box in taps_n)
+
+    # main pair, top tap on the vdd rail
+    drawn = layout.create_cell("main_pair")
+    lines_m, taps_m = pair(drawn, 0, 0, "pfet_01v8_lvt", 4.0, 0.8, ["ABBAABBA"], "sm",
+                           {"A": "fm_p", "B": "fm_n"}, {"A": "gp", "B": "inn"}, "vdd", "vdd")
+    top = max(um(box.center().y) for box in taps_m)
+    shift = db.Trans(nm(x_n + width + 1.0), nm(y_vdd - top))
+    placed(cell, drawn, shift)
+    lines_m = {net: box.transformed(shift) for net, box in lines_m.items()}
+    rect(cell, "nsdm", x_n + width, y_vdd - 0.33, x_n + width + 1.0, y_vdd + 0.33)
+
+    # ng: both switches' hold sides to the nulling pair's gate line
+    xg = um(lines_n["ng"].center().x)
+    extend(cell, lines_n["ng"], "met3", y1=y_ng + 0.25)
+    for xo in switches.values():
+        via3(cell, xo + 0.6, y_ng)
+    via3(cell, xg, y_ng)
+    wire(cell, "met4", xsb + 0.6, y_ng, xg, y_ng, 0.5)
+
+    # sinks under the channel
+    tracks = ["inn", "fn_n", "fn_p", "sn", "fm_p", "fm_n", "sm", "gp", "vbn", "vss"]
+    y_track = {net: bottom_n - 1.1 - 0.8 * k for k, net in enumerate(tracks)}
+    y_sinks = y_track["vss"] - 1.1 - 5.165
+    drawn_sinks = sinks(cell, x_n, y_sinks, 1.0, 2.0, [("fm_p", "ABBAAB", "fn_p"), ("fm_n", "BAABBA", "fn_n")],
+                        {"A": "fm_p", "B": "fm_n"}, "vbn", "vss")
+
+    # channel: each line down or up to its track, tracks to the right edge
+    points = {net: [] for net in tracks}
+    for lines in (lines_n, lines_m, drawn_sinks):
+        for net, box in lines.items():
+            if net not in y_track:
+                continue
+            yt = y_track[net]
+            extend(cell, box, "met3", y0=min(um(box.bottom), yt - 0.25), y1=max(um(box.top), yt + 0.25))
+            via3(cell, um(box.center().x), yt)
+            points[net].append(um(box.center().x))
+    rect(cell, "met1", xsz + 1.9, y_track["inn"], xsz + 2.16, y_row + TGATE_BOTTOM)
+    stack(cell, xsz + 2.03, y_track["inn"], 4)
+    points["inn"].append(xsz + 2.03)
+    wire(cell, "met3", x_vss, 0, x_vss, y_track["vss"], 0.5)
+    via3(cell, x_vss, y_track["vss"])
+    points["vss"].append(x_vss)
+    for net in tracks:
+        end = max(points[net]) if net == "vss" else right
+        wire(cell, "met4", min(points[net]), y_track[net], end, y_track[net], 0.5)
+        if net != "vss":
+            ports[net] = ("met4", right - 0.3, y_track[net])
+
+    for net, (layer, x, y) in ports.items():
+        label(cell, layer, x, y, net)
     return cell
 
-
-def trial_tgate(layout, switch):
-    cell = layout.create_cell("trial_tgate")
-    gate, ports = switch
-    cell.insert(db.CellInstArray(gate.cell_index(), db.Trans()))
-    for net, box in ports.items():
-        layer = "met3" if net in ("b", "ctl", "ctl_b") else "met1"
-        label(cell, layer, um(box.center().x), um(box.center().y), net)
-    return cell
-
-
-def trial_pair(layout, switch):
-    cell = layout.create_cell("trial_pair")
-    lines, taps = pair(cell, 0, 0, "pfet_01v8_lvt", 4.0, 0.8, ["ABBAABBA"], "sm",
-                       {"A": "fm_p", "B": "fm_n"}, {"A": "gp", "B": "inn"}, "vdd", "vdd")
-    for net, box in lines.items():
-        label(cell, "met3", um(box.center().x), um(box.center().y), net)
-    label(cell, "met1", um(taps[0].center().x), um(taps[0].center().y), "vdd")
-    return cell
-
-
-def trial_cross(layout, switch):
-    cell = layout.create_cell("trial_cross")
-    lines, taps = pair(cell, 0, 0, "pfet_01v8_lvt", 2.0, 8.0, ["AB", "BA"], "sn",
-                       {"A": "fn_p", "B": "fn_n"}, {"A": "ng", "B": "inn"}, "vdd", "vdd")
-    for net, box in lines.items():
-        label(cell, "met3", um(box.center().x), um(box.center().y), net)
-    label(cell, "met1", um(taps[0].center().x), um(taps[0].center().y), "vdd")
-    return cell
-
-
-def trial_sinks(layout, switch):
-    cell = layout.create_cell("trial_sinks")
-    lines, taps = pair(cell, 0, 0, "nfet_01v8", 1.0, 2.0, ["ABBA", "BAAB"], "vss",
-                       {"A": "fm_p", "B": "fm_n"}, {"A": "vbn", "B": "vbn"}, "vss", "vss")
-    for net, box in lines.items():
-        label(cell, "met3", um(box.center().x), um(box.center().y), net)
-    return cell
-
-
-def trial_mim(layout, switch):
-    cell = layout.create_cell("trial_mim")
-    plate, tops = mim_array(cell, 0, 0, 22.21, "ABBA", 2, {"A": "ca_p", "B": "ca_n"})
-    label(cell, "met3", um(plate.center().x), um(plate.center().y), "vdd")
-    columns = [box for boxes in tops.values() for box in boxes]
-    span = min(box.left for box in columns), max(box.right for box in columns)
-    for yt, (net, boxes) in zip((-2.1, -3.2), tops.items()):
-        track = rect(cell, "met3", um(span[0]), yt - 0.4, um(span[1]), yt + 0.4)
-        label(cell, "met3", um(track.center().x), yt, net)
-        for box in boxes:
-            xc = um(box.center().x)
-            rect(cell, "met4", xc - 1.0, -4.0, xc + 1.0, um(box.bottom) + 1.0)
-            for k in range(-2, 3):
-                via3(cell, xc + k * 0.4, yt)
-    return cell
-
-
-def trial_hold(layout, switch):
-    cell = layout.create_cell("trial_hold")
-    switches = [("nout", "sa"), ("vref_aux", "sa"), ("vref_aux", "sra"), ("vref_aux", "sra")]
-    buses = hold(cell, switch[0], 0, 0, 22.21, 2, {"A": "ca_p", "B": "ca_n"}, switches, ["sa", "sra"])
-    for net, box in buses.items():
-        layer = "met1" if net in ("vdd", "vss") else "met3" if net.startswith("ca") else "met2"
-        label(cell, layer, um(box.left) + 0.2, um(box.center().y), net)
-    return cell
-
-
-def trial_pfet(layout, switch):
-    cell = layout.create_cell("trial_pfet")
-    supply = tap(cell, -0.2, -1.26, 8.1, -0.85, "n")
-    x, bars = 0.0, []
-    for model, drain in (("pfet_01v8", "d"), ("pfet_01v8_lvt", "dl")):
-        drawn = row(cell, x, 0, model, 2.0, 0.5, ["vdd", drain] * 2 + ["vdd"], ["g"] * 4, top=("g",))
-        for box in drawn.on("vdd"):
-            rect(cell, "met1", um(box.left), um(supply.top) - 0.1, um(box.right), um(box.bottom) + 0.1)
-        found = rails(cell, drawn, [drain], 1.0)
-        label(cell, "met2", um(found[drain][0].center().x), 1.0, drain)
-        bars += [um(box.center().x) for name, box in drawn.bars]
-        x += um(drawn.box.width()) + 1.0
-    for xb in bars:
-        via1(cell, xb, 2.415)
-    label(cell, "met2", bars[0], 2.415, "g")
-    wire(cell, "met2", bars[0], 2.415, bars[-1], 2.415, 0.26)
-    rect(cell, "nwell", -0.5, -1.56, x - 0.6, 2.3)
-    label(cell, "met1", um(supply.center().x), um(supply.center().y), "vdd")
-    return cell
-
-
-TRIALS = [trial_nfet, trial_pfet, trial_tgate, trial_pair, trial_cross, trial_sinks, trial_mim, trial_hold]
 
 def main(path):
     layout = db.Layout()
     layout.dbu = 0.001
     switch = tgate(layout)
-    for make in TRIALS:
-        make(layout, switch)
+    core(layout, switch)
     layout.write(path)
 
 
