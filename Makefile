@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout test typical signoff crossings clean
+.PHONY: all setup rtl netlists layout picture test typical signoff crossings clean
 
 all: rtl netlists layout
 
@@ -28,6 +28,10 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/core.py $@
+
+# the layout picture in doc/ is committed for the datasheet
+picture: build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check

@@ -405,7 +405,9 @@ def hold(cell, gate, x, y, unit, rows, nets, switches, controls):
         rect(cell, "met3", x0, rail_high - 0.2, x0 + 0.8, edge)
         stack(cell, x0 + 0.4, rail_high, 3)
 
-    lower = [net + "_b" for net in controls] + list(dict.fromkeys(far for far, _ in switches))
+    # the far net with fewest switches (nout) lies next to the vss rail, away from the controls
+    far = [net for net, _ in switches]
+    lower = [net + "_b" for net in controls] + sorted(dict.fromkeys(far), key=lambda net: -far.count(net))
     levels = {net: row_y + 2.3 + 0.5 * k for k, net in enumerate(controls)}
     levels.update({net: row_y - 1.4 - 0.5 * k for k, net in enumerate(lower)})
     rail_low = row_y - 1.4 - 0.5 * len(lower) - 0.1
@@ -429,7 +431,7 @@ def hold(cell, gate, x, y, unit, rows, nets, switches, controls):
         rect(cell, "met1", origin - 0.68, rail_low, origin - 0.27, row_y + TGATE_BOTTOM)
         rect(cell, "met1", origin + 4.33, row_y + TGATE_TOP, origin + 4.74, rail_high)
     for net, xs in [(net, xs) for net, xs in buses.items() if net in levels]:
-        buses[net] = wire(cell, "met2", span[0], levels[net], max(xs), levels[net], 0.26)
+        buses[net] = wire(cell, "met2", min(xs), levels[net], max(xs), levels[net], 0.26)
     buses["vdd"] = wire(cell, "met1", span[0] - 2.0, rail_high, span[1] + 2.0, rail_high, 0.4)
     buses["vss"] = wire(cell, "met1", span[0], rail_low, span[1], rail_low, 0.4)
     return buses
@@ -555,16 +557,24 @@ def core(layout, switch):
             box = extend(cell, buses[net], "met2", x0=left)
             ports[net] = ("met2", left + 0.3, um(box.center().y))
 
-    # nout and vref_aux joined at the right, where they leave
-    for k, net in enumerate(("nout", "vref_aux")):
-        xj = 100.5 + k
-        box = extend(cell, buses_a[net], "met2", x1=right)
-        ports[net] = ("met2", right - 0.3, um(box.center().y))
-        extend(cell, buses_b[net], "met2", x1=xj + 0.2)
-        y0, y1 = um(buses_b[net].center().y), um(buses_a[net].center().y)
-        via2(cell, xj, y0)
-        via2(cell, xj, y1)
-        wire(cell, "met3", xj, y0, xj, y1, 0.5)
+    # nout joins its two switches beside them and leaves on met4 at the left edge, so it stays small
+    x_nout = um(buses_a["nout"].center().x) - 1.0
+    for buses in (buses_a, buses_b):
+        extend(cell, buses["nout"], "met2", x0=x_nout - 0.2)
+        via2(cell, x_nout, um(buses["nout"].center().y))
+    wire(cell, "met3", x_nout, um(buses_b["nout"].center().y), x_nout, um(buses_a["nout"].center().y), 0.5)
+    via3(cell, x_nout, 0)
+    wire(cell, "met4", left, 0, x_nout, 0, 0.5)
+    ports["nout"] = ("met4", left + 0.3, 0)
+
+    # vref_aux joined at the right, where it leaves
+    x_ref = 101.0
+    box = extend(cell, buses_a["vref_aux"], "met2", x1=right)
+    ports["vref_aux"] = ("met2", right - 0.3, um(box.center().y))
+    extend(cell, buses_b["vref_aux"], "met2", x1=x_ref + 0.2)
+    for buses in (buses_a, buses_b):
+        via2(cell, x_ref, um(buses["vref_aux"].center().y))
+    wire(cell, "met3", x_ref, um(buses_b["vref_aux"].center().y), x_ref, um(buses_a["vref_aux"].center().y), 0.5)
 
     # plate tracks to the right edge on met4
     for buses, nets in ((buses_a, ("ca_p", "ca_n")), (buses_b, ("cb_p", "cb_n"))):
@@ -591,17 +601,21 @@ def core(layout, switch):
     for xs in (30.0, 60.0, 80.0):
         stack(cell, xs, y_vdd, 3)
         rect(cell, "met3", xs - 0.25, y_vdd - 0.25, xs + 0.25, plate_b + 0.1)
-    y_ng, y_sz, y_sb = y_vdd - 1.0, y_vdd - 1.5, y_vdd - 2.0
     y_row = y_vdd - 4.4
+    y_ng, y_sb, y_sz = y_row + 2.7, y_row + 3.4, y_row + 3.9
     y_sb_b, y_sz_b, y_inp, y_gnd = y_row - 1.4, y_row - 1.9, y_row - 2.4, y_row - 3.0
     switches = {"sb": -0.5, "sz": 6.3}
     for net, xo in switches.items():
         cell.insert(db.CellInstArray(gate.cell_index(), db.Trans(db.Point(nm(xo), nm(y_row)))))
         rect(cell, "met1", xo + 4.33, y_row + TGATE_TOP, xo + 4.74, y_vdd)
         rect(cell, "met1", xo - 0.68, y_gnd, xo - 0.27, y_row + TGATE_BOTTOM)
-        for xs, y0, y1 in ((0.6, y_row + TGATE_TOP, y_ng), (3.4, y_row + TGATE_TOP, y_sb if net == "sb" else y_sz),
-                           (1.0, y_row + TGATE_BOTTOM, y_sb_b if net == "sb" else y_sz_b)):
+        for xs, y0, y1 in ((0.6, y_row + TGATE_TOP, y_ng), (1.0, y_row + TGATE_BOTTOM, y_sb_b if net == "sb" else y_sz_b)):
             rect(cell, "met3", xo + xs - 0.15, min(y0, y1), xo + xs + 0.15, max(y0, y1))
+
+        # ng lies on met4 over the switches and each control drops to met2 under it, so that ng
+        # meets a control as weakly as its complement: the difference kicks ng at each phase change
+        via2(cell, xo + 3.4, y_row + 2.1)
+        wire(cell, "met2", xo + 3.4, y_row + 2.1, xo + 3.4, y_sb if net == "sb" else y_sz, 0.26)
     wire(cell, "met1", switches["sb"] - 0.8, y_vdd, 96.0, y_vdd, 0.29)
     wire(cell, "met1", x_vss, y_gnd, switches["sz"] - 0.27, y_gnd, 0.4)
     stack(cell, x_vss, y_gnd, 3)
@@ -614,10 +628,12 @@ def core(layout, switch):
         wire(cell, "met3", xline, y_bus, xline, y, 0.5)
         via2(cell, xline, y)
         wire(cell, "met2", xline, y, xs, y, 0.26)
-        via2(cell, xs, y)
+        if net.endswith("_b"):
+            via2(cell, xs, y)
     for net, y, xs in (("sz", y_sz, xsz + 3.4), ("sz_b", y_sz_b, xsz + 1.0)):
         wire(cell, "met2", left, y, xs, y, 0.26)
-        via2(cell, xs, y)
+        if net.endswith("_b"):
+            via2(cell, xs, y)
         ports[net] = ("met2", left + 0.3, y)
     via1(cell, xsb + 2.03, y_inp)
     rect(cell, "met1", xsb + 1.9, y_inp, xsb + 2.16, y_row + TGATE_BOTTOM)
