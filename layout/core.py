@@ -531,7 +531,7 @@ def core(layout, switch):
     vss rail on y = 0. The amplifier row lies under CB: the two nulling input switches, the
     nulling pair (drawn mirrored, so that its lines face the switches) and the main pair. A channel
     of met4 tracks under it joins the pairs to the sinks and carries their nets to the right edge.
-    The switch controls leave at the left edge; nout, vref_aux and the plates at the right edge.
+    The switch controls and nout leave at the left edge; vref_aux and the plates at the right edge.
     """
     cell = layout.create_cell("core")
     gate = switch[0]
@@ -612,8 +612,8 @@ def core(layout, switch):
         for xs, y0, y1 in ((0.6, y_row + TGATE_TOP, y_ng), (1.0, y_row + TGATE_BOTTOM, y_sb_b if net == "sb" else y_sz_b)):
             rect(cell, "met3", xo + xs - 0.15, min(y0, y1), xo + xs + 0.15, max(y0, y1))
 
-        # ng lies on met4 over the switches and each control drops to met2 under it, so that ng
-        # meets a control as weakly as its complement: the difference kicks ng at each phase change
+        # ng runs on met4 just over the switches and each control rises to its wire on met2 under
+        # it: unequal coupling of ng to a control and its complement kicks ng at each phase change
         via2(cell, xo + 3.4, y_row + 2.1)
         wire(cell, "met2", xo + 3.4, y_row + 2.1, xo + 3.4, y_sb if net == "sb" else y_sz, 0.26)
     wire(cell, "met1", switches["sb"] - 0.8, y_vdd, 96.0, y_vdd, 0.29)

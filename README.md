@@ -31,32 +31,32 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Rows marked own row are the project's, from its design review. Every figure below comes from the
-schematic (transistors with junction areas and estimated wire loads, no layout yet), in one run of
-`signoff run signoff/telzero.toml`. Typical is tt, 1.8 V,
-27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff
-at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
+Rows marked own row are the project's, from its design review. Every figure below comes from one run
+of `signoff run signoff/telzero.toml`, with the drawn core extracted from its layout (capacitance
+only) and the other blocks as schematics (transistors with junction areas and estimated wire loads).
+Typical is tt, 1.8 V, 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at
+1.71 V and 125 C, ff at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 26.6 uV | 38.8 uV (ff_hot) | met |
-| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 48.7 uV (sample 17) | met |
-| offset at typical (stretch) | at most 30 uV | 26.6 uV | | met |
-| raw offset of the main pair, sigma of 20 samples | reported | 4.25 mV | | reported |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 39.8 uV | 50.3 uV (ss_hot) | met |
+| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 65.5 uV (sample 14) | met |
+| offset at typical (stretch) | at most 30 uV | 39.8 uV | | missed |
+| raw offset of the main pair, sigma of 20 samples | reported | 6.19 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 3.5 uV | 10.1 uV (ff_hot) | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.2 uV (ff_hot) | met |
 | supply current | at most 180 uA | 90.9 uA | | met |
-| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 2.7 uV | 9.8 uV (ff_hot) | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
 | overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
 | overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
 | overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
-| open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.8 dB | 96.9 dB (ff_hot, 0 V) | met |
-| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.02 MHz | 1.67 MHz (ss_hot, 0.6 V) | met |
-| phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.3 deg (ff_hot, 0 V) | met |
-| PSRR from vdd at 10 kHz | at least 40 dB | 63.7 dB | 59.8 dB (ss_hot, 0.6 V) | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 44.4 dB | 42.4 dB (ss_hot, 0.6 V) | met |
-| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.2 deg | 70.5 deg (ss_cold, 0.6 V) | met |
+| open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 79.9 deg | 77.3 deg (ff_hot, 0.3 V) | met |
+| PSRR from vdd at 10 kHz | at least 40 dB | 65.3 dB | 60.9 dB (ss_hot, 0.6 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 44.9 dB | 42.8 dB (ss_hot, 0.6 V) | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.3 deg | 70.2 deg (ss_cold, 0.6 V) | met |
 | model against transistors | at most 20 uV | | | not built |
 | sequencer bench, reset test, flow and slack | 0 failures, no negative slack | | | not built |
 
@@ -65,6 +65,16 @@ phase B, each phase from its own switches closing to the other phase's switches 
 update glitches count in the phase that they start. The printed offset is the phase of larger
 magnitude, averaged over the last four auto-zero cycles. The open items are listed in
 `signoff/pending`, which CI prints.
+
+## Layout
+
+The drawn core (both input pairs, both folding sink arrays, the ten auto-zero switches with their
+dummies and both hold pairs) is 109.5 x 145.2 um, 15,897 um^2. The design notes give its
+floorplan, its plate matching and its figures against the schematic.
+`signoff run signoff/telzero_core.toml` checks it with Magic's and KLayout's DRC, LVS and the DC
+gain with the extracted core at every corner.
+
+![drawn core](doc/core_layout.png)
 
 ## Pins
 
@@ -104,9 +114,9 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
 | rtl/ | the sequencer |
-| layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) |
+| layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) and the one that draws its picture (`make picture`) |
 | benches/ | ngspice decks (offset, function, ac, nulling) and the script that reads their tables |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design notes and the design review |
+| signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |
+| doc/ | design notes, the design review and the layout picture |

@@ -204,25 +204,163 @@ en clears only the synchroniser after it, and the latch is their OR.
 
 ## Drawn core
 
-The drawn core comes from layout/core.py, run by `make layout`, which writes build/gds/core.gds.
-The script draws every shape from the kit's layers (the kit's KLayout device generators are not
-used). It holds plain functions for one row of fingers (`row`), taps, a common-centroid pair or
-unit array (`pair`), a MIM unit and a MIM column array (`mim`, `mim_array`), the transmission
-gate (`tgate`) and a hold pair with its four switches (`hold`). Until the core netlist is settled
-the file holds trial cells only. Each was checked with `signoff run` on a configuration of kind
-analog kept in build/ with schematics of the same devices; every trial cell passes Magic's and
-KLayout's DRC and the LVS match, and the whole run takes about 5 s.
+The drawn core is the cell `core` of layout/core.py, run by `make layout` (part of `make all`),
+which writes build/gds/core.gds. The script draws every shape from the kit's layers; the kit's
+KLayout device generators are not used. It holds plain functions for one row of fingers (`row`),
+taps, a common-centroid pair (`pair`), a sink array (`sinks`), a MIM unit and a MIM column array
+(`mim`, `mim_array`), the transmission gate (`tgate`), a hold pair with its four switches (`hold`)
+and the core itself. The cell is 109.5 x 145.2 um, 15,897 um^2 (core.area_um2 of the analog
+configuration), of which the 32 MIM units are 8,000 um^2; the floorplan's estimate was 105 x 140
+um. doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 
-| Trial cell | Content | Size (um) |
+![drawn core](core_layout.png)
+
+### Floorplan
+
+| Part | Place | Content |
 |---|---|---|
-| trial_nfet | nfet_01v8 w=1 l=0.5, 2 fingers, substrate tap | 2.5 x 3.0 |
-| trial_pfet | pfet_01v8 and pfet_01v8_lvt w=2 l=0.5, 4 fingers each, 1 um apart in one well | 8.8 x 4.2 |
-| trial_tgate | the tgate cell (switches w=0.84, dummies w=0.42, l=0.15) with both taps | 5.7 x 2.9 |
-| trial_pair | M1/M2 as ABBAABBA, 16 fingers w=4 l=0.8, a dummy at each end | 25.7 x 7.1 |
-| trial_cross | N1/N2 as a 2x2 cross (AB over BA), 8 fingers w=2 l=8, four dummies | 55.8 x 9.2 |
-| trial_sinks | 16 unit sinks w=1 l=2 (ABBA over BAAB), a dummy at each row end | 27.8 x 6.9 |
-| trial_mim | 8 MIM units of 22.21 um (ABBA columns, two rows), dummy columns | 104.8 x 49.9 |
-| trial_hold | a hold pair with its four switches, buses and rails | 104.8 x 60.0 |
+| CA | top | columns D A B B A D of two 22.21 um units (ca_p on A, ca_n on B, D dummies on vdd), plate tracks in a vdd ring, switches xsa_p, xsa_n, xsra_n, xsra_p under the columns |
+| CB | under CA, mirrored | the same with cb_p, cb_n and xsb_p, xsb_n, xsrb_n, xsrb_p; both switch rows share one vss rail |
+| nulling input switches | under CB, left | xsb and xsz side by side, hold sides (ng) joined on met4 to N1's gate line |
+| N1/N2 | under CB, middle | 2x2 cross (AB over BA) of w=2 l=8 fingers, an end dummy on each row end, drawn mirrored so that its lines face the switches |
+| M1/M2 | under CB, right | ABBAABBA of w=4 l=0.8 fingers with an end dummy at each end |
+| channel | under the pairs | one met4 track a net (inn, fn_n, fn_p, sn, fm_p, fm_n, sm, gp, vbn, vss), joining the pairs to the sinks and leaving at the right edge |
+| sinks | bottom | two rows of 16 w=1 l=2 fingers: fm_p end unit, ABBAAB, fn_p end unit, over fm_n end unit, BAABBA, fn_n end unit |
+
+Every port is labelled on a drawn metal of the top cell at an edge, where the block that uses it
+lies:
+
+| Edge | Ports | Layer |
+|---|---|---|
+| left | sa, sa_b, sra, sra_b, sb, sb_b, srb, srb_b, sz, sz_b, inp | met2 |
+| left | nout | met4 |
+| left | vss (the shared switch rail), vdd (CA's bottom plate) | met1, met3 |
+| right | vref_aux | met2 |
+| right | ca_p, ca_n, cb_p, cb_n | met4 |
+| right | inn, fn_n, fn_p, sn, fm_p, fm_n, sm, gp, vbn | met4 |
+
+The wells of both pairs are tapped to vdd and joined to CB's bottom plate by a met1 rail, the
+substrate taps of the sinks and of the two nulling input switches reach the shared vss rail through
+a met3 line down the left edge, and sb and sb_b come down beside it from CB's buses.
+
+### Checks
+
+`signoff run signoff/telzero_core.toml` ends SIGNOFF PASS: Magic's and KLayout's DRC find no
+error, netgen matches the extraction uniquely, and the planted layout fault is caught. The whole
+run takes 64 s on one core (11 s on eight). `signoff extract signoff/telzero_core.toml core`
+takes 1.4 s and `make layout` 0.2 s. The configuration's one row, the open-loop DC gain with the
+extracted core, from that run:
+
+| Corner | vcm 0 | vcm 0.3 V | vcm 0.6 V |
+|---|---|---|---|
+| tt | 103.7 dB | 104.4 dB | 104.7 dB |
+| ss_cold | 105.4 dB | 105.7 dB | 105.9 dB |
+| ss_hot | 100.2 dB | 103.4 dB | 104.0 dB |
+| ff_hot | 94.6 dB | 101.3 dB | 102.1 dB |
+
+The schematic gives 96.9 dB at ff_hot and vcm 0. A schematic with M1/M2 and N1/N2 written as
+the drawn fingers (8 of w=4, 4 of w=2) gives the same 94.6 dB and 1.86 MHz as the extraction
+(`signoff sim` of the ac bench on a configuration kept outside the project), so the kit's model
+bin for the narrower fingers accounts for the difference, not the wiring.
+
+### Schematic for LVS
+
+design/core.spice changed only where the layout needs it: each hold plate is four repeated units
+of w=22.21 l=22.21 (top plate first, bottom plates on vdd), the dummies that LVS keeps are listed
+(two w=4 l=0.8 on sm and four w=2 l=8 on sn, gates and bodies on vdd; four sink dummies w=1 l=2
+whose drains are the row-end units' drains, gates and sources on vss), and the estimated load
+cw_ng is gone. `signoff sim signoff/telzero.toml` at tt, schematic before and after:
+
+| Figure | Before | After |
+|---|---|---|
+| ac: DC gain, worst vcm | 103.83 dB | 103.83 dB |
+| ac: unity-gain bandwidth, worst | 2.0199 MHz | 2.0200 MHz |
+| ac: phase margin, worst | 80.093 deg | 80.088 deg |
+| ac: PSRR at 10 kHz, worst | 63.668 dB | 63.668 dB |
+| ac: PSRR at 100 kHz, worst | 44.418 dB | 44.414 dB |
+| nulling: phase margin, worst | 72.194 deg | 72.192 deg |
+| offset (no samples): vos_max | 26.613 uV | 26.619 uV |
+| offset: raw offset, settling | -27.976 uV, 5.2041 cycles | -27.976 uV, 5.2041 cycles |
+
+### Extracted core against schematic
+
+signoff/telzero.toml gives core its own [[cell]] with the GDS and `parasitics = "c"`, so every
+bench of the models configuration simulates the extracted core; the other blocks stay schematics.
+`signoff sim signoff/telzero.toml BENCH --corner tt` (one thread, no mismatch samples), against
+the same with `--schematic`:
+
+| Bench | Figure | Schematic | Extracted | Run time |
+|---|---|---|---|---|
+| ac | DC gain, worst vcm | 103.83 dB | 103.71 dB | 14 s |
+| ac | unity-gain bandwidth, worst | 2.020 MHz | 2.007 MHz | |
+| ac | phase margin, worst | 80.09 deg | 79.93 deg | |
+| ac | PSRR at 10 kHz, worst | 63.67 dB | 65.26 dB | |
+| ac | PSRR at 100 kHz, worst | 44.41 dB | 44.87 dB | |
+| nulling | phase margin, worst | 72.19 deg | 72.32 deg | 22 s |
+| nulling | phase-A loop gain and crossover, vcm 0 | 73.48 dB, 100.1 kHz | 73.29 dB, 98.6 kHz | |
+| offset | vos_max, 20 mV injected in both signs | 26.6 uV | 39.8 uV | 45 s |
+| offset | raw offset, settling | -27.98 uV, 5.20 cycles | -28.34 uV, 5.20 cycles | |
+| function | vos_max over the three plateaus | 3.5 uV | 8.9 uV | 50 s |
+| function | supply current, ready, gap | 90.93 uA, 17, 38.9 ns | 90.94 uA, 17, 39.0 ns | |
+| windup | vos with ready high, high rail 3 us inside phase B | 2.7 uV | 8.1 uV | 38 s |
+| windup | cycles to ready, switch delay | 18.4, 173 ns | 18.4, 174 ns | |
+| overload | thresholds, delay, current | 71.3/102.1/86.0/128.1 mV, 26.5 ns, 1.13 uA | the same | 20 s |
+
+The overload bench holds only the bias block and the detector, so the core does not enter it.
+The offset grows by 13 uV at tt, in phase B. Half the difference between the two injected signs, the
+part that follows the correction held on CB, rises from 23.2 to 32.7 uV (1.41 times): charge sharing
+with nout, whose capacitance grows from 13.1 to 17.7 fF with the core's wiring (1.35 times). The
+common half moves from -3.4 to +7.1 uV, mostly from the nulling input node ng, whose wiring couples
+0.43 fF to sz and sb against 0.31 and 0.33 fF to their complements (see Failures). The figures at
+the other corners are in the README, from one whole run.
+
+### Plate matching and nout
+
+From build/extracted/core.spice (`signoff extract signoff/telzero_core.toml core`), the wiring
+capacitance of each plate, besides its 4 pF to vdd and the switch devices, which are the same for
+both plates of a pair by construction:
+
+| Plate | to vdd | to vss | to phase control, complement | to reset control, complement | to nout, vref_aux | to the other plate |
+|---|---|---|---|---|---|---|
+| ca_p | 34.13 fF | 6.78 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.344, 0.343 fF | 11.69 fF |
+| ca_n | 33.94 fF | 6.98 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
+| cb_p | 34.16 fF | 6.70 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.344, 0.343 fF | 11.69 fF |
+| cb_n | 34.01 fF | 6.91 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
+
+The pair mismatch of the coupling to vdd is 0.19 fF for CA and 0.15 fF for CB, 0.005% and 0.004%
+of the 4 pF hold, and to vss 0.20 and 0.22 fF (0.005%), a hundred times inside the 0.5% of the
+budget. The unequal coupling to the phase control and its complement leaves 0.05 fC across a pair
+when its switches open, about 13 uV on the hold. nout's own plate (ca_p, cb_p) sees 0.34 fF of
+nout, which the other plate sees as vref_aux.
+
+The wiring of nout in the core is 4.6 fF (2.6 fF to vss, 0.7 fF to the two plus plates, 1.0 fF to
+the controls whose buses pass it). An ac run at 1 MHz with every switch open and nout held at
+0.85 V (a deck kept outside the project, tt) gives 11.0 fF on the nulling amplifier's side and
+6.7 fF on the core's, 2.1 fF of it the switches: 17.7 fF in all, 0.44% of a hold, against 13.1 fF
+(0.33%) with the schematic core. The budget took 0.29%, from 11.7 fF.
+
+### Open items of the drawn core
+
+- The stretch row for offset at typical is missed with the extracted core: 39.8 uV at tt against
+  30 uV (26.6 uV on the schematic). The binding rows hold: 50.3 uV worst over the corners (ss_hot)
+  and 65.5 uV worst of the 20 mismatch samples.
+- The raw offset sigma of 20 samples reads 6.19 mV with the extracted core against 4.25 mV on the
+  schematic; a schematic with the drawn fingers gives 4.82 mV. A sigma from 20 samples is uncertain
+  by about 16%, and the draws fall on other devices once the netlist changes, so the runs do not
+  separate the fingers' model bin from sampling.
+- The plus plates see 0.34 fF of nout through their phase switch (the switch's own terminals and
+  the wiring inside the tgate), which the minus plates see as vref_aux. It is not balanced.
+- ng still couples 0.1 fF more to each control than to its complement, inside the tgate and at the
+  crossings.
+- The crossing corners (`make crossings`) were not run with the extracted core.
+
+### Planted layout fault
+
+tests/faults/cb_reset_switch_on_sb.patch wires the reset switch under CB's last column (a cb_p
+unit) to sb in place of srb, a slip in the switch list of one hold pair. It is a [[fault]] of
+signoff/telzero_core.toml with `build = "make layout"` and `fails = "lvs"`; the run reports it
+caught by the LVS match (in the layout sb has one more nfet gate and cb_p two fewer switch
+terminals).
 
 ### What LVS needs
 
@@ -243,37 +381,7 @@ changed in one point.
 | well and substrate | an n-well with no tap leaves the pfet bodies on a net of their own; with no substrate tap the nfet bodies fall on untied_substrate; a second ground label on another substrate tap is reported as shorted to vss |
 | port labels | every port needs a label on a drawn metal of the top cell; labels inside a subcell or on a metal that is not drawn under them leave the port unlabelled |
 
-The core schematic therefore needs, before the core is drawn: the hold capacitors as 4 repeated
-units of w=22.21 l=22.21 a plate (4 pF with the 0.15 um edge growth, as now), two pfet_01v8_lvt
-dummies w=4 l=0.8 from sm to sm with gate and body on vdd, and four w=2 l=8 from sn to sn.
-
-### Floorplan
-
-The two hold pairs are stacked with their switch rows facing each other, and the amplifier devices
-lie in a row below. The estimate, from the trial cells' sizes, is 105 x 140 um, about 15,000 um^2,
-of which the MIM units are 8,600 um^2 (57%).
-
-| Part | Place | Size (um) |
-|---|---|---|
-| CA: columns D A B B A D (ca_p on A, ca_n on B), two rows of 22.21 um units, tracks in a vdd ring, switches sa_p sa_n sra_n sra_p | top, switches below the array | 104.8 x 60.0 |
-| CB: the same, mirrored, switches sb_p sb_n srb_n srb_p | under CA, sharing CA's vss rail | 104.8 x 60.0 |
-| N1/N2 (2x2 cross), M1/M2 (ABBAABBA), xsz and xsb beside N1 so that ng stays short | row under CB | 99 x 9.2 |
-| folding sinks, two rows of 16 fingers, dummies at the ends | bottom row | 41 x 6.9 |
-
-Each plate's column drops a met4 stub across both plate tracks to the switch under it, so each
-plate has the same tracks, stubs and switches; the control buses cross all four switches of a pair.
-The extraction of trial_hold (capacitance only) gives these wiring capacitances of the two plates:
-
-| Plate | to vdd | to vss | to sa, sa_b, sra, sra_b | to the other plate |
-|---|---|---|---|---|
-| ca_p | 33.72 fF | 6.68 fF | 0.40, 0.31, 0.54, 0.27 fF | 11.0 fF |
-| ca_n | 33.77 fF | 6.66 fF | 0.39, 0.27, 0.57, 0.33 fF | 11.0 fF |
-
-With 4 pF to vdd on each plate, the plates follow vdd within about 1e-5 of each other, far inside
-the 0.5% of the budget. The sinks come in two-unit letters around a shared drain: 13 units a side
-do not split that way, so the odd main unit of each side and the two nulling units take the four
-row ends, where the end dummies share a drain and must be listed in the schematic as the pairs'
-dummies are.
+The trial cells behind this table were removed from the script once the core was drawn.
 
 ### Choices
 
@@ -291,6 +399,17 @@ dummies are.
 - Each pair's A gates meet a rail above the row and B's one below; the drain rails over the fingers
   run source, drain A, source, drain B, source, so each drain rail lies between two source rails.
 
+- nout runs only between its two switches, which face each other across the vss rail, and leaves
+  on met4 at the left edge. Its buses first ran the width of both switch rows to a port on the
+  right, beside vref_aux and the reset controls: 40 fF of wiring.
+- The nulling input switches' controls reach them on met2 under ng's met4, so ng meets a control
+  as weakly as its complement (see Failures).
+- The sinks' end units take the row ends: fm_p and fm_n at the left end of one row each, fn_p and
+  fn_n at the right, so each pair's odd units share a column and differ only by a row.
+- The nulling pair is drawn mirrored, so that its gate line ng faces the two switches and stays
+  short; ng's extracted wiring is 30 fF, most of it the gate bars over the well, against about
+  0.5 pF of N1's gate.
+
 ### Failures
 
 - Implant notch: a half-size dummy beside its switch left a 0.02 um gap in nsdm and psdm (nsdm.1,
@@ -301,3 +420,23 @@ dummies are.
   shorted vbn to vss in the sink array. Fix: each end dummy takes the side away from its neighbour.
 - In the two-row cross the dummies' gates missed the tap between the rows and floated. Fix: a tap
   above every row at a fixed pitch.
+- vss island: the substrate taps of the sinks and of the nulling input switches joined the shared
+  vss rail only through the substrate, which signoff's LVS reports. Cause: the met3 line down the
+  left edge started at the switches' rail, not at the shared one. Fix: the line starts at y = 0.
+- Implant spacing between the pairs' top taps (nsdm.1, 0.35 um): the two wells abut, the taps did
+  not. Fix: nsdm across the gap.
+- nout at 40 fF: the first core routed nout along both switch rows to the right edge, beside
+  vref_aux and the reset controls, 39.7 fF of wiring where the schematic's whole nout is 11.7 fF.
+  It was found in the extraction before the offset bench ran on it. Fix: nout joined beside its
+  two switches and taken out at the nearest edge, 4.6 fF.
+- Offset from ng's coupling to the switch controls: ng's b stubs crossed the sz and sb wires on
+  met3 over met2, 0.55 and 0.49 fF against 0.31 and 0.32 fF to sz_b and sb_b. ng floats in the
+  gap between phases, so the difference kicks it, the open nulling output follows, and nout shares
+  the error with CB at the start of phase B. With nout already short, removing ng's capacitors to
+  the four controls from the extracted netlist cut the offset at tt from 44.7 to 36.2 uV, removing
+  nout's from 44.7 to 35.8 uV (the injection-dependent half back to 24.1 uV), and removing all
+  wiring gave 27.0 uV. Fix: ng on met4 just over the switches with the controls on met2 under
+  it, 0.43 against 0.31 and 0.33 fF: 39.8 uV. The rest of the difference lies in the tgate and
+  the crossings, and is not balanced.
+- The ac deck did not include the overload detector, so a configuration that lists only core
+  could not simulate it (unknown subckt xr.xdetect). Fix: the deck includes design/overload.spice.
