@@ -94,10 +94,12 @@ the bench or run that covers it, or the open item that says it is not covered ye
      - At a 26 kHz crossover the nulling loop leaves 20% of the charge that nout carries between
        CA and CB, about 165 uV.
      - serious
-     - Phase A crosses at 79 to 110 kHz and phase B at 45 to 74 kHz with at least 70.5 deg; nout
-       carries 11.7 fF. The hold size is to be checked again with the extracted nout.
-     - offset bench with 20 mV injected in both signs: 38.8 uV worst (ff_hot); the sign-dependent
-       part in phase B is this charge sharing.
+     - Phase A crosses at 79 to 110 kHz and phase B at 45 to 74 kHz with at least 70.5 deg. nout
+       carries 17.7 fF with the drawn core extracted (13.1 fF with the schematic core, both from
+       one ac run at tt), so the 4 pF holds stay.
+     - offset bench with 20 mV injected in both signs, extracted core: 50.3 uV worst (ss_hot),
+       38.8 uV (ff_hot) on the schematic; the sign-dependent part in phase B is this charge
+       sharing.
    * - S4
      - en left high through power-down or power-up leaves ready high on an unsettled amplifier.
      - moderate
