@@ -4,11 +4,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # klayout.db is in the EDA python that PYTHON_EXE names
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout test typical signoff crossings clean
+.PHONY: all setup rtl netlists layout picture test typical signoff crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -28,6 +28,10 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/core.py $@
+
+# the layout picture in doc/ is committed for the datasheet
+picture: build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check
