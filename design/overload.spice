@@ -33,10 +33,15 @@ xplow_hys2 low_ref low_clear low_hys vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad
 * bias present
 * With iref removed no current reaches vbn and this node rises, which forces the flag high and
 * parks both sense nodes away from mid-supply, so no gate below draws current.
-xpweak1 unbiased vss weak_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on, 0.1 to 0.2 uA
-xpweak2 weak_m1 vss weak_m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpweak3 weak_m2 vss weak_m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpweak4 weak_m3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=10 units in series: at ss the kit gives a w=0.42 pfet at l=20 a negative pclm
+xpweak1 unbiased vss weak_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ always on, 0.1 to 0.2 uA
+xpweak2 weak_m1 vss weak_m2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak3 weak_m2 vss weak_m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak4 weak_m3 vss weak_m4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak5 weak_m4 vss weak_m5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak6 weak_m5 vss weak_m6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak7 weak_m6 vss weak_m7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpweak8 weak_m7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnbiased unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpark high_sense unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xppark low_sense biased vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
