@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit, each time from the requirements
-and the plan alone. The first review's findings (R1 to R8) were fixed in the plan before any circuit
-existed. The second review's cases (S1 to S5) were worked against the first circuit. Each row names
-the bench or run that covers it, or the open item that says it is not covered yet.
+The plan was reviewed before and during the first circuit, each time from the requirements and the
+plan alone. The first review's findings (R1 to R8) were fixed in the plan before any circuit
+existed. The second review's cases (S1 to S5) were worked against the first circuit. The third
+(L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
+(P1 to P5) on the plan for the drawn core, the model and the logic; P2 to P5 belong to the model
+and the logic, which are not built yet, and are not in this table. Each row names the bench or run
+that covers it, or the open item that says it is not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -124,4 +127,54 @@ the bench or run that covers it, or the open item that says it is not covered ye
        each pair now differ by at most 0.37% (phase A) and 0.72% (phase B, input coupling) from
        vdd between 100 kHz and 50 MHz.
      - ripple bench, rows ripple_locked, ripple_square, ripple_unlocked and ground_bounce at every
-       corner: 72.2 uV at tt and 97.7 uV worst (square, ss_hot), against 725 uV at tt before.
+       corner, 725 uV at tt before the fix. On the schematic every case met (97.7 uV worst,
+       square, ss_hot). With the core extracted ripple_square misses at ss_hot (121.2 uV): the
+       remaining term is the input stage's capacitance from vdd into a high-impedance inn, not
+       the plates, and three recorded attempts did not reach 100 uV. Listed in signoff/pending
+       with its best figure.
+   * - L2
+     - Out saturated for 50 us and back: -54.8 mV of offset with ready high at tt (-61.2 mV at
+       ss_hot).
+     - serious
+     - As S1 and P1: the overload detector and the sequencer's overload latch.
+     - windup bench, row overload_recovery, as S1.
+   * - L3
+     - The vref_aux follower is a feedback amplifier driving switched plates, and no bench showed
+       its stability.
+     - serious
+     - The follower was removed with the fix of L1: vref_aux is the replica node itself, a poly
+       resistor, an lvt diode and a cascoded sink, decoupled to vdd by about 9 pF. No feedback
+       amplifier is left in the reference path, so there is no loop to break and no margin row.
+     - design/bias.spice; vref_aux's settling and noise are covered by the offset, power_up and
+       ripple rows.
+   * - L4
+     - The IP's top level held an ideal source, XSPICE gates and bridges beside its wiring.
+     - serious
+     - design/telzero.spice instantiates the sequencer by name; the d_cosim adapter (bridges and
+       power-up pulse) is the logic's simulation view in rtl/sequencer.spice, included by the
+       benches.
+     - design/ holds no source or XSPICE element (read); every whole-circuit bench includes the
+       adapter from rtl/.
+   * - L5
+     - Switch kickback into a megohm feedback network lasting into phase B.
+     - serious
+     - None needed: the function bench with a 1.1 MOhm network, run once with the core extracted,
+       gave 11.3 uV at tt, 13.8 uV at ss_hot and 13.5 uV at ff_hot.
+     - a run recorded in the design notes (Kickback into a high-impedance feedback network); no
+       row.
+   * - L6
+     - Output glitch at each phase change, about five times larger at noise gain 10.
+     - lesser
+     - To be given in the datasheet from a bench.
+     - datasheet, listed in signoff/pending.
+   * - L7
+     - Sampled noise of the holds is not estimated.
+     - lesser
+     - To be estimated from .noise and kT/C in the datasheet, labelled as an estimate.
+     - datasheet, listed in signoff/pending.
+   * - L8
+     - Thin correction range at ss_cold with +20 mV injected; MA's mismatch simulated only at tt.
+     - lesser
+     - Run as a crossing.
+     - make crossings: the offset bench at ss_cold over 20 mismatch samples gave 61.6 uV worst
+       (settling 6.2 cycles).

@@ -179,6 +179,14 @@ Cause: the detector's gates were at minimum length, and at ff, 125 C their off-s
 always-on pull-up of four l=20 devices in place of two. It now draws 1.07 to 1.17 uA at every
 corner, with 26 to 30 ns of delay.
 
+### Weak pull-up outside the model's range at ss
+Cause: the detector's always-on pull-up was four pfet w=0.42 l=20 in series. At ss the kit's
+model gives that size a negative pclm, which ngspice's model check refuses; signoff runs with the
+check off, so the benches ran on a device outside its fit. Found by running the ac deck of every
+corner with the check on. Fix: eight l=10 units in series, the same length; the detector bench's
+thresholds, delay and current are unchanged to 0.01 mV at every corner, and the ac deck shows no
+model error at any corner.
+
 ### Overload latch with two asynchronous controls
 Cause: the first latch was a flop set by the flag and cleared by en, both asynchronously.
 read_slang refuses two asynchronous loads, and the form with one load of value en gives
@@ -336,6 +344,43 @@ frequency-flat by 10 pF across each resistor, the phase-B shift falls from -46 t
 (scratch run), which confirms the path. The architecture's 30 uV for supply coupling is exceeded
 in this case; the row holds with 2.3 uV to spare at ss_hot.
 
+### Square case with the drawn core, out of reach after three attempts
+With the core extracted, ripple_square misses at ss_hot: 121.2 uV (edge falling into the opening)
+and 105.4 uV (rising), `signoff sim signoff/telzero.toml ripple --corner ss_hot`. The other three
+ripple rows hold there (53.0, 50.3 and 53.4 uV). Without ripple the same bench gives 50.5 uV at
+ss_hot, so the square adds about 70 uV to the phase-B mean and 30 uV to phase A.
+
+The shift belongs to the edge at the phase change, not to the ripple's mean: with the square's edge
+ending 300 ns before the opening the bench gives 51.0 uV, within 0.5 uV of no ripple. Saved nodes
+of a scratch run (extracted core, ss_hot, around one change from A to B) show the sequence. The
+falling vdd edge pulls inn by -7.9 mV, because inn sits behind the feedback network and the pairs'
+common sources (sn, sm) follow vdd through their source junctions in the n-wells and couple into
+it through the gate capacitance. ng follows inn until sz opens, then holds -6 mV against inn for
+the gap of about 60 ns, and the open nulling amplifier moves nout by -13 mV. Once sb closes, inn overshoots
+by +1.5 mV and recovers over about 300 ns with the main loop, and the nulling loop integrates that
+real input error: cb_p moves 0.62 mV in the first 300 ns of phase B, about 150 uV at the input,
+which the phase-B loop then removes with its time constant. The phase-A shift is the part of this
+that is still on CB at the next opening. The held differences at the openings, ca_p - ca_n and
+cb_p - cb_n, move by only +56 uV and -97 uV, so plate coupling is no longer the term.
+
+The three attempts, each on the extracted netlist at ss_hot with the falling edge into the opening:
+
+| Attempt | Figure |
+|---|---|
+| vref_aux from its replica, decoupled to vdd (the design as it stands) | 121.2 uV |
+| nulling pair w=4 l=4 in place of w=8 l=8 (a quarter of the gate area on inn) | 112.8 uV |
+| hold pairs doubled: CB 8 pF; CA 8 pF; both | 121.9, 118.8, 119.4 uV |
+| (nulling pair wells on sn, for comparison) | 220.3 uV |
+
+Larger holds cannot help: the charge that the edge leaves on cb_p falls with CB, but the loop that
+removes it slows by the same factor, so its mean over the phase is the same. The smaller pair
+removes only the nulling pair's share of the input coupling, and wells on sn bring back the
+headroom failure of the plan's review (the sign-dependent offset grows to 220 uV). What is left is
+the input stage's capacitance from vdd into a high-impedance inn; reaching 100 uV needs an input
+stage whose common sources do not follow vdd (wells on a filtered supply, or sources decoupled to
+the inputs), which changes both pairs and the drawn core. The row stays in signoff/pending with
+its best figure, 121.2 uV at ss_hot (the design as it stands).
+
 ### Failures
 
 #### Ripple locked to the clock stored as offset
@@ -373,6 +418,39 @@ Cause: the same coupling falls 4.4 times with the wells on sn, but at ff_hot and
 then runs at |Vds| 0.10 V against a Vdsat of 0.22 V, which is the headroom case that the plan's
 review fixed with the wells on vdd. Not taken.
 
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest bench once at four corners outside CI, from
+crossings/telzero_crossings.toml, which includes signoff/telzero.toml and adds the corners, then
+the offset bench at ss_cold over 20 mismatch samples with 20 mV injected in each sign. The ac
+bench covers bias, core (extracted), main amplifier and drivers in their static states, the
+nulling bench the nulling amplifier, the overload bench the detector, and the powerup bench the
+drivers and the sequencer in a whole-circuit transient. One run, 7.7 minutes on 8 cores, with the
+core extracted; every row was met, so no new row or pending item came of it.
+
+| Corner | dc_gain | UGB | PM | PSRR 10k / 100k | nulling PM | detector low / high entry | power_up |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v89 (ss, 1.89 V, -40 C, high R and C) | 106.0 dB | 2.07 MHz | 83.2 deg | 68.5 / 65.5 dB | 70.3 deg | 76.1 / 93.4 mV | 8.2 uV |
+| ff_hot_1v71 (ff, 1.71 V, 125 C, low R and C) | 92.6 dB | 1.77 MHz | 77.6 deg | 60.4 / 58.8 dB | 72.4 deg | 66.9 / 79.6 mV | 8.1 uV |
+| ss_hot_low_rc (ss, 1.71 V, 125 C, low R and C) | 99.0 dB | 2.06 MHz | 75.5 deg | 65.6 / 62.5 dB | 74.0 deg | 61.6 / 73.2 mV | 7.5 uV |
+| ff_hot_high_rc (ff, 1.89 V, 125 C, high R and C) | 95.9 dB | 1.50 MHz | 82.2 deg | 65.1 / 61.5 dB | 73.1 deg | 90.8 / 107.5 mV | 8.9 uV |
+
+Each figure is the worst over 0, 0.3 and 0.6 V common mode. The detector's exits were 89.6 to 129.7 mV at the low
+edge and 104.8 to 151.6 mV under vdd at the high edge, inside their rows' limits.
+
+The offset bench at ss_cold over 20 mismatch samples (the thin correction range of the first
+circuit's review) gave 61.6 uV worst (sample 10; 31.7 to 61.6 uV), settling within 6.2 cycles, with
+a raw offset sigma of 5.5 mV; the nominal run gave 38.1 uV.
+
+## Kickback into a high-impedance feedback network
+
+The function bench was run once with its feedback network at 1.1 MOhm in all (two res_high_po of
+l=550 in place of l=100), from a scratch copy of the deck, with the core extracted: 11.3 uV at tt,
+13.8 uV at ss_hot and 13.5 uV at ff_hot, against 8.9 uV at tt with the bench's own network. The
+switches need no mending for it, and no row was added. Supply ripple is another matter: its coupling
+into inn grows with the network's impedance (see Square case with the drawn core), and the ripple
+benches use the 100 kOhm network only.
+
 ## Open
 
 - vref_aux noise: about 60 uV rms above 50 kHz in phase A, about 25 uV a sample at the input
@@ -390,9 +468,8 @@ review fixed with the wells on vdd. Not taken.
   phases. No row covers it. A fix would treat a fully steered nulling amplifier (or a slewing main
   amplifier) as an overload.
 - The overload thresholds were run at the four corners without mismatch samples.
-- ripple_square holds with 2.3 uV to spare at ss_hot (97.7 uV). Its remaining term is the input
-  coupling described under Input coupling, the square case's remaining term. The ripple bench runs
-  no mismatch samples.
+- ripple_square misses with the drawn core extracted (121.2 uV at ss_hot, 97.7 uV on the schematic);
+  see Square case with the drawn core. The ripple bench runs no mismatch samples.
 - vref_aux has no follower, so there is no reference-buffer loop whose margin a bench could show.
 
 ## Drawn core
