@@ -31,37 +31,47 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Rows marked own row are the project's, from its design review. Every figure below comes from one run
-of `signoff run signoff/telzero.toml`, with the drawn core extracted from its layout (capacitance
-only) and the other blocks as schematics (transistors with junction areas and estimated wire loads).
-Typical is tt, 1.8 V, 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at
-1.71 V and 125 C, ff at 1.89 V and 125 C, and where stated 20 mismatch samples at tt.
+Every figure below comes from one run of `make signoff` (`signoff run` on signoff/telzero.toml and
+on signoff/telzero_core.toml) on the committed design. The drawn core is simulated as extracted
+from its layout (capacitance only); the other blocks are schematics with junction areas and
+estimated wire loads, which is why signoff's own table labels these figures schematic. The
+sequencer acts through d_cosim in every transient. Typical is tt, 1.8 V, 27 C. The worst figure is
+the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and 125 C, ff at 1.89 V and 125 C, and
+where stated 20 mismatch samples at tt. Rows marked own row are the project's, from its design
+review.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 39.8 uV | 50.3 uV (ss_hot) | met |
-| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 65.5 uV (sample 14) | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 39.8 uV | 50.5 uV (ss_hot) | met |
+| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 66.6 uV (sample 10) | met |
 | offset at typical (stretch) | at most 30 uV | 39.8 uV | | missed |
-| raw offset of the main pair, sigma of 20 samples | reported | 6.19 mV | | reported |
+| raw offset of the main pair, sigma of 20 samples | reported | 5.10 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.2 uV (ff_hot) | met |
-| supply current | at most 180 uA | 90.9 uA | | met |
-| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
-| overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
-| overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
-| overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 72.2 uV | 97.7 uV (ss_hot) | met |
-| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 26.7 uV | 39.2 uV (ff_hot) | met |
-| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 44.6 uV | 63.2 uV (ss_cold) | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.3 uV (ff_hot) | met |
+| supply current | at most 180 uA | 87.8 uA | | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 79.9 deg | 77.3 deg (ff_hot, 0.3 V) | met |
-| PSRR from vdd at 10 kHz | at least 40 dB | 65.3 dB | 60.9 dB (ss_hot, 0.6 V) | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 44.9 dB | 42.8 dB (ss_hot, 0.6 V) | met |
+| PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 64.2 dB | 61.3 dB (ff_hot, 0 V) | met |
 | nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.3 deg | 70.2 deg (ss_cold, 0.6 V) | met |
+| DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | met |
+| overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.2, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
+| overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
+| overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the switch openings (own row) | at most 100 uV | 40.2 uV | 53.0 uV (ss_hot) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 90.6 uV | 121.2 uV (ss_hot) | missed, out of reach after three attempts |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | met |
 | model against transistors | at most 20 uV | | | not built |
 | sequencer bench, reset test, flow and slack | 0 failures, no negative slack | | | not built |
+
+The square ripple case misses at ss_hot (121.2 and 105.6 uV) and ss_cold (110.4 uV); the design
+notes (Square case with the drawn core) give the cause and the three attempts. The crossing
+corners, run outside CI by `make crossings`, met every row that they ran (design notes, Crossings
+of the ranges).
 
 Offset in a transient is the mean of inp minus inn at the pins, taken separately over phase A and
 phase B, each phase from its own switches closing to the other phase's switches closing, so the
@@ -99,7 +109,9 @@ the corrections are held at zero and the amplifier shows its raw offset.
 
 The project needs `signoff`, the sign-off command installed on the machine: it judges every row of
 the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with
-d_cosim, Icarus Verilog 13, make and Python 3 with venv. Python packages (numpy and pytest) are
+d_cosim, Icarus Verilog 13, Magic and Netgen (which signoff runs for DRC, extraction and LVS), a
+Python with the klayout module for the drawing script (named by PYTHON_EXE), make and Python 3
+with venv. Python packages (numpy and pytest) are
 installed into build/venv by the Makefile. The measurement code uses numpy only, so scipy is not
 installed.
 
@@ -109,7 +121,10 @@ On a fresh machine, from the project's root:
     make test       # builds everything and passes the tests of the measurement code
 
 CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, which runs
-`signoff run` on every configuration in signoff/.
+`signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest
+bench at the crossings of the ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, and each
+process against the other resistor and capacitor corner) outside CI; its last results are in the
+design notes.
 
 ## Layout of the repository
 
@@ -122,4 +137,5 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |
+| crossings/ | the configuration of the crossing corners and the script that runs them |
 | doc/ | design notes, the design review and the layout picture |

@@ -55,9 +55,10 @@ flop first marks the first period of each cycle, and one register drives both re
 rising edge after en is sampled high (ready_cycles is 17 counted from en's own edge).
 
 ### Simulation time
-The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU. All of
-`signoff run` took 2.7 minutes on 8 cores (19 CPU minutes), with the 20 mismatch samples of the
-offset bench and the power-up and overload benches.
+The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU; with the core
+extracted it takes 50 s. `make signoff` with the core extracted, the windup cases and the ripple
+bench took 12.4 minutes on 8 cores (90.5 CPU minutes), both configurations and their faults
+included. The longest single runs are the ripple cases, about 90 s of CPU each at 497 us.
 
 ### Overload detector
 The detector (design/overload.spice) is a window comparator on out made of two common-gate
