@@ -70,7 +70,7 @@ own 0.5 uA sink only once out is above the reference. The bottom edge is the sam
 carries no load. While an edge is flagged, a switched source of about 0.23 uA adds to its resistor
 current, which moves the exit level inward by 29 to 50 mV. The flag is a NAND of both edges and a
 bias-present node, buffered to vdd and vss levels. With iref removed, vbn falls and a weak pfet
-(four w=0.42 l=20 in series, 0.1 to 0.2 uA) pulls the node unbiased high against a vbn unit of
+(eight w=0.42 l=10 in series, 0.1 to 0.2 uA) pulls the node unbiased high against a vbn unit of
 about 1 uA that otherwise holds it low. That forces the flag high, the safe level, because it holds
 phase B and ready off, and parks both sense nodes at a rail so that no gate draws current.
 
@@ -97,7 +97,8 @@ after the flag, and two more flops carry it as a synchroniser. The latch is the 
 it clears on the third rising edge that finds the flag low, 20 to 30 us after the flag fell. While
 the latch is set, phase A takes phase B's period, so the nulling output stays in a loop. phi_a is
 registered, so for the rest of a B period that the flag cuts short neither phase runs and the
-nulling output rails; the next phase A charges its 11.7 fF onto CA+ and settles it. Phase B
+nulling output rails; the next phase A shares nout's charge with CA+ (11.7 fF on the schematic,
+17.7 fF extracted) and settles it. Phase B
 closes again only at the start of a B period, and ready rises 16 rising edges after the clear.
 `synth -top sequencer` after read_slang gives 14 flops (12 with asynchronous clear, 2 with
 asynchronous set, all mapped by dfflibmap onto sky130_fd_sc_hd) and no latch. A short Icarus bench
@@ -122,8 +123,8 @@ The periods to ready are for the three cases in order. Phase B stays open in the
 edge, because it never closes during the overload. Most of the time to opening is out's approach
 from the edge of the linear range to the flag's threshold, and the detector itself takes 26 to 30 ns.
 Phase B first closes again 34 to 39 us after out is back. The six cases take about 30 s of CPU each
-at tt and 45 s for the long one. With the detector and the 24 windup runs, all of `signoff run` took
-10.4 minutes on 3 cores.
+at tt and 45 s for the long one. With the core extracted, `make signoff` gives 8.1 uV at tt and
+9.5 uV worst (ss_cold, low rail, across the edge) over all six cases.
 
 ## Failures
 
@@ -164,7 +165,7 @@ Cause: a follower at the replica's current density had only about 12 uS, an outp
 ### Sequencer outputs unknown at power-up
 Cause: Icarus clears the registers on an edge of en, where the cells clear on its level, and
 d_cosim starts its outputs low, so at the operating point every request was low and the registers
-stayed unknown until the first clock. Fix: the d_cosim wrapper in telzero.spice gives en an early
+stayed unknown until the first clock. Fix: the d_cosim adapter (now rtl/sequencer.spice) gives en an early
 edge at power-up and holds the reset requests high through the operating point. This is part of the
 simulation wrapper of the logic, not of an analog block.
 
