@@ -7,7 +7,8 @@ existed. The second review's cases (S1 to S5) were worked against the first circ
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
 (P1 to P5) on the plan for the drawn core, the model and the logic; P2 to P5 belong to the model
 and the logic, which are not built yet, and are not in this table. Each row names the bench or run
-that covers it, or the open item that says it is not covered yet.
+that covers it, or the open item that says it is not covered yet. Figures come from `make signoff`
+with the core extracted where marked so, and from the schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +42,14 @@ that covers it, or the open item that says it is not covered yet.
      - Main-loop margin measured only in state R misses the parallel integrator of phase B.
      - serious
      - The ac bench measures state R and a static phase B and prints the worse.
-     - ac bench: phase margin 77.3 deg worst, phase B included.
+     - ac bench: phase margin 77.3 deg worst, phase B included (core extracted).
    * - R5
      - Nulling margin at closed-loop gain 10, where the main loop's pole falls inside the nulling
        loop.
      - serious
      - The nulling bench breaks the loop at the nulling output in phase A and in phase B at noise
        gains 1 and 10, and prints the lowest.
-     - nulling bench: 70.5 deg worst (ss_cold, 0.6 V).
+     - nulling bench: 70.2 deg worst (ss_cold, 0.6 V, core extracted).
    * - R6
      - Input-pair headroom at 0 V (ff, 125 C) and 0.6 V (ss, -40 C).
      - serious
@@ -59,7 +60,7 @@ that covers it, or the open item that says it is not covered yet.
      - Auxiliary pairs on pfet_01v8 have no operating point at ss, -40 C.
      - serious
      - All auxiliary pairs on pfet_01v8_lvt; vref_aux from an lvt replica.
-     - offset and settle rows at ss_cold: 30.8 uV, 5.2 cycles.
+     - offset and settle rows at ss_cold: 38.1 uV, 5.2 cycles (core extracted).
    * - R8
      - The residual budget left out the CA error and the phase-change glitch.
      - serious
@@ -73,7 +74,8 @@ that covers it, or the open item that says it is not covered yet.
        range) sets the sequencer's overload latch, which drops phase B and ready at once; the latch
        clears a whole auto-zero cycle after out is back, and ready follows 16 edges later.
      - windup bench, row overload_recovery: out driven to each rail for 3 us inside phase B,
-       3 us across the edge from A to B and 300 us; 2.7 uV at tt and 9.8 uV worst (ff_hot) with
+       3 us across the edge from A to B and 300 us; 8.1 uV at tt and 9.5 uV worst (ss_cold, core
+       extracted) with
        ready high. overload bench, rows overload_low_enter to overload_unbiased.
    * - P1
      - An overload of a few microseconds inside phase B, back before the next edge, escapes a
@@ -83,7 +85,7 @@ that covers it, or the open item that says it is not covered yet.
      - The flag sets the latch asynchronously; only a rising edge clears it, on the third edge
        that finds the flag low, and phase B closes again only at a phase start.
      - windup bench cases 1 and 2 (3 us inside phase B, 3 us across the edge from A to B) at
-       every corner: phase B opens 136 to 257 ns after out leaves its range, and does not close
+       every corner (schematic): phase B opens 136 to 257 ns after out leaves its range, and does not close
        again until 34 to 39 us after out is back.
    * - S2
      - A whole-cycle mean hides offsets that differ between phase A and phase B.
@@ -92,7 +94,7 @@ that covers it, or the open item that says it is not covered yet.
        phase's closing (no edge left out, so glitches count), and the larger is printed. The same
        definition serves the offset, function and settling figures.
      - tests of the measurement code; offset bench prints both phases (phase B is the larger,
-       26.6 uV against 5.2 uV at tt with +20 mV).
+       26.6 uV against 5.2 uV at tt with +20 mV, schematic).
    * - S3
      - At a 26 kHz crossover the nulling loop leaves 20% of the charge that nout carries between
        CA and CB, about 165 uV.
@@ -109,7 +111,7 @@ that covers it, or the open item that says it is not covered yet.
      - Rule stated in the pin table: en low whenever vdd or iref is absent, rising only after both
        have settled.
      - powerup bench, row power_up: vdd and iref ramp from zero with en low, en rises 30 us later;
-       2.7 uV at tt and 9.8 uV worst (ff_hot) after ready. Removing iref with en high is outside
+       8.1 uV at tt and 9.5 uV worst (ss_cold, core extracted) after ready. Removing iref with en high is outside
        the rule and is not simulated.
    * - S5
      - If phi_ra closes the nulling input onto inn in state R, the static phase B bench (phi_b with
