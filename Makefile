@@ -6,9 +6,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout picture test typical signoff crossings clean
+.PHONY: all setup rtl model netlists layout picture test typical signoff crossings records clean
 
-all: rtl netlists layout
+all: rtl model netlists layout
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -22,6 +22,13 @@ rtl: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the real-number model with the sequencer's rtl; benches/model.py builds its own copy in each run
+model: build/telzero_model.vvp
+
+build/telzero_model.vvp: model/telzero_model.sv model/telzero_model_bench.sv rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 layout: build/gds/core.gds
 
@@ -50,3 +57,8 @@ clean:
 
 crossings: all
 	crossings/run
+
+# long settling and drift records from the model alone, with the parameters of the last model
+# run at typical
+records: model
+	python3 benches/model.py records build/signoff/telzero.sim.model/spec/model/tt

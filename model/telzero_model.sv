@@ -1,0 +1,160 @@
+`timescale 1ns/1ps
+
+module telzero_model (
+    input  logic phi_a, phi_b, phi_ra, phi_rb,  // switch controls as the sequencer requests them
+    input  real  vinj,                          // offset injected at the main pair, V
+    output real  vos,                           // inp - inn at the pins, V, at this instant
+    output logic switch_a,                      // phase a switches closed
+    output logic switch_b,                      // phase b switches closed
+    output real  held_a,                        // ca_p - ca_n, V
+    output real  held_b,                        // cb_p - cb_n, V
+    output real  nulling                        // nout - vref_aux, V
+);
+
+    // time step, ns
+    localparam real STEP = 5.0;
+
+    // gains
+    real b_m, b_n, a_n, a_m, noise_gain;
+    // loop time constants, ns
+    real tau_a, tau_b;
+    // holds, F and C; leakage, A
+    real c_a, c_b, c_nout, q_a, q_b, leak_a, leak_b;
+    // systematic offsets, nout's drift over each gap and in state r, V
+    real vos_m, vos_n, drift_a, drift_b, nout_r;
+    // switch timing, ns
+    real gap, open_delay;
+
+    real main_share;
+    real target;
+    realtime a_rise, a_fall, b_rise, b_fall, ra_fall, rb_fall;
+    realtime a_opened, b_opened;
+    logic from_reset;
+
+    function automatic real need(input string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "telzero_model: +%s is missing", name);
+        return value;
+    endfunction
+
+    // request edges
+    initial begin
+        a_rise = -1e12; a_fall = -1e12; b_rise = -1e12; b_fall = -1e12;
+        ra_fall = -1e12; rb_fall = -1e12;
+    end
+    always @(posedge phi_a) a_rise = $realtime;
+    always @(negedge phi_a) a_fall = $realtime;
+    always @(posedge phi_b) b_rise = $realtime;
+    always @(negedge phi_b) b_fall = $realtime;
+    always @(negedge phi_ra) ra_fall = $realtime;
+    always @(negedge phi_rb) rb_fall = $realtime;
+
+    // nout shares its charge with the plus plate that it meets at a phase start
+    function automatic real shared(input real hold, input real hold_c, input real carried);
+        return hold + c_nout / (c_nout + hold_c) * (carried - hold);
+    endfunction
+
+    function automatic real settle(input real value, input real goal, input real tau);
+        return goal + (value - goal) * $exp(-STEP / tau);
+    endfunction
+
+    initial begin
+        b_m = need("b_m");
+        b_n = need("b_n");
+        a_n = need("a_n");
+        a_m = need("a_m");
+        noise_gain = need("noise_gain");
+        tau_a = need("tau_a_us") * 1e3;
+        tau_b = need("tau_b_us") * 1e3;
+        c_a = need("c_a_pf") * 1e-12;
+        c_b = need("c_b_pf") * 1e-12;
+        c_nout = need("c_nout_ff") * 1e-15;
+        q_a = need("q_a_fc") * 1e-15;
+        q_b = need("q_b_fc") * 1e-15;
+        leak_a = need("leak_a_fa") * 1e-15;
+        leak_b = need("leak_b_fa") * 1e-15;
+        vos_m = need("vos_m_uv") * 1e-6;
+        vos_n = need("vos_n_uv") * 1e-6;
+        drift_a = need("drift_a_uv") * 1e-6;
+        drift_b = need("drift_b_uv") * 1e-6;
+        nout_r = need("nout_r_mv") * 1e-3;
+        gap = need("gap_ns");
+        open_delay = need("open_ns");
+        if (tau_a <= 0 || tau_b <= 0 || c_a <= 0 || c_b <= 0 || c_nout < 0 || a_n <= 0 || a_m <= 0)
+            $fatal(1, "telzero_model: a time constant, capacitance or gain is not positive");
+
+        // closed main loop at the bench's noise gain
+        main_share = a_m / (a_m + noise_gain);
+
+        held_a = 0.0;
+        held_b = 0.0;
+        nulling = nout_r;
+        switch_a = 1'b0;
+        switch_b = 1'b0;
+        a_opened = -1e12;
+        b_opened = -1e12;
+        from_reset = 1'b1;
+        vos = main_share * (vos_m - vinj);
+
+        forever begin
+            #(STEP);
+
+            // break before make
+            if (switch_a && !phi_a && $realtime >= a_fall + open_delay) begin
+                switch_a = 1'b0;
+                a_opened = $realtime;
+                held_a = held_a + q_a / c_a;
+            end
+            if (switch_b && !phi_b && $realtime >= b_fall + open_delay) begin
+                switch_b = 1'b0;
+                b_opened = $realtime;
+                held_b = held_b + q_b / c_b;
+            end
+            if (!switch_a && phi_a && !switch_b && $realtime >= a_rise + open_delay
+                    && $realtime >= b_opened + gap) begin
+                switch_a = 1'b1;
+                held_a = shared(held_a, c_a, from_reset ? nulling : nulling + drift_a);
+                from_reset = 1'b0;
+            end
+            if (!switch_b && phi_b && !switch_a && $realtime >= b_rise + open_delay
+                    && $realtime >= a_opened + gap) begin
+                switch_b = 1'b1;
+                held_b = shared(held_b, c_b, from_reset ? nulling : nulling + drift_b);
+                from_reset = 1'b0;
+            end
+
+            // reset switches tie both plates to vref_aux
+            if (phi_ra || $realtime < ra_fall + open_delay)
+                held_a = 0.0;
+            if (phi_rb || $realtime < rb_fall + open_delay)
+                held_b = 0.0;
+
+            // phase a: the nulling amplifier zeroes itself onto ca
+            if (switch_a) begin
+                target = a_n * vos_n / (1.0 + a_n * b_n);
+                held_a = settle(held_a, target, tau_a);
+                nulling = held_a;
+            end else if (!phi_ra)
+                held_a = held_a + leak_a / c_a * STEP * 1e-9;
+
+            // phase b: the nulling amplifier corrects the main amplifier onto cb
+            if (switch_b) begin
+                target = a_n * (main_share * (vos_m - vinj) + vos_n - b_n * held_a)
+                       / (1.0 + a_n * b_m * main_share);
+                held_b = settle(held_b, target, tau_b);
+                nulling = held_b;
+            end else if (!phi_rb)
+                held_b = held_b + leak_b / c_b * STEP * 1e-9;
+
+            // nulling output open in state r
+            if (!switch_a && !switch_b && phi_ra && phi_rb) begin
+                nulling = nout_r;
+                from_reset = 1'b1;
+            end
+
+            vos = main_share * (vos_m - vinj - b_m * held_b);
+        end
+    end
+
+endmodule

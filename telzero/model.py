@@ -1,0 +1,340 @@
+"""Parameters of the real-number model of the nulling loop from block runs, and the comparison of the
+model's offsets with the transistors' over the injected-offset sweep."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, offset
+from .edges import crossings
+from .waves import WaveError, need, read
+
+# the model's plusargs, in the model's units
+NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_pf", "c_b_pf", "c_nout_ff",
+         "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "vos_m_uv", "vos_n_uv", "drift_a_uv", "drift_b_uv",
+         "nout_r_mv", "gap_ns", "open_ns")
+# measured at each sweep point; the rest once a corner
+POINT_NAMES = ("b_m", "a_n", "a_m", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "drift_a_uv",
+               "drift_b_uv", "gap_ns", "open_ns")
+SWEEP_MV = (-20, -10, 0, 10, 20)
+# droop is quoted over one hold, a clock period
+HOLD_S = 10e-6
+
+
+def suffix(millivolts):
+    if millivolts == 0:
+        return ""
+    return f"_{'n' if millivolts < 0 else 'p'}{abs(millivolts):g}"
+
+
+def read_point(path):
+    """{name: value} of an operating point written by wrdata: a header and exactly one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) != 2:
+        raise WaveError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    names = lines[0].split()
+    try:
+        values = [float(word) for word in lines[1].split()]
+    except ValueError:
+        raise WaveError(f"{path}: not a row of numbers") from None
+    if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+        raise WaveError(f"{path}: {len(values)} values under {len(names)} names, or one not finite")
+    return {name.lower(): value for name, value in zip(names, values)}
+
+
+def _low(numerator, denominator, what):
+    """Real part of a ratio of two responses at the lowest frequency, which must be positive."""
+    ratio = complex(np.asarray(numerator)[0] / np.asarray(denominator)[0])
+    if not ratio.real > 0:
+        raise ValueError(f"{what} is {ratio:.4g} at dc: its sign is wrong")
+    return ratio.real
+
+
+def loop_gain(voltage_table, current_table, driving, loaded, probe):
+    """(dc loop gain, crossover in Hz) by double injection at a cut, as the nulling bench measures;
+    a loop with positive dc feedback or none fails."""
+    frequency = need(voltage_table, "frequency")[0].real
+    if not np.array_equal(frequency, need(current_table, "frequency")[0].real):
+        raise ValueError("the two injections differ in frequency")
+    forward, back = need(voltage_table, driving, loaded)
+    current = -need(current_table, probe)[0]
+    gain = loop.double_injection((forward, back), (current, np.ones_like(current)))
+    crossing, _ = loop.margin(frequency, gain)
+    if crossing is None:
+        raise ValueError(f"the loop at {loaded} has positive dc feedback or never crosses unity")
+    return float(gain[0].real), float(crossing)
+
+
+def time_constant_us(crossing_hz):
+    return 1e6 / (2 * math.pi * crossing_hz)
+
+
+def capacitance(table, source):
+    """Capacitance in F seen by a 1 V ac source from the current that it delivers at the first frequency."""
+    frequency = need(table, "frequency")[0].real[0]
+    current = need(table, source)[0][0]
+    # ngspice's current runs into the source's positive node, against the charging current
+    value = -current.imag / (2 * math.pi * frequency)
+    if not value > 0:
+        raise ValueError(f"{source} sees {value:.4g} F")
+    return value
+
+
+def states(run):
+    """Parameters from static phase a, state r and the capacitance runs."""
+    run = Path(run)
+    operating = read_point(run / "states_op.txt")
+    voltage, current = read(run / "phase_a_voltage.txt"), read(run / "phase_a_current.txt")
+    gain, crossing = loop_gain(voltage, current, "v(namp_a)", "v(nout_a)", "i(vza)")
+    held = need(voltage, "v(ca_p_a)")[0] - need(voltage, "v(ca_n_a)")[0]
+    product = _low(need(voltage, "v(namp_a)")[0], -held, "A_N B_N")
+    return {
+        "a_n_b_n": product,
+        "t0_a": gain,
+        "fc_a_khz": crossing / 1e3,
+        "tau_a_us": time_constant_us(crossing),
+        "held_a_uv": (operating["v(ca_p_a)"] - operating["v(ca_n_a)"]) * 1e6,
+        "vos_raw_uv": (operating["v(inpr)"] - operating["v(innr)"]) * 1e6,
+        "nout_r_mv": (operating["v(nout_r)"] - operating["v(vref_aux_r)"]) * 1e3,
+        "c_nout_ff": capacitance(read(run / "capacitance_nout.txt"), "i(vnout)") * 1e15,
+        "c_a_pf": capacitance(read(run / "capacitance_ca.txt"), "i(vca_p)") * 1e12,
+        "c_b_pf": capacitance(read(run / "capacitance_cb.txt"), "i(vcb_p)") * 1e12,
+    }
+
+
+def point(run, noise_gain):
+    """Parameters of a static phase b at one injection: the nulling gain and the phase-b loop from the
+    cut nout, the main gain and B_M from the instance whose loops are open at low frequency."""
+    run = Path(run)
+    operating = read_point(run / "point_op.txt")
+    voltage, current = read(run / "point_voltage.txt"), read(run / "point_current.txt")
+    gain, crossing = loop_gain(voltage, current, "v(namp_b)", "v(nout_b)", "i(vzb)")
+    difference = need(voltage, "v(inpb)")[0] - need(voltage, "v(innb)")[0]
+    main, auxiliary = read(run / "point_main.txt"), read(run / "point_auxiliary.txt")
+    main_gain = _low(need(main, "v(outm)")[0], -need(main, "v(innm)")[0], "A_M")
+    held = need(auxiliary, "v(cb_p_m)")[0] - need(auxiliary, "v(cb_n_m)")[0]
+    return {
+        "a_n": _low(need(voltage, "v(namp_b)")[0], difference, "A_N"),
+        "a_m": main_gain,
+        "b_m": _low(need(auxiliary, "v(outm)")[0], held, "A_M B_M") / main_gain,
+        "t0_b": gain,
+        "fc_b_khz": crossing / 1e3,
+        "tau_b_us": time_constant_us(crossing),
+        "held_b_mv": (operating["v(cb_p_b)"] - operating["v(cb_n_b)"]) * 1e3,
+        "nout_b_mv": (operating["v(nout_b)"] - operating["v(vref_aux_b)"]) * 1e3,
+    }
+
+
+def _one(times, near, what, tolerance=2e-6):
+    """The one crossing within tolerance of near."""
+    close = times[np.abs(times - near) < tolerance]
+    if len(close) != 1:
+        raise ValueError(f"{len(close)} {what} near {near * 1e6:g} us, expected one")
+    return float(close[0])
+
+
+def phase_change(path, vdd, shared, changes_us):
+    """Switch charge, droop, nout's drift over each gap and the switch timing from a run that leaves a
+    static phase b at changes_us[0], then changes to b and back to a at the next two instants."""
+    table = read(path)
+    time, request_a, request_b, switch_a, switch_b, nout, reference, ca_p, ca_n, cb_p, cb_n = need(
+        table, "time", "v(phi_a)", "v(phi_b)", "v(xamp.sa)", "v(xamp.sb)", "v(xamp.nout)", "v(xamp.vref_aux)",
+        "v(xamp.ca_p)", "v(xamp.ca_n)", "v(xamp.cb_p)", "v(xamp.cb_n)")
+    first, second, third = (moment * 1e-6 for moment in changes_us)
+    level = vdd / 2
+    held_a, held_b, carried = ca_p - ca_n, cb_p - cb_n, nout - reference
+
+    def at(series, moment):
+        if not time[0] <= moment <= time[-1]:
+            raise ValueError(f"{moment * 1e6:g} us lies outside the run")
+        return float(np.interp(moment, time, series))
+
+    a_opens = _one(crossings(time, switch_a, level, rising=False), second, "openings of phase a")
+    b_opens = _one(crossings(time, switch_b, level, rising=False), third, "openings of phase b")
+    b_held = _one(crossings(time, switch_b, level, rising=False), first, "openings of phase b")
+    a_closes = _one(crossings(time, switch_a, level, rising=True), third, "closings of phase a")
+    b_closes = _one(crossings(time, switch_b, level, rising=True), second, "closings of phase b")
+    a_starts = _one(crossings(time, switch_a, 0.1 * vdd, rising=True), third, "starts of phase a")
+    b_starts = _one(crossings(time, switch_b, 0.1 * vdd, rising=True), second, "starts of phase b")
+    a_requested = _one(crossings(time, request_a, level, rising=False), second, "falls of phi_a")
+    b_requested = _one(crossings(time, request_b, level, rising=False), third, "falls of phi_b")
+
+    # the loop still tracks 5 ns before the request falls; 300 ns after the opening the other
+    # phase has started and nout has moved, so its coupling through the open switch is included
+    before, after = 5e-9, 300e-9
+    c_a, c_b = shared["c_a_pf"] * 1e-12, shared["c_b_pf"] * 1e-12
+    step_a = at(held_a, a_opens + after) - at(held_a, second - before)
+    step_b = at(held_b, b_opens + after) - at(held_b, third - before)
+    droop_a = (at(held_a, third - before) - at(held_a, a_opens + after)) / (third - before - a_opens - after)
+    droop_b = (at(held_b, second - before) - at(held_b, b_held + after)) / (second - before - b_held - after)
+    return {
+        "q_a_fc": step_a * c_a * 1e15,
+        "q_b_fc": step_b * c_b * 1e15,
+        "leak_a_fa": droop_a * c_a * 1e15,
+        "leak_b_fa": droop_b * c_b * 1e15,
+        "drift_b_uv": (at(carried, b_starts - 1e-9) - at(carried, second - before)) * 1e6,
+        "drift_a_uv": (at(carried, a_starts - 1e-9) - at(carried, third - before)) * 1e6,
+        "gap_ns": ((b_closes - a_opens) + (a_closes - b_opens)) / 2 * 1e9,
+        "open_ns": ((a_opens - a_requested) + (b_opens - b_requested)) / 2 * 1e9,
+        "share_b_uv": (at(held_b, b_closes + 20e-9) - at(held_b, second - before)) * 1e6,
+    }
+
+
+def assemble(shared, points, noise_gain):
+    """{millivolts: the model's parameters at that sweep point}. The nulling gain of the 0 mV point
+    turns the phase-a products into B_N and the nulling amplifier's own offset."""
+    if 0 not in points:
+        raise ValueError("the sweep has no 0 mV point")
+    a_n = points[0]["a_n"]
+    b_n = shared["a_n_b_n"] / a_n
+    common = {
+        "b_n": b_n,
+        "noise_gain": noise_gain,
+        "tau_a_us": shared["tau_a_us"],
+        "c_a_pf": shared["c_a_pf"],
+        "c_b_pf": shared["c_b_pf"],
+        "c_nout_ff": shared["c_nout_ff"],
+        # static phase a holds A_N Vos_N / (1 + A_N B_N) on ca
+        "vos_n_uv": shared["held_a_uv"] * (1 + shared["a_n_b_n"]) / a_n,
+        "nout_r_mv": shared["nout_r_mv"],
+    }
+    parameters = {}
+    for millivolts, found in points.items():
+        share = found["a_m"] / (found["a_m"] + noise_gain)
+        parameters[millivolts] = common | {name: found[name] for name in POINT_NAMES} | {
+            "vos_m_uv": shared["vos_raw_uv"] / share}
+    return parameters
+
+
+def plusargs(parameters):
+    missing = [name for name in NAMES if name not in parameters]
+    if missing:
+        raise ValueError(f"the model lacks {', '.join(missing)}")
+    return {name: float(parameters[name]) for name in NAMES}
+
+
+def write_parameters(path, parameters):
+    """name = value, the 0 mV point under plain names and the others with the point as a suffix."""
+    lines = ["# model parameters from the block runs of this corner (written by benches/model.py)"]
+    for name in NAMES:
+        if name not in POINT_NAMES:
+            lines.append(f"{name} = {parameters[0][name]:.9g}")
+    for millivolts in sorted(parameters):
+        for name in POINT_NAMES:
+            lines.append(f"{name}{suffix(millivolts)} = {parameters[millivolts][name]:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path, sweep=SWEEP_MV):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(path.read_text().split("\n"), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            found[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not name = value") from None
+        if not equals:
+            raise ValueError(f"{path}:{number}: not name = value")
+    parameters = {}
+    for millivolts in sweep:
+        chosen = {}
+        for name in NAMES:
+            key = name + suffix(millivolts) if name in POINT_NAMES else name
+            if key not in found:
+                raise ValueError(f"{path}: no {key}")
+            chosen[name] = found[key]
+        parameters[millivolts] = chosen
+    return parameters
+
+
+def final_offsets(table, segments, difference, phase_a, phase_b, level):
+    """{(millivolts, phase): final offset in V} for each (millivolts, start, stop) segment of a run,
+    by the offset bench's windows and last four auto-zero cycles."""
+    time, value, control_a, control_b = need(table, "time", difference, phase_a, phase_b)
+    found = {}
+    for millivolts, start, stop in segments:
+        windows = offset.measure(time, value, offset.phase_windows(time, control_a, control_b, level, start, stop))
+        for phase, mean in offset.final(windows).items():
+            found[(millivolts, phase)] = mean
+    return found
+
+
+def residual(measured, modelled):
+    """The largest |model - transistors| over every point and phase; both must hold the same points."""
+    if not measured or set(measured) != set(modelled):
+        raise ValueError(f"the model has points {sorted(modelled)}, the transistors {sorted(measured)}")
+    return max(abs(modelled[key] - measured[key]) for key in measured)
+
+
+def write_sweep(path, measured, modelled):
+    lines = ["injected_mv,phase,transistor_uv,model_uv"]
+    for millivolts, phase in sorted(measured):
+        lines.append(f"{millivolts:g},{phase},{measured[(millivolts, phase)] * 1e6:.4f},"
+                     f"{modelled[(millivolts, phase)] * 1e6:.4f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def decibels(value):
+    return 20 * math.log10(value)
+
+
+def figures(parameters, measured, modelled):
+    """Figures to print: each parameter under its own name (the 0 mV point plain, the others with a
+    suffix), gains in dB, droop over one hold, and the offsets of both."""
+    found = {}
+    for millivolts, chosen in sorted(parameters.items()):
+        tail = suffix(millivolts)
+        for name in POINT_NAMES if tail else NAMES:
+            if name in ("a_n", "a_m"):
+                found[f"{name}_db{tail}"] = decibels(chosen[name])
+            elif name in ("leak_a_fa", "leak_b_fa"):
+                hold = "a" if name == "leak_a_fa" else "b"
+                capacity = chosen[f"c_{hold}_pf"] * 1e-12
+                found[f"droop_{hold}_uv{tail}"] = chosen[name] * 1e-15 / capacity * HOLD_S * 1e6
+                found[f"{name}{tail}"] = chosen[name]
+            else:
+                found[f"{name}{tail}"] = chosen[name]
+    for (millivolts, phase), value in sorted(measured.items()):
+        name = suffix(millivolts) or "_0"
+        found[f"transistor{name}_{phase.lower()}_uv"] = value * 1e6
+        found[f"model{name}_{phase.lower()}_uv"] = modelled[(millivolts, phase)] * 1e6
+    return found
+
+
+def cycle_offsets(table, start):
+    """[(cycle, phase a mean, phase b mean) in uV] for each whole auto-zero cycle after start."""
+    time, value, control_a, control_b = need(table, "time", "vos", "switch_a", "switch_b")
+    windows = offset.measure(time, value, offset.phase_windows(time, control_a, control_b, 0.5, start))
+    cycles = []
+    for first, second in zip(windows, windows[1:]):
+        if first.phase == "A" and second.phase == "B":
+            cycles.append((len(cycles) + 1, first.mean * 1e6, second.mean * 1e6))
+    if not cycles:
+        raise ValueError("no whole auto-zero cycle after enable")
+    return cycles
+
+
+def drift(table, start, span, step=10e-6):
+    """[(time from start in us, offset in uV)] every step over span after the clock stopped."""
+    time, value = need(table, "time", "vos")
+    if time[-1] < start + span:
+        raise ValueError(f"the run ends {(start + span - time[-1]) * 1e6:g} us short of the record")
+    moments = start + np.arange(0, span + step / 2, step)
+    return [(float((moment - start) * 1e6), float(np.interp(moment, time, value) * 1e6)) for moment in moments]
+
+
+def write_records(folder, settling, drifting):
+    note = "# from the real-number model of the nulling loop, not from transistors"
+    Path(folder, "model_settling.csv").write_text("\n".join(
+        [note, "cycle,phase_a_uv,phase_b_uv"] + [f"{cycle},{a:.4f},{b:.4f}" for cycle, a, b in settling]) + "\n")
+    Path(folder, "model_drift.csv").write_text("\n".join(
+        [note, "time_us,offset_uv"] + [f"{moment:.3f},{value:.4f}" for moment, value in drifting]) + "\n")

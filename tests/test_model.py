@@ -1,0 +1,257 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from telzero import model
+from telzero.waves import WaveError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+FREQUENCY = np.logspace(-2, 8, 201)
+
+
+def injection_tables(gain, source=1e6, load=1e9):
+    """Voltage and current tables of a double injection at a cut whose driving side has the source
+    impedance and whose loaded side the load impedance, for the loop gain given."""
+    tv = gain * (1 + source / load) + source / load
+    ti = gain * (1 + load / source) + load / source
+    loaded = 1 / (1 + tv)
+    voltage = {"frequency": FREQUENCY.astype(complex), "v(namp)": loaded - 1, "v(ncore)": loaded}
+    # the probe current runs from the core side to the amplifier side, against the loop
+    current = {"frequency": FREQUENCY.astype(complex), "i(vz)": ti / (1 + ti)}
+    return voltage, current
+
+
+def single_pole(dc, pole):
+    return dc / (1 + 1j * FREQUENCY / pole)
+
+
+def test_operating_point_known_values():
+    found = model.read_point(CASES / "model_point_op.txt")
+    assert found["v(inpb)"] - found["v(innb)"] == pytest.approx(15e-6)
+    assert found["v(nout_b)"] - found["v(vref_aux_b)"] == pytest.approx(-83e-3)
+
+
+@pytest.mark.parametrize("name", ["model_point_garbled.txt", "no_such_table.txt"])
+def test_operating_point_garbled_or_missing_fails(name):
+    with pytest.raises(WaveError):
+        model.read_point(CASES / name)
+
+
+def test_loop_time_constant_known_answer():
+    # 3000 at dc with a pole at 20 Hz crosses near 60 kHz, a 2.65 us time constant
+    voltage, current = injection_tables(single_pole(3000, 20.0))
+    dc, crossing = model.loop_gain(voltage, current, "v(namp)", "v(ncore)", "i(vz)")
+    assert dc == pytest.approx(3000, rel=1e-3)
+    assert crossing == pytest.approx(60e3, rel=0.01)
+    assert model.time_constant_us(crossing) == pytest.approx(2.653, rel=0.01)
+
+
+def test_twice_the_gain_halves_the_time_constant():
+    tau = []
+    for dc in (1500, 3000):
+        voltage, current = injection_tables(single_pole(dc, 20.0))
+        tau.append(model.time_constant_us(model.loop_gain(voltage, current, "v(namp)", "v(ncore)", "i(vz)")[1]))
+    assert tau[0] / tau[1] == pytest.approx(2.0, rel=0.02)
+
+
+def test_positive_feedback_fails():
+    voltage, current = injection_tables(single_pole(-3000, 20.0))
+    with pytest.raises(ValueError):
+        model.loop_gain(voltage, current, "v(namp)", "v(ncore)", "i(vz)")
+
+
+def test_capacitance_known_answer_and_sign():
+    frequency = np.array([1e6, 1e7], dtype=complex)
+    # 17 fF driven by 1 V: the source delivers +j w C, which ngspice reports with the other sign
+    table = {"frequency": frequency, "i(v)": -1j * 2 * math.pi * frequency.real * 17e-15}
+    assert model.capacitance(table, "i(v)") == pytest.approx(17e-15)
+    table["i(v)"] = -table["i(v)"]
+    with pytest.raises(ValueError):
+        model.capacitance(table, "i(v)")
+
+
+def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e-3, carried_a=9e-3):
+    """A phase-change run as the bench writes it: phase b until 1 us, a until 11 us, b until 21 us,
+    then a. Each switch opens 1 ns after its request falls, the other closes 40 ns later. ca steps
+    by step_a at its opening, cb by step_b; cb droops at slope_b V/s while held; nout moves by
+    carried_b over the gap before b and by carried_a over the gap before a."""
+    time = np.arange(0, 24e-6, 1e-9)
+
+    def control(edges, start_high):
+        level = np.full_like(time, vdd if start_high else 0.0)
+        high = start_high
+        for edge in edges:
+            high = not high
+            level[time >= edge] = vdd if high else 0.0
+        return level
+
+    request_a = control([1e-6, 11e-6, 21e-6], False)
+    request_b = control([1e-6, 11e-6, 21e-6], True)
+    switch_a = control([1.041e-6, 11.001e-6, 21.041e-6], False)
+    switch_b = control([1.001e-6, 11.041e-6, 21.001e-6], True)
+    held_a = np.where(time >= 11.001e-6, 30e-6 + step_a, 30e-6)
+    held_b = np.where(time >= 1.001e-6, -50e-6 + slope_b * (time - 1.001e-6), -50e-6)
+    held_b = np.where(time >= 11.041e-6, -40e-6, held_b)
+    held_b = np.where(time >= 21.001e-6, -40e-6 + step_b, held_b)
+    nout = np.where(time >= 11.001e-6, 30e-6 + carried_b, 30e-6)
+    nout = np.where(time >= 11.041e-6, -40e-6, nout)
+    nout = np.where(time >= 21.001e-6, -40e-6 + carried_a, nout)
+    nout = np.where(time >= 21.041e-6, 30e-6, nout)
+    reference = np.full_like(time, 0.9)
+    return {"time": time, "v(phi_a)": request_a, "v(phi_b)": request_b, "v(xamp.sa)": switch_a,
+            "v(xamp.sb)": switch_b, "v(xamp.nout)": reference + nout, "v(xamp.vref_aux)": reference,
+            "v(xamp.ca_p)": reference + held_a, "v(xamp.ca_n)": reference, "v(xamp.cb_p)": reference + held_b,
+            "v(xamp.cb_n)": reference}
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    return path
+
+
+def test_phase_change_known_steps(tmp_path):
+    path = write_table(tmp_path / "change.txt", change_table())
+    found = model.phase_change(path, 1.8, {"c_a_pf": 4.0, "c_b_pf": 2.0}, (1.0, 11.0, 21.0))
+    assert found["q_a_fc"] == pytest.approx(10e-6 * 4e-12 * 1e15, rel=1e-3)
+    assert found["q_b_fc"] == pytest.approx(-2e-6 * 2e-12 * 1e15, rel=1e-3)
+    assert found["leak_b_fa"] == pytest.approx(0.25 * 2e-12 * 1e15, rel=1e-3)
+    assert found["leak_a_fa"] == pytest.approx(0.0, abs=1e-6)
+    assert found["drift_b_uv"] == pytest.approx(5000, rel=1e-3)
+    assert found["drift_a_uv"] == pytest.approx(9000, rel=1e-3)
+    assert found["gap_ns"] == pytest.approx(40, abs=0.5)
+    assert found["open_ns"] == pytest.approx(1, abs=0.5)
+
+
+def test_phase_change_swapped_steps_swap(tmp_path):
+    path = write_table(tmp_path / "change.txt", change_table(step_a=-2e-6, step_b=10e-6))
+    found = model.phase_change(path, 1.8, {"c_a_pf": 4.0, "c_b_pf": 4.0}, (1.0, 11.0, 21.0))
+    assert found["q_a_fc"] == pytest.approx(-8e-3, rel=1e-3)
+    assert found["q_b_fc"] == pytest.approx(40e-3, rel=1e-3)
+
+
+def test_phase_change_missing_edge_fails(tmp_path):
+    table = change_table()
+    table["v(xamp.sb)"] = np.where(table["time"] > 20e-6, 1.8, table["v(xamp.sb)"])
+    with pytest.raises(ValueError):
+        model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, {"c_a_pf": 4.0, "c_b_pf": 4.0},
+                           (1.0, 11.0, 21.0))
+
+
+def test_assemble_known_answer():
+    shared = {"a_n_b_n": 4000.0, "tau_a_us": 1.6, "c_a_pf": 4.0, "c_b_pf": 4.0, "c_nout_ff": 17.0,
+              "held_a_uv": -40.0, "vos_raw_uv": -28.0, "nout_r_mv": -170.0}
+    point = {name: 1.0 for name in model.POINT_NAMES} | {"a_n": 10000.0, "a_m": 1e5}
+    parameters = model.assemble(shared, {0: point}, 2.0)[0]
+    assert parameters["b_n"] == pytest.approx(0.4)
+    # A_N Vos_N / (1 + A_N B_N) = -40 uV
+    assert parameters["vos_n_uv"] == pytest.approx(-40 * 4001 / 10000)
+    assert parameters["vos_m_uv"] == pytest.approx(-28 * (1e5 + 2) / 1e5)
+
+
+def test_parameters_round_trip(tmp_path):
+    parameters = model.read_parameters(CASES / "model_params.txt")
+    assert parameters[20]["b_m"] == pytest.approx(0.275)
+    assert parameters[-20]["b_m"] == pytest.approx(0.225)
+    assert parameters[0]["b_n"] == parameters[20]["b_n"] == pytest.approx(0.39)
+    model.write_parameters(tmp_path / "again.txt", parameters)
+    assert model.read_parameters(tmp_path / "again.txt") == parameters
+
+
+@pytest.mark.parametrize("name", ["model_params_short.txt", "no_such_params.txt"])
+def test_parameters_missing_fail(name):
+    with pytest.raises(ValueError):
+        model.read_parameters(CASES / name)
+
+
+def test_parameters_garbled_line_fails(tmp_path):
+    text = (CASES / "model_params.txt").read_text().replace("b_n = 0.39", "b_n = 0.3x9")
+    (tmp_path / "params.txt").write_text(text)
+    with pytest.raises(ValueError):
+        model.read_parameters(tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("model_a, model_b", [(12e-6, 3e-6), (3e-6, 12e-6)])
+def test_residual_is_the_worst_in_either_phase(model_a, model_b):
+    measured = {(20, "A"): 5e-6, (20, "B"): 5e-6, (-20, "A"): -1e-6, (-20, "B"): -1e-6}
+    modelled = {(20, "A"): model_a, (20, "B"): model_b, (-20, "A"): -1e-6, (-20, "B"): -1e-6}
+    assert model.residual(measured, modelled) == pytest.approx(7e-6)
+    assert model.residual(modelled, measured) == pytest.approx(7e-6)
+
+
+def test_residual_counts_sign():
+    assert model.residual({(10, "B"): 20e-6}, {(10, "B"): -20e-6}) == pytest.approx(40e-6)
+
+
+def test_residual_missing_point_fails():
+    with pytest.raises(ValueError):
+        model.residual({(10, "A"): 1e-6, (10, "B"): 1e-6}, {(10, "A"): 1e-6})
+
+
+# the model itself, in Icarus
+
+def run_model(tmp_path, injected_mv, **changes):
+    vvp = tmp_path / "model.vvp"
+    if not vvp.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
+                        str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+    parameters = {"b_m": 0.25, "b_n": 0.4, "a_n": 1e4, "a_m": 1e9, "noise_gain": 2, "tau_a_us": 1.6,
+                  "tau_b_us": 2.5, "c_a_pf": 4, "c_b_pf": 4, "c_nout_ff": 0, "q_a_fc": 0, "q_b_fc": 0,
+                  "leak_a_fa": 0, "leak_b_fa": 0, "vos_m_uv": 0, "vos_n_uv": 0, "drift_a_uv": 0,
+                  "drift_b_uv": 0, "nout_r_mv": 0, "gap_ns": 40, "open_ns": 1} | changes
+    table = tmp_path / f"run{injected_mv}.txt"
+    subprocess.run(["vvp", "-n", str(vvp), f"+injected_mv={injected_mv}", "+enable_us=43", "+stop_us=303",
+                    "+sample_ns=10", f"+table={table}", *[f"+{key}={value}" for key, value in parameters.items()]],
+                   check=True, capture_output=True)
+    from telzero.waves import read
+    found = model.final_offsets(read(table), [(injected_mv, 43e-6, 303e-6)], "vos", "switch_a", "switch_b", 0.5)
+    return found[(injected_mv, "A")], found[(injected_mv, "B")]
+
+
+def test_model_gain_term_known_answer(tmp_path):
+    # with no charge effects both phases settle at -Vinj / (1 + A_N B_M)
+    phase_a, phase_b = run_model(tmp_path, 20)
+    assert phase_a == pytest.approx(-20e-3 / 2501, rel=0.01)
+    assert phase_b == pytest.approx(-20e-3 / 2501, rel=0.01)
+    phase_a, phase_b = run_model(tmp_path, -10)
+    assert phase_b == pytest.approx(10e-3 / 2501, rel=0.01)
+
+
+def test_model_charge_sharing_known_answer(tmp_path):
+    # nout brings ca's 0 V onto cb at -80 mV: cb moves by 80 mV * 17/(17 + 4000) and decays with
+    # 2.5 us, so phase b's mean is 20 mV * 17/4017 * 2.5/10 * (1 - exp(-10/2.5)) lower
+    plain = run_model(tmp_path, 20)
+    shared = run_model(tmp_path, 20, c_nout_ff=17)
+    kick = 20e-3 * 17 / 4017
+    assert plain[1] - shared[1] == pytest.approx(kick * 2.5 / 10 * (1 - math.exp(-10 / 2.5)), rel=0.05)
+    # phase a keeps what is left of it after the 9.96 us that cb tracks, and both phases see
+    # B_N times what is left on ca of the -80 mV that nout brings there at each phase a start
+    left = kick * math.exp(-9.96 / 2.5) + 0.4 * 80e-3 * 17 / 4017 * math.exp(-9.96 / 1.6)
+    assert plain[0] - shared[0] == pytest.approx(left, rel=0.05)
+
+
+def test_model_switch_charge_reaches_each_phase(tmp_path):
+    plain = run_model(tmp_path, 0)
+    # 0.04 fC on 4 pF is 10 uV on cb: phase a sees -B_M of it
+    charged = run_model(tmp_path, 0, q_b_fc=0.04)
+    assert charged[0] - plain[0] == pytest.approx(-2.5e-6, rel=0.02)
+    # phase b removes it with its time constant
+    assert charged[1] - plain[1] == pytest.approx(-2.5e-6 * 2.5 / 10 * (1 - math.exp(-10 / 2.5)), rel=0.05)
+    # 10 uV on ca moves the nulling amplifier by B_N of it, which phase b passes to the input
+    charged = run_model(tmp_path, 0, q_a_fc=0.04)
+    assert charged[1] - plain[1] == pytest.approx(4e-6, rel=0.02)
+
+
+def test_model_missing_parameter_fails(tmp_path):
+    vvp = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
+                    str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(vvp), "+injected_mv=0", "+enable_us=43", "+stop_us=50",
+                             "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", "+b_m=0.25"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "is missing" in result.stdout + result.stderr
