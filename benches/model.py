@@ -23,9 +23,10 @@ FIRST_US = 303.0
 STEP_US = 180.0
 SWEEP_RUNS = {"negative": (-20, -10, 0), "positive": (20, 10)}
 NOISE_GAIN = 2.0
-# phase-change run: static phase b until 1 us, then a, b, a
-CHANGES_US = (1.0, 11.0, 21.0)
-CHANGE_STOP_US = 24.0
+# phase-change run: static phase b until 1 us, then a and b in turn; the holds take three cycles to
+# reach their steady pattern, so the last three changes are measured
+CHANGES_US = (1.0, 11.0, 21.0, 31.0, 41.0, 51.0, 61.0)
+CHANGE_STOP_US = 64.0
 
 MODEL_SOURCES = ("model/telzero_model.sv", "model/telzero_model_bench.sv", "rtl/sequencer.sv")
 SAMPLE_NS = 10
@@ -221,18 +222,19 @@ def control_source(name, levels, vdd_expression="{vdd}"):
 
 
 def change_deck(header, netlist, injected_mv):
-    """One change of each kind from a static phase b at this injection: b to a, a to b, b to a, with
-    the controls as the sequencer requests them (each phase's request falls as the next one rises)."""
-    first, second, third = CHANGES_US
+    """Phase changes from a static phase b at this injection, a and b in turn, with the controls as
+    the sequencer requests them (each phase's request falls as the next one rises)."""
+    phase_a = [(0, False)] + [(moment, number % 2 == 0) for number, moment in enumerate(CHANGES_US)]
+    phase_b = [(0, True)] + [(moment, number % 2 == 1) for number, moment in enumerate(CHANGES_US)]
     return f"""telzero model: phase changes, {injected_mv:g} mV injected
 
 {supplies(header, netlist)}
 .include {ROOT / "design/telzero_amp.spice"}
 {surroundings("", injected_mv)}
 xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
-{control_source("phi_a", [(0, False), (first, True), (second, False), (third, True)])}
-{control_source("phi_b", [(0, True), (first, False), (second, True), (third, False)])}
-{control_source("phi_ra", [(0, True), (first, False)])}
+{control_source("phi_a", phase_a)}
+{control_source("phi_b", phase_b)}
+{control_source("phi_ra", [(0, True), (CHANGES_US[0], False)])}
 {control_source("phi_rb", [(0, False)])}
 
 .control
@@ -384,8 +386,8 @@ def analyse(folder, runs, vdd):
     points = {}
     for millivolts in SWEEP_MV:
         name = point_name(millivolts)
-        found = model.point(runs[f"point_{name}"], NOISE_GAIN)
-        found |= model.phase_change(runs[f"change_{name}"] / "change.txt", vdd, shared, CHANGES_US)
+        found = model.point(runs[f"point_{name}"], NOISE_GAIN) | {"noise_gain": NOISE_GAIN}
+        found |= model.phase_change(runs[f"change_{name}"] / "change.txt", vdd, shared, CHANGES_US[-3:], found)
         points[millivolts] = found
     parameters = model.assemble(shared, points, NOISE_GAIN)
 
@@ -417,11 +419,13 @@ def records(folder):
     chosen = parameters[20]
     build_model(folder)
     cycles = 50
-    stop_us = ENABLE_US + 20 * (cycles + 1)
+    stop_us = ENABLE_US + 20 * (cycles + 3)
     table = icarus(folder, "model_settling", chosen, 20, stop_us)
     settling = model.cycle_offsets(table, ENABLE_US * 1e-6)[:cycles]
-    # the clock stops high in the 21st phase a after enable
-    halt_us = ENABLE_US + 2 + 20 * 20 + 5
+    if len(settling) < cycles:
+        raise BenchError(f"only {len(settling)} auto-zero cycles in the settling record")
+    # the clock stops 1 us into the 21st phase a after enable, so cb is held from then on
+    halt_us = model.phase_starts(table, "A", ENABLE_US * 1e-6)[20] * 1e6 + 1
     table = icarus(folder, "model_drift", chosen, 20, halt_us + 1000, clock_stop_us=halt_us)
     drift = model.drift(table, halt_us * 1e-6, 1e-3)
     model.write_records(folder, settling, drift)

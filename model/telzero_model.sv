@@ -11,8 +11,9 @@ module telzero_model (
     output real  nulling                        // nout - vref_aux, V
 );
 
-    // time step, ns
+    // time step and the length of the glitch pulse at a phase start, ns
     localparam real STEP = 5.0;
+    localparam real GLITCH = 500.0;
 
     // gains
     real b_m, b_n, a_n, a_m, noise_gain;
@@ -24,11 +25,14 @@ module telzero_model (
     real vos_m, vos_n, drift_a, drift_b, nout_r;
     // switch timing, ns
     real gap, open_delay;
+    // kick onto cb at a phase-b start, V; the main loop's glitches at the switch edges, V s
+    real kick_b, start_a, start_b, gap_a, gap_b;
 
     real main_share;
     real target;
     realtime a_rise, a_fall, b_rise, b_fall, ra_fall, rb_fall;
-    realtime a_opened, b_opened;
+    realtime a_opened, b_opened, glitch_end;
+    real glitch;
     logic from_reset;
 
     function automatic real need(input string name);
@@ -81,6 +85,11 @@ module telzero_model (
         nout_r = need("nout_r_mv") * 1e-3;
         gap = need("gap_ns");
         open_delay = need("open_ns");
+        kick_b = need("kick_b_uv") * 1e-6;
+        start_a = need("start_a_pvs") * 1e-12;
+        start_b = need("start_b_pvs") * 1e-12;
+        gap_a = need("gap_a_pvs") * 1e-12;
+        gap_b = need("gap_b_pvs") * 1e-12;
         if (tau_a <= 0 || tau_b <= 0 || c_a <= 0 || c_b <= 0 || c_nout < 0 || a_n <= 0 || a_m <= 0)
             $fatal(1, "telzero_model: a time constant, capacitance or gain is not positive");
 
@@ -95,6 +104,8 @@ module telzero_model (
         a_opened = -1e12;
         b_opened = -1e12;
         from_reset = 1'b1;
+        glitch = 0.0;
+        glitch_end = 0;
         vos = main_share * (vos_m - vinj);
 
         forever begin
@@ -116,12 +127,17 @@ module telzero_model (
                 switch_a = 1'b1;
                 held_a = shared(held_a, c_a, from_reset ? nulling : nulling + drift_a);
                 from_reset = 1'b0;
+                // the gap that ends this phase's window has its glitch here, so the window keeps it
+                glitch = (start_a + gap_a) / (GLITCH * 1e-9);
+                glitch_end = $realtime + GLITCH;
             end
             if (!switch_b && phi_b && !switch_a && $realtime >= b_rise + open_delay
                     && $realtime >= a_opened + gap) begin
                 switch_b = 1'b1;
-                held_b = shared(held_b, c_b, from_reset ? nulling : nulling + drift_b);
+                held_b = shared(held_b, c_b, from_reset ? nulling : nulling + drift_b) + kick_b;
                 from_reset = 1'b0;
+                glitch = (start_b + gap_b) / (GLITCH * 1e-9);
+                glitch_end = $realtime + GLITCH;
             end
 
             // reset switches tie both plates to vref_aux
@@ -153,7 +169,7 @@ module telzero_model (
                 from_reset = 1'b1;
             end
 
-            vos = main_share * (vos_m - vinj - b_m * held_b);
+            vos = main_share * (vos_m - vinj - b_m * held_b) + ($realtime < glitch_end ? glitch : 0.0);
         end
     end
 

@@ -13,10 +13,13 @@ from .waves import WaveError, need, read
 # the model's plusargs, in the model's units
 NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_pf", "c_b_pf", "c_nout_ff",
          "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "vos_m_uv", "vos_n_uv", "drift_a_uv", "drift_b_uv",
-         "nout_r_mv", "gap_ns", "open_ns")
+         "nout_r_mv", "gap_ns", "open_ns", "kick_b_uv", "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
 # measured at each sweep point; the rest once a corner
 POINT_NAMES = ("b_m", "a_n", "a_m", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "drift_a_uv",
-               "drift_b_uv", "gap_ns", "open_ns")
+               "drift_b_uv", "gap_ns", "open_ns", "kick_b_uv", "start_a_pvs", "start_b_pvs", "gap_a_pvs",
+               "gap_b_pvs")
+# the main loop's recovery from the switch edges is over within this of a phase start
+RECOVERY_S = 1e-6
 SWEEP_MV = (-20, -10, 0, 10, 20)
 # droop is quoted over one hold, a clock period
 HOLD_S = 10e-6
@@ -137,16 +140,18 @@ def _one(times, near, what, tolerance=2e-6):
     return float(close[0])
 
 
-def phase_change(path, vdd, shared, changes_us):
-    """Switch charge, droop, nout's drift over each gap and the switch timing from a run that leaves a
-    static phase b at changes_us[0], then changes to b and back to a at the next two instants."""
+def phase_change(path, vdd, shared, changes_us, found):
+    """Switch charge, droop, nout's drift over each gap, the kick onto cb at a phase-b start, the
+    areas of the main loop's glitches at the switch edges, and the switch timing, from a run that
+    changes from b to a at changes_us[0], to b at changes_us[1] and back to a at changes_us[2].
+    found holds this point's b_m, a_m, tau_b_us and noise_gain."""
     table = read(path)
-    time, request_a, request_b, switch_a, switch_b, nout, reference, ca_p, ca_n, cb_p, cb_n = need(
-        table, "time", "v(phi_a)", "v(phi_b)", "v(xamp.sa)", "v(xamp.sb)", "v(xamp.nout)", "v(xamp.vref_aux)",
-        "v(xamp.ca_p)", "v(xamp.ca_n)", "v(xamp.cb_p)", "v(xamp.cb_n)")
+    time, inp, inn, request_a, request_b, switch_a, switch_b, nout, reference, ca_p, ca_n, cb_p, cb_n = need(
+        table, "time", "v(inp)", "v(inn)", "v(phi_a)", "v(phi_b)", "v(xamp.sa)", "v(xamp.sb)", "v(xamp.nout)",
+        "v(xamp.vref_aux)", "v(xamp.ca_p)", "v(xamp.ca_n)", "v(xamp.cb_p)", "v(xamp.cb_n)")
     first, second, third = (moment * 1e-6 for moment in changes_us)
     level = vdd / 2
-    held_a, held_b, carried = ca_p - ca_n, cb_p - cb_n, nout - reference
+    held_a, held_b, carried, difference = ca_p - ca_n, cb_p - cb_n, nout - reference, inp - inn
 
     def at(series, moment):
         if not time[0] <= moment <= time[-1]:
@@ -171,16 +176,39 @@ def phase_change(path, vdd, shared, changes_us):
     step_b = at(held_b, b_opens + after) - at(held_b, third - before)
     droop_a = (at(held_a, third - before) - at(held_a, a_opens + after)) / (third - before - a_opens - after)
     droop_b = (at(held_b, second - before) - at(held_b, b_held + after)) / (second - before - b_held - after)
+
+    # cb's own start: nout's share, then the exponential of the phase-b loop toward the value that
+    # it reaches by the end of the phase; what else it took in the first microsecond is the kick
+    tau = found["tau_b_us"] * 1e-6
+    settled = at(held_b, third - before)
+    start = at(held_b, second - before)
+    brought = at(carried, b_starts - 1e-9)
+    shared_share = shared["c_nout_ff"] * 1e-15 / (shared["c_nout_ff"] * 1e-15 + c_b)
+    early = settled + (at(held_b, b_closes + RECOVERY_S) - settled) * math.exp(RECOVERY_S / tau)
+    kick = early - start - shared_share * (brought - start)
+
+    # what the holds do not explain of inp - inn, as an area
+    main_share = found["a_m"] / (found["a_m"] + found["noise_gain"])
+
+    def glitch(begin, end, reference_time):
+        explained = at(difference, reference_time) - main_share * found["b_m"] * (held_b - at(held_b, reference_time))
+        rest = difference - explained
+        return offset.window_mean(time, rest, begin, end) * (end - begin)
+
     return {
         "q_a_fc": step_a * c_a * 1e15,
         "q_b_fc": step_b * c_b * 1e15,
         "leak_a_fa": droop_a * c_a * 1e15,
         "leak_b_fa": droop_b * c_b * 1e15,
-        "drift_b_uv": (at(carried, b_starts - 1e-9) - at(carried, second - before)) * 1e6,
+        "drift_b_uv": (brought - at(carried, second - before)) * 1e6,
         "drift_a_uv": (at(carried, a_starts - 1e-9) - at(carried, third - before)) * 1e6,
         "gap_ns": ((b_closes - a_opens) + (a_closes - b_opens)) / 2 * 1e9,
         "open_ns": ((a_opens - a_requested) + (b_opens - b_requested)) / 2 * 1e9,
-        "share_b_uv": (at(held_b, b_closes + 20e-9) - at(held_b, second - before)) * 1e6,
+        "kick_b_uv": kick * 1e6,
+        "gap_a_pvs": glitch(second - before, b_closes, second - before) * 1e12,
+        "start_b_pvs": glitch(b_closes, b_closes + RECOVERY_S, third - before) * 1e12,
+        "gap_b_pvs": glitch(third - before, a_closes, third - before) * 1e12,
+        "start_a_pvs": glitch(a_closes, a_closes + RECOVERY_S, time[-1]) * 1e12,
     }
 
 
@@ -321,6 +349,13 @@ def cycle_offsets(table, start):
     if not cycles:
         raise ValueError("no whole auto-zero cycle after enable")
     return cycles
+
+
+def phase_starts(table, phase, start):
+    """Instants at which the model's switches of the phase close after start."""
+    time, control = need(table, "time", f"switch_{phase.lower()}")
+    closings = crossings(time, control, 0.5, rising=True)
+    return closings[closings > start]
 
 
 def drift(table, start, span, step=10e-6):

@@ -74,11 +74,17 @@ def test_capacitance_known_answer_and_sign():
         model.capacitance(table, "i(v)")
 
 
-def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e-3, carried_a=9e-3):
+FOUND = {"b_m": 0.25, "a_m": 1e9, "tau_b_us": 2.5, "noise_gain": 2.0}
+
+
+def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e-3, carried_a=9e-3,
+                 kick=-200e-6, glitch=40e-12):
     """A phase-change run as the bench writes it: phase b until 1 us, a until 11 us, b until 21 us,
     then a. Each switch opens 1 ns after its request falls, the other closes 40 ns later. ca steps
     by step_a at its opening, cb by step_b; cb droops at slope_b V/s while held; nout moves by
-    carried_b over the gap before b and by carried_a over the gap before a."""
+    carried_b over the gap before b and by carried_a over the gap before a. At the b start cb takes
+    nout's share (17 fF against 2 pF) and the kick, and then settles with 2.5 us to -40 uV; inp - inn
+    follows cb through B_M 0.25 and has a glitch of the area given in the first 100 ns of phase b."""
     time = np.arange(0, 24e-6, 1e-9)
 
     def control(edges, start_high):
@@ -95,17 +101,22 @@ def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e
     switch_b = control([1.001e-6, 11.041e-6, 21.001e-6], True)
     held_a = np.where(time >= 11.001e-6, 30e-6 + step_a, 30e-6)
     held_b = np.where(time >= 1.001e-6, -50e-6 + slope_b * (time - 1.001e-6), -50e-6)
-    held_b = np.where(time >= 11.041e-6, -40e-6, held_b)
-    held_b = np.where(time >= 21.001e-6, -40e-6 + step_b, held_b)
-    nout = np.where(time >= 11.001e-6, 30e-6 + carried_b, 30e-6)
-    nout = np.where(time >= 11.041e-6, -40e-6, nout)
+    before = -50e-6 + slope_b * 10e-6
+    brought = 30e-6 + carried_b
+    early = before + 17 / 2017 * (brought - before) + kick
+    settling = -40e-6 + (early + 40e-6) * np.exp(-(time - 11.041e-6) / 2.5e-6)
+    held_b = np.where(time >= 11.041e-6, settling, held_b)
+    held_b = np.where(time >= 21.001e-6, -40e-6 + (early + 40e-6) * np.exp(-9.96 / 2.5) + step_b, held_b)
+    nout = np.where(time >= 11.001e-6, brought, 30e-6)
+    nout = np.where(time >= 11.041e-6, held_b, nout)
     nout = np.where(time >= 21.001e-6, -40e-6 + carried_a, nout)
     nout = np.where(time >= 21.041e-6, 30e-6, nout)
+    difference = -0.25 * held_b + np.where((time >= 11.041e-6) & (time < 11.141e-6), glitch / 100e-9, 0.0)
     reference = np.full_like(time, 0.9)
-    return {"time": time, "v(phi_a)": request_a, "v(phi_b)": request_b, "v(xamp.sa)": switch_a,
-            "v(xamp.sb)": switch_b, "v(xamp.nout)": reference + nout, "v(xamp.vref_aux)": reference,
-            "v(xamp.ca_p)": reference + held_a, "v(xamp.ca_n)": reference, "v(xamp.cb_p)": reference + held_b,
-            "v(xamp.cb_n)": reference}
+    return {"time": time, "v(inp)": difference, "v(inn)": np.zeros_like(time), "v(phi_a)": request_a,
+            "v(phi_b)": request_b, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b,
+            "v(xamp.nout)": reference + nout, "v(xamp.vref_aux)": reference, "v(xamp.ca_p)": reference + held_a,
+            "v(xamp.ca_n)": reference, "v(xamp.cb_p)": reference + held_b, "v(xamp.cb_n)": reference}
 
 
 def write_table(path, table):
@@ -115,32 +126,40 @@ def write_table(path, table):
     return path
 
 
+SHARED = {"c_a_pf": 4.0, "c_b_pf": 2.0, "c_nout_ff": 17.0}
+
+
 def test_phase_change_known_steps(tmp_path):
     path = write_table(tmp_path / "change.txt", change_table())
-    found = model.phase_change(path, 1.8, {"c_a_pf": 4.0, "c_b_pf": 2.0}, (1.0, 11.0, 21.0))
+    found = model.phase_change(path, 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
     assert found["q_a_fc"] == pytest.approx(10e-6 * 4e-12 * 1e15, rel=1e-3)
-    assert found["q_b_fc"] == pytest.approx(-2e-6 * 2e-12 * 1e15, rel=1e-3)
+    assert found["q_b_fc"] == pytest.approx(-2e-6 * 2e-12 * 1e15, rel=1e-2)
     assert found["leak_b_fa"] == pytest.approx(0.25 * 2e-12 * 1e15, rel=1e-3)
     assert found["leak_a_fa"] == pytest.approx(0.0, abs=1e-6)
     assert found["drift_b_uv"] == pytest.approx(5000, rel=1e-3)
-    assert found["drift_a_uv"] == pytest.approx(9000, rel=1e-3)
+    assert found["drift_a_uv"] == pytest.approx(9000 + 40 - 40 * math.exp(-9.96 / 2.5) + 40 * 0, rel=1e-2)
     assert found["gap_ns"] == pytest.approx(40, abs=0.5)
     assert found["open_ns"] == pytest.approx(1, abs=0.5)
+    assert found["kick_b_uv"] == pytest.approx(-200, rel=0.01)
+    assert found["start_b_pvs"] == pytest.approx(40, rel=0.02)
+    assert found["gap_a_pvs"] == pytest.approx(0, abs=0.5)
+    assert found["start_a_pvs"] == pytest.approx(0, abs=0.5)
 
 
-def test_phase_change_swapped_steps_swap(tmp_path):
-    path = write_table(tmp_path / "change.txt", change_table(step_a=-2e-6, step_b=10e-6))
-    found = model.phase_change(path, 1.8, {"c_a_pf": 4.0, "c_b_pf": 4.0}, (1.0, 11.0, 21.0))
+def test_phase_change_swapped_signs_swap(tmp_path):
+    path = write_table(tmp_path / "change.txt", change_table(step_a=-2e-6, step_b=10e-6, kick=100e-6, glitch=-20e-12))
+    found = model.phase_change(path, 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
     assert found["q_a_fc"] == pytest.approx(-8e-3, rel=1e-3)
-    assert found["q_b_fc"] == pytest.approx(40e-3, rel=1e-3)
+    assert found["q_b_fc"] == pytest.approx(20e-3, rel=1e-2)
+    assert found["kick_b_uv"] == pytest.approx(100, rel=0.02)
+    assert found["start_b_pvs"] == pytest.approx(-20, rel=0.02)
 
 
 def test_phase_change_missing_edge_fails(tmp_path):
     table = change_table()
     table["v(xamp.sb)"] = np.where(table["time"] > 20e-6, 1.8, table["v(xamp.sb)"])
     with pytest.raises(ValueError):
-        model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, {"c_a_pf": 4.0, "c_b_pf": 4.0},
-                           (1.0, 11.0, 21.0))
+        model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
 
 
 def test_assemble_known_answer():
@@ -203,7 +222,8 @@ def run_model(tmp_path, injected_mv, **changes):
     parameters = {"b_m": 0.25, "b_n": 0.4, "a_n": 1e4, "a_m": 1e9, "noise_gain": 2, "tau_a_us": 1.6,
                   "tau_b_us": 2.5, "c_a_pf": 4, "c_b_pf": 4, "c_nout_ff": 0, "q_a_fc": 0, "q_b_fc": 0,
                   "leak_a_fa": 0, "leak_b_fa": 0, "vos_m_uv": 0, "vos_n_uv": 0, "drift_a_uv": 0,
-                  "drift_b_uv": 0, "nout_r_mv": 0, "gap_ns": 40, "open_ns": 1} | changes
+                  "drift_b_uv": 0, "nout_r_mv": 0, "gap_ns": 40, "open_ns": 1, "kick_b_uv": 0,
+                  "start_a_pvs": 0, "start_b_pvs": 0, "gap_a_pvs": 0, "gap_b_pvs": 0} | changes
     table = tmp_path / f"run{injected_mv}.txt"
     subprocess.run(["vvp", "-n", str(vvp), f"+injected_mv={injected_mv}", "+enable_us=43", "+stop_us=303",
                     "+sample_ns=10", f"+table={table}", *[f"+{key}={value}" for key, value in parameters.items()]],
@@ -245,6 +265,21 @@ def test_model_switch_charge_reaches_each_phase(tmp_path):
     # 10 uV on ca moves the nulling amplifier by B_N of it, which phase b passes to the input
     charged = run_model(tmp_path, 0, q_a_fc=0.04)
     assert charged[1] - plain[1] == pytest.approx(4e-6, rel=0.02)
+
+
+def test_model_glitch_area_counts_in_its_window(tmp_path):
+    plain = run_model(tmp_path, 0)
+    # 10 uV us in a 10 us window is 1 uV; the gap that ends phase a belongs to phase a's window
+    glitched = run_model(tmp_path, 0, start_b_pvs=10, gap_a_pvs=-20)
+    assert glitched[0] - plain[0] == pytest.approx(-2e-6, rel=0.02)
+    assert glitched[1] - plain[1] == pytest.approx(1e-6, rel=0.02)
+
+
+def test_model_kick_decays_in_phase_b(tmp_path):
+    plain = run_model(tmp_path, 0)
+    # -100 uV on cb is +25 uV at the input, decaying with 2.5 us over the 10 us window
+    kicked = run_model(tmp_path, 0, kick_b_uv=-100)
+    assert kicked[1] - plain[1] == pytest.approx(25e-6 * 0.25 * (1 - math.exp(-4)), rel=0.03)
 
 
 def test_model_missing_parameter_fails(tmp_path):
