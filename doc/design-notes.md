@@ -712,3 +712,159 @@ The trial cells behind this table were removed from the script once the core was
   the crossings, and is not balanced.
 - The ac deck did not include the overload detector, so a configuration that lists only core
   could not simulate it (unknown subckt xr.xdetect). Fix: the deck includes design/overload.spice.
+
+## Model of the nulling loop
+
+model/telzero_model.sv is a real-number model of the nulling loop in SystemVerilog. It takes the
+four switch controls as the sequencer requests them and the offset injected at the main pair, and
+gives inp - inn at the pins every 5 ns. Its parameters are plusargs read at time 0, and a missing
+one stops the simulation. model/telzero_model_bench.sv drives it from the sequencer's RTL with the
+offset bench's clock and enable.
+
+### Equations
+
+With the main loop closed at noise gain G, the pins carry
+
+    Vos = g (Vos_M - Vinj - B_M V_CB),   g = A_M / (A_M + G)
+
+where V_CB and V_CA are the differential voltages of the hold pairs and Vos_M is the main
+amplifier's own offset at the pins. The nulling amplifier drives nout to
+A_N (v(ng) - v(inn) + Vos_N - B_N V_CA), with ng on inn in phase A and on inp in phase B. Each
+phase settles its hold exponentially toward the value that closes its loop:
+
+    phase A:  V_CA -> A_N Vos_N / (1 + A_N B_N),                         time constant tau_A
+    phase B:  V_CB -> A_N (g (Vos_M - Vinj) + Vos_N - B_N V_CA) / (1 + A_N B_M g),   tau_B
+
+Settled, phase B leaves Vos = (Vos_M - Vinj)/(1 + A_N B_M g) - Vos_N/(1 + A_N B_N) + B_N dV_CA,
+and phase A adds -B_M dV_CB from the charge that CB's switches leave, which is the architecture's
+residual with the signs of these references. The events of each change are:
+
+| Event | Effect in the model |
+|---|---|
+| a phase switch opens | its hold steps by q / C (the switch charge, including what nout couples through the open switch as the next phase starts) |
+| a hold is held | it drifts at I_leak / C |
+| the gap | nout moves by its drift, measured over the gap, from the value of the hold it left |
+| a phase switch closes | nout shares its charge with the plus plate, V += C_nout / (C_nout + C) (v_nout - V); phase B also takes the kick |
+| the first 500 ns of a phase | inp - inn carries the area of the main loop's glitches at the start of that phase and at the gap that ends its window |
+
+The switches open open_ns after their request falls and close gap_ns after the other phase's have
+opened. With phi_ra or phi_rb high the hold is zero, and in state R nout rests at its own level.
+
+### Measurement
+
+The model bench (`signoff sim signoff/telzero.toml model`, benches/model.py, measurement code in
+telzero/model.py) runs, at each corner, block runs of telzero_amp on the netlist that signoff
+supplies (core extracted), and takes every parameter from them:
+
+| Parameter | Block run | Measured as |
+|---|---|---|
+| A_N, tau_B | static phase B (phi_b with phi_ra) at each sweep point, nout cut, double injection at the cut | A_N from v(nout) over v(inp) - v(inn) at 0.01 Hz; tau_B = 1 / (2 pi f_c) of the loop gain |
+| A_M, B_M | the same state with the main loop and the nulling loop closed only at dc (1e15 H, 1 F) | A_M = -v(out)/v(inn), B_M = v(out)/(A_M V_CB) at 0.01 Hz |
+| B_N, tau_A, Vos_N | static phase A (phi_a with phi_rb), nout cut, double injection | A_N B_N = -v(nout)/V_CA at 0.01 Hz; B_N with A_N of the 0 mV point; Vos_N from the held V_CA of the operating point |
+| Vos_M, nout in state R | state R, operating point | inp - inn over g; nout - vref_aux |
+| C_nout, C_A, C_B | every switch open; nout, ca_p and cb_p driven in turn from a copy of vref_aux | capacitance at 1 MHz |
+| q_A, q_B, I_leak, drift, kick, glitch areas, gap, open_ns | 64 us transient at each sweep point from a static phase B, with phase requests from 1 kOhm sources with 1 ns edges, A and B in turn every 10 us | the last three changes (41, 51, 61 us), once the holds have reached their steady pattern |
+
+In the phase-change run the kick is what cb_p takes in the first microsecond of phase B beyond
+nout's share, found by extrapolating its settling back to the switch closing with tau_B. The
+glitch areas are the part of inp - inn that the held V_CB does not explain, integrated over the
+first microsecond of each phase and over each gap. The transistor sweep is the offset bench's
+circuit with the sequencer through d_cosim and en high throughout: one run steps the injection
+-20, -10, 0 mV and the other +20, +10 mV, each step held 180 us (260 us for the first), and each
+gives its last four auto-zero cycles by the offset bench's phase windows. The model runs each sweep
+point from enable for 260 us with that point's parameters and is measured by the same code.
+residual_error_uv is the largest |model - transistors| over the ten points and phases.
+
+One corner takes 3.1 CPU minutes (1.7 minutes of wall time on two threads, tt): two sweep
+transients of 663 and 483 us, five 64 us phase-change runs, six operating-point and ac decks, and
+five model runs in Icarus.
+
+### Parameters and agreement
+
+`signoff sim signoff/telzero.toml model --corner CORNER`, model against transistors with the core
+extracted:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| B_M at 0 mV (at -20, +20 mV) | 0.247 (0.227, 0.232) | 0.264 (0.236, 0.240) | 0.242 (0.228, 0.233) | 0.240 (0.226, 0.231) |
+| B_N | 0.390 | 0.397 | 0.420 | 0.402 |
+| A_N at 0 mV (at -20, +20 mV) | 81.7 (81.8, 81.7) dB | 81.0 (81.7, 78.8) dB | 80.3 (80.5, 79.6) dB | 76.5 (76.2, 76.6) dB |
+| A_M at 0 mV | 103.7 dB | 105.4 dB | 100.2 dB | 94.6 dB |
+| tau_A | 1.62 us | 1.48 us | 2.06 us | 1.72 us |
+| tau_B at 0 mV (at -20, +20 mV) | 2.53 (2.75, 2.68) us | 2.20 (2.47, 2.43) us | 3.53 (3.74, 3.67) us | 2.86 (3.03, 2.96) us |
+| C_A, C_B | 4.12, 4.06 pF | 4.62, 4.56 pF | 4.61, 4.56 pF | 3.64, 3.59 pF |
+| C_nout | 17.1 fF | 36.7 fF | 32.8 fF | 15.2 fF |
+| Vos_M at the pins, Vos_N | -28.3, -14.5 uV | -133.3, -5.1 uV | -2.4, -4.4 uV | 187.0, -41.2 uV |
+| q_A at 0 mV (at -20, +20 mV) | 36 (65, 6) aC | 32 (59, 5) aC | 25 (54, -3) aC | -17 (12, -46) aC |
+| q_B at 0 mV (at -20, +20 mV) | -2 (-70, 51) aC | 21 (14, 33) aC | -23 (-81, 30) aC | -136 (-155, -112) aC |
+| CB droop over a 10 us hold at -20, +20 mV | -2.46, 2.48 uV | -1.97, 2.12 uV | -2.23, 2.22 uV | -2.92, 2.83 uV |
+| nout's drift over the gap before B, before A (0 mV) | 5.97, 9.70 mV | -3.72, -4.40 mV | 6.89, 10.06 mV | 31.85, 42.59 mV |
+| kick onto CB at a B start, 0 mV (at -20, +20 mV) | -137 (-154, -111) uV | -123 (137, -282) uV | -147 (94, -361) uV | -201 (-242, -159) uV |
+| glitch areas, A window and B window (0 mV) | 28.2, -30.9 uV us | 23.0, -26.9 uV us | 40.8, -33.8 uV us | 40.6, -33.7 uV us |
+| gap | 38.9 ns | 57.1 ns | 61.1 ns | 28.3 ns |
+
+The droop at 0 mV is under 0.05 uV a hold: the open switch leaks toward nout, which sits near
+vref_aux in the other phase, so CB droops in proportion to its correction.
+
+Final offsets, transistors / model, uV:
+
+| Injected | tt A | tt B | ss_cold A | ss_cold B | ss_hot A | ss_hot B | ff_hot A | ff_hot B |
+|---|---|---|---|---|---|---|---|---|
+| -20 mV | 22.5 / 23.9 | 39.8 / 41.8 | 15.4 / 16.6 | 38.1 / 41.5 | 28.0 / 32.6 | 50.5 / 53.8 | 30.6 / 34.7 | 44.6 / 47.7 |
+| -10 mV | 14.4 / 14.0 | 23.0 / 23.5 | 9.4 / 9.7 | 23.1 / 23.6 | 17.5 / 20.4 | 29.0 / 30.0 | 20.3 / 23.0 | 22.7 / 24.2 |
+| 0 | 6.8 / 6.9 | 6.9 / 7.3 | 4.0 / 4.2 | 8.3 / 8.4 | 7.6 / 9.4 | 7.8 / 8.0 | 10.3 / 12.4 | 1.5 / 2.6 |
+| +10 mV | -0.6 / -0.5 | -9.1 / -9.0 | -1.4 / -0.2 | -7.8 / -8.5 | -2.3 / -1.7 | -13.9 / -14.4 | 0.2 / 1.9 | -19.6 / -18.6 |
+| +20 mV | -7.8 / -9.0 | -25.7 / -27.1 | -7.9 / -9.1 | -27.6 / -32.4 | -12.8 / -14.1 | -36.9 / -39.8 | -10.4 / -9.5 | -41.2 / -41.0 |
+| residual_error_uv | 2.07 | | 4.86 | | 4.63 | | 4.07 | |
+
+The transistor figures at +-20 mV equal the offset bench's at tt (22.5, 39.8, -7.8 and -25.7 uV).
+The specification's 20 uV is met at every corner.
+
+### Long records from the model
+
+`make records` (or `python3 benches/model.py records FOLDER` on a model run's folder) reads
+model_params.txt and writes, from the model alone, model_settling.csv (the phase A and phase B
+means of each of the 50 auto-zero cycles after enable with 20 mV injected) and model_drift.csv
+(the offset every 10 us for 1 ms after the clock stops 1 us into a phase A, so CB is held).
+With the parameters of the runs above the offset is within 5 uV of its final value from the
+fourth cycle at tt, and it drifts by -57.7 uV over 1 ms at tt (-51.1 at ss_cold, -51.7 at ss_hot,
+-65.4 at ff_hot), model.
+
+### Choices
+
+- One model run a sweep point, with that point's parameters, in place of one run with parameters
+  that vary with the correction: B_M, A_N, tau_B, the switch charges, the droop and the kick all
+  move with the correction on CB (B_M falls 6 to 11% at +-20 mV), and a point's parameters come
+  from block runs at that point's operating point.
+- The glitch of the gap that ends a window is put into the pulse at that window's start, so that the
+  window's mean holds it whatever the sampling of the table (10 ns against a gap of 28 to 61 ns).
+  Its place in time does not change the mean.
+- The phase-change run is measured after three cycles. Its first phase A starts from a hold reset
+  in the operating point and ends with CA 37 uV from its steady value at tt (phase A settles with a
+  slow tail of about 3.5 us besides tau_A), which made the first phase B's kick 80 uV larger than in
+  the sweep.
+
+### Failures
+
+- A model with gains, time constants, switch charge and nout's share alone missed at ss_hot:
+  31.5 uV (`signoff sim ... model --corner ss_hot`, model against extracted), 6.0 uV at tt. Its
+  common part was 4 to 8 uV low, and at ss_hot its injection-dependent part was 24 uV high. Cause:
+  the switch edges kick inp and inn through the feedback network, the main loop recovers within a
+  microsecond, and the nulling amplifier integrates that error onto CB at each phase-B start (about
+  -140 uV on CB at 0 mV). At the ss corners the kick also moves against nout's share as the
+  correction grows (94 uV at -20 mV, -361 uV at +20 mV at ss_hot), so C_nout at 1 MHz (33 to 37 fF
+  there, 15 to 17 fF at tt and ff_hot) overstates the charge that nout carries. Fix: the kick onto
+  CB and the glitch areas, measured in the phase-change run at each sweep point.
+- Measured at the first changes of a 24 us phase-change run, the kicks gave 10.9 uV at ss_hot and
+  6.7 uV at tt (the same runs' tables analysed again). Cause: see Choices, the holds had not reached
+  their steady pattern. Fix: the run is 64 us and its last three changes are measured: 2.1 uV at tt
+  and 4.6 uV at ss_hot.
+- `ac lin 2` writes one point in ngspice 45, which the table reader refuses. Fix: `ac dec 2`.
+
+### Planted fault
+
+tests/faults/swapped_ma_gates.patch swaps the gates of MA (cb_p onto the device at M2's folding
+node). B_M changes sign, phase B has positive feedback and the nulling output latches to a rail.
+It is a [[fault]] aimed at nulling_phase_margin: the nulling bench on the patched copy gives a
+phase-B loop gain of -63.5 dB with a negative sign at noise gains 1 and 10 and a margin of -180 deg
+at all three common modes (`signoff sim signoff/telzero.toml nulling --corner tt` on a patched copy).
