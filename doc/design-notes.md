@@ -868,3 +868,5 @@ node). B_M changes sign, phase B has positive feedback and the nulling output la
 It is a [[fault]] aimed at nulling_phase_margin: the nulling bench on the patched copy gives a
 phase-B loop gain of -63.5 dB with a negative sign at noise gains 1 and 10 and a margin of -180 deg
 at all three common modes (`signoff sim signoff/telzero.toml nulling --corner tt` on a patched copy).
+The model bench on the same copy stops at tt with no figure, because the phase-B loop gain of its
+block runs has positive dc feedback, so model_agreement fails too.
