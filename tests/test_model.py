@@ -290,3 +290,67 @@ def test_model_missing_parameter_fails(tmp_path):
                              "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", "+b_m=0.25"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "is missing" in result.stdout + result.stderr
+
+
+def write_ac(path, frequency, columns):
+    """A table as wrdata writes an ac run: frequency, then each complex vector as two columns."""
+    names = ["frequency", "frequency"]
+    rows = [frequency.real, np.zeros_like(frequency.real)]
+    for name, values in columns.items():
+        values = np.broadcast_to(np.asarray(values, dtype=complex), frequency.shape)
+        names += [name, name]
+        rows += [values.real, values.imag]
+    np.savetxt(path, np.column_stack(rows), header=" ".join(names), comments="")
+
+
+def write_point(path, values):
+    names = ["a", *values]
+    np.savetxt(path, np.array([[1.0, *values.values()]]), header=" ".join(names), comments="")
+
+
+def test_point_known_gains(tmp_path):
+    # A_N 1e4 from nout over inp - inn, A_M 1e5 from out over inn, B_M 0.25 from out over cb
+    gain = single_pole(2500, 20.0)
+    voltage, current = injection_tables(gain)
+    write_ac(tmp_path / "point_voltage.txt", FREQUENCY, {"v(namp_b)": voltage["v(namp)"], "v(nout_b)": voltage["v(ncore)"],
+                                                         "v(inpb)": voltage["v(namp)"] / 1e4, "v(innb)": 0})
+    write_ac(tmp_path / "point_current.txt", FREQUENCY, {"i(vzb)": current["i(vz)"]})
+    low = np.array([0.01, 0.1], dtype=complex)
+    write_ac(tmp_path / "point_main.txt", low, {"v(outm)": -1e5, "v(innm)": 1})
+    write_ac(tmp_path / "point_auxiliary.txt", low, {"v(outm)": 2.5e4, "v(cb_p_m)": 1, "v(cb_n_m)": 0})
+    write_point(tmp_path / "point_op.txt", {"v(cb_p_b)": 0.8, "v(cb_n_b)": 0.88, "v(nout_b)": 0.8, "v(vref_aux_b)": 0.88})
+    found = model.point(tmp_path, 2.0)
+    assert found["a_n"] == pytest.approx(1e4, rel=1e-6)
+    assert found["a_m"] == pytest.approx(1e5, rel=1e-6)
+    assert found["b_m"] == pytest.approx(0.25, rel=1e-6)
+    assert found["tau_b_us"] == pytest.approx(1e6 / (2 * math.pi * 50e3), rel=0.01)
+    assert found["held_b_mv"] == pytest.approx(-80)
+
+
+def test_point_reversed_auxiliary_pair_fails(tmp_path):
+    test_point_known_gains(tmp_path)
+    low = np.array([0.01, 0.1], dtype=complex)
+    write_ac(tmp_path / "point_auxiliary.txt", low, {"v(outm)": -2.5e4, "v(cb_p_m)": 1, "v(cb_n_m)": 0})
+    with pytest.raises(ValueError):
+        model.point(tmp_path, 2.0)
+
+
+def test_cycles_and_drift_known_answer():
+    time = np.arange(0, 200e-6, 10e-9)
+    place = np.mod(time - 5e-6, 20e-6)
+    switch_a = ((place > 0.04e-6) & (place < 10e-6)).astype(float)
+    switch_b = ((place > 10.04e-6) & (place < 20e-6)).astype(float)
+    value = np.where((place >= 0.04e-6) & (place < 10.04e-6), 10e-6, -20e-6)
+    table = {"time": time, "vos": value, "switch_a": switch_a, "switch_b": switch_b}
+    cycles = model.cycle_offsets(table, 4e-6)
+    assert cycles[0][0] == 1
+    assert cycles[0][1] == pytest.approx(10, abs=0.1)
+    assert cycles[0][2] == pytest.approx(-20, abs=0.1)
+    assert model.phase_starts(table, "A", 4e-6)[1] == pytest.approx(25.04e-6, abs=1e-8)
+    # 0.1 V/s for 50 us is 5 uV
+    table["vos"] = 10e-6 + 0.1 * (time - 100e-6) * (time > 100e-6)
+    record = model.drift(table, 120e-6, 50e-6)
+    assert record[-1][0] == pytest.approx(50)
+    assert record[-1][1] - record[0][1] == pytest.approx(5, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.drift(table, 180e-6, 50e-6)
