@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout picture test typical signoff crossings clean
+.PHONY: all setup rtl netlists layout picture test typical logic flow signoff crossings clean
 
 all: rtl netlists layout
 
@@ -41,6 +41,12 @@ test: all
 
 typical: all
 	signoff sim signoff/telzero.toml function --corner tt
+
+logic:
+	benches/logic
+
+flow:
+	flow/run
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done

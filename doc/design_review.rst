@@ -5,8 +5,8 @@ The plan was reviewed before and during the first circuit, each time from the re
 plan alone. The first review's findings (R1 to R8) were fixed in the plan before any circuit
 existed. The second review's cases (S1 to S5) were worked against the first circuit. The third
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
-(P1 to P5) on the plan for the drawn core, the model and the logic; P2 to P5 belong to the model
-and the logic, which are not built yet, and are not in this table. Each row names the bench or run
+(P1 to P5) on the plan for the drawn core, the model and the logic; P2 to P4 belong to the model,
+which is not built yet, and are not in this table. Each row names the bench or run
 that covers it, or the open item that says it is not covered yet. Figures come from `make signoff`
 with the core extracted where marked so, and from the schematic otherwise.
 
@@ -180,3 +180,12 @@ with the core extracted where marked so, and from the schematic otherwise.
      - Run as a crossing.
      - make crossings: the offset bench at ss_cold over 20 mismatch samples gave 61.6 uV worst
        (settling 6.2 cycles).
+   * - P5
+     - The gap between phases is made by the drivers' break-before-make gate, not by the RTL, so a
+       bench of the sequencer alone cannot show it.
+     - lesser
+     - The sequencer's requests are exclusive and change only at rising clock edges; the gap stays
+       a figure of the whole circuit.
+     - logic bench, row logic_bench: no overlap of the requests over every case of the sequencer
+       bench, 0 failures (RTL); gap_min_ns of the function bench, 28 ns (ff_hot) to 62 ns
+       (ss_hot, schematic).

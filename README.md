@@ -66,7 +66,13 @@ review.
 | offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | met |
 | offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | met |
 | model against transistors | at most 20 uV | | | not built |
-| sequencer bench, reset test, flow and slack | 0 failures, no negative slack | | | not built |
+| sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
+| outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
+| routed sequencer, DRC and antenna violations | 0 | 0 | | met |
+| worst setup and hold slack with a 5% derate, slow and fast Liberty, routed with extracted parasitics | at least 0 ns | | 0.24 ns (fast) | met |
+
+The four sequencer rows come from `signoff sim` runs of the logic and flow benches (design notes,
+Sequencer bench and flow), not from the whole run above.
 
 The square ripple case misses at ss_hot (121.2 and 105.6 uV) and ss_cold (110.4 uV); the design
 notes (Square case with the drawn core) give the cause and the three attempts. The crossing
@@ -110,7 +116,8 @@ the corrections are held at zero and the amplifier shows its raw offset.
 The project needs `signoff`, the sign-off command installed on the machine: it judges every row of
 the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with
 d_cosim, Icarus Verilog 13, Magic and Netgen (which signoff runs for DRC, extraction and LVS), a
-Python with the klayout module for the drawing script (named by PYTHON_EXE), make and Python 3
+Python with the klayout module for the drawing script (named by PYTHON_EXE), Yosys and OpenROAD
+with the OpenROAD flow scripts (named by FLOW_HOME) for the sequencer, make and Python 3
 with venv. Python packages (numpy and pytest) are
 installed into build/venv by the Makefile. The measurement code uses numpy only, so scipy is not
 installed.
@@ -132,8 +139,9 @@ design notes.
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
 | rtl/ | the sequencer |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it (`make flow` writes build/flow/) |
 | layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) and the one that draws its picture (`make picture`) |
-| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple) and the script that reads their tables |
+| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple), the script that reads their tables, and the sequencer bench and reset test with the script that runs them |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |

@@ -712,3 +712,108 @@ The trial cells behind this table were removed from the script once the core was
   the crossings, and is not balanced.
 - The ac deck did not include the overload detector, so a configuration that lists only core
   could not simulate it (unknown subckt xr.xdetect). Fix: the deck includes design/overload.spice.
+
+## Sequencer bench and flow
+
+The sequencer has two command benches with no corners, so their rows stand at tt. `logic`
+(benches/logic) runs the self-checking sequencer bench around the real-number model and the reset
+test in Icarus. `flow` (flow/run) takes rtl/sequencer.sv through the stock OpenROAD flow and times
+the routed design. Both exit non-zero when a compile, a run or a flow step fails or a figure is
+missing.
+
+### Sequencer bench
+benches/sequencer_tb.sv drives rtl/sequencer.sv from a 100 kHz clock and connects its requests to
+the model of the nulling loop (model/telzero_model.sv). The model gets nominal parameters on the
+command line, because this bench judges the logic: B_M 0.25, B_N 0.39, A_N 80 dB, A_M 100 dB, noise
+gain 2, loop time constants of 1.8 us (phase A) and 2.7 us (phase B), 4 pF holds, 12 fF on nout,
+0.1 fC injected on each hold, 16 fA of leakage, 5 mV raw offset in each amplifier, a 40 ns gap and
+20 mV injected in each sign. They come from the architecture's budgets and the typical figures
+above. Each miss of a check counts as one failure, and the bench prints the total as failures.
+
+| Check | How the bench judges it |
+|---|---|
+| requests never overlap | 1 ps after any output changes, at most one of phase A, phase B and the reset requests is high, phi_ra equals phi_rb, and no output is unknown |
+| R at once | 1 ps after en falls, phi_ra and phi_rb are high and phi_a, phi_b and ready are low |
+| phase A first | when R ends, phase A is requested at the same edge, and phase B never rises before a phase A since R |
+| whole periods | a request rises and falls at rising clock edges, phase A lasts whole periods and phase B exactly one; a request cut short by en or the flag is exempt |
+| ready | ready rises exactly at the 16th rising edge after the one that samples en high, and at no other time |
+| overload latch | 1 ps after the flag rises, phase B and ready are low; phase B never rises while the latch is set |
+| latch clear and restart | the latch clears at the first rising edge a whole auto-zero cycle (20 us) or more after the flag falls; ready rises at the 16th edge after that one, and phase B rises again within two edges of it |
+| model offset | the mean of vos over each phase window that ready spans (from one request rising to the next, sampled every 100 ns) is within 100 uV |
+| coverage | ready rises as often as it is due, at least 80 phase windows are judged, and a run that reaches 6 ms of simulated time counts a failure |
+
+The bench keeps its own reference of when ready and the latch are due, from en, the flag and the
+clock alone, and never reads the sequencer's internal registers. Its cases are en rising between
+edges; a flag of 2 us inside phase A and inside phase B, of 4 us across the edge from A to B, and of
+150 us; a flag during the count; en low for 3 us inside phase A and inside phase B; en falling
+exactly at the edge from A to B and at the edge from B to A; en rising 1 ps before and 1 ps after an
+edge; en high between two edges, and across one edge only, while in R. A request that rises and
+falls in one time step is ignored: zero-delay RTL gives such a pulse when en falls exactly at a
+clock edge, and the cells' asynchronous clear dominates there.
+
+`signoff sim signoff/telzero.toml logic --corner tt` (RTL and model): 0 failures, 12 ready rises,
+100 phase windows with ready high, worst window mean 34.8 uV (model, nominal parameters). The
+bench simulates 3.5 ms in about 2 s. The offset is judged as a window mean, as in the transistor
+benches, because the model's instantaneous vos carries the charge that nout brings into CB+ at each
+phase-B start: its peak with ready high was 78.1 uV in the same case. Slips planted in scratch
+copies of the RTL (not kept) gave: ready compared with 14 in place of 15, 12 failures; the latch
+cleared one edge early, 5; phase B not held by the latch, 12; phase B cleared by en alone, 29; the
+count not restarted by the latch, 5; phase A held through phase B, 587. The model with B_M at
+0.0025 gave 100.
+
+### Planted logic fault
+tests/faults/ready_one_edge_early.patch compares the ready count with 14 in place of 15, so ready
+rises one clock period early, the off-by-one of a count that starts at the sampling edge. The
+[[fault]] entry ready_one_edge_early expects spec:logic_bench to fail. `signoff run --only faults`
+on a configuration holding the logic bench and this entry caught it with 12 failures at tt.
+
+### Reset test
+benches/reset_tb.sv holds en low from 1 ns (an edge, which the RTL's clear needs in Icarus) with clk
+and overload at x, and counts the outputs that are x or z 100 ns later. The logic bench runs it on
+the RTL and on the netlist of the stock flow's synthesis step, which it makes afresh in its own
+folder with flow/config.mk (1_2_yosys.v, about 2 s), with the kit's cell models (primitives.v and
+sky130_fd_sc_hd.v, FUNCTIONAL with unit delay). It reads no file of the flow bench, because benches
+share no results. unknown_outputs is the sum of both counts: 0 and 0 in the run above. The routed
+netlist (6_final.v) of the flow bench's run gave 0 with the same bench, run once outside CI. A
+scratch copy of the RTL whose phase A request kept its value in reset gave 1.
+
+### Stock flow
+flow/run calls the ORFS Makefile at $FLOW_HOME with flow/config.mk, writes everything under
+build/flow/, and then times the routed design in a new OpenROAD session for each corner
+(flow/figures.tcl): that corner's Liberty alone, the committed SDC, the flow's OpenRCX parasitics
+(6_final.spef) and a propagated clock. slack_slow_ns and slack_fast_ns are the worse of the worst
+setup and the worst hold slack at each corner. violations is the number of entries in the
+detailed router's DRC report plus the nets that check_antennas reports.
+
+| Setting | Value | Reason |
+|---|---|---|
+| platform | sky130hd, sky130_fd_sc_hd | the kit's cells |
+| synthesis | Yosys with read_slang | the SystemVerilog as written |
+| die | 70 x 70 um, core 58.9 x 59.8 um, place density 0.35 | one power strap pitch (27 um) each way; 37 instances after synthesis, 23% utilisation at the end |
+| CORNERS | slow fast | |
+| SLOW_LIB_FILES | ss_100C_1v60 | below the supply's 1.71 V; the kit has no Liberty at 125 C |
+| FAST_LIB_FILES | ff_n40C_1v95 | above the supply's 1.89 V, cold |
+| HOLD_SLACK_MARGIN | 0.2 ns | with 0.1 ns the fast hold slack ended at 0.097 ns after routing |
+| SETUP_SLACK_MARGIN | 0.1 ns | |
+| derate | 5%, early and late, on cells and nets | set in the SDC, so every step and the final timing see it |
+| clock | 10 us, 0.25 ns uncertainty, 0.15 ns transition | the 100 kHz auto-zero clock |
+| en, overload | set_max_delay 5 ns -ignore_clock_latency from each, set_false_path -hold | asynchronous inputs that reach only asynchronous set and clear pins; the synchronisers take their release |
+| outputs | within 5 ns of the rising edge (output delay 9995 ns), 20 fF | the drivers' break-before-make gate needs the requests early in a period, not at a set instant |
+
+`signoff sim signoff/telzero.toml flow --corner tt` (routed, with OpenRCX parasitics): no DRC
+entry and no antenna violation. At the slow corner the worst setup slack is 2.48 ns (en to the set
+pin of caught, against the 5 ns bound) and the worst hold slack 1.29 ns, so slack_slow_ns is
+1.29 ns. At the fast corner they are 3.99 ns (the reset request to the phi_rb pin) and 0.24 ns (the
+latch's synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
+of them flip-flops, 13 delay gates from hold repair and 3 clock buffers. The stock flow takes 82 s
+of wall time on one core (52 s in its steps), and the whole bench about 100 s. The logic bench
+takes about 8 s, so both add under 2 minutes to CI.
+
+### Failures
+
+- Icarus 13 returns 1 for $isunknown of a concatenation whose bits are all known, so the first
+  bench counted every output change as unknown (305 failures). Fix: the reduction XOR of the
+  outputs compared with 1'bx.
+- The check that phase B resumes after the latch clears ran in the same time step as the count of
+  phase B rises, 1 ps after the edge, and missed twice in the first run. Fix: it waits a further
+  1 ps.
