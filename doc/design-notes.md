@@ -761,6 +761,14 @@ cleared one edge early, 5; phase B not held by the latch, 12; phase B cleared by
 count not restarted by the latch, 5; phase A held through phase B, 587. The model with B_M at
 0.0025 gave 100.
 
+### Routed netlist in the whole circuit
+The routed netlist (6_final.v) was compiled with the kit's cell models (FUNCTIONAL, unit delay of
+1 ns a cell) into the file that the d_cosim view loads, in a scratch copy of the project, and the
+function bench was run once at tt with the core extracted, outside CI. It gave ready_cycles 17,
+gap_min_ns 38.958, 87.76 uA and 8.93 uV, against 17, 38.958, 87.76 uA and 8.93 uV with the RTL in
+the same copy (vos_max_uv 8.9268 against 8.9293 uV, the unit delays moving the requests by a few
+nanoseconds). rtl/sequencer.spice was not changed for it.
+
 ### Planted logic fault
 tests/faults/ready_one_edge_early.patch compares the ready count with 14 in place of 15, so ready
 rises one clock period early, the off-by-one of a count that starts at the sampling edge. The
