@@ -809,10 +809,11 @@ detailed router's DRC report plus the nets that check_antennas reports.
 | outputs | within 5 ns of the rising edge (output delay 9995 ns), 20 fF | the drivers' break-before-make gate needs the requests early in a period, not at a set instant |
 
 `signoff sim signoff/telzero.toml flow --corner tt` (routed, with OpenRCX parasitics): no DRC
-entry and no antenna violation. At the slow corner the worst setup slack is 2.48 ns (en to the set
-pin of caught, against the 5 ns bound) and the worst hold slack 1.29 ns, so slack_slow_ns is
-1.29 ns. At the fast corner they are 3.99 ns (the reset request to the phi_rb pin) and 0.24 ns (the
-latch's synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
+entry and no antenna violation. At the slow corner the worst setup slack is 2.48 ns (the reset
+request to the phi_rb pin, against the 5 ns output budget) and the worst hold slack 1.29 ns, so
+slack_slow_ns is 1.29 ns; the asynchronous inputs keep 3.84 ns of their 5 ns bound (en to the set
+pin of caught). At the fast corner they are 3.99 ns (the same output path) and 0.24 ns (the latch's
+synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
 of them flip-flops, 13 delay gates from hold repair and 3 clock buffers. The stock flow takes 82 s
 of wall time on one core (52 s in its steps), and the whole bench about 100 s. The logic bench
 takes about 8 s, so both add under 2 minutes to CI.
