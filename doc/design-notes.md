@@ -726,7 +726,8 @@ benches/sequencer_tb.sv drives rtl/sequencer.sv from a 100 kHz clock and connect
 the model of the nulling loop (model/telzero_model.sv). The model gets nominal parameters on the
 command line, because this bench judges the logic: B_M 0.25, B_N 0.39, A_N 80 dB, A_M 100 dB, noise
 gain 2, loop time constants of 1.8 us (phase A) and 2.7 us (phase B), 4 pF holds, 12 fF on nout,
-0.1 fC injected on each hold, 16 fA of leakage, 5 mV raw offset in each amplifier, a 40 ns gap and
+0.1 fC injected on each hold, 16 fA of leakage, 5 mV raw offset in each amplifier, a 40 ns gap, a
+kick of 40 uV onto CB at each phase-B start, 10 pV s of main-loop glitch at each switch edge and
 20 mV injected in each sign. They come from the architecture's budgets and the typical figures
 above. Each miss of a check counts as one failure, and the bench prints the total as failures.
 
@@ -752,10 +753,11 @@ falls in one time step is ignored: zero-delay RTL gives such a pulse when en fal
 clock edge, and the cells' asynchronous clear dominates there.
 
 `signoff sim signoff/telzero.toml logic --corner tt` (RTL and model): 0 failures, 12 ready rises,
-100 phase windows with ready high, worst window mean 34.8 uV (model, nominal parameters). The
+100 phase windows with ready high, worst window mean 34.1 uV (model, nominal parameters). The
 bench simulates 3.5 ms in about 2 s. The offset is judged as a window mean, as in the transistor
-benches, because the model's instantaneous vos carries the charge that nout brings into CB+ at each
-phase-B start: its peak with ready high was 78.1 uV in the same case. Slips planted in scratch
+benches, because the model's instantaneous vos carries the glitches at the switch edges and the
+charge that nout brings into CB+ at each phase-B start: its peak with ready high was 109.0 uV in
+the same case, sampled every 5 ns. Slips planted in scratch
 copies of the RTL (not kept) gave: ready compared with 14 in place of 15, 12 failures; the latch
 cleared one edge early, 5; phase B not held by the latch, 12; phase B cleared by en alone, 29; the
 count not restarted by the latch, 5; phase A held through phase B, 587. The model with B_M at
