@@ -754,7 +754,7 @@ clock edge, and the cells' asynchronous clear dominates there.
 
 `signoff sim signoff/telzero.toml logic --corner tt` (RTL and model): 0 failures, 12 ready rises,
 100 phase windows with ready high, worst window mean 34.1 uV (model, nominal parameters). The
-bench simulates 3.5 ms in about 2 s. The offset is judged as a window mean, as in the transistor
+bench simulates 3.5 ms in about 4 s. The offset is judged as a window mean, as in the transistor
 benches, because the model's instantaneous vos carries the glitches at the switch edges and the
 charge that nout brings into CB+ at each phase-B start: its peak with ready high was 109.0 uV in
 the same case, sampled every 5 ns. Slips planted in scratch
@@ -818,7 +818,7 @@ pin of caught). At the fast corner they are 3.99 ns (the same output path) and 0
 synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
 of them flip-flops, 13 delay gates from hold repair and 3 clock buffers. The stock flow takes 82 s
 of wall time on one core (52 s in its steps), and the whole bench about 100 s. The logic bench
-takes about 8 s, so both add under 2 minutes to CI.
+takes about 10 s, so both add under 2 minutes to CI.
 
 ### Failures
 
