@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout picture test typical logic flow signoff crossings clean
+.PHONY: all setup rtl netlists layout picture sequencer-picture test typical logic flow signoff crossings clean
 
 all: rtl netlists layout
 
@@ -32,6 +32,10 @@ build/gds/core.gds: layout/core.py
 # the layout picture in doc/ is committed for the datasheet
 picture: build/gds/core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+# the routed sequencer's picture, from the last run of flow/run
+sequencer-picture:
+	$(KLAYOUT_PYTHON) layout/picture.py build/flow/results/sky130hd/sequencer/base/6_final.gds doc/sequencer_layout.png sequencer
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check

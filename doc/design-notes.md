@@ -817,7 +817,8 @@ slack_slow_ns is 1.29 ns; the asynchronous inputs keep 3.84 ns of their 5 ns bou
 pin of caught). At the fast corner they are 3.99 ns (the same output path) and 0.24 ns (the latch's
 synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
 of them flip-flops, 13 delay gates from hold repair and 3 clock buffers. The stock flow takes 82 s
-of wall time on one core (52 s in its steps), and the whole bench about 100 s. The logic bench
+of wall time on one core (52 s in its steps), and the whole bench about 100 s. The routed layout
+of that run (70 x 70 um) is in doc/sequencer_layout.png, drawn by `make sequencer-picture`. The logic bench
 takes about 10 s, so both add under 2 minutes to CI.
 
 ### Failures
