@@ -757,25 +757,17 @@ clock edge, and the cells' asynchronous clear dominates there.
 bench simulates 3.5 ms in about 4 s. The offset is judged as a window mean, as in the transistor
 benches, because the model's instantaneous vos carries the glitches at the switch edges and the
 charge that nout brings into CB+ at each phase-B start: its peak with ready high was 109.0 uV in
-the same case, sampled every 5 ns. Slips planted in scratch
-copies of the RTL (not kept) gave: ready compared with 14 in place of 15, 12 failures; the latch
-cleared one edge early, 5; phase B not held by the latch, 12; phase B cleared by en alone, 29; the
-count not restarted by the latch, 5; phase A held through phase B, 587. The model with B_M at
-0.0025 gave 100.
-
-### Routed netlist in the whole circuit
-The routed netlist (6_final.v) was compiled with the kit's cell models (FUNCTIONAL, unit delay of
-1 ns a cell) into the file that the d_cosim view loads, in a scratch copy of the project, and the
-function bench was run once at tt with the core extracted, outside CI. It gave ready_cycles 17,
-gap_min_ns 38.958, 87.76 uA and 8.93 uV, against 17, 38.958, 87.76 uA and 8.93 uV with the RTL in
-the same copy (vos_max_uv 8.9268 against 8.9293 uV, the unit delays moving the requests by a few
-nanoseconds). rtl/sequencer.spice was not changed for it.
+the same case, sampled every 5 ns. Slips planted in
+scratch copies of the RTL (not kept) gave: ready compared with 14 in place of 15, 12 failures; the
+latch cleared one edge early, 5; phase B not held by the latch, 12; phase B cleared by en alone,
+29; the count not restarted by the latch, 5; phase A held through phase B, 587. The model with
+B_M at 0.0025 gave 100.
 
 ### Planted logic fault
 tests/faults/ready_one_edge_early.patch compares the ready count with 14 in place of 15, so ready
 rises one clock period early, the off-by-one of a count that starts at the sampling edge. The
-[[fault]] entry ready_one_edge_early expects spec:logic_bench to fail. `signoff run --only faults`
-on a configuration holding the logic bench and this entry caught it with 12 failures at tt.
+[[fault]] entry ready_one_edge_early expects spec:logic_bench to fail. `signoff run
+signoff/telzero.toml --only spec,faults` caught it with 12 failures at tt.
 
 ### Reset test
 benches/reset_tb.sv holds en low from 1 ns (an edge, which the RTL's clear needs in Icarus) with clk
@@ -818,8 +810,16 @@ pin of caught). At the fast corner they are 3.99 ns (the same output path) and 0
 synchroniser to phase B), so slack_fast_ns is 0.24 ns. The routed design has 60 cells, 14
 of them flip-flops, 13 delay gates from hold repair and 3 clock buffers. The stock flow takes 82 s
 of wall time on one core (52 s in its steps), and the whole bench about 100 s. The routed layout
-of that run (70 x 70 um) is in doc/sequencer_layout.png, drawn by `make sequencer-picture`. The logic bench
-takes about 10 s, so both add under 2 minutes to CI.
+of that run (70 x 70 um) is in doc/sequencer_layout.png, drawn by `make sequencer-picture`. The
+logic bench takes about 10 s, so both add under 2 minutes to CI.
+
+### Routed netlist in the whole circuit
+The routed netlist (6_final.v) was compiled with the kit's cell models (FUNCTIONAL, unit delay of
+1 ns a cell) into the file that the d_cosim view loads, in a scratch copy of the project, and the
+function bench was run once at tt with the core extracted, outside CI. It gave ready_cycles 17,
+gap_min_ns 38.958, 87.76 uA and 8.93 uV, against 17, 38.958, 87.76 uA and 8.93 uV with the RTL in
+the same copy (vos_max_uv 8.9268 against 8.9293 uV, the unit delays moving the requests by a few
+nanoseconds). rtl/sequencer.spice was not changed for it.
 
 ### Failures
 
