@@ -803,7 +803,8 @@ detailed router's DRC report plus the nets that check_antennas reports.
 | outputs | within 5 ns of the rising edge (output delay 9995 ns), 20 fF | the drivers' break-before-make gate needs the requests early in a period, not at a set instant |
 
 `signoff sim signoff/telzero.toml flow --corner tt` (routed, with OpenRCX parasitics): no DRC
-entry and no antenna violation. At the slow corner the worst setup slack is 2.48 ns (the reset
+entry and no antenna violation. The stock flow's KLayout DRC of the same GDS (`make drc` of ORFS,
+run once outside CI) found nothing either. At the slow corner the worst setup slack is 2.48 ns (the reset
 request to the phi_rb pin, against the 5 ns output budget) and the worst hold slack 1.29 ns, so
 slack_slow_ns is 1.29 ns; the asynchronous inputs keep 3.84 ns of their 5 ns bound (en to the set
 pin of caught). At the fast corner they are 3.99 ns (the same output path) and 0.24 ns (the latch's
