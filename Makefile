@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl model netlists layout picture test typical signoff crossings records clean
+.PHONY: all setup rtl model netlists layout picture sequencer-picture test typical logic flow signoff crossings records clean
 
 all: rtl model netlists layout
 
@@ -40,6 +40,10 @@ build/gds/core.gds: layout/core.py
 picture: build/gds/core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
 
+# the routed sequencer's picture, from the last run of flow/run
+sequencer-picture:
+	$(KLAYOUT_PYTHON) layout/picture.py build/flow/results/sky130hd/sequencer/base/6_final.gds doc/sequencer_layout.png sequencer
+
 netlists: setup
 	$(PYTHON) benches/make_break.py --check
 
@@ -48,6 +52,12 @@ test: all
 
 typical: all
 	signoff sim signoff/telzero.toml function --corner tt
+
+logic:
+	benches/logic
+
+flow:
+	flow/run
 
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
