@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl netlists layout picture test typical signoff crossings clean
+.PHONY: all setup rtl netlists layout picture sheet plots test typical signoff crossings clean
 
 all: rtl netlists layout
 
@@ -32,6 +32,18 @@ build/gds/core.gds: layout/core.py
 # the layout picture in doc/ is committed for the datasheet
 picture: build/gds/core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/core.gds doc/core_layout.png
+
+# The datasheet's own benches have no row, and signoff run leaves out a bench that no row uses,
+# so they are run here at every corner.
+SHEET_RUN ?= build/signoff/telzero.sheet
+sheet: all
+	signoff sim signoff/telzero.toml glitch_gain2 glitch_gain10 noise swing \
+		--corner tt,ss_cold,ss_hot,ff_hot -j 2 --out $(SHEET_RUN)
+
+# the datasheet's plots from a whole run (make signoff) and from make sheet
+PLOT_RUN ?= build/signoff/telzero
+plots: setup
+	$(PYTHON) -m telzero.plots $(PLOT_RUN) $(SHEET_RUN) doc
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check

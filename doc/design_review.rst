@@ -25,8 +25,10 @@ with the core extracted where marked so, and from the schematic otherwise.
      - serious
      - Benches keep out near vdd/2 with a feedback network to a level source below ground; the
        linear output range is stated in the pin table.
-     - function and offset benches at 0 V common mode (every corner); output-swing curve pending
-       with the datasheet.
+     - function and offset benches at 0 V common mode (every corner); swing bench (``make
+       sheet``, core extracted): the closed-loop error stays within 100 uV of its mid-supply value
+       from 32 to 91 mV above vss and 28 to 76 mV under vdd (ss_cold to ff_hot), outside the
+       stated 0.15 V to vdd - 0.2 V.
    * - R2
      - A 5 us dead time between phases lets the open-loop nulling amplifier rail and kick CB.
      - serious
@@ -167,13 +169,19 @@ with the core extracted where marked so, and from the schematic otherwise.
    * - L6
      - Output glitch at each phase change, about five times larger at noise gain 10.
      - lesser
-     - To be given in the datasheet from a bench.
-     - datasheet, listed in signoff/pending.
+     - Given in the datasheet from the glitch benches. At noise gain 10 it is smaller, not larger,
+       because the gain-10 network shows inn 10 kOhm against 50 kOhm at noise gain 2.
+     - glitch_gain2 and glitch_gain10 (``make sheet``, core extracted), last three changes of each
+       kind with ready high: 0.36 to 0.42 mV p-p at noise gain 2, 0.13 to 0.32 mV at noise gain 10,
+       worst at ss_cold.
    * - L7
      - Sampled noise of the holds is not estimated.
      - lesser
-     - To be estimated from .noise and kT/C in the datasheet, labelled as an estimate.
-     - datasheet, listed in signoff/pending.
+     - Estimated in the datasheet from .noise and kT/C, labelled as an estimate: 26 to 31 uV rms a
+       cycle, 13 to 16 uV rms on a four-cycle mean.
+     - noise bench (``make sheet``, core extracted): input noise 175 to 183 nV/rtHz at 10 kHz in
+       state R, 40 to 42 uV rms from 0.1 Hz to 10 kHz; vref_aux 39 to 43 uV rms above 50 kHz; kT/C
+       of 4 pF 28 to 37 uV.
    * - L8
      - Thin correction range at ss_cold with +20 mV injected; MA's mismatch simulated only at tt.
      - lesser

@@ -283,3 +283,158 @@ def ripple_bench(table, vdd):
     found["ground_pp_mv"] = float(np.ptp(ground[inside])) * 1e3
     found["vos_max_uv"] = max(worst)
     return found
+
+
+# glitch window: from before the old phase's switches open to after the new phase's close
+GLITCH_LEAD = 0.1e-6
+GLITCH_TAIL = 3e-6
+# phase changes of each kind measured, the last of the run
+GLITCH_CHANGES = 3
+
+
+def glitches(time, out, phase_a, phase_b, ready, level, count=GLITCH_CHANGES):
+    """Peak-to-peak of out around each phase change with ready high: {"ab": [...], "ba": [...]} in volts,
+    the last few of each kind. A change from A to B is phase B's switches closing, and the window runs
+    from GLITCH_LEAD before phase A's switches open to GLITCH_TAIL after phase B's close."""
+    found = {}
+    for name, old, new in (("ab", phase_a, phase_b), ("ba", phase_b, phase_a)):
+        opened = crossings(time, old, level, rising=False)
+        closed = crossings(time, new, level, rising=True)
+        spans = []
+        for close in closed:
+            before = opened[opened <= close]
+            if not len(before) or close - before[-1] > 1e-6:
+                continue
+            start, stop = before[-1] - GLITCH_LEAD, close + GLITCH_TAIL
+            if start < time[0] or stop > time[-1]:
+                continue
+            inside = (time >= start) & (time <= stop)
+            if min(np.interp([start, stop], time, ready).min(), ready[inside].min()) <= level:
+                continue
+            spans.append(float(np.ptp(out[inside])))
+        if len(spans) < count:
+            raise ValueError(f"only {len(spans)} phase changes {name} with ready high, {count} needed")
+        found[name] = spans[-count:]
+    return found
+
+
+def glitch_bench(table, vdd):
+    """Output glitch at the phase changes of the settled loop, peak to peak, worst of the last few of
+    each kind: A to B, B to A, and the worse."""
+    time, out, ready, phase_a, phase_b = need(
+        table, "time", "v(out)", "v(ready)", "v(xtz.xamp.sa)", "v(xtz.xamp.sb)")
+    spans = glitches(time, out, phase_a, phase_b, ready, vdd / 2)
+    found = {"glitch_ab_mv": max(spans["ab"]) * 1e3, "glitch_ba_mv": max(spans["ba"]) * 1e3}
+    found["glitch_mv"] = max(found["glitch_ab_mv"], found["glitch_ba_mv"])
+    found["out_v"] = float(np.mean(out))
+    return found
+
+
+# input noise band: the error amplifier's loops close well below 10 kHz
+NOISE_BAND = (0.1, 1e4)
+# vref_aux noise that the nulling loops do not track: above their crossovers
+VREF_BAND = (5e4, 1e8)
+HOLD_CAPACITANCE = 4e-12
+BOLTZMANN = 1.380649e-23
+
+
+def band_rms(frequency, density, low, high):
+    """Root of the integrated squared density (V/sqrt(Hz)) from low to high, trapezoidal in frequency."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must rise")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ValueError(f"the band {low:g} to {high:g} Hz lies outside the sweep")
+    if np.any(density <= 0):
+        raise ValueError("a noise density is not positive")
+    grid = np.unique(np.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
+    power = np.interp(grid, frequency, density ** 2)
+    return float(np.sqrt(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
+
+
+def density_at(frequency, density, point):
+    """Density at one frequency, interpolated in log frequency and log density."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ValueError(f"{point:g} Hz lies outside the sweep")
+    if np.any(np.asarray(density) <= 0):
+        raise ValueError("a noise density is not positive")
+    return float(10 ** np.interp(np.log10(point), np.log10(frequency), np.log10(density)))
+
+
+def noise_bench(tables, temperature):
+    """Input noise of each static state (1 kHz and 10 kHz densities, rms over NOISE_BAND), vref_aux's
+    noise, and kT/C of one hold plate at the corner's temperature. tables: {"r", "b", "vref_r", "vref_b"}."""
+    found = {}
+    for state in STATES:
+        frequency, density = need(tables[state], "frequency", "inoise_spectrum")
+        found[f"en_{state}_1k_nv"] = density_at(frequency, density, 1e3) * 1e9
+        found[f"en_{state}_10k_nv"] = density_at(frequency, density, 1e4) * 1e9
+        found[f"en_{state}_band_uv"] = band_rms(frequency, density, *NOISE_BAND) * 1e6
+        frequency, density = need(tables[f"vref_{state}"], "frequency", "onoise_spectrum")
+        found[f"vref_{state}_10k_nv"] = density_at(frequency, density, 1e4) * 1e9
+        found[f"vref_{state}_above_50k_uv"] = band_rms(frequency, density, *VREF_BAND) * 1e6
+    kelvin = temperature + 273.15
+    found["ktc_plate_uv"] = float(np.sqrt(BOLTZMANN * kelvin / HOLD_CAPACITANCE)) * 1e6
+    return found
+
+
+# linear range: the closed-loop input error within this of its value at mid-supply
+SWING_ERROR = 100e-6
+# the slow parts of the ramp, in V/s of the level source
+SWING_SLOW = (50.0, 200.0)
+# the slow ramp resampled on this grid; a departure counts once it lasts this many samples, since the
+# overload flag's trip kicks the error for a few microseconds inside the range
+SWING_GRID = 2e-6
+SWING_LASTING = 5
+
+
+def slow_ramp(time, level):
+    """Where the level source moves at the slow ramp rate of the swing bench."""
+    slope = np.abs(np.gradient(level, time))
+    return (slope > SWING_SLOW[0]) & (slope < SWING_SLOW[1])
+
+
+def swing_edges(time, level, out, error, vdd, limit=SWING_ERROR):
+    """Out levels (low, high) at which the input error, on the slow parts of the level ramp going out from
+    mid-supply, departs for good by more than the limit from its value in the quiet stretch at the start."""
+    moved = np.nonzero(np.abs(level - level[0]) > 1e-6)[0]
+    if not len(moved) or time[moved[0]] - time[0] < 5e-6:
+        raise ValueError("no quiet stretch of 5 us before the level source moves")
+    quiet = time < time[moved[0]]
+    if abs(np.mean(out[quiet]) - vdd / 2) > 0.05:
+        raise ValueError("out does not start near mid-supply")
+    reference = float(np.mean(error[quiet]))
+    slow = slow_ramp(time, level)
+    edges = []
+    for below in (True, False):
+        name = "below" if below else "above"
+        index = np.nonzero(slow & ((out < vdd / 2) if below else (out > vdd / 2)))[0]
+        if len(index) < 10 or np.any(np.diff(index) != 1):
+            raise ValueError(f"no single slow ramp {name} mid-supply")
+        grid = np.arange(time[index[0]], time[index[-1]], SWING_GRID)
+        level_out = np.interp(grid, time, out)
+        departure = np.abs(np.interp(grid, time, error) - reference)
+        beyond = departure > limit
+        lasting = np.convolve(beyond, np.ones(SWING_LASTING), "valid") == SWING_LASTING
+        first = np.nonzero(lasting)[0]
+        if not len(first) or first[0] == 0:
+            raise ValueError(f"the error does not depart {name} mid-supply within the ramp")
+        k = first[0]
+        share = (limit - departure[k - 1]) / (departure[k] - departure[k - 1])
+        edges.append(float(level_out[k - 1] + share * (level_out[k] - level_out[k - 1])))
+    return edges[0], edges[1], reference
+
+
+def swing_bench(table, vdd):
+    """Linear range of out: the out levels at which the closed-loop input error departs by SWING_ERROR from
+    its mid-supply value, low (above vss) and high (under vdd), and the error at the stated range's edges."""
+    time, level, out, inp, inn = need(table, "time", "v(lev)", "v(out)", "v(inp)", "v(inn)")
+    error = inp - inn
+    low, high, reference = swing_edges(time, level, out, error, vdd)
+    found = {"swing_low_mv": low * 1e3, "swing_high_mv": (vdd - high) * 1e3, "error_mid_uv": reference * 1e6}
+    slow = slow_ramp(time, level)
+    for name, point, below in (("low", OUT_LOW, True), ("high", vdd - OUT_HEADROOM, False)):
+        side = slow & ((out < vdd / 2) if below else (out > vdd / 2))
+        order = np.argsort(out[side])
+        found[f"error_{name}_edge_uv"] = (float(np.interp(point, out[side][order], error[side][order])) - reference) * 1e6
+    return found

@@ -1,0 +1,72 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from telzero import plots
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_sweep_known_case():
+    sweep = plots.read_sweep(CASES / "model_sweep.csv")
+    injected, transistor, model = sweep["B"]
+    assert list(injected) == [-20, -10, 0, 10, 20]
+    assert transistor[0] == 39.8 and model[-1] == -22.4
+    assert list(sweep["A"][1]) == [22.5, 15.0, 7.4, -0.4, -7.8]
+
+
+def test_read_sweep_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no model sweep"):
+        plots.read_sweep(tmp_path / "model_sweep.csv")
+    with pytest.raises(plots.PlotError, match=":3:"):
+        plots.read_sweep(CASES / "model_sweep_garbled.csv")
+    wrong = tmp_path / "wrong.csv"
+    wrong.write_text("injected,phase,transistors,model\n0,A,1,1\n")
+    with pytest.raises(plots.PlotError, match="header"):
+        plots.read_sweep(wrong)
+
+
+def model_root(tmp_path, corners):
+    for corner in corners:
+        place = tmp_path / "spec" / "model" / corner
+        place.mkdir(parents=True)
+        shutil.copy(CASES / "model_sweep.csv", place / "model_sweep.csv")
+    return tmp_path
+
+
+def test_model_plot_is_small(tmp_path):
+    root = model_root(tmp_path / "run", plots.CORNERS)
+    output = tmp_path / "offset_model.png"
+    plots.model_sweep(root, output, "test case")
+    data = output.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert (width, height) == (800, 500)
+    assert len(data) < 100_000
+
+
+def test_model_plot_with_a_corner_missing_fails(tmp_path):
+    root = model_root(tmp_path / "run", plots.CORNERS[:3])
+    with pytest.raises(plots.PlotError, match="ff_hot"):
+        plots.model_sweep(root, tmp_path / "offset_model.png", "test case")
+
+
+def test_read_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("idd_ua = 87.7584\nready_cycles = 17\n")
+    assert plots.read_figures(log) == {"idd_ua": 87.7584, "ready_cycles": 17.0}
+    log.write_text("idd_ua = 87.7584\nTraceback (most recent call last):\n")
+    with pytest.raises(plots.PlotError, match=":2:"):
+        plots.read_figures(log)
+    with pytest.raises(plots.PlotError, match="no such log"):
+        plots.read_figures(tmp_path / "none.log")
+
+
+def test_supply_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at ss_hot\n.param vdd=1.71\n")
+    assert plots.supply(tmp_path) == pytest.approx(1.71)
+    (tmp_path / "run.sp").write_text("* run at ss_hot\n")
+    with pytest.raises(plots.PlotError, match="vdd"):
+        plots.supply(tmp_path)

@@ -8,6 +8,9 @@ through an auxiliary pair, then corrects the main amplifier through the main amp
 pair, and both corrections are held on MIM capacitors. The main path is never switched, so the
 output stays valid throughout. The phases come from a sequencer written in SystemVerilog.
 
+The datasheet (doc/datasheet.md) gives the pins, every row's figures, the main curves, the output
+glitch, noise estimates and swing, and how to integrate the block.
+
 ## Block diagram
 
 ```
@@ -111,7 +114,7 @@ The project needs `signoff`, the sign-off command installed on the machine: it j
 the specification. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45 with
 d_cosim, Icarus Verilog 13, Magic and Netgen (which signoff runs for DRC, extraction and LVS), a
 Python with the klayout module for the drawing script (named by PYTHON_EXE), make and Python 3
-with venv. Python packages (numpy and pytest) are
+with venv. Python packages (numpy, pytest, and matplotlib for the datasheet's plots) are
 installed into build/venv by the Makefile. The measurement code uses numpy only, so scipy is not
 installed.
 
@@ -124,7 +127,9 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest
 bench at the crossings of the ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, and each
 process against the other resistor and capacitor corner) outside CI; its last results are in the
-design notes.
+design notes. `make sheet` runs the datasheet's own benches (output glitch, noise, swing), which no
+row uses and signoff run leaves out, at every corner, and `make plots` draws the datasheet's plots
+into doc/ from the whole run and from `make sheet`.
 
 ## Layout of the repository
 
@@ -133,9 +138,9 @@ design notes.
 | design/ | one hand-written SPICE subcircuit a block; telzero_amp.spice and telzero.spice wire them |
 | rtl/ | the sequencer |
 | layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) and the one that draws its picture (`make picture`) |
-| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple) and the script that reads their tables |
+| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple, and the datasheet's glitch, noise and swing) and the script that reads their tables |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |
 | crossings/ | the configuration of the crossing corners and the script that runs them |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | datasheet and its plots, design notes, the design review and the layout picture |

@@ -712,3 +712,102 @@ The trial cells behind this table were removed from the script once the core was
   the crossings, and is not balanced.
 - The ac deck did not include the overload detector, so a configuration that lists only core
   could not simulate it (unknown subckt xr.xdetect). Fix: the deck includes design/overload.spice.
+
+## Datasheet benches
+
+Four benches give figures that the datasheet quotes and no row judges: glitch_gain2 and
+glitch_gain10 (the whole circuit with the sequencer in a loop at noise gains 2 and 10, 0 V common
+mode, 10 pF), noise (.noise of telzero_amp in state R and in a static phase B) and swing (the
+closed-loop error against out in state R). `signoff run` leaves out a bench that no row uses, so
+`make sheet` runs them at every corner into build/signoff/telzero.sheet, and `make plots` reads
+that folder and the whole run's. The figures below come from `signoff sim signoff/telzero.toml
+BENCH --corner CORNER`, one bench at one corner at a time, with the core extracted and the other
+blocks schematics. Run time a corner: 39 to 47 s for each glitch bench, 8 to 11 s for noise, 10 to
+13 s for swing, about 2.4 CPU minutes a corner for the four.
+
+### Output glitch
+
+Peak to peak of out from 0.1 us before the old phase's switches open to 3 us after the new
+phase's close, the largest of the last three changes of each kind, ready high (from 195 us):
+
+| Corner | Noise gain 2, A to B | Noise gain 2, B to A | Noise gain 10, A to B | Noise gain 10, B to A |
+|---|---|---|---|---|
+| tt | 0.423 mV | 0.388 mV | 0.242 mV | 0.101 mV |
+| ss_cold | 0.425 mV | 0.367 mV | 0.323 mV | 0.102 mV |
+| ss_hot | 0.362 mV | 0.352 mV | 0.206 mV | 0.089 mV |
+| ff_hot | 0.368 mV | 0.377 mV | 0.128 mV | 0.107 mV |
+
+At noise gain 2 the glitch lasts about 0.6 us and the three windows of 1, 3 and 5 us after the
+change gave the same figure at tt. At noise gain 10 it is slower (closed-loop bandwidth about
+200 kHz) and reaches its full peak to peak 2 us after the change, so the window is 3 us. The
+review of the first circuit expected about five times the gain-2 glitch at noise gain 10. That
+holds for a glitch referred to the input, but the gain-10 network here is the nulling bench's
+(100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm against 50 kOhm at noise gain 2, and the switches'
+charge moves inn five times less. The figure therefore follows the impedance at inn.
+
+### Noise
+
+.noise from 0.1 Hz to 100 MHz, loop broken as in the ac bench (the feedback network's noise stays
+off inn), input noise referred by the open-loop gain, 1 kOhm source resistance at inp included:
+
+| Corner | State R, 1 kHz | State R, 10 kHz | State R, 0.1 Hz to 10 kHz | Static phase B, 1 kHz | Static phase B, 10 kHz | Static phase B, 0.1 Hz to 10 kHz | vref_aux, 10 kHz | vref_aux above 50 kHz | kT/C of 4 pF |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 455 nV/rtHz | 175 nV/rtHz | 40.1 uV | 1.87 uV/rtHz | 722 nV/rtHz | 164 uV | 1.05 uV/rtHz | 40.6 uV | 32.2 uV |
+| ss_cold | 456 nV/rtHz | 175 nV/rtHz | 40.2 uV | 1.73 uV/rtHz | 664 nV/rtHz | 151 uV | 1.14 uV/rtHz | 38.8 uV | 28.4 uV |
+| ss_hot | 461 nV/rtHz | 179 nV/rtHz | 40.6 uV | 2.10 uV/rtHz | 809 nV/rtHz | 184 uV | 1.04 uV/rtHz | 38.8 uV | 37.1 uV |
+| ff_hot | 471 nV/rtHz | 183 nV/rtHz | 41.5 uV | 2.06 uV/rtHz | 801 nV/rtHz | 180 uV | 0.96 uV/rtHz | 43.1 uV | 37.1 uV |
+
+vref_aux is given in static phase B, where its noise above 50 kHz is 13 to 16% higher than in
+state R (35.6 uV at tt). The Open list's 60 uV above 50 kHz was a phase-A run on the schematic
+during design. Sampled noise,
+an estimate: sqrt(2) kT/C on each hold pair through B_N (0.39) and B_M (0.25), both taken at tt,
+and vref_aux above 50 kHz on the minus plates through the same, added in power: 28.3 uV rms a
+cycle at tt, 25.9 at ss_cold, 30.2 at ss_hot and 31.4 at ff_hot. The offset's final value, a
+mean of four cycles, then wanders by about half that, 13 to 16 uV rms. Held for a 20 us cycle, the
+same sequence has a low-frequency density of about 0.16 to 0.20 uV/rtHz.
+
+### Output swing
+
+The level ramp in state R at noise gain 2, 0.1 mV/us over the last 0.3 V before each rail. The
+edge is where the closed-loop input error departs for good by more than 100 uV from its value with
+out at mid-supply; the last two columns give that departure at the stated range's edges:
+
+| Corner | Low edge, above vss | High edge, under vdd | Error at mid-supply | Departure at 0.15 V | Departure at vdd - 0.2 V |
+|---|---|---|---|---|---|
+| tt | 42.8 mV | 36.2 mV | -28.3 uV | -18.9 uV | +14.9 uV |
+| ss_cold | 32.1 mV | 28.0 mV | -133.3 uV | -15.1 uV | +12.8 uV |
+| ss_hot | 72.4 mV | 46.8 mV | -2.4 uV | -33.2 uV | +20.5 uV |
+| ff_hot | 91.3 mV | 76.4 mV | +187.0 uV | -49.5 uV | +33.2 uV |
+
+The error at mid-supply is the raw offset of state R. About 8 uV of each departure is the ramp's
+own dynamic error. When the overload flag trips (near 70 mV and 85 mV under vdd at tt), out is
+kicked by about 1.4 mV and the error by up to 2 mV for about a microsecond, and the error then
+steps by a few microvolts: the sense device that trips starts to load out.
+
+### Choices
+
+- Two glitch benches, one a noise gain, since one deck cannot hold two sequencers (see Failures).
+  Each is 265 us long, with the table written from 150 us and a 20 ns step limit for the peaks.
+- The noise band is 0.1 Hz to 10 kHz, the band of the battery-current and regulation loops that
+  the block serves; vref_aux is integrated above 50 kHz, which the nulling loops do not track.
+- The swing criterion is 100 uV of closed-loop error, the offset's own limit: inside the swing the
+  output stage adds less error than the auto-zero is allowed to leave.
+
+### Failures
+
+- A deck with both noise gains, two telzero instances side by side, left the second sequencer's
+  d_cosim with no inputs or outputs ("This VVP simulation has already run and can not be
+  reused"). Cause: d_cosim loads one Icarus simulation a process. Fix: one deck a noise gain.
+- The swing bench as a dc sweep of the level source took 7 min 40 s at tt. Cause: every point
+  needed gmin stepping (about 700 iterations, 0.5 s a point), with or without a larger itl2. Fix: a
+  transient ramp of the level source, 12 s.
+- A 1 mV/us ramp left 72 to 80 uV of dynamic error at tt (the error is the slope over 2 pi times
+  the unity-gain frequency), close to the 100 uV criterion, and more at ss_hot. Fix: 0.1 mV/us over
+  the last 0.3 V before each rail, 1 mV/us before that, and the edge taken on the slow part only.
+- The first swing figures were the overload flag's thresholds (71.8 mV at tt, 68.8 mV at ff_hot).
+  Cause: the flag's trip kicks the error past 100 uV for a microsecond, and its ringing crosses
+  back inside. Fix: the ramp resampled on a 2 us grid and the edge taken where the departure lasts
+  five samples.
+- A bench that no row uses is not run by `signoff run` ("not run, as no row uses them", found with
+  a probe configuration outside the project). Fix: `make sheet` runs the four benches at every
+  corner; they stay out of CI.

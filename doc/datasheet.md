@@ -1,0 +1,252 @@
+# telzero datasheet
+
+telzero is an auto-zeroed precision error amplifier for the battery-current and regulation loops of
+a power-management chip on SKY130. It holds its input offset under 100 uV after auto-zero, with no
+trim, over process, 1.71 to 1.89 V and -40 to 125 C, with input common mode from 0 to 0.6 V. A main
+amplifier (PMOS-input folded cascode with a Miller-compensated class-A nfet output stage) stays in
+the signal path at all times, so the output is valid throughout. A nulling amplifier alternately
+zeroes its own offset (phase A) and corrects the main amplifier through its auxiliary input pair
+(phase B), and both corrections are held on 4 pF MIM capacitor pairs. A sequencer on
+sky130_fd_sc_hd makes the phases from a 100 kHz clock and raises ready once the offset has settled.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, may be shared with switching logic |
+| inp, inn | input | differential input, common mode 0 to 0.6 V |
+| out | output | single-ended, drives 10 pF and the feedback network; linear from 0.15 V to vdd - 0.2 V |
+| iref | input | 2 uA sunk from the chip's reference into a diode-connected nfet |
+| clk | input | 100 kHz auto-zero clock, 1.8 V CMOS levels |
+| en | input | asynchronous enable, active high |
+| ready | output | high once the offset is within its final value (see Clock, en and ready) |
+
+Power-up rule: en must be low while vdd or iref is absent, and may rise only once both have settled
+(30 us after iref, which vref_aux needs). While en is low the corrections are held at zero and the
+amplifier shows the raw offset of its main pair.
+
+## Operation
+
+One auto-zero cycle takes two clock periods (20 us). In the first period (phase A) the nulling
+amplifier's inputs are shorted and it nulls its own offset onto CA through its auxiliary pair. In the
+second (phase B) its non-inverting input moves to inp, and its output drives CB, which steers the
+main amplifier's auxiliary pair until inp - inn is nulled. The drivers leave a break-before-make
+gap of 28 to 62 ns between the phases. The first phase after en rises is always A.
+
+The residual offset is set by the loop gains, by the charge that the switches and the nulling
+output leave on the holds at each phase change, and by what the supply does at the instant that a
+hold's switches open. Offset in this datasheet is the mean of inp - inn at the pins over each phase
+window (from its switches closing to the other phase's closing, so the update glitches count), the
+larger of the two phases, averaged over the last four auto-zero cycles of a run.
+
+## Results
+
+Every row of the specification and every row of the project's own is listed below. The figures
+come from the last whole run (`make signoff`, `signoff run` on signoff/telzero.toml and
+signoff/telzero_core.toml), whose spec/values.csv they are taken from. In that run the drawn core
+(both input pairs, the folding sinks, the switches and the hold capacitors) is extracted from its
+layout (capacitance only) and the other blocks are schematics with junction areas and estimated
+wire loads; signoff's own table labels such a run schematic. Typical is tt at 1.8 V and 27 C. The
+worst figure is taken over tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C (ss_hot)
+and ff at 1.89 V and 125 C (ff_hot), with the resistor and capacitor corners that go with them, at
+common mode 0, 0.3 and 0.6 V where the bench sweeps it.
+
+| Row | Limit | Typical | Worst (where) | Run, netlist | Status |
+|---|---|---|---|---|---|
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 39.8 uV | 50.5 uV (ss_hot) | whole run, core extracted | met |
+| offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 66.6 uV (sample 10) | whole run, core extracted | met |
+| offset at typical (stretch) | at most 30 uV | 39.8 uV | | whole run, core extracted | missed |
+| raw offset of the main pair, sigma of 20 samples (reported) | none | 5.10 mV | | whole run, core extracted | reported |
+| offset within 100 uV of its final value after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | whole run, core extracted | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.3 uV (ff_hot) | whole run, core extracted | met |
+| supply current, whole cycles after ready | at most 180 uA | 87.8 uA | | whole run, core extracted | met |
+| open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.10 MHz | 1.66 MHz (ss_hot, 0 V) | whole run, core extracted | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 79.9 deg | 77.3 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
+| PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | whole run, core extracted | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 64.2 dB | 61.3 dB (ff_hot, 0 V) | whole run, core extracted | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.3 deg | 70.2 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
+| DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
+| model residual offset against the transistors | at most 20 uV | | | not yet available | open |
+| self-checking sequencer bench around the model | 0 failures | | | not yet available | open |
+| outputs unknown after reset in Icarus | 0 outputs | | | not yet available | open |
+| routing, DRC and antenna violations of the routed sequencer | 0 | | | not yet available | open |
+| setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | | | not yet available | open |
+| offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | whole run, core extracted | met |
+| overload flag, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 mV (ff_hot), 118.8 mV (ss_hot) | whole run, schematic (no core in the bench) | met |
+| overload flag, top edge under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 mV (ff_hot), 142.2 mV (ss_cold) | whole run, schematic (no core in the bench) | met |
+| overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | whole run, schematic (no core in the bench) | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | whole run, core extracted | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the openings (own row) | at most 100 uV | 40.2 uV | 53.0 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 90.6 uV | 121.2 uV (ss_hot) | whole run, core extracted | missed, out of reach |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | whole run, core extracted | met |
+
+The rows of the real-number model, the sequencer's bench, its reset test and its flow are not built
+yet and stand in signoff/pending, as does the square ripple case (see Integration). The typical
+offset misses its 30 uV stretch goal with the core extracted (26.6 uV on the schematic core).
+
+## Curves
+
+The plots are drawn by `make plots` (telzero/plots.py). Those below come from `signoff sim` runs
+of each bench at every corner on this design (the same figures as the whole run), and the swing
+plot from `make sheet`; each title names its run and its netlists (core extracted, other blocks
+schematic). They will be drawn again from the last whole run.
+
+![open-loop gain and phase in state R and static phase B at each corner, 0 V common mode](open_loop.png)
+
+![PSRR from vdd in state R and static phase B at each corner, 0 V common mode](psrr.png)
+
+![offset of each phase window after en rises, tt, 20 mV injected in each sign](settling.png)
+
+![output swing: closed-loop input error against out at each corner](swing.png)
+
+![supply current at each corner, whole circuit after ready](supply_current.png)
+
+![overload recovery: out driven to vdd for 3 us inside phase B at tt](overload.png)
+
+The plot of offset against injected offset for the transistors and the real-number model at each
+corner (offset_model.png) is not yet available: the model bench that writes its sweep is not built
+yet, and `make plots` fails until it is.
+
+## Output glitch at the phase changes
+
+The main path is never switched, but each phase change moves out by a fraction of a millivolt:
+charge from the nulling input switches reaches inn through the feedback network, and at each
+phase-B start the nulling output shares its charge with CB. The glitch benches (glitch_gain2 and
+glitch_gain10, `make sheet`) run the whole circuit with the sequencer in a loop at 0 V common
+mode, out at mid-supply and 10 pF, and measure out from 0.1 us before a phase's switches open to
+3 us after the next phase's close, over the last three changes of each kind, ready high. The
+figure is the largest peak to peak of the three.
+
+| Corner | Noise gain 2, A to B | Noise gain 2, B to A | Noise gain 10, A to B | Noise gain 10, B to A |
+|---|---|---|---|---|
+| tt | 0.42 mV | 0.39 mV | 0.24 mV | 0.10 mV |
+| ss_cold | 0.42 mV | 0.37 mV | 0.32 mV | 0.10 mV |
+| ss_hot | 0.36 mV | 0.35 mV | 0.21 mV | 0.09 mV |
+| ff_hot | 0.37 mV | 0.38 mV | 0.13 mV | 0.11 mV |
+
+The glitch at noise gain 2 lasts about 0.6 us; at noise gain 10 it takes about 2 us. Both are
+schematic figures with the core extracted. Referred to the input through the noise gain, the
+gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
+
+The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm
+against 50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm); the glitch follows the impedance at
+inn more than the noise gain. A feedback network of higher impedance gives a larger glitch; one of
+1.1 MOhm still left the offset within its row (design notes, section Kickback into a
+high-impedance feedback network).
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of
+this clocked amplifier is an estimate. The noise bench (`make sheet`) runs .noise on telzero_amp
+with static controls, in state R (the main amplifier alone, corrections held at zero) and in a
+static phase B (the nulling path closed continuously, as it never is in operation), with the loop
+broken as in the ac bench so that the feedback network's noise stays off inn. Input noise is
+referred by the open-loop gain and includes the 1 kOhm source resistance at inp (4.1 nV/rtHz).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| input noise, state R, 1 kHz | 455 nV/rtHz | 456 nV/rtHz | 461 nV/rtHz | 471 nV/rtHz |
+| input noise, state R, 10 kHz | 175 nV/rtHz | 175 nV/rtHz | 179 nV/rtHz | 183 nV/rtHz |
+| input noise, state R, 0.1 Hz to 10 kHz | 40.1 uV rms | 40.2 uV rms | 40.6 uV rms | 41.5 uV rms |
+| input noise, static phase B, 10 kHz | 722 nV/rtHz | 664 nV/rtHz | 809 nV/rtHz | 801 nV/rtHz |
+| input noise, static phase B, 0.1 Hz to 10 kHz | 164 uV rms | 151 uV rms | 184 uV rms | 180 uV rms |
+| vref_aux, 10 kHz | 1.05 uV/rtHz | 1.14 uV/rtHz | 1.04 uV/rtHz | 0.96 uV/rtHz |
+| vref_aux, above 50 kHz | 40.6 uV rms | 38.8 uV rms | 38.8 uV rms | 43.1 uV rms |
+| kT/C of one 4 pF plate | 32.2 uV rms | 28.4 uV rms | 37.1 uV rms | 37.1 uV rms |
+
+These are schematic figures with the core extracted, from the noise bench of `make sheet`.
+
+State R is the main amplifier's own noise, flicker noise of the input pair dominating below
+100 kHz. In operation the nulling loop removes the main amplifier's noise below its crossover
+(45 to 110 kHz) as it removes its offset, and replaces it by what the holds sample. The static
+phase B figure keeps the nulling amplifier's flicker noise, which its own auto-zero in phase A
+removes in operation, so it overstates the noise below the clock rate.
+
+Sampled noise, an estimate: each hold plate takes kT/C when its switch opens (32 uV rms on 4 pF at
+27 C, 37 uV at 125 C), so a pair holds sqrt(2) kT/C differentially, which reaches the input through
+B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's noise above the loops' crossovers (above
+50 kHz) is sampled on the minus plates in the same way. Added in power, with B_N and B_M taken at
+tt, the estimate is:
+
+| Estimate | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| holds, sqrt(2) kT/C through B_N and B_M | 21.1 uV rms | 18.6 uV rms | 24.3 uV rms | 24.3 uV rms |
+| vref_aux above 50 kHz through B_N and B_M | 18.8 uV rms | 18.0 uV rms | 18.0 uV rms | 20.0 uV rms |
+| sampled offset noise, each auto-zero cycle | 28.3 uV rms | 25.9 uV rms | 30.2 uV rms | 31.4 uV rms |
+| on a mean of four cycles (as the offset rows are measured) | 14.1 uV rms | 12.9 uV rms | 15.1 uV rms | 15.7 uV rms |
+
+The sampled offset is held for a 20 us cycle, which gives a density of about 0.16 to 0.20 uV/rtHz
+at low frequency, close to the main amplifier's own at 10 kHz. These estimates are not
+simulated: transients carry no device noise, so the offset rows contain none of it.
+
+## Output swing
+
+The swing bench (`make sheet`) ramps the feedback network's level source in state R at noise gain 2
+and 0 V common mode, with 10 pF on out, at 0.1 mV/us over the last 0.3 V before each rail (1 mV/us
+from mid-supply to there), and takes the out level at which the closed-loop input error departs for
+good by more than 100 uV from its value with out at mid-supply. The ramp itself adds about 8 uV of
+dynamic error. The overload flag's trip kicks the error for a few microseconds, which is left out.
+
+| Corner | Linear to, above vss | Linear to, under vdd | Error departure at 0.15 V | Error departure at vdd - 0.2 V |
+|---|---|---|---|---|
+| tt | 43 mV | 36 mV | -18.9 uV | +14.9 uV |
+| ss_cold | 32 mV | 28 mV | -15.1 uV | +12.8 uV |
+| ss_hot | 72 mV | 47 mV | -33.2 uV | +20.5 uV |
+| ff_hot | 91 mV | 76 mV | -49.5 uV | +33.2 uV |
+
+These are schematic figures with the core extracted, from the swing bench of `make sheet`. The
+saturated levels are 9 to 21 mV above vss and 20 to 36 mV under vdd.
+
+The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 58 to 118 mV to spare at the
+bottom and 124 to 172 mV at the top. The overload detector flags out at 68 to 82 mV above vss and
+80 to 98 mV under vdd (its own rows), outside the stated range.
+
+## Layout
+
+The drawn core holds both input pairs, both folding sink arrays, the ten auto-zero switches with
+their dummies and both hold capacitor pairs, laid out common-centroid. It is 109.5 x 145.2 um,
+15,897 um^2, of which the 32 MIM units of the holds are 8,000 um^2. The Miller capacitor, the bias
+block, the output stage, the drivers and the overload detector are schematics and are not drawn.
+
+![drawn core, from build/gds/core.gds by layout/picture.py](core_layout.png)
+
+## Integration
+
+Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from vdd is above 60 dB
+to 100 kHz, and ripple locked to the clock, which a static PSRR cannot show, is covered by the
+ripple rows: a 2 MHz sine of 20 mV p-p with its peak or trough at the switch openings, an unlocked
+sine, and 40 mV of ground bounce at each opening all stay under 61 uV. A 500 kHz square of 20 mV
+p-p with an edge ending exactly at a switch opening misses at ss_hot (121.2 uV) and ss_cold
+(110.4 uV). The edge couples through the input pairs' n-wells on vdd into inn, which sits behind
+the feedback network, and the nulling loop integrates that real input error at the start of phase
+B. Three recorded attempts did not reach 100 uV (the design as it stands, a nulling pair of a
+quarter of the gate area, and doubled holds), and moving the pairs' wells onto their sources would
+bring back a headroom failure at 0 V common mode. The same edge 300 ns before the opening adds
+nothing, so large supply edges must be kept at least 300 ns away from the rising clock edge (the
+switches open about 5 ns after it), or the block's vdd decoupled from them.
+
+Feedback network and its impedance. out drives 10 pF and the feedback network; the benches use kit
+high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and the
+nulling loop keeps at least 70 deg of margin over them. For 0 V common mode (low-side shunts) the
+network returns to a level below ground, so that out sits inside its linear range. The glitch and
+the coupling of supply edges into inn grow with the impedance at inn; a 1.1 MOhm network left the
+offset at 13.8 uV worst.
+
+Output range and overload. out is linear from 0.15 V to vdd - 0.2 V. The output stage is class A
+(an nfet sinking against a 45 uA pfet load), so out does not reach vss while sinking. When out
+leaves its range (the loop is out of regulation, or saturated), the overload detector's flag rises
+26 to 30 ns after out passes its threshold and drops phase B's switches and ready at once, so the
+held correction is kept. The sequencer clears the flag on the third rising edge that finds it low, phase B resumes at
+the next phase start, and ready returns 16 rising edges later.
+
+Clock, en and ready. clk is a 100 kHz square at 1.8 V levels; the switches open within about 5 ns
+of its rising edge. en is sampled through two flip-flops; ready rises at the 16th rising edge after
+en is sampled high (170 us after en), falls at once with en and on an overload, and is high only
+while the offset is within its final value. The offset settles within 6.2 clock periods of enable
+at every corner, well before ready.
+
+Power-down. Every current in the block is mirrored from iref, so removing iref (with en low) powers
+it down to under 1 nA; the overload flag then holds high, the safe level. Restore iref, wait
+30 us, then raise en.
