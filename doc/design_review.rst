@@ -170,7 +170,8 @@ with the core extracted where marked so, and from the schematic otherwise.
      - Output glitch at each phase change, about five times larger at noise gain 10.
      - lesser
      - Given in the datasheet from the glitch benches. At noise gain 10 it is smaller, not larger,
-       because the gain-10 network shows inn 10 kOhm against 50 kOhm at noise gain 2.
+       because the gain-10 network shows inn 10 kOhm against 50 kOhm at noise gain 2; with inn at
+       90 kOhm a scratch run gave 0.86 mV at tt.
      - glitch_gain2 and glitch_gain10 (``make sheet``, core extracted), last three changes of each
        kind with ready high: 0.36 to 0.42 mV p-p at noise gain 2, 0.13 to 0.32 mV at noise gain 10,
        worst at ss_cold.

@@ -263,10 +263,34 @@ def overload(root, output, label):
     _save(figure, output, "Overload recovery, out to vdd for 3 us inside phase B, tt", label)
 
 
+def glitch(root, output, label, corner="tt"):
+    figure, axes = _figure(1, 2, sharey=True)
+    for gain, colour in (("2", "tab:blue"), ("10", "tab:red")):
+        table = waves.read(folder(root, f"glitch_gain{gain}", corner) / "glitch.txt")
+        time, out, phase_a, phase_b = waves.need(table, "time", "v(out)", "v(xtz.xamp.sa)", "v(xtz.xamp.sb)")
+        level = (np.max(phase_a) + np.min(phase_a)) / 2
+        for axis, name, new in zip(axes, ("A to B", "B to A"), (phase_b, phase_a)):
+            closed = crossings(time, new, level, rising=True)
+            if not len(closed):
+                raise PlotError(f"no phase change {name} in the glitch run at noise gain {gain}")
+            close = closed[-1]
+            chosen = (time > close - 0.5e-6) & (time < close + figures.GLITCH_TAIL)
+            before = (time > close - 0.5e-6) & (time < close - 0.2e-6)
+            axis.plot((time[chosen] - close) * 1e6, (out[chosen] - np.mean(out[before])) * 1e3, color=colour,
+                      label=f"noise gain {gain}")
+            axis.set_title(f"phase change {name}, last of the run", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("time after the new phase's switches close (us)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("out less its level before the change (mV)")
+    axes[1].legend(fontsize=7)
+    _save(figure, output, f"Output glitch at the phase changes, {corner}, 0 V common mode, 10 pF", label)
+
+
 # each plot and the run it reads: the whole signoff run, or the datasheet benches' run
 PLOTS = {"offset_model.png": (model_sweep, "run"), "open_loop.png": (open_loop, "run"), "psrr.png": (psrr, "run"),
          "settling.png": (settling, "run"), "supply_current.png": (supply_current, "run"),
-         "overload.png": (overload, "run"), "swing.png": (swing, "sheet")}
+         "overload.png": (overload, "run"), "swing.png": (swing, "sheet"), "glitch.png": (glitch, "sheet")}
 
 
 def main(arguments=None):

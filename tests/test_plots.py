@@ -70,3 +70,24 @@ def test_supply_from_the_deck(tmp_path):
     (tmp_path / "run.sp").write_text("* run at ss_hot\n")
     with pytest.raises(plots.PlotError, match="vdd"):
         plots.supply(tmp_path)
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def test_glitch_plot_and_a_run_without_phase_b_fails(tmp_path):
+    from test_sheet_figures import glitch_table
+    for gain in ("2", "10"):
+        place = tmp_path / "sheet" / "spec" / f"glitch_gain{gain}" / "tt"
+        place.mkdir(parents=True)
+        write_table(place / "glitch.txt", glitch_table(0.4e-3, 0.1e-3))
+    plots.glitch(tmp_path / "sheet", tmp_path / "glitch.png", "test case")
+    assert (tmp_path / "glitch.png").stat().st_size < 100_000
+    table = glitch_table(0.4e-3, 0.1e-3)
+    table["v(xtz.xamp.sb)"] = np.zeros_like(table["time"])
+    write_table(tmp_path / "sheet" / "spec" / "glitch_gain10" / "tt" / "glitch.txt", table)
+    with pytest.raises(plots.PlotError, match="A to B"):
+        plots.glitch(tmp_path / "sheet", tmp_path / "glitch.png", "test case")

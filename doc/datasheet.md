@@ -82,6 +82,9 @@ common mode 0, 0.3 and 0.6 V where the bench sweeps it.
 | offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | whole run, core extracted | met |
 | offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | whole run, core extracted | met |
 
+The supply current row is judged at typical only. The function bench gives 84.8 uA at ss_cold,
+92.4 uA at ss_hot and 93.2 uA at ff_hot (`signoff sim` at each corner, core extracted).
+
 The rows of the real-number model, the sequencer's bench, its reset test and its flow are not built
 yet and stand in signoff/pending, as does the square ripple case (see Integration). The typical
 offset misses its 30 uV stretch goal with the core extracted (26.6 uV on the schematic core).
@@ -90,8 +93,8 @@ offset misses its 30 uV stretch goal with the core extracted (26.6 uV on the sch
 
 The plots are drawn by `make plots` (telzero/plots.py). Those below come from `signoff sim` runs
 of each bench at every corner on this design (the same figures as the whole run), and the swing
-plot from `make sheet`; each title names its run and its netlists (core extracted, other blocks
-schematic). They will be drawn again from the last whole run.
+and glitch plots from `make sheet`; each title names its run and its netlists (core extracted,
+other blocks schematic). They will be drawn again from the last whole run.
 
 ![open-loop gain and phase in state R and static phase B at each corner, 0 V common mode](open_loop.png)
 
@@ -104,6 +107,8 @@ schematic). They will be drawn again from the last whole run.
 ![supply current at each corner, whole circuit after ready](supply_current.png)
 
 ![overload recovery: out driven to vdd for 3 us inside phase B at tt](overload.png)
+
+The glitch plot is under Output glitch at the phase changes.
 
 The plot of offset against injected offset for the transistors and the real-number model at each
 corner (offset_model.png) is not yet available: the model bench that writes its sweep is not built
@@ -126,15 +131,19 @@ figure is the largest peak to peak of the three.
 | ss_hot | 0.36 mV | 0.35 mV | 0.21 mV | 0.09 mV |
 | ff_hot | 0.37 mV | 0.38 mV | 0.13 mV | 0.11 mV |
 
-The glitch at noise gain 2 lasts about 0.6 us; at noise gain 10 it takes about 2 us. Both are
-schematic figures with the core extracted. Referred to the input through the noise gain, the
-gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
+![out around the last phase changes of the glitch runs at tt, noise gains 2 and 10](glitch.png)
+
+The glitch at noise gain 2 lasts about 0.6 us. At noise gain 10 the fast part is smaller, and the
+charge that the nulling output shares with CB at the start of phase B settles over about 3 us.
+These are schematic figures with the core extracted. Referred to the input through the noise gain,
+the gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
 
 The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm
 against 50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm); the glitch follows the impedance at
-inn more than the noise gain. A feedback network of higher impedance gives a larger glitch; one of
-1.1 MOhm still left the offset within its row (design notes, section Kickback into a
-high-impedance feedback network).
+inn more than the noise gain. A feedback network of higher impedance gives a larger glitch: at
+noise gain 10 with 905 kOhm over 100.6 kOhm (inn sees 90 kOhm) a run at tt gave 0.86 mV A to B and
+0.75 mV B to A. A network of 1.1 MOhm at noise gain 2 still left the offset within its row (design
+notes, section Kickback into a high-impedance feedback network).
 
 ## Noise
 

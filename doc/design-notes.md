@@ -743,7 +743,10 @@ change gave the same figure at tt. At noise gain 10 it is slower (closed-loop ba
 review of the first circuit expected about five times the gain-2 glitch at noise gain 10. That
 holds for a glitch referred to the input, but the gain-10 network here is the nulling bench's
 (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm against 50 kOhm at noise gain 2, and the switches'
-charge moves inn five times less. The figure therefore follows the impedance at inn.
+charge moves inn five times less. The figure therefore follows the impedance at inn: a scratch
+copy of the gain-10 deck with nine units over one (905 kOhm over 100.6 kOhm, inn at 90 kOhm) gave
+0.855 mV A to B and 0.755 mV B to A at tt (`signoff sim` of a configuration kept outside the
+project, 45 s).
 
 ### Noise
 
@@ -783,6 +786,18 @@ The error at mid-supply is the raw offset of state R. About 8 uV of each departu
 own dynamic error. When the overload flag trips (near 70 mV and 85 mV under vdd at tt), out is
 kicked by about 1.4 mV and the error by up to 2 mV for about a microsecond, and the error then
 steps by a few microvolts: the sense device that trips starts to load out.
+
+### Plots
+
+`make plots` (telzero/plots.py) draws the datasheet's plots from a whole run's folder
+(build/signoff/telzero) and from `make sheet`'s (build/signoff/telzero.sheet), each laid out as
+spec/BENCH/RUN. The plots now in doc/ were drawn from `signoff sim signoff/telzero.toml BENCH
+--corner tt,ss_cold,ss_hot,ff_hot -j 2` of ac, offset (no samples), function and windup (tt, rail 1,
+case 1 only), each into a folder of its own, and from `make sheet`. Their figures equal the last
+whole run's (offset 39.8, 38.1, 50.5, 44.6 uV; supply current 87.8 uA at tt). The plot of the model
+against the transistors needs model_sweep.csv from the model bench at every corner, and
+`make plots` fails plainly until the model bench is built; its reader is tested on a case file of
+its own (tests/cases/model_sweep.csv).
 
 ### Choices
 
