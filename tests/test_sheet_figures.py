@@ -9,9 +9,9 @@ PERIOD = 10e-6
 GAP = 40e-9
 
 
-def glitch_table(ab_pp, ba_pp, ready_from=30e-6):
+def glitch_table(ab_pp, ba_pp, ready_from=30e-6, growth=0.0):
     """Phases A and B alternating each period from 5 us, a gap before each; out steps up by the glitch for
-    0.5 us after each change, so its peak to peak is the glitch."""
+    0.5 us after each change, so its peak to peak is the glitch, scaled by 1 + growth for each period."""
     time = np.arange(0, 100e-6, STEP)
     index = np.floor((time - 5e-6) / PERIOD).astype(int)
     inside = (time - 5e-6 - index * PERIOD) > GAP
@@ -20,7 +20,7 @@ def glitch_table(ab_pp, ba_pp, ready_from=30e-6):
     phase_a = np.where(running & inside & (index % 2 == 0), VDD, 0.0)
     since = time - 5e-6 - index * PERIOD
     kick = (since > GAP) & (since < GAP + 0.5e-6) & running
-    out = 0.9 + np.where(kick, np.where(index % 2 == 1, ab_pp, ba_pp), 0.0)
+    out = 0.9 + np.where(kick, np.where(index % 2 == 1, ab_pp, ba_pp) * (1 + growth * index), 0.0)
     ready = np.where(time > ready_from, VDD, 0.0)
     return {"time": time, "v(out)": out, "v(ready)": ready, "v(xtz.xamp.sa)": phase_a, "v(xtz.xamp.sb)": phase_b}
 
@@ -31,6 +31,16 @@ def test_glitch_each_kind_and_the_worse(ab, ba):
     assert found["glitch_ab_mv"] == pytest.approx(ab * 1e3, rel=1e-6)
     assert found["glitch_ba_mv"] == pytest.approx(ba * 1e3, rel=1e-6)
     assert found["glitch_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("growth", [0.1, -0.05])
+def test_glitch_takes_the_largest_of_the_last_three(growth):
+    # changes A to B start periods 1, 3, 5, 7, 9, changes B to A periods 2, 4, 6, 8
+    found = figures.glitch_bench(glitch_table(0.4e-3, 0.1e-3, growth=growth), VDD)
+    ab = max(0.4 * (1 + growth * index) for index in (5, 7, 9))
+    ba = max(0.1 * (1 + growth * index) for index in (4, 6, 8))
+    assert found["glitch_ab_mv"] == pytest.approx(ab, rel=1e-6)
+    assert found["glitch_ba_mv"] == pytest.approx(ba, rel=1e-6)
 
 
 def test_glitch_counts_only_changes_with_ready_high():

@@ -240,15 +240,16 @@ Feedback network and its impedance. out drives 10 pF and the feedback network; t
 high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and the
 nulling loop keeps at least 70 deg of margin over them. For 0 V common mode (low-side shunts) the
 network returns to a level below ground, so that out sits inside its linear range. The glitch and
-the coupling of supply edges into inn grow with the impedance at inn; a 1.1 MOhm network left the
-offset at 13.8 uV worst.
+the coupling of supply edges into inn grow with the impedance at inn; a 1.1 MOhm network at noise
+gain 2 left the offset at 13.8 uV, the worst of tt, ss_hot and ff_hot.
 
 Output range and overload. out is linear from 0.15 V to vdd - 0.2 V. The output stage is class A
 (an nfet sinking against a 45 uA pfet load), so out does not reach vss while sinking. When out
 leaves its range (the loop is out of regulation, or saturated), the overload detector's flag rises
 26 to 30 ns after out passes its threshold and drops phase B's switches and ready at once, so the
-held correction is kept. The sequencer clears the flag on the third rising edge that finds it low, phase B resumes at
-the next phase start, and ready returns 16 rising edges later.
+held correction is kept. The sequencer clears its overload latch on the third rising clock edge
+that finds the flag low, phase B resumes at the next phase start, and ready returns 16 rising edges
+later. An overload of a few microseconds inside one phase is caught as surely as a long one.
 
 Clock, en and ready. clk is a 100 kHz square at 1.8 V levels; the switches open within about 5 ns
 of its rising edge. en is sampled through two flip-flops; ready rises at the 16th rising edge after
