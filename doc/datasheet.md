@@ -6,8 +6,8 @@ trim, over process, 1.71 to 1.89 V and -40 to 125 C, with input common mode from
 amplifier (PMOS-input folded cascode with a Miller-compensated class-A nfet output stage) stays in
 the signal path at all times, so the output is valid throughout. A nulling amplifier alternately
 zeroes its own offset (phase A) and corrects the main amplifier through its auxiliary input pair
-(phase B), and both corrections are held on 4 pF MIM capacitor pairs. A sequencer on
-sky130_fd_sc_hd makes the phases from a 100 kHz clock and raises ready once the offset has settled.
+(phase B), and both corrections are held on 4 pF MIM capacitor pairs. A sequencer on sky130_fd_sc_hd
+makes the phases from a 100 kHz clock and raises ready once the offset has settled.
 
 ## Pins
 
@@ -28,28 +28,28 @@ amplifier shows the raw offset of its main pair.
 ## Operation
 
 One auto-zero cycle takes two clock periods (20 us). In the first period (phase A) the nulling
-amplifier's inputs are shorted and it nulls its own offset onto CA through its auxiliary pair. In the
-second (phase B) its non-inverting input moves to inp, and its output drives CB, which steers the
-main amplifier's auxiliary pair until inp - inn is nulled. The drivers leave a break-before-make
+amplifier's inputs are shorted and it nulls its own offset onto CA through its auxiliary pair. In
+the second (phase B) its non-inverting input moves to inp, and its output drives CB, which steers
+the main amplifier's auxiliary pair until inp - inn is nulled. The drivers leave a break-before-make
 gap of 28 to 62 ns between the phases. The first phase after en rises is always A.
 
-The residual offset is set by the loop gains, by the charge that the switches and the nulling
-output leave on the holds at each phase change, and by what the supply does at the instant that a
-hold's switches open. Offset in this datasheet is the mean of inp - inn at the pins over each phase
-window (from its switches closing to the other phase's closing, so the update glitches count), the
-larger of the two phases, averaged over the last four auto-zero cycles of a run.
+The residual offset is set by the loop gains, by the charge that the switches and the nulling output
+leave on the holds at each phase change, and by what the supply does at the instant that a hold's
+switches open. Offset in this datasheet is the mean of inp - inn at the pins over each phase window
+(from its switches closing to the other phase's closing, so the update glitches count), the larger
+of the two phases, averaged over the last four auto-zero cycles of a run.
 
 ## Results
 
-Every row of the specification and every row of the project's own is listed below. The figures
-come from the last whole run (`make signoff`, `signoff run` on signoff/telzero.toml and
+Every row of the specification and every row of the project's own is listed below. The figures come
+from the last whole run (`make signoff`, `signoff run` on signoff/telzero.toml and
 signoff/telzero_core.toml), whose spec/values.csv they are taken from. In that run the drawn core
 (both input pairs, the folding sinks, the switches and the hold capacitors) is extracted from its
-layout (capacitance only) and the other blocks are schematics with junction areas and estimated
-wire loads; signoff's own table labels such a run schematic. Typical is tt at 1.8 V and 27 C. The
-worst figure is taken over tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C (ss_hot)
-and ff at 1.89 V and 125 C (ff_hot), with the resistor and capacitor corners that go with them, at
-common mode 0, 0.3 and 0.6 V where the bench sweeps it.
+layout (capacitance only) and the other blocks are schematics with junction areas and estimated wire
+loads, which is why signoff's own table labels such a run schematic. Typical is tt at 1.8 V and
+27 C. The worst figure is taken over tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C
+(ss_hot) and ff at 1.89 V and 125 C (ff_hot), with the resistor and capacitor corners that go with
+them, at common mode 0, 0.3 and 0.6 V where the bench sweeps it.
 
 | Row | Limit | Typical | Worst (where) | Run, netlist | Status |
 |---|---|---|---|---|---|
@@ -91,10 +91,10 @@ offset misses its 30 uV stretch goal with the core extracted (26.6 uV on the sch
 
 ## Curves
 
-The plots are drawn by `make plots` (telzero/plots.py). Those below come from `signoff sim` runs
-of each bench at every corner on this design (the same figures as the whole run), and the swing
-and glitch plots from `make sheet`; each title names its run and its netlists (core extracted,
-other blocks schematic). They will be drawn again from the last whole run.
+The plots are drawn by `make plots` (telzero/plots.py). Those below come from `signoff sim` runs of
+each bench at every corner on this design (the same figures as the whole run), and the swing and
+glitch plots from `make sheet`. Each title names its run and its netlists (core extracted, other
+blocks schematic). They will be drawn again from the last whole run.
 
 ![open-loop gain and phase in state R and static phase B at each corner, 0 V common mode](open_loop.png)
 
@@ -117,12 +117,12 @@ yet, and `make plots` fails until it is.
 ## Output glitch at the phase changes
 
 The main path is never switched, but each phase change moves out by a fraction of a millivolt:
-charge from the nulling input switches reaches inn through the feedback network, and at each
-phase-B start the nulling output shares its charge with CB. The glitch benches (glitch_gain2 and
-glitch_gain10, `make sheet`) run the whole circuit with the sequencer in a loop at 0 V common
-mode, out at mid-supply and 10 pF, and measure out from 0.1 us before a phase's switches open to
-3 us after the next phase's close, over the last three changes of each kind, ready high. The
-figure is the largest peak to peak of the three.
+charge from the nulling input switches reaches inn through the feedback network, and at each phase-B
+start the nulling output shares its charge with CB. The glitch benches (glitch_gain2 and
+glitch_gain10, `make sheet`) run the whole circuit with the sequencer in a loop at 0 V common mode,
+out at mid-supply and 10 pF, and measure out from 0.1 us before a phase's switches open to 3 us
+after the next phase's close, over the last three changes of each kind, ready high. The figure is
+the largest peak to peak of the three.
 
 | Corner | Noise gain 2, A to B | Noise gain 2, B to A | Noise gain 10, A to B | Noise gain 10, B to A |
 |---|---|---|---|---|
@@ -134,16 +134,16 @@ figure is the largest peak to peak of the three.
 ![out around the last phase changes of the glitch runs at tt, noise gains 2 and 10](glitch.png)
 
 The glitch at noise gain 2 lasts about 0.6 us. At noise gain 10 the fast part is smaller, and the
-charge that the nulling output shares with CB at the start of phase B settles over about 3 us.
-These are schematic figures with the core extracted. Referred to the input through the noise gain,
-the gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
+charge that the nulling output shares with CB at the start of phase B settles over about 3 us. These
+are schematic figures with the core extracted. Referred to the input through the noise gain, the
+gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
 
-The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm
-against 50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm); the glitch follows the impedance at
-inn more than the noise gain. A feedback network of higher impedance gives a larger glitch: at
-noise gain 10 with 905 kOhm over 100.6 kOhm (inn sees 90 kOhm) a run at tt gave 0.86 mV A to B and
-0.75 mV B to A. A network of 1.1 MOhm at noise gain 2 still left the offset within its row (design
-notes, section Kickback into a high-impedance feedback network).
+The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm against
+50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm), and the glitch follows the impedance at inn
+more than the noise gain. A feedback network of higher impedance gives a larger glitch: at noise
+gain 10 with 905 kOhm over 100.6 kOhm (inn sees 90 kOhm) a run at tt gave 0.86 mV A to B and 0.75 mV
+B to A. A network of 1.1 MOhm at noise gain 2 still left the offset within its row (design notes,
+section Kickback into a high-impedance feedback network).
 
 ## Noise
 
@@ -167,17 +167,17 @@ referred by the open-loop gain and includes the 1 kOhm source resistance at inp 
 
 These are schematic figures with the core extracted, from the noise bench of `make sheet`.
 
-State R is the main amplifier's own noise, flicker noise of the input pair dominating below
-100 kHz. In operation the nulling loop removes the main amplifier's noise below its crossover
-(45 to 110 kHz) as it removes its offset, and replaces it by what the holds sample. The static
-phase B figure keeps the nulling amplifier's flicker noise, which its own auto-zero in phase A
-removes in operation, so it overstates the noise below the clock rate.
+State R is the main amplifier's own noise, flicker noise of the input pair dominating below 100 kHz.
+In operation the nulling loop removes the main amplifier's noise below its crossover (45 to 110 kHz)
+as it removes its offset, and replaces it by what the holds sample. The static phase B figure keeps
+the nulling amplifier's flicker noise, which its own auto-zero in phase A removes in operation, so
+it overstates the noise below the clock rate.
 
 Sampled noise, an estimate: each hold plate takes kT/C when its switch opens (32 uV rms on 4 pF at
 27 C, 37 uV at 125 C), so a pair holds sqrt(2) kT/C differentially, which reaches the input through
-B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's noise above the loops' crossovers (above
-50 kHz) is sampled on the minus plates in the same way. Added in power, with B_N and B_M taken at
-tt, the estimate is:
+B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's noise above the loops' crossovers (above 50 kHz)
+is sampled on the minus plates in the same way. Added in power, with B_N and B_M taken at tt, the
+estimate is:
 
 | Estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -186,9 +186,9 @@ tt, the estimate is:
 | sampled offset noise, each auto-zero cycle | 28.3 uV rms | 25.9 uV rms | 30.2 uV rms | 31.4 uV rms |
 | on a mean of four cycles (as the offset rows are measured) | 14.1 uV rms | 12.9 uV rms | 15.1 uV rms | 15.7 uV rms |
 
-The sampled offset is held for a 20 us cycle, which gives a density of about 0.16 to 0.20 uV/rtHz
-at low frequency, close to the main amplifier's own at 10 kHz. These estimates are not
-simulated: transients carry no device noise, so the offset rows contain none of it.
+The sampled offset is held for a 20 us cycle, which gives a density of about 0.16 to 0.20 uV/rtHz at
+low frequency, close to the main amplifier's own at 10 kHz. These estimates are not simulated:
+transients carry no device noise, so the offset rows contain none of it.
 
 ## Output swing
 
@@ -209,8 +209,8 @@ These are schematic figures with the core extracted, from the swing bench of `ma
 saturated levels are 9 to 21 mV above vss and 20 to 36 mV under vdd.
 
 The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 58 to 118 mV to spare at the
-bottom and 124 to 172 mV at the top. The overload detector flags out at 68 to 82 mV above vss and
-80 to 98 mV under vdd (its own rows), outside the stated range.
+bottom and 124 to 172 mV at the top. The overload detector flags out at 68 to 82 mV above vss and 80
+to 98 mV under vdd (its own rows), outside the stated range.
 
 ## Layout
 
@@ -226,37 +226,37 @@ block, the output stage, the drivers and the overload detector are schematics an
 Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from vdd is above 60 dB
 to 100 kHz, and ripple locked to the clock, which a static PSRR cannot show, is covered by the
 ripple rows: a 2 MHz sine of 20 mV p-p with its peak or trough at the switch openings, an unlocked
-sine, and 40 mV of ground bounce at each opening all stay under 61 uV. A 500 kHz square of 20 mV
-p-p with an edge ending exactly at a switch opening misses at ss_hot (121.2 uV) and ss_cold
-(110.4 uV). The edge couples through the input pairs' n-wells on vdd into inn, which sits behind
-the feedback network, and the nulling loop integrates that real input error at the start of phase
-B. Three recorded attempts did not reach 100 uV (the design as it stands, a nulling pair of a
-quarter of the gate area, and doubled holds), and moving the pairs' wells onto their sources would
-bring back a headroom failure at 0 V common mode. The same edge 300 ns before the opening adds
-nothing, so large supply edges must be kept at least 300 ns away from the rising clock edge (the
-switches open about 5 ns after it), or the block's vdd decoupled from them.
+sine, and 40 mV of ground bounce at each opening all stay under 61 uV. A 500 kHz square of 20 mV p-p
+with an edge ending exactly at a switch opening misses at ss_hot (121.2 uV) and ss_cold (110.4 uV).
+The edge couples through the input pairs' n-wells on vdd into inn, which sits behind the feedback
+network, and the nulling loop integrates that real input error at the start of phase B. Three
+recorded attempts did not reach 100 uV (the design as it stands, a nulling pair of a quarter of the
+gate area, and doubled holds), and moving the pairs' wells onto their sources would bring back a
+headroom failure at 0 V common mode. The same edge 300 ns before the opening adds nothing, so large
+supply edges must be kept at least 300 ns away from the rising clock edge (the switches open about
+5 ns after it), or the block's vdd decoupled from them.
 
-Feedback network and its impedance. out drives 10 pF and the feedback network; the benches use kit
-high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and the
-nulling loop keeps at least 70 deg of margin over them. For 0 V common mode (low-side shunts) the
-network returns to a level below ground, so that out sits inside its linear range. The glitch and
-the coupling of supply edges into inn grow with the impedance at inn; a 1.1 MOhm network at noise
-gain 2 left the offset at 13.8 uV, the worst of tt, ss_hot and ff_hot.
+Feedback network and its impedance. out drives 10 pF and the feedback network, for which the benches
+use kit high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and
+the nulling loop keeps at least 70 deg of margin over them. For 0 V common mode (low-side shunts)
+the network returns to a level below ground, so that out sits inside its linear range. The glitch
+and the coupling of supply edges into inn grow with the impedance at inn. A 1.1 MOhm network at
+noise gain 2 left the offset at 13.8 uV, the worst of tt, ss_hot and ff_hot.
 
-Output range and overload. out is linear from 0.15 V to vdd - 0.2 V. The output stage is class A
-(an nfet sinking against a 45 uA pfet load), so out does not reach vss while sinking. When out
-leaves its range (the loop is out of regulation, or saturated), the overload detector's flag rises
-26 to 30 ns after out passes its threshold and drops phase B's switches and ready at once, so the
-held correction is kept. The sequencer clears its overload latch on the third rising clock edge
-that finds the flag low, phase B resumes at the next phase start, and ready returns 16 rising edges
+Output range and overload. out is linear from 0.15 V to vdd - 0.2 V. The output stage is class A (an
+nfet sinking against a 45 uA pfet load), so out does not reach vss while sinking. When out leaves
+its range (the loop is out of regulation, or saturated), the overload detector's flag rises 26 to
+30 ns after out passes its threshold and drops phase B's switches and ready at once, so the held
+correction is kept. The sequencer clears its overload latch on the third rising clock edge that
+finds the flag low, phase B resumes at the next phase start, and ready returns 16 rising edges
 later. An overload of a few microseconds inside one phase is caught as surely as a long one.
 
-Clock, en and ready. clk is a 100 kHz square at 1.8 V levels; the switches open within about 5 ns
-of its rising edge. en is sampled through two flip-flops; ready rises at the 16th rising edge after
-en is sampled high (170 us after en), falls at once with en and on an overload, and is high only
-while the offset is within its final value. The offset settles within 6.2 clock periods of enable
-at every corner, well before ready.
+Clock, en and ready. clk is a 100 kHz square at 1.8 V levels, and the switches open within about
+5 ns of its rising edge. en is sampled through two flip-flops. ready rises at the 16th rising edge
+after en is sampled high (170 us after en), falls at once with en and on an overload, and is high
+only while the offset is within its final value. The offset settles within 6.2 clock periods of
+enable at every corner, well before ready.
 
 Power-down. Every current in the block is mirrored from iref, so removing iref (with en low) powers
-it down to under 1 nA; the overload flag then holds high, the safe level. Restore iref, wait
+it down to under 1 nA, and the overload flag then holds high, the safe level. Restore iref, wait
 30 us, then raise en.

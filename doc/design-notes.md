@@ -773,7 +773,7 @@ same sequence has a low-frequency density of about 0.16 to 0.20 uV/rtHz.
 
 The level ramp in state R at noise gain 2, 0.1 mV/us over the last 0.3 V before each rail. The
 edge is where the closed-loop input error departs for good by more than 100 uV from its value with
-out at mid-supply; the last two columns give that departure at the stated range's edges:
+out at mid-supply. The last two columns give that departure at the stated range's edges.
 
 | Corner | Low edge, above vss | High edge, under vdd | Error at mid-supply | Departure at 0.15 V | Departure at vdd - 0.2 V |
 |---|---|---|---|---|---|
@@ -794,9 +794,9 @@ steps by a few microvolts: the sense device that trips starts to load out.
 spec/BENCH/RUN. The plots now in doc/ were drawn from `signoff sim signoff/telzero.toml BENCH
 --corner tt,ss_cold,ss_hot,ff_hot -j 2` of ac, offset (no samples), function and windup (tt, rail 1,
 case 1 only), each into a folder of its own, and from `make sheet`. Their figures equal the last
-whole run's (offset 39.8, 38.1, 50.5, 44.6 uV; supply current 87.8 uA at tt). The plot of the model
+whole run's (offset 39.8, 38.1, 50.5 and 44.6 uV, supply current 87.8 uA at tt). The plot of the model
 against the transistors needs model_sweep.csv from the model bench at every corner, and
-`make plots` fails plainly until the model bench is built; its reader is tested on a case file of
+`make plots` fails plainly until the model bench is built. Its reader is tested on a case file of
 its own (tests/cases/model_sweep.csv).
 
 ### Choices
@@ -804,7 +804,7 @@ its own (tests/cases/model_sweep.csv).
 - Two glitch benches, one a noise gain, since one deck cannot hold two sequencers (see Failures).
   Each is 265 us long, with the table written from 150 us and a 20 ns step limit for the peaks.
 - The noise band is 0.1 Hz to 10 kHz, the band of the battery-current and regulation loops that
-  the block serves; vref_aux is integrated above 50 kHz, which the nulling loops do not track.
+  the block serves. vref_aux is integrated above 50 kHz, which the nulling loops do not track.
 - The swing criterion is 100 uV of closed-loop error, the offset's own limit: inside the swing the
   output stage adds less error than the auto-zero is allowed to leave.
 
@@ -825,4 +825,4 @@ its own (tests/cases/model_sweep.csv).
   five samples.
 - A bench that no row uses is not run by `signoff run` ("not run, as no row uses them", found with
   a probe configuration outside the project). Fix: `make sheet` runs the four benches at every
-  corner; they stay out of CI.
+  corner, outside CI.
