@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl model netlists layout picture sequencer-picture test typical logic flow signoff crossings records clean
+.PHONY: all setup rtl model netlists layout picture sequencer-picture sheet plots test typical logic flow signoff crossings records clean
 
 all: rtl model netlists layout
 
@@ -43,6 +43,18 @@ picture: build/gds/core.gds
 # the routed sequencer's picture, from the last run of flow/run
 sequencer-picture:
 	$(KLAYOUT_PYTHON) layout/picture.py build/flow/results/sky130hd/sequencer/base/6_final.gds doc/sequencer_layout.png sequencer
+
+# The datasheet's own benches have no row, and signoff run leaves out a bench that no row uses,
+# so they are run here at every corner.
+SHEET_RUN ?= build/signoff/telzero.sheet
+sheet: all
+	signoff sim signoff/telzero.toml glitch_gain2 glitch_gain10 noise swing \
+		--corner tt,ss_cold,ss_hot,ff_hot -j 2 --out $(SHEET_RUN)
+
+# the datasheet's plots from a whole run (make signoff) and from make sheet
+PLOT_RUN ?= build/signoff/telzero
+plots: setup
+	$(PYTHON) -m telzero.plots $(PLOT_RUN) $(SHEET_RUN) doc
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check
