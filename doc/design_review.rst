@@ -5,8 +5,7 @@ The plan was reviewed before and during the first circuit, each time from the re
 plan alone. The first review's findings (R1 to R8) were fixed in the plan before any circuit
 existed. The second review's cases (S1 to S5) were worked against the first circuit. The third
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
-(P1 to P5) on the plan for the drawn core, the model and the logic; P2 to P4 belong to the model,
-which is not built yet, and are not in this table. Each row names the bench or run
+(P1 to P5) on the plan for the drawn core, the model and the logic. Each row names the bench or run
 that covers it, or the open item that says it is not covered yet. Figures come from `make signoff`
 with the core extracted where marked so, and from the schematic otherwise.
 
@@ -189,6 +188,31 @@ with the core extracted where marked so, and from the schematic otherwise.
      - Run as a crossing.
      - make crossings: the offset bench at ss_cold over 20 mismatch samples gave 61.6 uV worst
        (settling 6.2 cycles).
+   * - P2
+     - A model of DC parameters alone cannot reproduce the transistors' phase-window offset: the
+       charge that nout carries into CB at each phase-B start decays over 2 to 3.5 us inside the
+       window.
+     - serious
+     - The model settles each phase as an exponential with its loop's time constant, shares nout's
+       charge with the plate that it meets, and takes the same windows and last-four-cycle means
+       as the transistor measurement; every parameter comes from block runs at each sweep point.
+     - model bench, row model_agreement: 2.07 uV at tt, 4.86 uV worst (ss_cold), core extracted.
+       A model of gains, time constants, switch charge and nout's share alone missed by 31.5 uV at
+       ss_hot; the kick onto CB and the glitch areas, taken from a phase-change run of the analog
+       circuit, closed it (design notes, Model of the nulling loop).
+   * - P3
+     - The residual budget's glitch line of 5 uV was short of the charge-sharing term.
+     - lesser
+     - Budget now 20 + 10 + 10 + 20 + 30 uV, about 90 uV.
+     - offset row: 50.5 uV worst (ss_hot, core extracted); the model's tables give each term.
+   * - P4
+     - A planted fault that only resizes an auxiliary pair or drops a dummy moves the offset by less
+       than its margin, and the model follows it.
+     - lesser
+     - The circuit fault is a slip that a row catches outright: MA's gates swapped, which turns
+       B_M's sign and latches phase B.
+     - fault swapped_ma_gates, caught by nulling_phase_margin (phase-B loop gain of negative sign,
+       -180 deg at tt); the logic fault ready_one_edge_early is caught by logic_bench.
    * - P5
      - The gap between phases is made by the drivers' break-before-make gate, not by the RTL, so a
        bench of the sequencer alone cannot show it.

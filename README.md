@@ -68,14 +68,15 @@ review.
 | offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 90.6 uV | 121.2 uV (ss_hot) | missed, out of reach after three attempts |
 | offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | met |
 | offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | met |
-| model against transistors | at most 20 uV | | | not built |
+| real-number model against the transistors, largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 2.07 uV | 4.86 uV (ss_cold) | met |
 | sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
 | outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
 | routed sequencer, DRC and antenna violations | 0 | 0 | | met |
 | worst setup and hold slack with a 5% derate, slow and fast Liberty, routed with extracted parasitics | at least 0 ns | | 0.24 ns (fast) | met |
 
-The four sequencer rows come from `signoff sim` runs of the logic and flow benches (design notes,
-Sequencer bench and flow), not from the whole run above.
+The model row and the four sequencer rows come from `signoff sim` runs of the model, logic and flow
+benches (design notes, Model of the nulling loop; Sequencer bench and flow), not from the whole run
+above.
 
 The square ripple case misses at ss_hot (121.2 and 105.6 uV) and ss_cold (110.4 uV); the design
 notes (Square case with the drawn core) give the cause and the three attempts. The crossing

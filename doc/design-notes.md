@@ -779,6 +779,16 @@ One corner takes 3.1 CPU minutes (1.7 minutes of wall time on two threads, tt): 
 transients of 663 and 483 us, five 64 us phase-change runs, six operating-point and ac decks, and
 five model runs in Icarus.
 
+What the agreement shows. The phase-change run is telzero_amp, the whole analog circuit, with its
+phases switched from sources in place of the sequencer, started from a static phase B and measured
+after three cycles. The kick onto CB, the switch charges and the glitch areas that it gives are the
+same events that the transistor sweep contains, taken at the same operating point. The agreement
+therefore shows that the model turns those events, the loops' settling and nout's charge sharing
+into the same window means from enable onward; it does not show that the model predicts the kick and
+the glitches from gains and capacitances alone. Without them the model missed by 31.5 uV at ss_hot
+(Failures, below), which is the figure for a model of gains, time constants, switch charge and
+nout's share only.
+
 ### Parameters and agreement
 
 `signoff sim signoff/telzero.toml model --corner CORNER`, model against transistors with the core
