@@ -54,7 +54,7 @@ sheet: all
 # the datasheet's plots from a whole run (make signoff) and from make sheet
 PLOT_RUN ?= build/signoff/telzero
 plots: setup
-	$(PYTHON) -m telzero.plots $(PLOT_RUN) $(SHEET_RUN) doc
+	$(PYTHON) -m telzero.plots $(PLOT_RUN) $(SHEET_RUN) $(RECORDS) doc
 
 netlists: setup
 	$(PYTHON) benches/make_break.py --check
@@ -80,7 +80,8 @@ clean:
 crossings: all
 	crossings/run
 
-# long settling and drift records from the model alone, with the parameters of the last model
-# run at typical
+# long settling and drift records from the model alone, with the parameters of the model bench
+# at typical in the last whole run
+RECORDS ?= build/signoff/telzero/spec/model/tt
 records: model
-	python3 benches/model.py records build/signoff/telzero.sim.model/spec/model/tt
+	python3 benches/model.py records $(RECORDS)

@@ -55,8 +55,9 @@ with the core extracted where marked so, and from the schematic otherwise.
      - Input-pair headroom at 0 V (ff, 125 C) and 0.6 V (ss, -40 C).
      - serious
      - Pair wells on vdd; single long-L tails with Vdsat at most 0.2 V.
-     - ac and offset benches at every corner and common mode; crossing runs (fast and hot at low
-       supply, slow and cold) pending.
+     - ac and offset benches at every corner and common mode; make crossings (fast and hot at
+       1.71 V, slow and cold at 1.89 V, each process against the other resistor and capacitor
+       corner) met every row that it ran (design notes, Crossings of the ranges).
    * - R7
      - Auxiliary pairs on pfet_01v8 have no operating point at ss, -40 C.
      - serious
@@ -66,7 +67,8 @@ with the core extracted where marked so, and from the schematic otherwise.
      - The residual budget left out the CA error and the phase-change glitch.
      - serious
      - CA = CB = 4 pF; the offset is measured with the glitches counted.
-     - offset rows at every corner; the model's agreement row pending with the model.
+     - offset rows at every corner; the model bench gives each term's parameters, and
+       model_agreement is met at every corner (4.86 uV worst, ss_cold).
    * - S1
      - Out saturated while enabled (loop out of regulation): each phase B integrates the input
        error, CB winds up to a rail and MA adds about 50 mV of false offset, with ready high.

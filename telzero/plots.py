@@ -14,6 +14,8 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_hot
 NETLIST = "core extracted, other blocks schematic"
 STATES = {"r": "state R", "b": "static phase B"}
 SWEEP_HEADER = ["injected_mv", "phase", "transistor_uv", "model_uv"]
+RECORD_NOTE = "# from the real-number model of the nulling loop, not from transistors"
+RECORD_HEADERS = {"model_settling.csv": ["cycle", "phase_a_uv", "phase_b_uv"], "model_drift.csv": ["time_us", "offset_uv"]}
 # 800 x 500 pixels
 SIZE = (8, 5)
 DPI = 100
@@ -79,6 +81,31 @@ def read_sweep(path):
     return {phase: tuple(np.array(column) for column in zip(*sorted(each))) for phase, each in points.items()}
 
 
+def read_record(path):
+    """One of the model's long records: its columns as arrays, after its note and header."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no model record; run benches/model.py records on a model run's folder first")
+    lines = path.read_text().splitlines()
+    header = RECORD_HEADERS.get(path.name)
+    if header is None:
+        raise PlotError(f"{path}: not a record of the model")
+    if len(lines) < 2 or lines[0] != RECORD_NOTE or lines[1].split(",") != header:
+        raise PlotError(f"{path}: does not start with the model's note and the header {','.join(header)}")
+    values = []
+    for number, line in enumerate(lines[2:], start=3):
+        try:
+            row = [float(word) for word in line.split(",")]
+            if len(row) != len(header) or not np.all(np.isfinite(row)):
+                raise ValueError
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a row of {len(header)} numbers") from None
+        values.append(row)
+    if len(values) < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    return tuple(np.array(column) for column in zip(*values))
+
+
 def supply(path):
     """The corner's vdd, from the deck that signoff ran there."""
     deck = Path(path) / "run.sp"
@@ -120,6 +147,31 @@ def model_sweep(root, output, label):
     axes[0].set_ylabel("offset after auto-zero (uV)")
     axes[1].legend(fontsize=7, ncol=2)
     _save(figure, output, "Offset against injected offset, model and transistors", label)
+
+
+def model_records(root, output, label):
+    """The model's settling over 50 cycles and its drift with the clock stopped; model only."""
+    cycles, phase_a, phase_b = read_record(Path(root) / "model_settling.csv")
+    moments, drift = read_record(Path(root) / "model_drift.csv")
+    figure, axes = _figure(1, 2)
+    axes[0].semilogy(cycles, np.abs(phase_a), "o-", markersize=3, label="phase A")
+    axes[0].semilogy(cycles, np.abs(phase_b), "s-", markersize=3, label="phase B")
+    axes[0].axhline(100, color="grey", linestyle=":", label="100 uV")
+    axes[0].set_xlabel("auto-zero cycles after en rises (20 us each)")
+    axes[0].set_ylabel("|offset|, phase window mean (uV)")
+    axes[0].set_title("settling, 20 mV injected", fontsize=9)
+    axes[1].plot(moments / 1e3, drift)
+    axes[1].set_xlabel("time after the clock stops (ms)")
+    axes[1].set_ylabel("offset (uV)")
+    axes[1].set_title("drift with the clock stopped in phase A", fontsize=9)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Long records of the real-number model\n{label}; model, not transistors", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    import matplotlib.pyplot as pyplot
+    pyplot.close(figure)
 
 
 def _ac(root, corner, common_mode):
@@ -290,20 +342,23 @@ def glitch(root, output, label, corner="tt"):
 # each plot and the run it reads: the whole signoff run, or the datasheet benches' run
 PLOTS = {"offset_model.png": (model_sweep, "run"), "open_loop.png": (open_loop, "run"), "psrr.png": (psrr, "run"),
          "settling.png": (settling, "run"), "supply_current.png": (supply_current, "run"),
-         "overload.png": (overload, "run"), "swing.png": (swing, "sheet"), "glitch.png": (glitch, "sheet")}
+         "overload.png": (overload, "run"), "swing.png": (swing, "sheet"), "glitch.png": (glitch, "sheet"),
+         "model_records.png": (model_records, "records")}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="writes the datasheet's plots from the runs' folders")
     parser.add_argument("run", help="a whole run's folder, such as build/signoff/telzero")
     parser.add_argument("sheet", help="the datasheet benches' run folder, such as build/signoff/telzero.sheet")
+    parser.add_argument("records", help="the folder of the model's long records, such as build/signoff/telzero/spec/model/tt")
     parser.add_argument("output", help="folder for the PNG files")
-    parser.add_argument("--label", nargs=2, metavar=("RUN", "SHEET"), help="the runs named in the titles")
+    parser.add_argument("--label", nargs=3, metavar=("RUN", "SHEET", "RECORDS"), help="the runs named in the titles")
     parser.add_argument("--only", nargs="*", choices=sorted(PLOTS), help="some plots")
     options = parser.parse_args(arguments)
-    roots = {"run": options.run, "sheet": options.sheet}
+    roots = {"run": options.run, "sheet": options.sheet, "records": options.records}
     labels = dict(zip(roots, options.label)) if options.label else {
-        "run": f"signoff run, {options.run}", "sheet": f"signoff sim, {options.sheet}"}
+        "run": f"signoff run, {options.run}", "sheet": f"signoff sim, {options.sheet}",
+        "records": f"parameters of {options.records}"}
     Path(options.output).mkdir(parents=True, exist_ok=True)
     for name in options.only or PLOTS:
         plot, source = PLOTS[name]

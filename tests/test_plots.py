@@ -91,3 +91,36 @@ def test_glitch_plot_and_a_run_without_phase_b_fails(tmp_path):
     write_table(tmp_path / "sheet" / "spec" / "glitch_gain10" / "tt" / "glitch.txt", table)
     with pytest.raises(plots.PlotError, match="A to B"):
         plots.glitch(tmp_path / "sheet", tmp_path / "glitch.png", "test case")
+
+
+def test_read_record_known_case():
+    cycles, phase_a, phase_b = plots.read_record(CASES / "model_settling.csv")
+    assert list(cycles) == [1, 2, 3, 4]
+    assert phase_a[1] == -495.9 and phase_b[1] == -153.8
+    moments, drift = plots.read_record(CASES / "model_drift.csv")
+    assert list(moments) == [0, 10, 20] and drift[-1] == -12.7
+
+
+def test_read_record_missing_garbled_or_not_the_model_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="no model record"):
+        plots.read_record(tmp_path / "model_drift.csv")
+    lines = (CASES / "model_drift.csv").read_text().splitlines()
+    garbled = tmp_path / "model_drift.csv"
+    garbled.write_text("\n".join(lines[:3] + ["10.0,nan"]) + "\n")
+    with pytest.raises(plots.PlotError, match=":4:"):
+        plots.read_record(garbled)
+    garbled.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(plots.PlotError, match="note"):
+        plots.read_record(garbled)
+    swapped = tmp_path / "model_settling.csv"
+    swapped.write_text("\n".join(lines) + "\n")
+    with pytest.raises(plots.PlotError, match="header"):
+        plots.read_record(swapped)
+
+
+def test_model_records_plot_is_small(tmp_path):
+    for name in ("model_settling.csv", "model_drift.csv"):
+        shutil.copy(CASES / name, tmp_path / name)
+    output = tmp_path / "model_records.png"
+    plots.model_records(tmp_path, output, "case")
+    assert output.stat().st_size < 100_000

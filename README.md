@@ -8,9 +8,6 @@ through an auxiliary pair, then corrects the main amplifier through the main amp
 pair, and both corrections are held on MIM capacitors. The main path is never switched, so the
 output stays valid throughout. The phases come from a sequencer written in SystemVerilog.
 
-The datasheet (doc/datasheet.md) gives the pins, every row's figures, the main curves, the output
-glitch, noise estimates and swing, and how to integrate the block.
-
 ## Block diagram
 
 ```
@@ -34,8 +31,9 @@ glitch, noise estimates and swing, and how to integrate the block.
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (`signoff run` on signoff/telzero.toml and
-on signoff/telzero_core.toml) on the committed design. The drawn core is simulated as extracted
+Every figure below comes from one run of .ci/run on a clean clone of commit ab357ce (`make
+signoff`: `signoff run` on signoff/telzero.toml and on signoff/telzero_core.toml), 17 min 7 s on
+eight cores. The drawn core is simulated as extracted
 from its layout (capacitance only); the other blocks are schematics with junction areas and
 estimated wire loads, which is why signoff's own table labels these figures schematic. The
 sequencer acts through d_cosim in every transient. Typical is tt, 1.8 V, 27 C. The worst figure is
@@ -68,15 +66,17 @@ review.
 | offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 90.6 uV | 121.2 uV (ss_hot) | missed, out of reach after three attempts |
 | offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | met |
 | offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | met |
-| real-number model against the transistors, largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 2.07 uV | 4.86 uV (ss_cold) | met |
+| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 2.07 uV | 4.86 uV (ss_cold) | met |
 | sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
 | outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
 | routed sequencer, DRC and antenna violations | 0 | 0 | | met |
-| worst setup and hold slack with a 5% derate, slow and fast Liberty, routed with extracted parasitics | at least 0 ns | | 0.24 ns (fast) | met |
+| worst setup and hold slack with a 5% derate, slow Liberty, routed with extracted parasitics | at least 0 ns | 1.29 ns | | met |
+| worst setup and hold slack with a 5% derate, fast Liberty, routed with extracted parasitics | at least 0 ns | 0.24 ns | | met |
 
-The model row and the four sequencer rows come from `signoff sim` runs of the model, logic and flow
-benches (design notes, Model of the nulling loop; Sequencer bench and flow), not from the whole run
-above.
+The same run caught all four planted faults (swapped NA drains and swapped MA gates by
+nulling_phase_margin, ready one edge early by logic_bench, and the CB reset switch on sb by the drawn
+core's LVS). The datasheet (doc/datasheet.md) gives the pins, every row's figures, the main curves,
+the real-number model, the output glitch, noise estimates and swing, and how to integrate the block.
 
 The square ripple case misses at ss_hot (121.2 and 105.6 uV) and ss_cold (110.4 uV); the design
 notes (Square case with the drawn core) give the cause and the three attempts. The crossing

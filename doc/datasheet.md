@@ -42,8 +42,9 @@ of the two phases, averaged over the last four auto-zero cycles of a run.
 ## Results
 
 Every row of the specification and every row of the project's own is listed below. The figures come
-from the last whole run (`make signoff`, `signoff run` on signoff/telzero.toml and
-signoff/telzero_core.toml), whose spec/values.csv they are taken from. In that run the drawn core
+from the last whole run: .ci/run on a clean clone of commit ab357ce (`make signoff`, `signoff run` on
+signoff/telzero.toml and signoff/telzero_core.toml), whose spec/values.csv they are taken from. In
+that run the drawn core
 (both input pairs, the folding sinks, the switches and the hold capacitors) is extracted from its
 layout (capacitance only) and the other blocks are schematics with junction areas and estimated wire
 loads, which is why signoff's own table labels such a run schematic. Typical is tt at 1.8 V and
@@ -61,17 +62,18 @@ them, at common mode 0, 0.3 and 0.6 V where the bench sweeps it.
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.3 uV (ff_hot) | whole run, core extracted | met |
 | supply current, whole cycles after ready | at most 180 uA | 87.8 uA | | whole run, core extracted | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.10 MHz | 1.66 MHz (ss_hot, 0 V) | whole run, core extracted | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | whole run, core extracted | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 79.9 deg | 77.3 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
 | PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | whole run, core extracted | met |
 | PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 64.2 dB | 61.3 dB (ff_hot, 0 V) | whole run, core extracted | met |
 | nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.3 deg | 70.2 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
 | DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| model residual offset against the transistors | at most 20 uV | | | not yet available | open |
-| self-checking sequencer bench around the model | 0 failures | | | not yet available | open |
-| outputs unknown after reset in Icarus | 0 outputs | | | not yet available | open |
-| routing, DRC and antenna violations of the routed sequencer | 0 | | | not yet available | open |
-| setup and hold slack at the slow and fast corners, 5% derate | at least 0 ns | | | not yet available | open |
+| model residual offset against the transistors, largest over -20 to +20 mV injected and both phases | at most 20 uV | 2.07 uV | 4.86 uV (ss_cold) | whole run, model against transistors with the core extracted | met |
+| self-checking sequencer bench around the model | 0 failures | 0 | | whole run, RTL and model in Icarus | met |
+| outputs unknown after reset in Icarus | 0 outputs | 0 | | whole run, RTL and synthesised gates in Icarus | met |
+| routing, DRC and antenna violations of the routed sequencer | 0 | 0 | | whole run, stock flow | met |
+| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.29 ns | | whole run, routed sequencer with extracted parasitics | met |
+| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.24 ns | | whole run, routed sequencer with extracted parasitics | met |
 | offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | whole run, core extracted | met |
 | overload flag, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 mV (ff_hot), 118.8 mV (ss_hot) | whole run, schematic (no core in the bench) | met |
 | overload flag, top edge under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 mV (ff_hot), 142.2 mV (ss_cold) | whole run, schematic (no core in the bench) | met |
@@ -85,16 +87,21 @@ them, at common mode 0, 0.3 and 0.6 V where the bench sweeps it.
 The supply current row is judged at typical only. The function bench gives 84.8 uA at ss_cold,
 92.4 uA at ss_hot and 93.2 uA at ff_hot (`signoff sim` at each corner, core extracted).
 
-The rows of the real-number model, the sequencer's bench, its reset test and its flow are not built
-yet and stand in signoff/pending, as does the square ripple case (see Integration). The typical
-offset misses its 30 uV stretch goal with the core extracted (26.6 uV on the schematic core).
+Every row is met except the square ripple case, which stands in signoff/pending as out of reach
+after three recorded attempts (see Integration). The typical offset misses its 30 uV stretch goal
+with the core extracted (26.6 uV on the schematic core); stretch rows gate nothing. The same run
+caught all four planted faults: swapped NA drains and swapped MA gates (nulling_phase_margin),
+ready one edge early (logic_bench) and the CB reset switch on sb (LVS of the drawn core).
 
 ## Curves
 
-The plots are drawn by `make plots` (telzero/plots.py). Those below come from `signoff sim` runs of
-each bench at every corner on this design (the same figures as the whole run), and the swing and
-glitch plots from `make sheet`. Each title names its run and its netlists (core extracted, other
-blocks schematic). They will be drawn again from the last whole run.
+The plots are drawn by `make plots` (telzero/plots.py). Those below come from the whole run named
+above (.ci/run on commit ab357ce), the swing and glitch plots from `make sheet`, and the model's long
+records from `make records` with the model bench's parameters at tt of the same whole run. Each
+title names its run and says what it shows: transistors with the core extracted and the other
+blocks schematic, or the model.
+
+![residual offset against injected offset at each corner, transistors (points) and the real-number model (lines), each phase](offset_model.png)
 
 ![open-loop gain and phase in state R and static phase B at each corner, 0 V common mode](open_loop.png)
 
@@ -108,11 +115,33 @@ blocks schematic). They will be drawn again from the last whole run.
 
 ![overload recovery: out driven to vdd for 3 us inside phase B at tt](overload.png)
 
-The glitch plot is under Output glitch at the phase changes.
+The glitch plot is under Output glitch at the phase changes, and the model's long records under
+Real-number model.
 
-The plot of offset against injected offset for the transistors and the real-number model at each
-corner (offset_model.png) is not yet available: the model bench that writes its sweep is not built
-yet, and `make plots` fails until it is.
+## Real-number model
+
+model/telzero_model.sv is a real-number SystemVerilog model of the nulling loop: the residual of the
+two loops' gains, each phase settling as an exponential with its loop's time constant, the charge
+that each switch leaves on its hold, hold leakage, and the charge that the nulling output carries
+into each hold at a phase start, measured over the same phase windows as the transistors. The model
+bench takes every parameter from block runs of the analog circuit at the same corner, with the core
+extracted, and compares the model with a transistor sweep of -20 to +20 mV injected (design notes,
+Model of the nulling loop, which also say what the agreement does and does not show).
+
+| Corner | Largest difference, model against transistors | Transistors at -20 mV, phase A / B | Transistors at +20 mV, phase A / B |
+|---|---|---|---|
+| tt | 2.07 uV | 22.5 / 39.8 uV | -7.8 / -25.7 uV |
+| ss_cold | 4.86 uV | 15.4 / 38.1 uV | -7.9 / -27.6 uV |
+| ss_hot | 4.63 uV | 28.0 / 50.5 uV | -12.8 / -36.9 uV |
+| ff_hot | 4.07 uV | 30.6 / 44.6 uV | -10.4 / -41.2 uV |
+
+The model is the record for what is too long for CI. From the model alone, with the parameters of
+tt: after enable with 20 mV injected the offset is within 5 uV of its final value from the fourth
+auto-zero cycle and stays there over 50 cycles; with the clock stopped in phase A (CB held) the
+offset drifts by -57.7 uV over 1 ms as CB leaks, so the clock should not stop for more than about
+1 ms while the offset matters. These curves come from the model, not from transistors.
+
+![the model's settling over 50 cycles and its drift with the clock stopped, model only](model_records.png)
 
 ## Output glitch at the phase changes
 
@@ -221,6 +250,13 @@ block, the output stage, the drivers and the overload detector are schematics an
 
 ![drawn core, from build/gds/core.gds by layout/picture.py](core_layout.png)
 
+The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 60 cells,
+14 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
+a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the kit
+having none at 125 C: 1.29 ns and 0.24 ns of worst slack in the whole run above.
+
+![routed sequencer, from the stock flow's GDS by layout/picture.py](sequencer_layout.png)
+
 ## Integration
 
 Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from vdd is above 60 dB
@@ -250,6 +286,14 @@ its range (the loop is out of regulation, or saturated), the overload detector's
 correction is kept. The sequencer clears its overload latch on the third rising clock edge that
 finds the flag low, phase B resumes at the next phase start, and ready returns 16 rising edges
 later. An overload of a few microseconds inside one phase is caught as surely as a long one.
+
+Fast steps inside the range. While out slews, the main amplifier's inputs carry a real error, and
+in phase B the nulling amplifier integrates it onto CB. An exploratory transient at tt (not kept as a
+bench, no row) with out stepped by 0.6 V in 100 ns inside a phase B, out staying in its linear range,
+left -954 uV and then -235 uV of offset in the next two phases, with ready high, before the nulling
+loop pulled it back. A loop that drives out in fast large steps should treat ready as meaning that
+the offset settles within a few auto-zero cycles of such a step, not that it stays under 100 uV
+through it.
 
 Clock, en and ready. clk is a 100 kHz square at 1.8 V levels, and the switches open within about
 5 ns of its rising edge. en is sampled through two flip-flops. ready rises at the 16th rising edge

@@ -455,9 +455,9 @@ benches use the 100 kOhm network only.
 
 ## Open
 
-- vref_aux noise: about 60 uV rms above 50 kHz in phase A, about 25 uV a sample at the input
-  through B_N. This is an estimate from a .noise run of telzero_amp during design (schematic), not
-  kept as a bench; transients carry no device noise.
+- vref_aux noise: the noise bench of `make sheet` gives 39 to 43 uV rms above 50 kHz (core
+  extracted) and the datasheet's sampled-noise estimate of 26 to 31 uV rms of offset a cycle; an
+  estimate, since transients carry no device noise (Datasheet benches, Noise).
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
@@ -468,7 +468,7 @@ benches use the 100 kOhm network only.
   that stays inside the linear range does the same with ready high: an exploratory run at tt with
   out stepped by 0.6 V in 100 ns inside a phase B left -954 uV and then -235 uV in the next two
   phases. No row covers it. A fix would treat a fully steered nulling amplifier (or a slewing main
-  amplifier) as an overload.
+  amplifier) as an overload. The datasheet states it under Integration.
 - The overload thresholds were run at the four corners without mismatch samples.
 - ripple_square misses with the drawn core extracted (121.2 uV at ss_hot, 97.7 uV on the schematic);
   see Square case with the drawn core. The ripple bench runs no mismatch samples.
@@ -792,7 +792,8 @@ nout's share only.
 ### Parameters and agreement
 
 `signoff sim signoff/telzero.toml model --corner CORNER`, model against transistors with the core
-extracted:
+extracted. The whole run of .ci/run on commit ab357ce gave the same agreement at every corner
+(2.07, 4.86, 4.63 and 4.07 uV) and the same transistor offsets:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
