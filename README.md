@@ -136,8 +136,9 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 bench at the crossings of the ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, and each
 process against the other resistor and capacitor corner) outside CI; its last results are in the
 design notes. `make sheet` runs the datasheet's own benches (output glitch, noise, swing), which no
-row uses and signoff run leaves out, at every corner, and `make plots` draws the datasheet's plots
-into doc/ from the whole run and from `make sheet`.
+row uses and signoff run leaves out, at every corner. `make records` writes the model's long
+settling and drift records from the model bench's parameters at tt of the whole run, and `make
+plots` draws the datasheet's plots into doc/ from the whole run, `make sheet` and `make records`.
 
 ## Layout of the repository
 
