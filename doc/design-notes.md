@@ -1048,8 +1048,8 @@ off inn), input noise referred by the open-loop gain, 1 kOhm source resistance a
 | ff_hot | 471 nV/rtHz | 183 nV/rtHz | 41.5 uV | 2.06 uV/rtHz | 801 nV/rtHz | 180 uV | 0.96 uV/rtHz | 43.1 uV | 37.1 uV |
 
 vref_aux is given in static phase B, where its noise above 50 kHz is 13 to 16% higher than in
-state R (35.6 uV at tt). The Open list's 60 uV above 50 kHz was a phase-A run on the schematic
-during design. Sampled noise,
+state R (35.6 uV at tt). An earlier estimate of 60 uV above 50 kHz came from a phase-A run on the
+schematic during design. Sampled noise,
 an estimate: sqrt(2) kT/C on each hold pair through B_N (0.39) and B_M (0.25), both taken at tt,
 and vref_aux above 50 kHz on the minus plates through the same, added in power: 28.3 uV rms a
 cycle at tt, 25.9 at ss_cold, 30.2 at ss_hot and 31.4 at ff_hot. The offset's final value, a
@@ -1078,13 +1078,12 @@ steps by a few microvolts: the sense device that trips starts to load out.
 
 `make plots` (telzero/plots.py) draws the datasheet's plots from a whole run's folder
 (build/signoff/telzero) and from `make sheet`'s (build/signoff/telzero.sheet), each laid out as
-spec/BENCH/RUN. The plots now in doc/ were drawn from `signoff sim signoff/telzero.toml BENCH
---corner tt,ss_cold,ss_hot,ff_hot -j 2` of ac, offset (no samples), function and windup (tt, rail 1,
-case 1 only), each into a folder of its own, and from `make sheet`. Their figures equal the last
-whole run's (offset 39.8, 38.1, 50.5 and 44.6 uV, supply current 87.8 uA at tt). The plot of the model
-against the transistors needs model_sweep.csv from the model bench at every corner, and
-`make plots` fails plainly until the model bench is built. Its reader is tested on a case file of
-its own (tests/cases/model_sweep.csv).
+spec/BENCH/RUN, and from `make records`' folder for the model's long records. The plots now in doc/
+were drawn from the whole run of .ci/run on commit ab357ce (a clean clone), from `make sheet`, and
+from the model's records with that run's model parameters at tt. The first cut of the plots came
+from `signoff sim` runs of ac, offset (no samples), function and windup, whose figures equalled the
+whole run's. `make plots` fails plainly when model_sweep.csv or a record is missing; the readers are
+tested on case files of their own in tests/cases/.
 
 ### Choices
 
