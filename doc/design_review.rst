@@ -26,8 +26,8 @@ with the core extracted where marked so, and from the schematic otherwise.
        linear output range is stated in the pin table.
      - function and offset benches at 0 V common mode (every corner); swing bench (``make
        sheet``, core extracted): the closed-loop error stays within 100 uV of its mid-supply value
-       from 32 to 91 mV above vss and 28 to 76 mV under vdd (ss_cold to ff_hot), outside the
-       stated 0.15 V to vdd - 0.2 V.
+       down to 32 to 91 mV above vss and up to 28 to 76 mV under vdd (ss_cold to ff_hot), so the
+       stated 0.15 V to vdd - 0.2 V holds with margin.
    * - R2
      - A 5 us dead time between phases lets the open-loop nulling amplifier rail and kick CB.
      - serious
