@@ -1,6 +1,7 @@
 """Figures of the project's benches, from the tables that their decks write."""
 
 import numpy as np
+from scipy import integrate
 
 from . import loop, offset, sequence
 from .edges import crossings
@@ -339,7 +340,10 @@ BOLTZMANN = 1.380649e-23
 
 
 def band_rms(frequency, density, low, high):
-    """Root of the integrated squared density (V/sqrt(Hz)) from low to high, trapezoidal in frequency."""
+    """Root of the integrated squared density (V/sqrt(Hz)) from low to high.
+
+    The sweep is logarithmic, so the power is integrated over ln f (S^2 f d ln f) by Simpson's rule,
+    with the band's edges interpolated in log frequency and log density."""
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
     if np.any(np.diff(frequency) <= 0):
         raise ValueError("frequencies must rise")
@@ -347,9 +351,11 @@ def band_rms(frequency, density, low, high):
         raise ValueError(f"the band {low:g} to {high:g} Hz lies outside the sweep")
     if np.any(density <= 0):
         raise ValueError("a noise density is not positive")
-    grid = np.unique(np.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
-    power = np.interp(grid, frequency, density ** 2)
-    return float(np.sqrt(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2)))
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    edges = [density_at(frequency, density, point) for point in (low, high)]
+    values = np.concatenate([[edges[0]], density[inside], [edges[1]]])
+    return float(np.sqrt(integrate.simpson(values ** 2 * grid, x=np.log(grid))))
 
 
 def density_at(frequency, density, point):

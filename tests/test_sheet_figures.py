@@ -73,7 +73,8 @@ def test_noise_known_answers():
     assert found["en_b_10k_nv"] == pytest.approx(10.0, rel=1e-6)
     # 1/f power integrates to a log: (1 uV)^2 ln(1e4 / 0.1)
     assert found["en_b_band_uv"] == pytest.approx(np.sqrt(np.log(1e5)), rel=2e-3)
-    assert found["vref_r_above_50k_uv"] == pytest.approx(0.1 * np.sqrt(1e8 - 5e4), rel=1e-6)
+    # Simpson's rule in ln f leaves 4e-6 of a white band whose lower edge falls between points
+    assert found["vref_r_above_50k_uv"] == pytest.approx(0.1 * np.sqrt(1e8 - 5e4), rel=1e-5)
     assert found["vref_b_above_50k_uv"] == pytest.approx(2 * found["vref_r_above_50k_uv"], rel=1e-6)
     assert found["ktc_plate_uv"] == pytest.approx(32.19, abs=0.01)
     assert figures.noise_bench(noise_tables(20e-9, 1e-6, 100e-9), 125.0)["ktc_plate_uv"] == pytest.approx(37.07, abs=0.01)
@@ -138,3 +139,25 @@ def test_swing_without_a_quiet_start_fails():
     table["v(lev)"] = table["v(lev)"] + np.linspace(0, 0.1, len(table["time"]))
     with pytest.raises(ValueError, match="quiet"):
         figures.swing_bench(table, VDD)
+
+
+@pytest.mark.parametrize("corner", [30.0, 3e3])
+def test_band_rms_single_pole_known_answer(corner):
+    # power S0^2 / (1 + (f / fc)^2) integrates to S0^2 fc (atan(fh / fc) - atan(fl / fc))
+    density = 10e-9 / np.sqrt(1 + (FREQUENCY / corner) ** 2)
+    low, high = 1.0, 1e5
+    exact = 10e-9 * np.sqrt(corner * (np.arctan(high / corner) - np.arctan(low / corner)))
+    assert figures.band_rms(FREQUENCY, density, low, high) == pytest.approx(exact, rel=1e-5)
+
+
+def test_band_rms_edges_between_samples():
+    # a white density over a band whose edges fall between sweep points, in both orders of size
+    assert figures.band_rms(FREQUENCY, np.full_like(FREQUENCY, 3e-9), 0.37, 4.3e4) == pytest.approx(
+        3e-9 * np.sqrt(4.3e4 - 0.37), rel=1e-4)
+    assert figures.band_rms(FREQUENCY, np.full_like(FREQUENCY, 3e-9), 4.3e3, 4.3e4) == pytest.approx(
+        3e-9 * np.sqrt(4.3e4 - 4.3e3), rel=1e-4)
+
+
+def test_band_rms_falling_frequency_fails():
+    with pytest.raises(ValueError, match="rise"):
+        figures.band_rms(FREQUENCY[::-1], np.ones_like(FREQUENCY), 1.0, 10.0)
