@@ -9,6 +9,7 @@ telzero supply ripple and ground bounce at the switch edges, with 20 mV injected
 .param sine_pp=0 sine_hz=2e6 sine_deg=0
 .param square_pp=0 square_hz=500e3 square_lead=10n
 .param bounce=0
+.param ground_square_pp=0
 
 * The phase switches open 4.7 ns after each rising clock edge starts (tt). sine_deg is the sine's
 * phase at that instant, and the square's 20 ns edge is centred square_lead before it.
@@ -19,7 +20,9 @@ vsup supply 0 dc {vdd}
 vsine sine supply sin(0 {sine_pp/2} {sine_hz} 0 0 {90 + sine_deg - 360*sine_hz*opening})
 vsquare vdd sine pulse({-square_pp/2} {square_pp/2} {square_start - floor(square_start*square_hz)/square_hz} 20n 20n {0.5/square_hz - 20n} {1/square_hz})
 * ground bounce on the block's vss pin, 30 ns around each opening
-vbounce vss 0 pulse(0 {bounce} {opening - 20n} 5n 5n 30n 10u)
+vbounce vss ground pulse(0 {bounce} {opening - 20n} 5n 5n 30n 10u)
+* ground square on the block's vss pin, timed as the supply's square
+vground ground 0 pulse({-ground_square_pp/2} {ground_square_pp/2} {square_start - floor(square_start*square_hz)/square_hz} 20n 20n {0.5/square_hz - 20n} {1/square_hz})
 
 vrefsup isup 0 dc {vdd}
 iref isup iref dc 2u
