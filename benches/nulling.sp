@@ -1,4 +1,4 @@
-telzero nulling loop gain, broken at the nulling output in phase a and in phase b at noise gains 1 and 10
+telzero nulling loop gain, broken at the nulling output branch of each phase: nout_a in phase a, nout_b in phase b at noise gains 1 and 10
 
 .include telzero_amp_break.spice
 
@@ -15,7 +15,8 @@ vshift outf shifted dc {vdd/2 - vcm}
 irefa isup irefa dc 2u
 rirefa isup irefa 100meg
 rina src inpa 1k
-xa vdd 0 inpa inna inpa outa irefa vdd 0 0 vdd overloada nampa ncorea telzero_amp_break
+* branch b stays whole and off
+xa vdd 0 inpa inna inpa outa irefa vdd 0 0 vdd overloada nampa ncorea nouta_b nouta_b telzero_amp_break
 vza ncorea nampa dc 0 ac 1
 iza 0 ncorea dc 0 ac 0
 xcla outa 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
@@ -26,7 +27,8 @@ xrga inna lev10 0 sky130_fd_pr__res_high_po w=0.35 l=10.25
 irefb1 isup irefb1 dc 2u
 rirefb1 isup irefb1 100meg
 rinb1 src inpb1 1k
-xb1 vdd 0 inpb1 innb1 inpb1 outf irefb1 0 vdd vdd 0 overloadb1 nampb1 ncoreb1 telzero_amp_break
+* branch a stays whole and off
+xb1 vdd 0 inpb1 innb1 inpb1 outf irefb1 0 vdd vdd 0 overloadb1 noutb1_a noutb1_a nampb1 ncoreb1 telzero_amp_break
 vzb1 ncoreb1 nampb1 dc 0 ac 1
 izb1 0 ncoreb1 dc 0 ac 0
 xclb1 outf 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
@@ -36,7 +38,7 @@ xrfb1 shifted innb1 0 sky130_fd_pr__res_high_po w=0.35 l=100
 irefb10 isup irefb10 dc 2u
 rirefb10 isup irefb10 100meg
 rinb10 src inpb10 1k
-xb10 vdd 0 inpb10 innb10 inpb10 outb10 irefb10 0 vdd vdd 0 overloadb10 nampb10 ncoreb10 telzero_amp_break
+xb10 vdd 0 inpb10 innb10 inpb10 outb10 irefb10 0 vdd vdd 0 overloadb10 noutb10_a noutb10_a nampb10 ncoreb10 telzero_amp_break
 vzb10 ncoreb10 nampb10 dc 0 ac 1
 izb10 0 ncoreb10 dc 0 ac 0
 xclb10 outb10 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55

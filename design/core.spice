@@ -1,6 +1,6 @@
 .include tgate.spice
 
-.subckt core vdd vss vbn inp inn gp vref_aux sm fm_p fm_n sn fn_p fn_n nout ca_p ca_n cb_p cb_n
+.subckt core vdd vss vbn inp inn gp vref_aux sm fm_p fm_n sn fn_p fn_n nout_a nout_b ca_p ca_n cb_p cb_n
 + sa sa_b sb sb_b sra sra_b srb srb_b sz sz_b
 * main pair, 6 uA a side: gm 95 uS near weak inversion, 25.6 um^2 for offset,
 * l=0.8 for a lower Vsg under the tail at vcm 0.6
@@ -58,12 +58,12 @@ xsink_dummy4 fn_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 xsz inn ng sz sz_b vdd vss tgate
 xsb inp ng sb sb_b vdd vss tgate
 * hold pair CA
-xsa_p nout ca_p sa sa_b vdd vss tgate
+xsa_p nout_a ca_p sa sa_b vdd vss tgate
 xsa_n vref_aux ca_n sa sa_b vdd vss tgate
 xsra_p vref_aux ca_p sra sra_b vdd vss tgate
 xsra_n vref_aux ca_n sra sra_b vdd vss tgate
 * hold pair CB
-xsb_p nout cb_p sb sb_b vdd vss tgate
+xsb_p nout_b cb_p sb sb_b vdd vss tgate
 xsb_n vref_aux cb_n sb sb_b vdd vss tgate
 xsrb_p vref_aux cb_p srb srb_b vdd vss tgate
 xsrb_n vref_aux cb_n srb srb_b vdd vss tgate
