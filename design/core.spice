@@ -6,10 +6,10 @@
 * l=0.8 for a lower Vsg under the tail at vcm 0.6
 xm1 fm_p gp sm wm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm2 fm_n inn sm wm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* end dummies of the finger row, off, gate, source and drain on sm:
-* a gate on vdd would couple vdd edges into the well
-xm_dummy1 sm sm sm wm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_dummy2 sm sm sm wm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* end dummies of the finger row, off, gate on the well (a gate on vdd would couple vdd edges
+* into it), source and drain on sm
+xm_dummy1 sm wm sm wm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dummy2 sm wm sm wm sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * main pair well, its own: vdd at DC through 1 MOhm, edges from sm through 1 pF, 1 us;
 * bottom plate on sm, the low-impedance side
 xwell_hold_m vdd wm vss sky130_fd_pr__res_high_po_0p35 l=1000
@@ -46,11 +46,11 @@ xsink_n13 fm_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 * nulling pair, 0.5 uA a side, gm 6.3 uS, long L for a low drain conductance
 xn1 fn_p ng sn wn sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 fn_n inn sn wn sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* end dummies of both finger rows, off, gate, source and drain on sn
-xn_dummy1 sn sn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_dummy2 sn sn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_dummy3 sn sn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_dummy4 sn sn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* end dummies of both finger rows, off, gate on the well, source and drain on sn
+xn_dummy1 sn wn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy2 sn wn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy3 sn wn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_dummy4 sn wn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nulling pair well, its own, as the main pair's; bottom plate on sn
 xwell_hold_n vdd wn vss sky130_fd_pr__res_high_po_0p35 l=1000
 xwell_bootstrap_n wn sn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -94,7 +94,4 @@ xcb_n1 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n2 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n3 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n4 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* well to substrate, estimate until the layout is redrawn
-cwell_m wm vss 50f
-cwell_n wn vss 35f
 .ends core

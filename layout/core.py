@@ -7,6 +7,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "polyres": (66, 13), "rpm": (86, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 MODELS = {"nfet_01v8": ("nsdm", None), "pfet_01v8": ("psdm", None), "pfet_01v8_lvt": ("psdm", "lvtn")}
@@ -330,7 +331,40 @@ def mim_array(cell, x, y, unit, columns, rows, nets, dummy=4.0, gap=1.0):
     return plate, tops
 
 
+def resistor(cell, x, y, length, count, pitch=0.83):
+    """res_high_po_0p35 strips of one body length, side by side at pitch from (x, y), joined in series
+    by met1 links at alternate ends. Each head is the kit's 2.08 um of poly past the body with a
+    0.19 x 2.0 um contact. Returns the met1 boxes of the two free heads, first strip's bottom first."""
+    width, head = 0.35, 2.08
+    heads = {}
+    for k in range(count):
+        x0 = x + k * pitch
+        rect(cell, "poly", x0, y - head, x0 + width, y + length + head)
+        rect(cell, "polyres", x0, y, x0 + width, y + length)
+        rect(cell, "npc", x0 - 0.095, y - head - 0.095, x0 + width + 0.095, y + length + head + 0.095)
+        xc = x0 + width / 2
+        for end, edge, out in (("bottom", y, -1), ("top", y + length, 1)):
+            low = edge if out > 0 else edge - 2.0
+            rect(cell, "licon", xc - 0.095, low, xc + 0.095, low + 2.0)
+            rect(cell, "li", x0, low - 0.08, x0 + width, low + 2.08)
+            for mcon in centred(low, 2.0, 0.17, 0.36, 0.0):
+                rect(cell, "mcon", xc - 0.085, mcon, xc + 0.085, mcon + 0.17)
+            heads[(k, end)] = rect(cell, "met1", xc - 0.125, low - 0.055, xc + 0.125, low + 2.055)
+    right = x + (count - 1) * pitch + width
+    rect(cell, "psdm", x - 0.11, y - head - 0.11, right + 0.11, y + length + head + 0.11)
+    rect(cell, "rpm", x - 0.46, y - head - 0.2, right + 0.46, y + length + head + 0.2)
+    for k in range(count - 1):
+        end = "top" if k % 2 == 0 else "bottom"
+        a, b = heads[(k, end)], heads[(k + 1, end)]
+        rect(cell, "met1", um(a.left), um(a.bottom), um(b.right), um(a.bottom) + 0.5)
+    last = "top" if count % 2 else "bottom"
+    return heads[(0, "bottom")], heads[(count - 1, last)]
+
+
 TGATE_TOP, TGATE_BOTTOM = 1.9, -1.0
+
+# well filters: 1 MOhm of res_high_po_0p35 in strips of 33.33 um, 1 pF of MIM
+WELL_R_STRIPS, WELL_R_LENGTH, WELL_C = 30, 1000.0 / 30, 22.21
 
 
 def tgate(layout):
@@ -405,7 +439,7 @@ def hold(cell, gate, x, y, unit, rows, nets, switches, controls):
         rect(cell, "met3", x0, rail_high - 0.2, x0 + 0.8, edge)
         stack(cell, x0 + 0.4, rail_high, 3)
 
-    # the far net with fewest switches (nout) lies next to the vss rail, away from the controls
+    # the far net with fewest switches (the nulling output) lies next to the vss rail, away from the controls
     far = [net for net, _ in switches]
     lower = [net + "_b" for net in controls] + sorted(dict.fromkeys(far), key=lambda net: -far.count(net))
     levels = {net: row_y + 2.3 + 0.5 * k for k, net in enumerate(controls)}
@@ -531,7 +565,7 @@ def core(layout, switch):
     vss rail on y = 0. The amplifier row lies under CB: the two nulling input switches, the
     nulling pair (drawn mirrored, so that its lines face the switches) and the main pair. A channel
     of met4 tracks under it joins the pairs to the sinks and carries their nets to the right edge.
-    The switch controls and nout leave at the left edge; vref_aux and the plates at the right edge.
+    The switch controls and both nulling outputs leave at the left edge; vref_aux and the plates at the right edge.
     """
     cell = layout.create_cell("core")
     gate = switch[0]
@@ -541,10 +575,10 @@ def core(layout, switch):
     # hold pairs
     base_a = 13.9
     buses_a = hold(cell, gate, 0, base_a, unit, rows, {"A": "ca_p", "B": "ca_n"},
-                   [("nout", "sa"), ("vref_aux", "sa"), ("vref_aux", "sra"), ("vref_aux", "sra")], ["sa", "sra"])
+                   [("nout_a", "sa"), ("vref_aux", "sa"), ("vref_aux", "sra"), ("vref_aux", "sra")], ["sa", "sra"])
     drawn = layout.create_cell("hold_b")
     buses_b = hold(drawn, gate, 0, 0, unit, rows, {"A": "cb_p", "B": "cb_n"},
-                   [("nout", "sb"), ("vref_aux", "sb"), ("vref_aux", "srb"), ("vref_aux", "srb")], ["sb", "srb"])
+                   [("nout_b", "sb"), ("vref_aux", "sb"), ("vref_aux", "srb"), ("vref_aux", "srb")], ["sb", "srb"])
     mirror = db.Trans(db.Trans.M0, 0, buses_a["vss"].center().y + buses_b["vss"].center().y)
     placed(cell, drawn, mirror)
     buses_b = {net: box.transformed(mirror) for net, box in buses_b.items()}
@@ -557,15 +591,17 @@ def core(layout, switch):
             box = extend(cell, buses[net], "met2", x0=left)
             ports[net] = ("met2", left + 0.3, um(box.center().y))
 
-    # nout joins its two switches beside them and leaves on met4 at the left edge, so it stays small
-    x_nout = um(buses_a["nout"].center().x) - 1.0
-    for buses in (buses_a, buses_b):
-        extend(cell, buses["nout"], "met2", x0=x_nout - 0.2)
-        via2(cell, x_nout, um(buses["nout"].center().y))
-    wire(cell, "met3", x_nout, um(buses_b["nout"].center().y), x_nout, um(buses_a["nout"].center().y), 0.5)
-    via3(cell, x_nout, 0)
-    wire(cell, "met4", left, 0, x_nout, 0, 0.5)
-    ports["nout"] = ("met4", left + 0.3, 0)
+    # each nulling output branch meets only its own hold's switch; both leave on met4 at the left
+    # edge, on either side of the shared vss rail, so that they stay short and alike
+    x_nout = um(buses_a["nout_a"].center().x) - 1.0
+    for buses, net, y_out in ((buses_a, "nout_a", 0.6), (buses_b, "nout_b", -0.6)):
+        y_bus = um(buses[net].center().y)
+        extend(cell, buses[net], "met2", x0=x_nout - 0.2)
+        via2(cell, x_nout, y_bus)
+        wire(cell, "met3", x_nout, y_bus, x_nout, y_out, 0.5)
+        via3(cell, x_nout, y_out)
+        wire(cell, "met4", left, y_out, x_nout, y_out, 0.5)
+        ports[net] = ("met4", left + 0.3, y_out)
 
     # vref_aux joined at the right, where it leaves
     x_ref = 101.0
@@ -596,11 +632,12 @@ def core(layout, switch):
     ports["vss"] = ("met1", x_vss + 0.6, 0)
     ports["vdd"] = ("met3", -1.0, plate_a - 20)
 
-    # amplifier row: vdd rail under CB's plate, then the switches, the nulling and the main pair
+    # amplifier row: the switches on a vdd rail under CB's plate, then the nulling and the main
+    # pair, each with its own well, whose top tap lies in line with that rail
     y_vdd = plate_b - 1.2
-    for xs in (30.0, 60.0, 80.0):
-        stack(cell, xs, y_vdd, 3)
-        rect(cell, "met3", xs - 0.25, y_vdd - 0.25, xs + 0.25, plate_b + 0.1)
+    x_up = 11.0
+    stack(cell, x_up, y_vdd, 3)
+    rect(cell, "met3", x_up - 0.25, y_vdd - 0.25, x_up + 0.25, plate_b + 0.1)
     y_row = y_vdd - 4.4
     y_ng, y_sb, y_sz = y_row + 2.7, y_row + 3.4, y_row + 3.9
     y_sb_b, y_sz_b, y_inp, y_gnd = y_row - 1.4, y_row - 1.9, y_row - 2.4, y_row - 3.0
@@ -616,7 +653,7 @@ def core(layout, switch):
         # it: unequal coupling of ng to a control and its complement kicks ng at each phase change
         via2(cell, xo + 3.4, y_row + 2.1)
         wire(cell, "met2", xo + 3.4, y_row + 2.1, xo + 3.4, y_sb if net == "sb" else y_sz, 0.26)
-    wire(cell, "met1", switches["sb"] - 0.8, y_vdd, 96.0, y_vdd, 0.29)
+    wire(cell, "met1", switches["sb"] - 0.8, y_vdd, x_up + 1.0, y_vdd, 0.29)
     wire(cell, "met1", x_vss, y_gnd, switches["sz"] - 0.27, y_gnd, 0.4)
     stack(cell, x_vss, y_gnd, 3)
 
@@ -643,7 +680,7 @@ def core(layout, switch):
     # nulling pair, mirrored so its lines lie left of it, facing the switches
     drawn = layout.create_cell("nulling_pair")
     lines_n, taps_n = pair(drawn, 0, 0, "pfet_01v8_lvt", 2.0, 8.0, ["AB", "BA"], "sn",
-                           {"A": "fn_p", "B": "fn_n"}, {"A": "ng", "B": "inn"}, "vdd", "vdd")
+                           {"A": "fn_p", "B": "fn_n"}, {"A": "ng", "B": "inn"}, "wn", "wn")
     top = max(um(box.center().y) for box in taps_n)
     width = max(um(box.right) for box in taps_n) - 0.2
     x_n = 17.5
@@ -652,15 +689,18 @@ def core(layout, switch):
     lines_n = {net: box.transformed(flip) for net, box in lines_n.items()}
     bottom_n = y_vdd - top + min(um(box.center().y) for box in taps_n)
 
-    # main pair, top tap on the vdd rail
+    # main pair, its well 1.4 um from the nulling pair's (nwell spacing 1.27 um)
     drawn = layout.create_cell("main_pair")
     lines_m, taps_m = pair(drawn, 0, 0, "pfet_01v8_lvt", 4.0, 0.8, ["ABBAABBA"], "sm",
-                           {"A": "fm_p", "B": "fm_n"}, {"A": "gp", "B": "inn"}, "vdd", "vdd")
+                           {"A": "fm_p", "B": "fm_n"}, {"A": "gp", "B": "inn"}, "wm", "wm")
     top = max(um(box.center().y) for box in taps_m)
-    shift = db.Trans(nm(x_n + width + 1.0), nm(y_vdd - top))
+    x_m = x_n + width + 2.4
+    width_m = max(um(box.right) for box in taps_m) - 0.2
+    shift = db.Trans(nm(x_m), nm(y_vdd - top))
     placed(cell, drawn, shift)
     lines_m = {net: box.transformed(shift) for net, box in lines_m.items()}
-    rect(cell, "nsdm", x_n + width, y_vdd - 0.33, x_n + width + 1.0, y_vdd + 0.33)
+    taps_m = [box.transformed(shift) for box in taps_m]
+    taps_n = [box.transformed(flip) for box in taps_n]
 
     # ng: both switches' hold sides to the nulling pair's gate line
     xg = um(lines_n["ng"].center().x)
@@ -698,6 +738,49 @@ def core(layout, switch):
         wire(cell, "met4", min(points[net]), y_track[net], end, y_track[net], 0.5)
         if net != "vss":
             ports[net] = ("met4", right - 0.3, y_track[net])
+
+    # well filters under the sinks: each pair's well held at vdd through its resistor and
+    # bootstrapped to its common source through its MIM (top plate the well, bottom plate the source)
+    y_top = y_sinks - 1.26 - 2.0
+    body = y_top - 0.2 - 2.08 - WELL_R_LENGTH
+    y_plate = y_top - 0.5 - WELL_C
+    y_well, y_rail = body - 0.6, body - 2.08 - 1.0
+    filters = {}
+    for net, source, x_r, x_c in (("wn", "sn", -3.5, 24.0), ("wm", "sm", 49.0, 76.0)):
+        supply, far = resistor(cell, x_r, body, WELL_R_LENGTH, WELL_R_STRIPS)
+        strap = mim(cell, x_c, y_plate, WELL_C, WELL_C)
+        plate = rect(cell, "met3", x_c - 0.5, y_plate - 0.5, x_c + WELL_C + 0.5, y_top)
+        extend(cell, strap, "met4", y0=y_well - 0.25)
+        x_far = um(far.center().x)
+        stack(cell, x_far, y_well, 4)
+        via1(cell, um(supply.center().x), body - 1.7)
+        wire(cell, "met2", um(supply.center().x), body - 1.7, um(supply.center().x), y_rail, 0.26)
+        filters[net] = (x_far, um(strap.center().x), x_c + 1.0)
+        filters[source] = x_c + 1.0
+
+    # vdd from the switches' rail straight down to the resistors' rail
+    wire(cell, "met3", x_up, y_vdd, x_up, y_rail, 0.5)
+    via2(cell, x_up, y_rail)
+    wire(cell, "met2", -3.5 + 0.175, y_rail, 49.0 + 0.175, y_rail, 0.26)
+
+    # each source from its track down to its MIM's bottom plate
+    for net in ("sn", "sm"):
+        x_drop = filters[net]
+        wire(cell, "met4", x_drop, y_track[net], min(points[net]), y_track[net], 0.5)
+        via3(cell, x_drop, y_track[net])
+        wire(cell, "met3", x_drop, y_track[net], x_drop, y_top, 0.5)
+
+    # each well from its pair's top tap down a line of its own to the strip, then on met4 to its
+    # resistor and MIM: wn in the gap between the two wells, wm right of the main pair's lines
+    for net, taps, x_line in (("wn", taps_n, x_n + width + 1.2), ("wm", taps_m, x_m + width_m + 10.3)):
+        top_tap = max(taps, key=lambda box: box.center().y)
+        edge = um(top_tap.right) if x_line > um(top_tap.right) else um(top_tap.left)
+        wire(cell, "met1", edge - 0.2, y_vdd, x_line, y_vdd, 0.29)
+        stack(cell, x_line, y_vdd, 3)
+        wire(cell, "met3", x_line, y_vdd, x_line, y_well, 0.5)
+        via3(cell, x_line, y_well)
+        x_far, x_strap, _ = filters[net]
+        wire(cell, "met4", min(x_far, x_strap, x_line), y_well, max(x_far, x_strap, x_line), y_well, 0.5)
 
     for net, (layer, x, y) in ports.items():
         label(cell, layer, x, y, net)
