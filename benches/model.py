@@ -28,6 +28,10 @@ NOISE_GAIN = 2.0
 CHANGES_US = (1.0, 11.0, 21.0, 31.0, 41.0, 51.0, 61.0)
 CHANGE_STOP_US = 64.0
 
+# ngspice tries gmin stepping and then source stepping for an operating point: a warning that one
+# failed is followed by the next, and one that none finds is an error
+STEPPING = r"^\s*warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$"
+
 MODEL_SOURCES = ("model/telzero_model.sv", "model/telzero_model_bench.sv", "rtl/sequencer.sv")
 SAMPLE_NS = 10
 
@@ -307,7 +311,8 @@ def spice(folder, name, text, outputs):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
     trouble = [line for line in log.split("\n")
-               if re.search(r"^\s*error|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)]
+               if re.search(r"^\s*error|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)
+               and not re.search(STEPPING, line, re.I)]
     missing = [table for table in outputs if not (run / table).is_file()]
     if result.returncode or trouble or missing:
         detail = "; ".join(trouble[:3] + [f"no {table}" for table in missing]) or f"exit {result.returncode}"
