@@ -27,6 +27,8 @@ NOISE_GAIN = 2.0
 # reach their steady pattern, so the last three changes are measured
 CHANGES_US = (1.0, 11.0, 21.0, 31.0, 41.0, 51.0, 61.0)
 CHANGE_STOP_US = 64.0
+CHANGE_VECTORS = ("v(inp) v(inn) v(phi_a) v(phi_b) v(xamp.sa) v(xamp.sb) v(xamp.nout_a) v(xamp.nout_b) "
+                  "v(xamp.vref_aux) v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)")
 
 # ngspice tries gmin stepping and then source stepping for an operating point: a warning that one
 # failed is followed by the next, and one that none finds is an error
@@ -46,10 +48,11 @@ def point_name(millivolts):
 
 # netlists
 
-def amplifier_lines(tag, ports, cut=False):
+def amplifier_lines(tag, ports, cut=None):
     """telzero_amp written out flat, so that a deck can reach its inner nets: every inner net and
-    instance takes the suffix _tag, ports take the nets given. With cut, the nulling amplifier's
-    output is namp_tag and the rest of nout is nout_tag."""
+    instance takes the suffix _tag, ports take the nets given. cut names one nulling output,
+    nout_a or nout_b: the nulling amplifier's side of it is namp_tag and the core's side keeps its
+    own name, nout_a_tag or nout_b_tag."""
     text = (ROOT / "design/telzero_amp.spice").read_text().replace("\n+", " ")
     lines = [line.split() for line in text.split("\n") if line.strip() and not line.startswith("*")]
     header = [words for words in lines if words[0].lower() == ".subckt"]
@@ -59,6 +62,7 @@ def amplifier_lines(tag, ports, cut=False):
     if sorted(formal) != sorted(ports):
         raise BenchError(f"telzero_amp ports {formal} differ from {sorted(ports)}")
     written = [f"* telzero_amp {tag}"]
+    cuts = 0
     for words in lines:
         if not words[0].lower().startswith("x"):
             continue
@@ -67,11 +71,14 @@ def amplifier_lines(tag, ports, cut=False):
         for net in words[1:-1]:
             if net in ports:
                 nets.append(ports[net])
-            elif cut and cell == "null_amp" and net == "nout":
+            elif cell == "null_amp" and net == cut:
                 nets.append(f"namp_{tag}")
+                cuts += 1
             else:
                 nets.append(f"{net}_{tag}")
         written.append(" ".join([f"{words[0]}_{tag}", *nets, cell]))
+    if cut is not None and cuts != 1:
+        raise BenchError(f"design/telzero_amp.spice: the null_amp instance drives {cut} {cuts} times, expected once")
     return "\n".join(written)
 
 
@@ -108,37 +115,37 @@ def surroundings(tag, injected_mv, feedback=True):
 
 
 def point_deck(header, netlist, injected_mv):
-    """Static phase b at one injection: the nulling loop cut at nout for its loop gain (instance b),
+    """Static phase b at one injection: the nulling loop cut at nout_b for its loop gain (instance b),
     and both loops opened at low frequency for the main gain and B_M (instance m)."""
     phase_b = (False, True, True, False)
     return f"""telzero model: loop gains in a static phase b, {injected_mv:g} mV injected
 
 {supplies(header, netlist)}
-* phase b loop gain by double injection at nout
+* phase b loop gain by double injection at nout_b
 {surroundings("b", injected_mv)}
-{amplifier_lines("b", bench_ports("b", phase_b), cut=True)}
-vzb nout_b namp_b dc 0 ac 1
-izb 0 nout_b dc 0 ac 0
+{amplifier_lines("b", bench_ports("b", phase_b), cut="nout_b")}
+vzb nout_b_b namp_b dc 0 ac 1
+izb 0 nout_b_b dc 0 ac 0
 
 * main gain and B_M: both loops closed at dc only
 {surroundings("m", injected_mv, feedback=False)}
-{amplifier_lines("m", bench_ports("m", phase_b), cut=True)}
+{amplifier_lines("m", bench_ports("m", phase_b), cut="nout_b")}
 xrfm outm fbm 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrgm fbm lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 lbm fbm innm 1e15
 cbm innm acm 1
 vacm acm 0 dc 0 ac 0
-lnm namp_m nout_m 1e15
-cnm nout_m nacm 1
+lnm namp_m nout_b_m 1e15
+cnm nout_b_m nacm 1
 vnacm nacm 0 dc 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-wrdata point_op.txt v(inpb) v(innb) v(nout_b) v(vref_aux_b) v(cb_p_b) v(cb_n_b) v(outb)
+wrdata point_op.txt v(inpb) v(innb) v(nout_b_b) v(vref_aux_b) v(cb_p_b) v(cb_n_b) v(outb)
 ac dec 20 0.01 100meg
-wrdata point_voltage.txt v(namp_b) v(nout_b) v(inpb) v(innb)
+wrdata point_voltage.txt v(namp_b) v(nout_b_b) v(inpb) v(innb)
 alter @vzb[acmag]=0
 alter @izb[acmag]=1
 ac dec 20 0.01 100meg
@@ -157,26 +164,29 @@ wrdata point_auxiliary.txt v(outm) v(cb_p_m) v(cb_n_m)
 
 def states_deck(header, netlist):
     """Static phase a (its loop gain and the offset that CA holds), state r (the raw offset and where
-    the open nulling output rests), and every switch open (the capacitance of nout and the plus
-    plates, each driven in turn from a copy of vref_aux)."""
-    return f"""telzero model: static phase a, state r and the capacitances of nout and the holds
+    each nulling output rests), and every switch open (the capacitance of each nulling output and
+    of the plus plates, each driven in turn from a copy of vref_aux)."""
+    return f"""telzero model: static phase a, state r and the capacitances of the nulling outputs and the holds
 
 {supplies(header, netlist)}
-* phase a loop gain by double injection at nout
+* phase a loop gain by double injection at nout_a
 {surroundings("a", 0)}
-{amplifier_lines("a", bench_ports("a", (True, False, False, True)), cut=True)}
-vza nout_a namp_a dc 0 ac 1
-iza 0 nout_a dc 0 ac 0
+{amplifier_lines("a", bench_ports("a", (True, False, False, True)), cut="nout_a")}
+vza nout_a_a namp_a dc 0 ac 1
+iza 0 nout_a_a dc 0 ac 0
 
 * state r
 {surroundings("r", 0)}
 {amplifier_lines("r", bench_ports("r", (False, False, True, True)))}
 
-* every switch open, nout and the plates held at vref_aux
+* every switch open, the nulling outputs and the plates held at vref_aux; branch a carries the
+* fold current here, as it does when its switch closes, and branch b is off
 {surroundings("c", 0)}
 {amplifier_lines("c", bench_ports("c", (False, False, False, False)))}
-enout nout_copy 0 vref_aux_c 0 1
-vnout nout_c nout_copy dc 0 ac 0
+eout_a out_a_copy 0 vref_aux_c 0 1
+vout_a nout_a_c out_a_copy dc 0 ac 0
+eout_b out_b_copy 0 vref_aux_c 0 1
+vout_b nout_b_c out_b_copy dc 0 ac 0
 eca ca_copy 0 vref_aux_c 0 1
 vca_p ca_p_c ca_copy dc 0 ac 0
 eca_n ca_n_c 0 vref_aux_c 0 1
@@ -188,18 +198,22 @@ ecb_n cb_n_c 0 vref_aux_c 0 1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata states_op.txt v(ca_p_a) v(ca_n_a) v(inpr) v(innr) v(nout_r) v(vref_aux_r) v(nout_a) v(vref_aux_a)
+wrdata states_op.txt v(ca_p_a) v(ca_n_a) v(inpr) v(innr) v(nout_a_r) v(nout_b_r) v(vref_aux_r)
 ac dec 20 0.01 100meg
-wrdata phase_a_voltage.txt v(namp_a) v(nout_a) v(ca_p_a) v(ca_n_a)
+wrdata phase_a_voltage.txt v(namp_a) v(nout_a_a) v(ca_p_a) v(ca_n_a)
 alter @vza[acmag]=0
 alter @iza[acmag]=1
 ac dec 20 0.01 100meg
 wrdata phase_a_current.txt i(vza)
 alter @iza[acmag]=0
-alter @vnout[acmag]=1
+alter @vout_a[acmag]=1
 ac dec 2 1meg 10meg
-wrdata capacitance_nout.txt i(vnout)
-alter @vnout[acmag]=0
+wrdata capacitance_out_a.txt i(vout_a)
+alter @vout_a[acmag]=0
+alter @vout_b[acmag]=1
+ac dec 2 1meg 10meg
+wrdata capacitance_out_b.txt i(vout_b)
+alter @vout_b[acmag]=0
 alter @vca_p[acmag]=1
 ac dec 2 1meg 10meg
 wrdata capacitance_ca.txt i(vca_p)
@@ -244,9 +258,9 @@ xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(phi_a) v(phi_b) v(xamp.sa) v(xamp.sb) v(xamp.nout) v(xamp.vref_aux) v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)
+save {CHANGE_VECTORS}
 tran 5n {CHANGE_STOP_US:g}u 0 20n
-wrdata change.txt v(inp) v(inn) v(phi_a) v(phi_b) v(xamp.sa) v(xamp.sb) v(xamp.nout) v(xamp.vref_aux) v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)
+wrdata change.txt {CHANGE_VECTORS}
 .endc
 """
 
@@ -369,7 +383,7 @@ def bench():
         jobs[f"sweep_{run}"] = (deck, ["sweep.txt"])
     jobs["states"] = (states_deck(header, netlist), [
         "states_op.txt", "phase_a_voltage.txt", "phase_a_current.txt",
-        "capacitance_nout.txt", "capacitance_ca.txt", "capacitance_cb.txt"])
+        "capacitance_out_a.txt", "capacitance_out_b.txt", "capacitance_ca.txt", "capacitance_cb.txt"])
     for millivolts in SWEEP_MV:
         jobs[f"point_{point_name(millivolts)}"] = (point_deck(header, netlist, millivolts), [
             "point_op.txt", "point_voltage.txt", "point_current.txt", "point_main.txt", "point_auxiliary.txt"])
@@ -411,7 +425,7 @@ def analyse(folder, runs, vdd):
     error = model.residual(measured, modelled)
     model.write_sweep(folder / "model_sweep.csv", measured, modelled)
     model.write_parameters(folder / "model_params.txt", parameters)
-    for name, value in model.figures(parameters, measured, modelled).items():
+    for name, value in (model.figures(parameters, measured, modelled) | model.loop_time_constants(shared, points)).items():
         print(f"{name} = {value:.6g}")
     print(f"residual_error_uv = {error * 1e6:.6g}")
     return shared, points, parameters, measured, modelled

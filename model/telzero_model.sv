@@ -8,7 +8,8 @@ module telzero_model (
     output logic switch_b,                      // phase b switches closed
     output real  held_a,                        // ca_p - ca_n, V
     output real  held_b,                        // cb_p - cb_n, V
-    output real  nulling                        // nout - vref_aux, V
+    output real  nulling_a,                     // nout_a - vref_aux, V
+    output real  nulling_b                      // nout_b - vref_aux, V
 );
 
     // time step and the length of the glitch pulse at a phase start, ns
@@ -19,21 +20,22 @@ module telzero_model (
     real b_m, b_n, a_n, a_m, noise_gain;
     // loop time constants, ns
     real tau_a, tau_b;
-    // holds, F and C; leakage, A
-    real c_a, c_b, c_nout, q_a, q_b, leak_a, leak_b;
-    // systematic offsets, nout's drift over each gap and in state r, V
-    real vos_m, vos_n, drift_a, drift_b, nout_r;
+    // holds and nulling outputs, F and C; leakage, A
+    real c_a, c_b, c_out_a, c_out_b, q_a, q_b, leak_a, leak_b;
+    // systematic offsets, V
+    real vos_m, vos_n;
+    // each output's move while off, as it is handed the current again, and in state r, V
+    real off_a, off_b, on_a, on_b, rest_a, rest_b;
     // switch timing, ns
     real gap, open_delay;
-    // kick onto cb at a phase-b start, V; the main loop's glitches at the switch edges, V s
-    real kick_b, start_a, start_b, gap_a, gap_b;
+    // kicks onto the holds at their phase starts, V; the main loop's glitches at the switch edges, V s
+    real kick_a, kick_b, start_a, start_b, gap_a, gap_b;
 
     real main_share;
     real target;
     realtime a_rise, a_fall, b_rise, b_fall, ra_fall, rb_fall;
     realtime a_opened, b_opened, glitch_end;
     real glitch;
-    logic from_reset;
 
     function automatic real need(input string name);
         real value;
@@ -54,9 +56,9 @@ module telzero_model (
     always @(negedge phi_ra) ra_fall = $realtime;
     always @(negedge phi_rb) rb_fall = $realtime;
 
-    // nout shares its charge with the plus plate that it meets at a phase start
-    function automatic real shared(input real hold, input real hold_c, input real carried);
-        return hold + c_nout / (c_nout + hold_c) * (carried - hold);
+    // an output shares its charge with the plus plate that its switch closes onto
+    function automatic real shared(input real hold, input real hold_c, input real out, input real out_c);
+        return hold + out_c / (out_c + hold_c) * (out - hold);
     endfunction
 
     function automatic real settle(input real value, input real goal, input real tau);
@@ -73,24 +75,29 @@ module telzero_model (
         tau_b = need("tau_b_us") * 1e3;
         c_a = need("c_a_pf") * 1e-12;
         c_b = need("c_b_pf") * 1e-12;
-        c_nout = need("c_nout_ff") * 1e-15;
+        c_out_a = need("c_out_a_ff") * 1e-15;
+        c_out_b = need("c_out_b_ff") * 1e-15;
         q_a = need("q_a_fc") * 1e-15;
         q_b = need("q_b_fc") * 1e-15;
         leak_a = need("leak_a_fa") * 1e-15;
         leak_b = need("leak_b_fa") * 1e-15;
         vos_m = need("vos_m_uv") * 1e-6;
         vos_n = need("vos_n_uv") * 1e-6;
-        drift_a = need("drift_a_uv") * 1e-6;
-        drift_b = need("drift_b_uv") * 1e-6;
-        nout_r = need("nout_r_mv") * 1e-3;
+        off_a = need("off_a_mv") * 1e-3;
+        off_b = need("off_b_mv") * 1e-3;
+        on_a = need("on_a_mv") * 1e-3;
+        on_b = need("on_b_mv") * 1e-3;
+        rest_a = need("rest_a_mv") * 1e-3;
+        rest_b = need("rest_b_mv") * 1e-3;
         gap = need("gap_ns");
         open_delay = need("open_ns");
+        kick_a = need("kick_a_uv") * 1e-6;
         kick_b = need("kick_b_uv") * 1e-6;
         start_a = need("start_a_pvs") * 1e-12;
         start_b = need("start_b_pvs") * 1e-12;
         gap_a = need("gap_a_pvs") * 1e-12;
         gap_b = need("gap_b_pvs") * 1e-12;
-        if (tau_a <= 0 || tau_b <= 0 || c_a <= 0 || c_b <= 0 || c_nout < 0 || a_n <= 0 || a_m <= 0)
+        if (tau_a <= 0 || tau_b <= 0 || c_a <= 0 || c_b <= 0 || c_out_a < 0 || c_out_b < 0 || a_n <= 0 || a_m <= 0)
             $fatal(1, "telzero_model: a time constant, capacitance or gain is not positive");
 
         // closed main loop at the bench's noise gain
@@ -98,12 +105,12 @@ module telzero_model (
 
         held_a = 0.0;
         held_b = 0.0;
-        nulling = nout_r;
+        nulling_a = rest_a;
+        nulling_b = rest_b;
         switch_a = 1'b0;
         switch_b = 1'b0;
         a_opened = -1e12;
         b_opened = -1e12;
-        from_reset = 1'b1;
         glitch = 0.0;
         glitch_end = 0;
         vos = main_share * (vos_m - vinj);
@@ -111,22 +118,27 @@ module telzero_model (
         forever begin
             #(STEP);
 
-            // break before make
+            // break before make. An opening turns its output's branch off and hands the current to
+            // the other branch. The off output's move over its off phase is taken at once, since
+            // only its level at its next closing reaches its hold.
             if (switch_a && !phi_a && $realtime >= a_fall + open_delay) begin
                 switch_a = 1'b0;
                 a_opened = $realtime;
                 held_a = held_a + q_a / c_a;
+                nulling_a = nulling_a + off_a;
+                nulling_b = nulling_b + on_b;
             end
             if (switch_b && !phi_b && $realtime >= b_fall + open_delay) begin
                 switch_b = 1'b0;
                 b_opened = $realtime;
                 held_b = held_b + q_b / c_b;
+                nulling_b = nulling_b + off_b;
+                nulling_a = nulling_a + on_a;
             end
             if (!switch_a && phi_a && !switch_b && $realtime >= a_rise + open_delay
                     && $realtime >= b_opened + gap) begin
                 switch_a = 1'b1;
-                held_a = shared(held_a, c_a, from_reset ? nulling : nulling + drift_a);
-                from_reset = 1'b0;
+                held_a = shared(held_a, c_a, nulling_a, c_out_a) + kick_a;
                 // the gap that ends this phase's window has its glitch here, so the window keeps it
                 glitch = (start_a + gap_a) / (GLITCH * 1e-9);
                 glitch_end = $realtime + GLITCH;
@@ -134,8 +146,7 @@ module telzero_model (
             if (!switch_b && phi_b && !switch_a && $realtime >= b_rise + open_delay
                     && $realtime >= a_opened + gap) begin
                 switch_b = 1'b1;
-                held_b = shared(held_b, c_b, from_reset ? nulling : nulling + drift_b) + kick_b;
-                from_reset = 1'b0;
+                held_b = shared(held_b, c_b, nulling_b, c_out_b) + kick_b;
                 glitch = (start_b + gap_b) / (GLITCH * 1e-9);
                 glitch_end = $realtime + GLITCH;
             end
@@ -150,7 +161,7 @@ module telzero_model (
             if (switch_a) begin
                 target = a_n * vos_n / (1.0 + a_n * b_n);
                 held_a = settle(held_a, target, tau_a);
-                nulling = held_a;
+                nulling_a = held_a;
             end else if (!phi_ra)
                 held_a = held_a + leak_a / c_a * STEP * 1e-9;
 
@@ -159,14 +170,14 @@ module telzero_model (
                 target = a_n * (main_share * (vos_m - vinj) + vos_n - b_n * held_a)
                        / (1.0 + a_n * b_m * main_share);
                 held_b = settle(held_b, target, tau_b);
-                nulling = held_b;
+                nulling_b = held_b;
             end else if (!phi_rb)
                 held_b = held_b + leak_b / c_b * STEP * 1e-9;
 
-            // nulling output open in state r
+            // in state r branch a carries the current with its switch open, and branch b is off
             if (!switch_a && !switch_b && phi_ra && phi_rb) begin
-                nulling = nout_r;
-                from_reset = 1'b1;
+                nulling_a = rest_a;
+                nulling_b = rest_b;
             end
 
             vos = main_share * (vos_m - vinj - b_m * held_b) + ($realtime < glitch_end ? glitch : 0.0);

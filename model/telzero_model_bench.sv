@@ -7,7 +7,7 @@ module telzero_model_bench;
     logic overload = 1'b0;
     logic phi_a, phi_b, phi_ra, phi_rb, ready;
     logic switch_a, switch_b;
-    real  vinj, vos, held_a, held_b, nulling;
+    real  vinj, vos, held_a, held_b, nulling_a, nulling_b;
 
     real enable_us, stop_us, clock_stop_us, sample_ns, injected_mv;
     string path;
@@ -15,7 +15,7 @@ module telzero_model_bench;
 
     sequencer sequencer (.clk, .en, .overload, .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
     telzero_model model (.phi_a, .phi_b, .phi_ra, .phi_rb, .vinj, .vos, .switch_a, .switch_b,
-                         .held_a, .held_b, .nulling);
+                         .held_a, .held_b, .nulling_a, .nulling_b);
 
     function automatic real need(input string name);
         real value;
@@ -38,7 +38,7 @@ module telzero_model_bench;
         file = $fopen(path, "w");
         if (file == 0)
             $fatal(1, "telzero_model_bench: cannot write %s", path);
-        $fdisplay(file, "time vos switch_a switch_b en clk held_a held_b nulling");
+        $fdisplay(file, "time vos switch_a switch_b en clk held_a held_b nulling_a nulling_b");
     end
 
     // clock
@@ -61,8 +61,8 @@ module telzero_model_bench;
     initial begin
         #1;
         forever begin
-            $fdisplay(file, "%.9e %.9e %0d %0d %0d %0d %.9e %.9e %.9e", $realtime * 1e-9, vos,
-                      switch_a, switch_b, en, clk, held_a, held_b, nulling);
+            $fdisplay(file, "%.9e %.9e %0d %0d %0d %0d %.9e %.9e %.9e %.9e", $realtime * 1e-9, vos,
+                      switch_a, switch_b, en, clk, held_a, held_b, nulling_a, nulling_b);
             if ($realtime >= stop_us * 1e3) begin
                 $fclose(file);
                 $finish;

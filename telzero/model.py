@@ -2,24 +2,31 @@
 model's offsets with the transistors' over the injected-offset sweep."""
 
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import OptimizeWarning, curve_fit
 
 from . import loop, offset
 from .edges import crossings
 from .waves import WaveError, need, read
 
 # the model's plusargs, in the model's units
-NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_pf", "c_b_pf", "c_nout_ff",
-         "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "vos_m_uv", "vos_n_uv", "drift_a_uv", "drift_b_uv",
-         "nout_r_mv", "gap_ns", "open_ns", "kick_b_uv", "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
+NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_pf", "c_b_pf", "c_out_a_ff",
+         "c_out_b_ff", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "vos_m_uv", "vos_n_uv", "off_a_mv",
+         "off_b_mv", "on_a_mv", "on_b_mv", "rest_a_mv", "rest_b_mv", "gap_ns", "open_ns", "kick_a_uv",
+         "kick_b_uv", "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
 # measured at each sweep point; the rest once a corner
-POINT_NAMES = ("b_m", "a_n", "a_m", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa", "drift_a_uv",
-               "drift_b_uv", "gap_ns", "open_ns", "kick_b_uv", "start_a_pvs", "start_b_pvs", "gap_a_pvs",
-               "gap_b_pvs")
+POINT_NAMES = ("b_m", "a_n", "a_m", "tau_a_us", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa",
+               "off_a_mv", "off_b_mv", "on_a_mv", "on_b_mv", "gap_ns", "open_ns", "kick_a_uv", "kick_b_uv",
+               "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
 # the main loop's recovery from the switch edges is over within this of a phase start
 RECOVERY_S = 1e-6
+# a settling fit is refused when its time constant is known to worse than this share
+TAU_SPREAD = 0.05
+# samples of a settling fit, evenly in time, so that each stretch of the run weighs by its length
+FIT_SAMPLES = 500
 SWEEP_MV = (-20, -10, 0, 10, 20)
 # droop is quoted over one hold, a clock period
 HOLD_S = 10e-6
@@ -92,18 +99,20 @@ def states(run):
     run = Path(run)
     operating = read_point(run / "states_op.txt")
     voltage, current = read(run / "phase_a_voltage.txt"), read(run / "phase_a_current.txt")
-    gain, crossing = loop_gain(voltage, current, "v(namp_a)", "v(nout_a)", "i(vza)")
+    gain, crossing = loop_gain(voltage, current, "v(namp_a)", "v(nout_a_a)", "i(vza)")
     held = need(voltage, "v(ca_p_a)")[0] - need(voltage, "v(ca_n_a)")[0]
     product = _low(need(voltage, "v(namp_a)")[0], -held, "A_N B_N")
     return {
         "a_n_b_n": product,
         "t0_a": gain,
         "fc_a_khz": crossing / 1e3,
-        "tau_a_us": time_constant_us(crossing),
+        "tau_a_loop_us": time_constant_us(crossing),
         "held_a_uv": (operating["v(ca_p_a)"] - operating["v(ca_n_a)"]) * 1e6,
         "vos_raw_uv": (operating["v(inpr)"] - operating["v(innr)"]) * 1e6,
-        "nout_r_mv": (operating["v(nout_r)"] - operating["v(vref_aux_r)"]) * 1e3,
-        "c_nout_ff": capacitance(read(run / "capacitance_nout.txt"), "i(vnout)") * 1e15,
+        "rest_a_mv": (operating["v(nout_a_r)"] - operating["v(vref_aux_r)"]) * 1e3,
+        "rest_b_mv": (operating["v(nout_b_r)"] - operating["v(vref_aux_r)"]) * 1e3,
+        "c_out_a_ff": capacitance(read(run / "capacitance_out_a.txt"), "i(vout_a)") * 1e15,
+        "c_out_b_ff": capacitance(read(run / "capacitance_out_b.txt"), "i(vout_b)") * 1e15,
         "c_a_pf": capacitance(read(run / "capacitance_ca.txt"), "i(vca_p)") * 1e12,
         "c_b_pf": capacitance(read(run / "capacitance_cb.txt"), "i(vcb_p)") * 1e12,
     }
@@ -111,11 +120,11 @@ def states(run):
 
 def point(run, noise_gain):
     """Parameters of a static phase b at one injection: the nulling gain and the phase-b loop from the
-    cut nout, the main gain and B_M from the instance whose loops are open at low frequency."""
+    cut nout_b, the main gain and B_M from the instance whose loops are open at low frequency."""
     run = Path(run)
     operating = read_point(run / "point_op.txt")
     voltage, current = read(run / "point_voltage.txt"), read(run / "point_current.txt")
-    gain, crossing = loop_gain(voltage, current, "v(namp_b)", "v(nout_b)", "i(vzb)")
+    gain, crossing = loop_gain(voltage, current, "v(namp_b)", "v(nout_b_b)", "i(vzb)")
     difference = need(voltage, "v(inpb)")[0] - need(voltage, "v(innb)")[0]
     main, auxiliary = read(run / "point_main.txt"), read(run / "point_auxiliary.txt")
     main_gain = _low(need(main, "v(outm)")[0], -need(main, "v(innm)")[0], "A_M")
@@ -126,9 +135,9 @@ def point(run, noise_gain):
         "b_m": _low(need(auxiliary, "v(outm)")[0], held, "A_M B_M") / main_gain,
         "t0_b": gain,
         "fc_b_khz": crossing / 1e3,
-        "tau_b_us": time_constant_us(crossing),
+        "tau_b_loop_us": time_constant_us(crossing),
         "held_b_mv": (operating["v(cb_p_b)"] - operating["v(cb_n_b)"]) * 1e3,
-        "nout_b_mv": (operating["v(nout_b)"] - operating["v(vref_aux_b)"]) * 1e3,
+        "out_b_mv": (operating["v(nout_b_b)"] - operating["v(vref_aux_b)"]) * 1e3,
     }
 
 
@@ -140,18 +149,54 @@ def _one(times, near, what, tolerance=2e-6):
     return float(close[0])
 
 
+def _exponential(moment, level, step, tau):
+    return level + step * np.exp(-moment / tau)
+
+
+def settling(time, value, origin, start, stop, tau_guess, what="the hold"):
+    """(level, step, time constant) of value = level + step exp(-(t - origin) / tau), fitted by least
+    squares over [start, stop]: level + step is the settling extrapolated back to origin. A fit that
+    does not converge, whose time constant is longer than the span or known to worse than
+    TAU_SPREAD, fails: no one exponential describes the value there."""
+    if not time[0] <= origin <= start < stop <= time[-1]:
+        raise ValueError(f"the settling of {what} from {start * 1e6:g} to {stop * 1e6:g} us lies outside the run")
+    span = stop - origin
+    moments = np.linspace(start, stop, FIT_SAMPLES)
+    sample = np.interp(moments, time, value)
+    final, scale = float(sample[-1]), float(np.ptp(sample))
+    if not scale > 0:
+        raise ValueError(f"{what} does not move from {start * 1e6:g} to {stop * 1e6:g} us")
+    # fitted in units of the span and of the value's range, where every parameter is near 1
+    moments, sample = (moments - origin) / span, (sample - final) / scale
+    guess = (0.0, sample[0] * math.exp((start - origin) / tau_guess), tau_guess / span)
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", OptimizeWarning)
+            (level, step, tau), covariance = curve_fit(_exponential, moments, sample, p0=guess)
+    except (RuntimeError, OptimizeWarning) as error:
+        raise ValueError(f"no exponential fits {what} from {start * 1e6:g} to {stop * 1e6:g} us: {error}") from None
+    spread = math.sqrt(covariance[2, 2]) / tau if tau > 0 else math.inf
+    if not 0 < tau < 1 or not spread < TAU_SPREAD:
+        raise ValueError(f"{what} from {start * 1e6:g} to {stop * 1e6:g} us settles with no one time constant "
+                         f"({tau * span * 1e6:.3g} us, spread {spread:.2g})")
+    return final + level * scale, step * scale, tau * span
+
+
 def phase_change(path, vdd, shared, changes_us, found):
-    """Switch charge, droop, nout's drift over each gap, the kick onto cb at a phase-b start, the
-    areas of the main loop's glitches at the switch edges, and the switch timing, from a run that
-    changes from b to a at changes_us[0], to b at changes_us[1] and back to a at changes_us[2].
-    found holds this point's b_m, a_m, tau_b_us and noise_gain."""
+    """Switch charge, droop, each nulling output's moves while it is off and as it is handed the
+    current again, each hold's settling and the kick onto it at its phase start, the areas of the
+    main loop's glitches at the switch edges, and the switch timing, from a run that changes from b
+    to a at changes_us[0], to b at changes_us[1] and back to a at changes_us[2]. found holds this
+    point's b_m, a_m, tau_b_loop_us and noise_gain, shared the capacitances and tau_a_loop_us."""
     table = read(path)
-    time, inp, inn, request_a, request_b, switch_a, switch_b, nout, reference, ca_p, ca_n, cb_p, cb_n = need(
-        table, "time", "v(inp)", "v(inn)", "v(phi_a)", "v(phi_b)", "v(xamp.sa)", "v(xamp.sb)", "v(xamp.nout)",
-        "v(xamp.vref_aux)", "v(xamp.ca_p)", "v(xamp.ca_n)", "v(xamp.cb_p)", "v(xamp.cb_n)")
+    (time, inp, inn, request_a, request_b, switch_a, switch_b, out_a, out_b, reference, ca_p, ca_n, cb_p,
+     cb_n) = need(table, "time", "v(inp)", "v(inn)", "v(phi_a)", "v(phi_b)", "v(xamp.sa)", "v(xamp.sb)",
+                  "v(xamp.nout_a)", "v(xamp.nout_b)", "v(xamp.vref_aux)", "v(xamp.ca_p)", "v(xamp.ca_n)",
+                  "v(xamp.cb_p)", "v(xamp.cb_n)")
     first, second, third = (moment * 1e-6 for moment in changes_us)
     level = vdd / 2
-    held_a, held_b, carried, difference = ca_p - ca_n, cb_p - cb_n, nout - reference, inp - inn
+    held_a, held_b, difference = ca_p - ca_n, cb_p - cb_n, inp - inn
+    nulling_a, nulling_b = out_a - reference, out_b - reference
 
     def at(series, moment):
         if not time[0] <= moment <= time[-1]:
@@ -161,15 +206,17 @@ def phase_change(path, vdd, shared, changes_us, found):
     a_opens = _one(crossings(time, switch_a, level, rising=False), second, "openings of phase a")
     b_opens = _one(crossings(time, switch_b, level, rising=False), third, "openings of phase b")
     b_held = _one(crossings(time, switch_b, level, rising=False), first, "openings of phase b")
+    a_closes_first = _one(crossings(time, switch_a, level, rising=True), first, "closings of phase a")
     a_closes = _one(crossings(time, switch_a, level, rising=True), third, "closings of phase a")
     b_closes = _one(crossings(time, switch_b, level, rising=True), second, "closings of phase b")
+    a_starts_first = _one(crossings(time, switch_a, 0.1 * vdd, rising=True), first, "starts of phase a")
     a_starts = _one(crossings(time, switch_a, 0.1 * vdd, rising=True), third, "starts of phase a")
     b_starts = _one(crossings(time, switch_b, 0.1 * vdd, rising=True), second, "starts of phase b")
     a_requested = _one(crossings(time, request_a, level, rising=False), second, "falls of phi_a")
     b_requested = _one(crossings(time, request_b, level, rising=False), third, "falls of phi_b")
 
     # the loop still tracks 5 ns before the request falls; 300 ns after the opening the other
-    # phase has started and nout has moved, so its coupling through the open switch is included
+    # phase has started and the outputs have moved, so their coupling through the open switch is included
     before, after = 5e-9, 300e-9
     c_a, c_b = shared["c_a_pf"] * 1e-12, shared["c_b_pf"] * 1e-12
     step_a = at(held_a, a_opens + after) - at(held_a, second - before)
@@ -177,21 +224,36 @@ def phase_change(path, vdd, shared, changes_us, found):
     droop_a = (at(held_a, third - before) - at(held_a, a_opens + after)) / (third - before - a_opens - after)
     droop_b = (at(held_b, second - before) - at(held_b, b_held + after)) / (second - before - b_held - after)
 
-    # cb's own start: nout's share, then the exponential of the phase-b loop toward the value that
-    # it reaches by the end of the phase; what else it took in the first microsecond is the kick
-    tau = found["tau_b_us"] * 1e-6
-    settled = at(held_b, third - before)
-    start = at(held_b, second - before)
-    brought = at(carried, b_starts - 1e-9)
-    shared_share = shared["c_nout_ff"] * 1e-15 / (shared["c_nout_ff"] * 1e-15 + c_b)
-    early = settled + (at(held_b, b_closes + RECOVERY_S) - settled) * math.exp(RECOVERY_S / tau)
-    kick = early - start - shared_share * (brought - start)
+    # an output leaves its hold's level as its switch opens and its branch turns off, settles off
+    # for the other phase, and moves again as its branch is handed the current back
+    off_a = at(nulling_a, third - before) - at(nulling_a, second - before)
+    on_a = at(nulling_a, a_starts - 1e-9) - at(nulling_a, third - before)
+    off_b = at(nulling_b, second - before) - at(nulling_b, first - before)
+    on_b = at(nulling_b, b_starts - 1e-9) - at(nulling_b, second - before)
 
-    # what the holds do not explain of inp - inn, as an area
+    # a hold's start: its output's share, then its loop's exponential, fitted from the end of the
+    # main loop's recovery to the end of the phase and extrapolated back to the closing; what else
+    # the hold took at the start is the kick
+    def start(held, nulling, closes, starts, begin, end, c_hold, c_out, tau_guess, what):
+        final, step, tau = settling(time, held, closes, closes + RECOVERY_S, end, tau_guess, what)
+        left = at(held, begin)
+        brought = at(nulling, starts - 1e-9)
+        kick = final + step - left - c_out / (c_out + c_hold) * (brought - left)
+        return kick, tau, final, step
+
+    kick_a, tau_a, _, _ = start(held_a, nulling_a, a_closes_first, a_starts_first, first - before, second - before,
+                                c_a, shared["c_out_a_ff"] * 1e-15, shared["tau_a_loop_us"] * 1e-6, "CA in phase a")
+    kick_b, tau_b, final_b, step_b_start = start(held_b, nulling_b, b_closes, b_starts, second - before,
+                                                   third - before, c_b, shared["c_out_b_ff"] * 1e-15,
+                                                   found["tau_b_loop_us"] * 1e-6, "CB in phase b")
+    # the hold that the model has in phase b
+    fitted_b = final_b + step_b_start * np.exp(-np.clip(time - b_closes, 0, None) / tau_b)
+
+    # what the model's hold does not explain of inp - inn, as an area
     main_share = found["a_m"] / (found["a_m"] + found["noise_gain"])
 
-    def glitch(begin, end, reference_time):
-        explained = at(difference, reference_time) - main_share * found["b_m"] * (held_b - at(held_b, reference_time))
+    def glitch(begin, end, reference_time, hold=held_b):
+        explained = at(difference, reference_time) - main_share * found["b_m"] * (hold - at(hold, reference_time))
         rest = difference - explained
         return offset.window_mean(time, rest, begin, end) * (end - begin)
 
@@ -200,13 +262,18 @@ def phase_change(path, vdd, shared, changes_us, found):
         "q_b_fc": step_b * c_b * 1e15,
         "leak_a_fa": droop_a * c_a * 1e15,
         "leak_b_fa": droop_b * c_b * 1e15,
-        "drift_b_uv": (brought - at(carried, second - before)) * 1e6,
-        "drift_a_uv": (at(carried, a_starts - 1e-9) - at(carried, third - before)) * 1e6,
+        "off_a_mv": off_a * 1e3,
+        "on_a_mv": on_a * 1e3,
+        "off_b_mv": off_b * 1e3,
+        "on_b_mv": on_b * 1e3,
+        "tau_a_us": tau_a * 1e6,
+        "tau_b_us": tau_b * 1e6,
         "gap_ns": ((b_closes - a_opens) + (a_closes - b_opens)) / 2 * 1e9,
         "open_ns": ((a_opens - a_requested) + (b_opens - b_requested)) / 2 * 1e9,
-        "kick_b_uv": kick * 1e6,
+        "kick_a_uv": kick_a * 1e6,
+        "kick_b_uv": kick_b * 1e6,
         "gap_a_pvs": glitch(second - before, b_closes, second - before) * 1e12,
-        "start_b_pvs": glitch(b_closes, b_closes + RECOVERY_S, third - before) * 1e12,
+        "start_b_pvs": glitch(b_closes, b_closes + RECOVERY_S, third - before, fitted_b) * 1e12,
         "gap_b_pvs": glitch(third - before, a_closes, third - before) * 1e12,
         "start_a_pvs": glitch(a_closes, a_closes + RECOVERY_S, time[-1]) * 1e12,
     }
@@ -222,13 +289,14 @@ def assemble(shared, points, noise_gain):
     common = {
         "b_n": b_n,
         "noise_gain": noise_gain,
-        "tau_a_us": shared["tau_a_us"],
         "c_a_pf": shared["c_a_pf"],
         "c_b_pf": shared["c_b_pf"],
-        "c_nout_ff": shared["c_nout_ff"],
+        "c_out_a_ff": shared["c_out_a_ff"],
+        "c_out_b_ff": shared["c_out_b_ff"],
         # static phase a holds A_N Vos_N / (1 + A_N B_N) on ca
         "vos_n_uv": shared["held_a_uv"] * (1 + shared["a_n_b_n"]) / a_n,
-        "nout_r_mv": shared["nout_r_mv"],
+        "rest_a_mv": shared["rest_a_mv"],
+        "rest_b_mv": shared["rest_b_mv"],
     }
     parameters = {}
     for millivolts, found in points.items():
@@ -335,6 +403,15 @@ def figures(parameters, measured, modelled):
         name = suffix(millivolts) or "_0"
         found[f"transistor{name}_{phase.lower()}_uv"] = value * 1e6
         found[f"model{name}_{phase.lower()}_uv"] = modelled[(millivolts, phase)] * 1e6
+    return found
+
+
+def loop_time_constants(shared, points):
+    """The time constants that the loops' crossovers give, 1 / (2 pi f_c), printed beside the fitted
+    ones that the model uses: phase a's once, phase b's at each sweep point."""
+    found = {"tau_a_loop_us": shared["tau_a_loop_us"]}
+    for millivolts, chosen in sorted(points.items()):
+        found[f"tau_b_loop_us{suffix(millivolts)}"] = chosen["tau_b_loop_us"]
     return found
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from telzero import model
-from telzero.waves import WaveError
+from telzero.waves import WaveError, read
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,7 +32,7 @@ def single_pole(dc, pole):
 def test_operating_point_known_values():
     found = model.read_point(CASES / "model_point_op.txt")
     assert found["v(inpb)"] - found["v(innb)"] == pytest.approx(15e-6)
-    assert found["v(nout_b)"] - found["v(vref_aux_b)"] == pytest.approx(-83e-3)
+    assert found["v(nout_b_b)"] - found["v(vref_aux_b)"] == pytest.approx(-83e-3)
 
 
 @pytest.mark.parametrize("name", ["model_point_garbled.txt", "no_such_table.txt"])
@@ -74,17 +74,21 @@ def test_capacitance_known_answer_and_sign():
         model.capacitance(table, "i(v)")
 
 
-FOUND = {"b_m": 0.25, "a_m": 1e9, "tau_b_us": 2.5, "noise_gain": 2.0}
+# the loops' crossovers give guesses, not the run's time constants, so that a fit that keeps its guess shows
+FOUND = {"b_m": 0.25, "a_m": 1e9, "tau_b_loop_us": 3.0, "noise_gain": 2.0}
+SHARED = {"c_a_pf": 4.0, "c_b_pf": 2.0, "c_out_a_ff": 120.0, "c_out_b_ff": 80.0, "tau_a_loop_us": 2.0}
 
 
-def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e-3, carried_a=9e-3,
-                 kick=-200e-6, glitch=40e-12):
+def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, off_a=-30e-3, on_a=18e-3, off_b=-20e-3,
+                 on_b=12e-3, kick_a=300e-6, kick_b=-200e-6, glitch=40e-12):
     """A phase-change run as the bench writes it: phase b until 1 us, a until 11 us, b until 21 us,
-    then a. Each switch opens 1 ns after its request falls, the other closes 40 ns later. ca steps
-    by step_a at its opening, cb by step_b; cb droops at slope_b V/s while held; nout moves by
-    carried_b over the gap before b and by carried_a over the gap before a. At the b start cb takes
-    nout's share (17 fF against 2 pF) and the kick, and then settles with 2.5 us to -40 uV; inp - inn
-    follows cb through B_M 0.25 and has a glitch of the area given in the first 100 ns of phase b."""
+    then a. Each switch opens 1 ns after its request falls, the other closes 40 ns later. CA settles
+    with 1.6 us to 30 uV in phase a and steps by step_a at its opening; CB settles with 2.5 us to
+    -40 uV in phase b, droops at slope_b V/s while held and steps by step_b at its opening. An output
+    follows its hold while its switch is closed, relaxes by off_x with 1 us once it has opened, and
+    moves by on_x as the other switch opens; at a closing its hold takes the output's share (C_out
+    against C) and the kick. inp - inn follows cb through B_M 0.25 and has a glitch of the area given
+    in the first 100 ns of phase b."""
     time = np.arange(0, 24e-6, 1e-9)
 
     def control(edges, start_high):
@@ -95,28 +99,44 @@ def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, carried_b=5e
             level[time >= edge] = vdd if high else 0.0
         return level
 
+    def relaxed(start, move):
+        return move * (1 - np.exp(-np.clip(time - start, 0, None) / 1e-6))
+
     request_a = control([1e-6, 11e-6, 21e-6], False)
     request_b = control([1e-6, 11e-6, 21e-6], True)
     switch_a = control([1.041e-6, 11.001e-6, 21.041e-6], False)
     switch_b = control([1.001e-6, 11.041e-6, 21.001e-6], True)
-    held_a = np.where(time >= 11.001e-6, 30e-6 + step_a, 30e-6)
+
+    # phase a from 1.041 us
+    left_a, brought_a = 20e-6, 30e-6 + off_a + on_a
+    early_a = left_a + 120 / 4120 * (brought_a - left_a) + kick_a
+    held_a = np.where(time >= 1.041e-6, 30e-6 + (early_a - 30e-6) * np.exp(-(time - 1.041e-6) / 1.6e-6), left_a)
+    end_a = 30e-6 + (early_a - 30e-6) * np.exp(-9.96 / 1.6)
+    held_a = np.where(time >= 11.001e-6, end_a + step_a, held_a)
+    nulling_a = np.where(time >= 1.041e-6, held_a, brought_a)
+    nulling_a = np.where(time >= 11.001e-6, end_a + relaxed(11.001e-6, off_a), nulling_a)
+    nulling_a = np.where(time >= 21.001e-6, end_a + relaxed(11.001e-6, off_a)[time >= 21.001e-6][0] + on_a, nulling_a)
+    nulling_a = np.where(time >= 21.041e-6, held_a, nulling_a)
+
+    # phase b from 11.041 us
     held_b = np.where(time >= 1.001e-6, -50e-6 + slope_b * (time - 1.001e-6), -50e-6)
-    before = -50e-6 + slope_b * 10e-6
-    brought = 30e-6 + carried_b
-    early = before + 17 / 2017 * (brought - before) + kick
-    settling = -40e-6 + (early + 40e-6) * np.exp(-(time - 11.041e-6) / 2.5e-6)
+    left_b = -50e-6 + slope_b * 10.04e-6
+    nulling_b = np.where(time >= 1.001e-6, -50e-6 + relaxed(1.001e-6, off_b), -50e-6)
+    brought_b = -50e-6 + relaxed(1.001e-6, off_b)[time >= 11.001e-6][0] + on_b
+    nulling_b = np.where(time >= 11.001e-6, brought_b, nulling_b)
+    early_b = left_b + 80 / 2080 * (brought_b - left_b) + kick_b
+    settling = -40e-6 + (early_b + 40e-6) * np.exp(-(time - 11.041e-6) / 2.5e-6)
     held_b = np.where(time >= 11.041e-6, settling, held_b)
-    held_b = np.where(time >= 21.001e-6, -40e-6 + (early + 40e-6) * np.exp(-9.96 / 2.5) + step_b, held_b)
-    nout = np.where(time >= 11.001e-6, brought, 30e-6)
-    nout = np.where(time >= 11.041e-6, held_b, nout)
-    nout = np.where(time >= 21.001e-6, -40e-6 + carried_a, nout)
-    nout = np.where(time >= 21.041e-6, 30e-6, nout)
+    held_b = np.where(time >= 21.001e-6, -40e-6 + (early_b + 40e-6) * np.exp(-9.96 / 2.5) + step_b, held_b)
+    nulling_b = np.where(time >= 11.041e-6, held_b, nulling_b)
+
     difference = -0.25 * held_b + np.where((time >= 11.041e-6) & (time < 11.141e-6), glitch / 100e-9, 0.0)
     reference = np.full_like(time, 0.9)
     return {"time": time, "v(inp)": difference, "v(inn)": np.zeros_like(time), "v(phi_a)": request_a,
             "v(phi_b)": request_b, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b,
-            "v(xamp.nout)": reference + nout, "v(xamp.vref_aux)": reference, "v(xamp.ca_p)": reference + held_a,
-            "v(xamp.ca_n)": reference, "v(xamp.cb_p)": reference + held_b, "v(xamp.cb_n)": reference}
+            "v(xamp.nout_a)": reference + nulling_a, "v(xamp.nout_b)": reference + nulling_b,
+            "v(xamp.vref_aux)": reference, "v(xamp.ca_p)": reference + held_a, "v(xamp.ca_n)": reference,
+            "v(xamp.cb_p)": reference + held_b, "v(xamp.cb_n)": reference}
 
 
 def write_table(path, table):
@@ -126,31 +146,40 @@ def write_table(path, table):
     return path
 
 
-SHARED = {"c_a_pf": 4.0, "c_b_pf": 2.0, "c_nout_ff": 17.0}
-
-
 def test_phase_change_known_steps(tmp_path):
     path = write_table(tmp_path / "change.txt", change_table())
     found = model.phase_change(path, 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
     assert found["q_a_fc"] == pytest.approx(10e-6 * 4e-12 * 1e15, rel=1e-3)
-    assert found["q_b_fc"] == pytest.approx(-2e-6 * 2e-12 * 1e15, rel=1e-2)
+    # cb still settles over the 6 ns from 5 ns before the request to the opening
+    assert found["q_b_fc"] == pytest.approx(-2e-6 * 2e-12 * 1e15, rel=2e-2)
     assert found["leak_b_fa"] == pytest.approx(0.25 * 2e-12 * 1e15, rel=1e-3)
     assert found["leak_a_fa"] == pytest.approx(0.0, abs=1e-6)
-    assert found["drift_b_uv"] == pytest.approx(5000, rel=1e-3)
-    assert found["drift_a_uv"] == pytest.approx(9000 + 40 - 40 * math.exp(-9.96 / 2.5) + 40 * 0, rel=1e-2)
+    assert found["off_a_mv"] == pytest.approx(-30, rel=1e-3)
+    assert found["on_a_mv"] == pytest.approx(18, rel=1e-3)
+    assert found["off_b_mv"] == pytest.approx(-20, rel=1e-3)
+    assert found["on_b_mv"] == pytest.approx(12, rel=1e-3)
+    assert found["tau_a_us"] == pytest.approx(1.6, rel=1e-3)
+    assert found["tau_b_us"] == pytest.approx(2.5, rel=1e-3)
     assert found["gap_ns"] == pytest.approx(40, abs=0.5)
     assert found["open_ns"] == pytest.approx(1, abs=0.5)
+    assert found["kick_a_uv"] == pytest.approx(300, rel=0.01)
     assert found["kick_b_uv"] == pytest.approx(-200, rel=0.01)
     assert found["start_b_pvs"] == pytest.approx(40, rel=0.02)
     assert found["gap_a_pvs"] == pytest.approx(0, abs=0.5)
+    assert found["gap_b_pvs"] == pytest.approx(0, abs=0.5)
     assert found["start_a_pvs"] == pytest.approx(0, abs=0.5)
 
 
 def test_phase_change_swapped_signs_swap(tmp_path):
-    path = write_table(tmp_path / "change.txt", change_table(step_a=-2e-6, step_b=10e-6, kick=100e-6, glitch=-20e-12))
+    path = write_table(tmp_path / "change.txt", change_table(step_a=-2e-6, step_b=10e-6, off_a=18e-3, on_a=-30e-3,
+                                                             off_b=12e-3, on_b=-20e-3, kick_a=-100e-6, kick_b=100e-6,
+                                                             glitch=-20e-12))
     found = model.phase_change(path, 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
-    assert found["q_a_fc"] == pytest.approx(-8e-3, rel=1e-3)
+    assert found["q_a_fc"] == pytest.approx(-8e-3, rel=5e-3)
     assert found["q_b_fc"] == pytest.approx(20e-3, rel=1e-2)
+    assert (found["off_a_mv"], found["on_a_mv"]) == pytest.approx((18, -30), rel=1e-3)
+    assert (found["off_b_mv"], found["on_b_mv"]) == pytest.approx((12, -20), rel=1e-3)
+    assert found["kick_a_uv"] == pytest.approx(-100, rel=0.02)
     assert found["kick_b_uv"] == pytest.approx(100, rel=0.02)
     assert found["start_b_pvs"] == pytest.approx(-20, rel=0.02)
 
@@ -162,15 +191,82 @@ def test_phase_change_missing_edge_fails(tmp_path):
         model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
 
 
+def test_phase_change_missing_output_fails(tmp_path):
+    table = change_table()
+    del table["v(xamp.nout_b)"]
+    with pytest.raises(WaveError):
+        model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
+
+
+def test_phase_change_hold_that_does_not_settle_fails(tmp_path):
+    # cb ramps through phase b instead of settling
+    table = change_table()
+    time = table["time"]
+    ramp = 0.9 - 40e-6 + 2.0 * (time - 11.041e-6)
+    table["v(xamp.cb_p)"] = np.where((time >= 11.041e-6) & (time < 21.001e-6), ramp, table["v(xamp.cb_p)"])
+    with pytest.raises(ValueError, match="CB in phase b"):
+        model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
+
+
+# the settling fit
+
+def test_settling_known_answer_back_to_its_origin():
+    # uneven steps, dense at the start as the simulator's, weigh by time and not by sample
+    time = np.concatenate([np.arange(0, 2e-6, 1e-9), np.arange(2e-6, 12e-6, 50e-9)])
+    value = 5e-6 - 3e-6 * np.exp(-(time - 1e-6) / 2e-6)
+    level, step, tau = model.settling(time, value, 1e-6, 2e-6, 11e-6, 3e-6)
+    assert level == pytest.approx(5e-6, rel=1e-6)
+    # the run is read between its samples as straight lines, as everywhere else
+    assert step == pytest.approx(-3e-6, rel=1e-4)
+    assert tau == pytest.approx(2e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("step, tau", [(200e-6, 1e-6), (-200e-6, 2e-6)])
+def test_settling_either_sign_and_time_constant(step, tau):
+    time = np.arange(0, 10e-6, 10e-9)
+    level, found_step, found_tau = model.settling(time, -40e-6 + step * np.exp(-time / tau), 0, 1e-6, 9.9e-6, 2.5e-6)
+    assert (level, found_step, found_tau) == pytest.approx((-40e-6, step, tau), rel=1e-4)
+
+
+@pytest.mark.parametrize("value", [lambda time: 3e-6 + 0.5 * time, lambda time: np.full_like(time, 3e-6),
+                                   lambda time: 1e-6 * np.sin(2 * np.pi * time / 1e-6)])
+def test_settling_of_no_exponential_fails(value):
+    time = np.arange(0, 10e-6, 10e-9)
+    with pytest.raises(ValueError):
+        model.settling(time, value(time), 0, 1e-6, 9.9e-6, 2.5e-6)
+
+
+def test_settling_outside_the_run_fails():
+    time = np.arange(0, 10e-6, 10e-9)
+    with pytest.raises(ValueError):
+        model.settling(time, np.exp(-time / 2e-6), 0, 1e-6, 12e-6, 2.5e-6)
+
+
 def test_assemble_known_answer():
-    shared = {"a_n_b_n": 4000.0, "tau_a_us": 1.6, "c_a_pf": 4.0, "c_b_pf": 4.0, "c_nout_ff": 17.0,
-              "held_a_uv": -40.0, "vos_raw_uv": -28.0, "nout_r_mv": -170.0}
-    point = {name: 1.0 for name in model.POINT_NAMES} | {"a_n": 10000.0, "a_m": 1e5}
+    shared = {"a_n_b_n": 4000.0, "tau_a_loop_us": 1.6, "c_a_pf": 4.0, "c_b_pf": 4.0, "c_out_a_ff": 114.0,
+              "c_out_b_ff": 110.0, "held_a_uv": -40.0, "vos_raw_uv": -28.0, "rest_a_mv": -122.0, "rest_b_mv": 9.5}
+    point = {name: 1.0 for name in model.POINT_NAMES} | {"a_n": 10000.0, "a_m": 1e5, "tau_a_us": 1.8}
     parameters = model.assemble(shared, {0: point}, 2.0)[0]
     assert parameters["b_n"] == pytest.approx(0.4)
     # A_N Vos_N / (1 + A_N B_N) = -40 uV
     assert parameters["vos_n_uv"] == pytest.approx(-40 * 4001 / 10000)
     assert parameters["vos_m_uv"] == pytest.approx(-28 * (1e5 + 2) / 1e5)
+    # each output keeps its own capacitance and rest level, and phase a's time constant is the point's fit
+    assert (parameters["c_out_a_ff"], parameters["c_out_b_ff"]) == (114.0, 110.0)
+    assert (parameters["rest_a_mv"], parameters["rest_b_mv"]) == (-122.0, 9.5)
+    assert parameters["tau_a_us"] == 1.8
+    assert set(parameters) == set(model.NAMES)
+
+
+def test_assemble_without_0_mv_fails():
+    with pytest.raises(ValueError):
+        model.assemble({}, {20: {}}, 2.0)
+
+
+def test_loop_time_constants_named_by_point():
+    found = model.loop_time_constants({"tau_a_loop_us": 1.66}, {0: {"tau_b_loop_us": 2.59},
+                                                                -20: {"tau_b_loop_us": 2.82}})
+    assert found == {"tau_a_loop_us": 1.66, "tau_b_loop_us_n20": 2.82, "tau_b_loop_us": 2.59}
 
 
 def test_parameters_round_trip(tmp_path):
@@ -214,22 +310,26 @@ def test_residual_missing_point_fails():
 
 # the model itself, in Icarus
 
-def run_model(tmp_path, injected_mv, **changes):
+PLAIN = {"b_m": 0.25, "b_n": 0.4, "a_n": 1e4, "a_m": 1e9, "noise_gain": 2, "tau_a_us": 1.6, "tau_b_us": 2.5,
+         "c_a_pf": 4, "c_b_pf": 4, "c_out_a_ff": 0, "c_out_b_ff": 0, "q_a_fc": 0, "q_b_fc": 0, "leak_a_fa": 0,
+         "leak_b_fa": 0, "vos_m_uv": 0, "vos_n_uv": 0, "off_a_mv": 0, "off_b_mv": 0, "on_a_mv": 0, "on_b_mv": 0,
+         "rest_a_mv": 0, "rest_b_mv": 0, "gap_ns": 40, "open_ns": 1, "kick_a_uv": 0, "kick_b_uv": 0,
+         "start_a_pvs": 0, "start_b_pvs": 0, "gap_a_pvs": 0, "gap_b_pvs": 0}
+
+
+def run_model(tmp_path, injected_mv, cycles=False, **changes):
     vvp = tmp_path / "model.vvp"
     if not vvp.exists():
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
                         str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
-    parameters = {"b_m": 0.25, "b_n": 0.4, "a_n": 1e4, "a_m": 1e9, "noise_gain": 2, "tau_a_us": 1.6,
-                  "tau_b_us": 2.5, "c_a_pf": 4, "c_b_pf": 4, "c_nout_ff": 0, "q_a_fc": 0, "q_b_fc": 0,
-                  "leak_a_fa": 0, "leak_b_fa": 0, "vos_m_uv": 0, "vos_n_uv": 0, "drift_a_uv": 0,
-                  "drift_b_uv": 0, "nout_r_mv": 0, "gap_ns": 40, "open_ns": 1, "kick_b_uv": 0,
-                  "start_a_pvs": 0, "start_b_pvs": 0, "gap_a_pvs": 0, "gap_b_pvs": 0} | changes
-    table = tmp_path / f"run{injected_mv}.txt"
+    parameters = PLAIN | changes
+    table = tmp_path / f"run{len(list(tmp_path.iterdir()))}.txt"
     subprocess.run(["vvp", "-n", str(vvp), f"+injected_mv={injected_mv}", "+enable_us=43", "+stop_us=303",
                     "+sample_ns=10", f"+table={table}", *[f"+{key}={value}" for key, value in parameters.items()]],
                    check=True, capture_output=True)
-    from telzero.waves import read
     found = model.final_offsets(read(table), [(injected_mv, 43e-6, 303e-6)], "vos", "switch_a", "switch_b", 0.5)
+    if cycles:
+        return model.cycle_offsets(read(table), 43e-6)
     return found[(injected_mv, "A")], found[(injected_mv, "B")]
 
 
@@ -242,17 +342,52 @@ def test_model_gain_term_known_answer(tmp_path):
     assert phase_b == pytest.approx(10e-3 / 2501, rel=0.01)
 
 
-def test_model_charge_sharing_known_answer(tmp_path):
-    # nout brings ca's 0 V onto cb at -80 mV: cb moves by 80 mV * 17/(17 + 4000) and decays with
-    # 2.5 us, so phase b's mean is 20 mV * 17/4017 * 2.5/10 * (1 - exp(-10/2.5)) lower
+def test_model_output_b_shares_with_cb_known_answer(tmp_path):
+    # nout_b comes back 10 mV under the level that it left: cb takes 10 mV * 100/4100 at each phase-b
+    # start, on top of what is left of the last one, and phase b removes it with 2.5 us
     plain = run_model(tmp_path, 20)
-    shared = run_model(tmp_path, 20, c_nout_ff=17)
-    kick = 20e-3 * 17 / 4017
-    assert plain[1] - shared[1] == pytest.approx(kick * 2.5 / 10 * (1 - math.exp(-10 / 2.5)), rel=0.05)
-    # phase a keeps what is left of it after the 9.96 us that cb tracks, and both phases see
-    # B_N times what is left on ca of the -80 mV that nout brings there at each phase a start
-    left = kick * math.exp(-9.96 / 2.5) + 0.4 * 80e-3 * 17 / 4017 * math.exp(-9.96 / 1.6)
-    assert plain[0] - shared[0] == pytest.approx(left, rel=0.05)
+    carried = run_model(tmp_path, 20, c_out_b_ff=100, off_b_mv=-10)
+    share, left = 10e-3 * 100 / 4100, math.exp(-9.96 / 2.5)
+    start = share / (1 - left)
+    assert carried[1] - plain[1] == pytest.approx(0.25 * start * 2.5 / 10 * (1 - left), rel=0.03)
+    assert carried[0] - plain[0] == pytest.approx(0.25 * start * left, rel=0.05)
+
+
+def test_model_each_output_meets_only_its_own_hold(tmp_path):
+    plain = run_model(tmp_path, 20)
+    # output a's moves with only output b's capacitance
+    assert run_model(tmp_path, 20, c_out_b_ff=100, off_a_mv=-10, on_a_mv=5) == pytest.approx(plain, abs=1e-9)
+    # output b's moves with only output a's capacitance
+    assert run_model(tmp_path, 20, c_out_a_ff=100, off_b_mv=-10, on_b_mv=5) == pytest.approx(plain, abs=1e-9)
+
+
+def test_model_only_the_level_at_the_closing_counts(tmp_path):
+    # 30 mV down while off and 20 mV back as the branch is handed the current is 10 mV down
+    split = run_model(tmp_path, 20, c_out_b_ff=100, off_b_mv=-30, on_b_mv=20)
+    whole = run_model(tmp_path, 20, c_out_b_ff=100, off_b_mv=-10)
+    assert split == pytest.approx(whole, abs=0.05e-6)
+    assert split != pytest.approx(run_model(tmp_path, 20), abs=1e-6)
+
+
+def test_model_output_a_reaches_both_phases_through_b_n(tmp_path):
+    # nout_a comes back 100 mV under: ca takes 100 mV * 100/4100 at each phase-a start and phase a
+    # leaves exp(-9.96/1.6) of it on ca, which moves both phases by B_N of it
+    plain = run_model(tmp_path, 0)
+    carried = run_model(tmp_path, 0, c_out_a_ff=100, off_a_mv=-100)
+    left = math.exp(-9.96 / 1.6)
+    held = -100e-3 * 100 / 4100 * left / (1 - left)
+    assert carried[0] - plain[0] == pytest.approx(0.4 * held, rel=0.05)
+    assert carried[1] - plain[1] == pytest.approx(0.4 * held, rel=0.05)
+
+
+def test_model_rest_levels_reach_only_the_first_cycle(tmp_path):
+    plain = run_model(tmp_path, 0, cycles=True)
+    rested = run_model(tmp_path, 0, cycles=True, c_out_a_ff=100, c_out_b_ff=100, rest_b_mv=-100)
+    # nout_b rests 100 mV under vref_aux: the first phase b starts 2.4 mV low on cb, +610 uV at the
+    # input, and by the last cycles the start is gone
+    start = 0.25 * 100e-3 * 100 / 4100 * 1e6
+    assert rested[0][2] - plain[0][2] == pytest.approx(start * 2.5 / 10 * (1 - math.exp(-9.96 / 2.5)), rel=0.05)
+    assert rested[-1][1:] == pytest.approx(plain[-1][1:], abs=0.01)
 
 
 def test_model_switch_charge_reaches_each_phase(tmp_path):
@@ -280,6 +415,28 @@ def test_model_kick_decays_in_phase_b(tmp_path):
     # -100 uV on cb is +25 uV at the input, decaying with 2.5 us over the 10 us window
     kicked = run_model(tmp_path, 0, kick_b_uv=-100)
     assert kicked[1] - plain[1] == pytest.approx(25e-6 * 0.25 * (1 - math.exp(-4)), rel=0.03)
+
+
+def test_model_kick_a_decays_in_phase_a(tmp_path):
+    plain = run_model(tmp_path, 0)
+    # -10 mV on ca at each phase-a start decays with 1.6 us, not 2.5 us: exp(-9.96/1.6) of it is left,
+    # which moves both phases by B_N of it
+    kicked = run_model(tmp_path, 0, kick_a_uv=-10000)
+    left = math.exp(-9.96 / 1.6)
+    assert kicked[0] - plain[0] == pytest.approx(0.4 * -10e-3 * left / (1 - left), rel=0.05)
+    assert kicked[1] - plain[1] == pytest.approx(0.4 * -10e-3 * left / (1 - left), rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["c_out_b_ff", "on_a_mv", "rest_b_mv", "kick_a_uv"])
+def test_model_each_new_parameter_is_needed(tmp_path, name):
+    vvp = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
+                    str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+    given = [f"+{key}={value}" for key, value in PLAIN.items() if key != name]
+    result = subprocess.run(["vvp", "-n", str(vvp), "+injected_mv=0", "+enable_us=43", "+stop_us=50",
+                             "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", *given],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and f"+{name} is missing" in result.stdout + result.stderr
 
 
 def test_model_missing_parameter_fails(tmp_path):
@@ -312,18 +469,18 @@ def test_point_known_gains(tmp_path):
     # A_N 1e4 from nout over inp - inn, A_M 1e5 from out over inn, B_M 0.25 from out over cb
     gain = single_pole(2500, 20.0)
     voltage, current = injection_tables(gain)
-    write_ac(tmp_path / "point_voltage.txt", FREQUENCY, {"v(namp_b)": voltage["v(namp)"], "v(nout_b)": voltage["v(ncore)"],
+    write_ac(tmp_path / "point_voltage.txt", FREQUENCY, {"v(namp_b)": voltage["v(namp)"], "v(nout_b_b)": voltage["v(ncore)"],
                                                          "v(inpb)": voltage["v(namp)"] / 1e4, "v(innb)": 0})
     write_ac(tmp_path / "point_current.txt", FREQUENCY, {"i(vzb)": current["i(vz)"]})
     low = np.array([0.01, 0.1], dtype=complex)
     write_ac(tmp_path / "point_main.txt", low, {"v(outm)": -1e5, "v(innm)": 1})
     write_ac(tmp_path / "point_auxiliary.txt", low, {"v(outm)": 2.5e4, "v(cb_p_m)": 1, "v(cb_n_m)": 0})
-    write_point(tmp_path / "point_op.txt", {"v(cb_p_b)": 0.8, "v(cb_n_b)": 0.88, "v(nout_b)": 0.8, "v(vref_aux_b)": 0.88})
+    write_point(tmp_path / "point_op.txt", {"v(cb_p_b)": 0.8, "v(cb_n_b)": 0.88, "v(nout_b_b)": 0.8, "v(vref_aux_b)": 0.88})
     found = model.point(tmp_path, 2.0)
     assert found["a_n"] == pytest.approx(1e4, rel=1e-6)
     assert found["a_m"] == pytest.approx(1e5, rel=1e-6)
     assert found["b_m"] == pytest.approx(0.25, rel=1e-6)
-    assert found["tau_b_us"] == pytest.approx(1e6 / (2 * math.pi * 50e3), rel=0.01)
+    assert found["tau_b_loop_us"] == pytest.approx(1e6 / (2 * math.pi * 50e3), rel=0.01)
     assert found["held_b_mv"] == pytest.approx(-80)
 
 
