@@ -23,6 +23,9 @@ POINT_NAMES = ("b_m", "a_n", "a_m", "tau_a_us", "tau_b_us", "q_a_fc", "q_b_fc", 
                "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
 # the main loop's recovery from the switch edges is over within this of a phase start
 RECOVERY_S = 1e-6
+# a reference level in inp - inn is its mean over this before the reference instant: in phase a
+# the simulator rings from step to step at inp by some 10 uV, which a mean over whole steps cancels
+REFERENCE_S = 1e-6
 # a settling fit is refused when its time constant is known to worse than this share
 TAU_SPREAD = 0.05
 # samples of a settling fit, evenly in time, so that each stretch of the run weighs by its length
@@ -252,8 +255,12 @@ def phase_change(path, vdd, shared, changes_us, found):
     # what the model's hold does not explain of inp - inn, as an area
     main_share = found["a_m"] / (found["a_m"] + found["noise_gain"])
 
+    def steady(series, moment):
+        return offset.window_mean(time, series, moment - REFERENCE_S, moment)
+
     def glitch(begin, end, reference_time, hold=held_b):
-        explained = at(difference, reference_time) - main_share * found["b_m"] * (hold - at(hold, reference_time))
+        explained = steady(difference, reference_time) - main_share * found["b_m"] * (
+            hold - steady(hold, reference_time))
         rest = difference - explained
         return offset.window_mean(time, rest, begin, end) * (end - begin)
 

@@ -80,15 +80,15 @@ SHARED = {"c_a_pf": 4.0, "c_b_pf": 2.0, "c_out_a_ff": 120.0, "c_out_b_ff": 80.0,
 
 
 def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, off_a=-30e-3, on_a=18e-3, off_b=-20e-3,
-                 on_b=12e-3, kick_a=300e-6, kick_b=-200e-6, glitch=40e-12):
+                 on_b=12e-3, kick_a=300e-6, kick_b=-200e-6, glitch=40e-12, ringing=0.0):
     """A phase-change run as the bench writes it: phase b until 1 us, a until 11 us, b until 21 us,
     then a. Each switch opens 1 ns after its request falls, the other closes 40 ns later. CA settles
     with 1.6 us to 30 uV in phase a and steps by step_a at its opening; CB settles with 2.5 us to
     -40 uV in phase b, droops at slope_b V/s while held and steps by step_b at its opening. An output
     follows its hold while its switch is closed, relaxes by off_x with 1 us once it has opened, and
     moves by on_x as the other switch opens; at a closing its hold takes the output's share (C_out
-    against C) and the kick. inp - inn follows cb through B_M 0.25 and has a glitch of the area given
-    in the first 100 ns of phase b."""
+    against C) and the kick. inp - inn follows cb through B_M 0.25, has a glitch of the area given in
+    the first 100 ns of phase b, and rings by ringing from sample to sample in phase a."""
     time = np.arange(0, 24e-6, 1e-9)
 
     def control(edges, start_high):
@@ -131,8 +131,10 @@ def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, off_a=-30e-3
     nulling_b = np.where(time >= 11.041e-6, held_b, nulling_b)
 
     difference = -0.25 * held_b + np.where((time >= 11.041e-6) & (time < 11.141e-6), glitch / 100e-9, 0.0)
+    in_phase_a = ((time >= 1.041e-6) & (time < 11.001e-6)) | (time >= 21.041e-6)
+    inp = difference + np.where(in_phase_a, ringing * (-1.0) ** np.arange(len(time)), 0.0)
     reference = np.full_like(time, 0.9)
-    return {"time": time, "v(inp)": difference, "v(inn)": np.zeros_like(time), "v(phi_a)": request_a,
+    return {"time": time, "v(inp)": inp, "v(inn)": np.zeros_like(time), "v(phi_a)": request_a,
             "v(phi_b)": request_b, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b,
             "v(xamp.nout_a)": reference + nulling_a, "v(xamp.nout_b)": reference + nulling_b,
             "v(xamp.vref_aux)": reference, "v(xamp.ca_p)": reference + held_a, "v(xamp.ca_n)": reference,
@@ -182,6 +184,15 @@ def test_phase_change_swapped_signs_swap(tmp_path):
     assert found["kick_a_uv"] == pytest.approx(-100, rel=0.02)
     assert found["kick_b_uv"] == pytest.approx(100, rel=0.02)
     assert found["start_b_pvs"] == pytest.approx(-20, rel=0.02)
+
+
+def test_phase_change_ringing_in_phase_a_leaves_the_glitches(tmp_path):
+    # 12 uV from sample to sample at inp in phase a, as the simulator rings there
+    path = write_table(tmp_path / "change.txt", change_table(ringing=12e-6))
+    found = model.phase_change(path, 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
+    assert found["start_a_pvs"] == pytest.approx(0, abs=0.5)
+    assert found["gap_a_pvs"] == pytest.approx(0, abs=0.5)
+    assert found["start_b_pvs"] == pytest.approx(40, rel=0.02)
 
 
 def test_phase_change_missing_edge_fails(tmp_path):
