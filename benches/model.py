@@ -315,6 +315,13 @@ def segments(steps_mv):
 
 # runs
 
+def troubles(log):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in log.split("\n")
+            if re.search(r"^\s*error|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)
+            and not re.search(STEPPING, line, re.I)]
+
+
 def spice(folder, name, text, outputs):
     run = folder / name
     run.mkdir(exist_ok=True)
@@ -324,9 +331,7 @@ def spice(folder, name, text, outputs):
     result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=run,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
-    trouble = [line for line in log.split("\n")
-               if re.search(r"^\s*error|fatal|aborted|timestep too small|singular matrix|failed", line, re.I)
-               and not re.search(STEPPING, line, re.I)]
+    trouble = troubles(log)
     missing = [table for table in outputs if not (run / table).is_file()]
     if result.returncode or trouble or missing:
         detail = "; ".join(trouble[:3] + [f"no {table}" for table in missing]) or f"exit {result.returncode}"

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 from pathlib import Path
@@ -458,6 +459,44 @@ def test_model_missing_parameter_fails(tmp_path):
                              "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", "+b_m=0.25"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "is missing" in result.stdout + result.stderr
+
+
+# the bench's own checks
+
+def bench_module():
+    found = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+def test_bench_log_stepping_warnings_pass_errors_fail():
+    bench = bench_module()
+    stepped = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    assert bench.troubles(stepped) == []
+    failed = "Warning: source stepping failed\nop simulation(s) aborted\n"
+    assert bench.troubles(failed) == ["op simulation(s) aborted"]
+    assert len(bench.troubles(stepped + "Error: no such vector v(xamp.nout)\n")) == 1
+
+
+def test_bench_missing_table_fails(tmp_path):
+    bench = bench_module()
+    deck = "missing table\nv1 a 0 1\nr1 a 0 1k\n.control\nset wr_vecnames\nop\nwrdata one.txt v(a)\n.endc\n"
+    bench.spice(tmp_path, "whole", deck, ["one.txt"])
+    with pytest.raises(bench.BenchError, match="no two.txt"):
+        bench.spice(tmp_path, "short", deck, ["one.txt", "two.txt"])
+
+
+def test_bench_cut_at_each_output():
+    bench = bench_module()
+    for output in ("nout_a", "nout_b"):
+        lines = bench.amplifier_lines("t", bench.bench_ports("t", (True, False, False, True)), cut=output).split("\n")
+        nulling = [line for line in lines if line.endswith(" null_amp")]
+        core = [line for line in lines if line.endswith(" core")]
+        assert len(nulling) == 1 and nulling[0].split().count("namp_t") == 1
+        assert f"{output}_t" in core[0].split() and f"{output}_t" not in nulling[0].split()
+    with pytest.raises(bench.BenchError):
+        bench.amplifier_lines("t", bench.bench_ports("t", (True, False, False, True)), cut="nout")
 
 
 def write_ac(path, frequency, columns):
