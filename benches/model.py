@@ -430,7 +430,7 @@ def analyse(folder, runs, vdd):
     error = model.residual(measured, modelled)
     model.write_sweep(folder / "model_sweep.csv", measured, modelled)
     model.write_parameters(folder / "model_params.txt", parameters)
-    for name, value in (model.figures(parameters, measured, modelled) | model.loop_time_constants(shared, points)).items():
+    for name, value in (model.figures(parameters, measured, modelled) | model.time_constant_checks(shared, points)).items():
         print(f"{name} = {value:.6g}")
     print(f"residual_error_uv = {error * 1e6:.6g}")
     return shared, points, parameters, measured, modelled

@@ -26,8 +26,13 @@ RECOVERY_S = 1e-6
 # a reference level in inp - inn is its mean over this before the reference instant: in phase a
 # the simulator rings from step to step at inp by some 10 uV, which a mean over whole steps cancels
 REFERENCE_S = 1e-6
-# a settling fit is refused when its time constant is known to worse than this share
+# a hold's fitted time constant is its loop's when it is known to this share and within this factor
+# of the crossover's; otherwise the hold moves too little after the recovery to show it
 TAU_SPREAD = 0.05
+TAU_FACTOR = 1.5
+# a hold further than this rms from its fitted settling, 0.5 uV at the input through B_M, is no one
+# exponential
+SETTLING_RMS_V = 2e-6
 # samples of a settling fit, evenly in time, so that each stretch of the run weighs by its length
 FIT_SAMPLES = 500
 SWEEP_MV = (-20, -10, 0, 10, 20)
@@ -156,32 +161,47 @@ def _exponential(moment, level, step, tau):
     return level + step * np.exp(-moment / tau)
 
 
-def settling(time, value, origin, start, stop, tau_guess, what="the hold"):
-    """(level, step, time constant) of value = level + step exp(-(t - origin) / tau), fitted by least
-    squares over [start, stop]: level + step is the settling extrapolated back to origin. A fit that
-    does not converge, whose time constant is longer than the span or known to worse than
-    TAU_SPREAD, fails: no one exponential describes the value there."""
+def settling(time, value, origin, start, stop, tau_loop, what="the hold"):
+    """(level, step, time constant, fitted) of value = level + step exp(-(t - origin) / tau) by least
+    squares over [start, stop]; level + step is the settling extrapolated back to origin. The time
+    constant is fitted too where the fit shows the loop's: known to TAU_SPREAD and within
+    TAU_FACTOR of tau_loop, the crossover's. Where the value moves too little after the recovery
+    for that, tau_loop is kept and fitted is False. Either fit that leaves more than SETTLING_RMS_V
+    rms fails: no one exponential describes the value there."""
     if not time[0] <= origin <= start < stop <= time[-1]:
         raise ValueError(f"the settling of {what} from {start * 1e6:g} to {stop * 1e6:g} us lies outside the run")
-    span = stop - origin
     moments = np.linspace(start, stop, FIT_SAMPLES)
     sample = np.interp(moments, time, value)
-    final, scale = float(sample[-1]), float(np.ptp(sample))
+    found = _free_settling(moments - origin, sample, tau_loop)
+    fitted = found is not None and 1 / TAU_FACTOR < found[2] / tau_loop < TAU_FACTOR
+    if not fitted:
+        shape = np.column_stack([np.ones_like(moments), np.exp(-(moments - origin) / tau_loop)])
+        found = (*np.linalg.lstsq(shape, sample, rcond=None)[0], tau_loop)
+    left = sample - _exponential(moments - origin, *found)
+    rms = math.sqrt(np.mean(left ** 2))
+    if not rms < SETTLING_RMS_V:
+        raise ValueError(f"{what} from {start * 1e6:g} to {stop * 1e6:g} us is no one exponential: "
+                         f"{rms * 1e6:.3g} uV rms off the fit with {found[2] * 1e6:.3g} us")
+    return float(found[0]), float(found[1]), float(found[2]), fitted
+
+
+def _free_settling(moments, sample, tau_guess):
+    """(level, step, time constant) fitted to sample at moments from the origin, or None where the fit
+    does not converge or leaves its time constant unknown to TAU_SPREAD or longer than the span."""
+    span, final, scale = moments[-1], sample[-1], np.ptp(sample)
     if not scale > 0:
-        raise ValueError(f"{what} does not move from {start * 1e6:g} to {stop * 1e6:g} us")
+        return None
     # fitted in units of the span and of the value's range, where every parameter is near 1
-    moments, sample = (moments - origin) / span, (sample - final) / scale
-    guess = (0.0, sample[0] * math.exp((start - origin) / tau_guess), tau_guess / span)
+    moments, sample = moments / span, (sample - final) / scale
+    guess = (0.0, sample[0] * math.exp(moments[0] * span / tau_guess), tau_guess / span)
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error", OptimizeWarning)
             (level, step, tau), covariance = curve_fit(_exponential, moments, sample, p0=guess)
-    except (RuntimeError, OptimizeWarning) as error:
-        raise ValueError(f"no exponential fits {what} from {start * 1e6:g} to {stop * 1e6:g} us: {error}") from None
-    spread = math.sqrt(covariance[2, 2]) / tau if tau > 0 else math.inf
-    if not 0 < tau < 1 or not spread < TAU_SPREAD:
-        raise ValueError(f"{what} from {start * 1e6:g} to {stop * 1e6:g} us settles with no one time constant "
-                         f"({tau * span * 1e6:.3g} us, spread {spread:.2g})")
+    except (RuntimeError, OptimizeWarning):
+        return None
+    if not 0 < tau < 1 or not math.sqrt(covariance[2, 2]) / tau < TAU_SPREAD:
+        return None
     return final + level * scale, step * scale, tau * span
 
 
@@ -237,20 +257,20 @@ def phase_change(path, vdd, shared, changes_us, found):
     # a hold's start: its output's share, then its loop's exponential, fitted from the end of the
     # main loop's recovery to the end of the phase and extrapolated back to the closing; what else
     # the hold took at the start is the kick
-    def start(held, nulling, closes, starts, begin, end, c_hold, c_out, tau_guess, what):
-        final, step, tau = settling(time, held, closes, closes + RECOVERY_S, end, tau_guess, what)
+    def start(held, nulling, closes, starts, begin, end, c_hold, c_out, tau_loop, what):
+        final, step, tau, fitted = settling(time, held, closes, closes + RECOVERY_S, end, tau_loop, what)
         left = at(held, begin)
         brought = at(nulling, starts - 1e-9)
         kick = final + step - left - c_out / (c_out + c_hold) * (brought - left)
-        return kick, tau, final, step
+        return kick, tau, fitted, final, step
 
-    kick_a, tau_a, _, _ = start(held_a, nulling_a, a_closes_first, a_starts_first, first - before, second - before,
+    kick_a, tau_a, fitted_a, _, _ = start(held_a, nulling_a, a_closes_first, a_starts_first, first - before, second - before,
                                 c_a, shared["c_out_a_ff"] * 1e-15, shared["tau_a_loop_us"] * 1e-6, "CA in phase a")
-    kick_b, tau_b, final_b, step_b_start = start(held_b, nulling_b, b_closes, b_starts, second - before,
+    kick_b, tau_b, fitted_b, final_b, step_b_start = start(held_b, nulling_b, b_closes, b_starts, second - before,
                                                    third - before, c_b, shared["c_out_b_ff"] * 1e-15,
                                                    found["tau_b_loop_us"] * 1e-6, "CB in phase b")
     # the hold that the model has in phase b
-    fitted_b = final_b + step_b_start * np.exp(-np.clip(time - b_closes, 0, None) / tau_b)
+    settling_b = final_b + step_b_start * np.exp(-np.clip(time - b_closes, 0, None) / tau_b)
 
     # what the model's hold does not explain of inp - inn, as an area
     main_share = found["a_m"] / (found["a_m"] + found["noise_gain"])
@@ -275,12 +295,14 @@ def phase_change(path, vdd, shared, changes_us, found):
         "on_b_mv": on_b * 1e3,
         "tau_a_us": tau_a * 1e6,
         "tau_b_us": tau_b * 1e6,
+        "tau_a_fitted": float(fitted_a),
+        "tau_b_fitted": float(fitted_b),
         "gap_ns": ((b_closes - a_opens) + (a_closes - b_opens)) / 2 * 1e9,
         "open_ns": ((a_opens - a_requested) + (b_opens - b_requested)) / 2 * 1e9,
         "kick_a_uv": kick_a * 1e6,
         "kick_b_uv": kick_b * 1e6,
         "gap_a_pvs": glitch(second - before, b_closes, second - before) * 1e12,
-        "start_b_pvs": glitch(b_closes, b_closes + RECOVERY_S, third - before, fitted_b) * 1e12,
+        "start_b_pvs": glitch(b_closes, b_closes + RECOVERY_S, third - before, settling_b) * 1e12,
         "gap_b_pvs": glitch(third - before, a_closes, third - before) * 1e12,
         "start_a_pvs": glitch(a_closes, a_closes + RECOVERY_S, time[-1]) * 1e12,
     }
@@ -413,12 +435,15 @@ def figures(parameters, measured, modelled):
     return found
 
 
-def loop_time_constants(shared, points):
-    """The time constants that the loops' crossovers give, 1 / (2 pi f_c), printed beside the fitted
-    ones that the model uses: phase a's once, phase b's at each sweep point."""
+def time_constant_checks(shared, points):
+    """The time constants that the loops' crossovers give, 1 / (2 pi f_c), printed beside those that
+    the model uses, and whether each of those was fitted (1) or is the crossover's (0)."""
     found = {"tau_a_loop_us": shared["tau_a_loop_us"]}
     for millivolts, chosen in sorted(points.items()):
-        found[f"tau_b_loop_us{suffix(millivolts)}"] = chosen["tau_b_loop_us"]
+        tail = suffix(millivolts)
+        found[f"tau_b_loop_us{tail}"] = chosen["tau_b_loop_us"]
+        found[f"tau_a_fitted{tail}"] = chosen["tau_a_fitted"]
+        found[f"tau_b_fitted{tail}"] = chosen["tau_b_fitted"]
     return found
 
 

@@ -163,6 +163,7 @@ def test_phase_change_known_steps(tmp_path):
     assert found["on_b_mv"] == pytest.approx(12, rel=1e-3)
     assert found["tau_a_us"] == pytest.approx(1.6, rel=1e-3)
     assert found["tau_b_us"] == pytest.approx(2.5, rel=1e-3)
+    assert found["tau_a_fitted"] == found["tau_b_fitted"] == 1
     assert found["gap_ns"] == pytest.approx(40, abs=0.5)
     assert found["open_ns"] == pytest.approx(1, abs=0.5)
     assert found["kick_a_uv"] == pytest.approx(300, rel=0.01)
@@ -214,7 +215,7 @@ def test_phase_change_hold_that_does_not_settle_fails(tmp_path):
     # cb ramps through phase b instead of settling
     table = change_table()
     time = table["time"]
-    ramp = 0.9 - 40e-6 + 2.0 * (time - 11.041e-6)
+    ramp = 0.9 - 40e-6 + 20.0 * (time - 11.041e-6)
     table["v(xamp.cb_p)"] = np.where((time >= 11.041e-6) & (time < 21.001e-6), ramp, table["v(xamp.cb_p)"])
     with pytest.raises(ValueError, match="CB in phase b"):
         model.phase_change(write_table(tmp_path / "change.txt", table), 1.8, SHARED, (1.0, 11.0, 21.0), FOUND)
@@ -225,27 +226,51 @@ def test_phase_change_hold_that_does_not_settle_fails(tmp_path):
 def test_settling_known_answer_back_to_its_origin():
     # uneven steps, dense at the start as the simulator's, weigh by time and not by sample
     time = np.concatenate([np.arange(0, 2e-6, 1e-9), np.arange(2e-6, 12e-6, 50e-9)])
-    value = 5e-6 - 3e-6 * np.exp(-(time - 1e-6) / 2e-6)
-    level, step, tau = model.settling(time, value, 1e-6, 2e-6, 11e-6, 3e-6)
-    assert level == pytest.approx(5e-6, rel=1e-6)
+    value = 5e-6 - 300e-6 * np.exp(-(time - 1e-6) / 2e-6)
+    level, step, tau, fitted = model.settling(time, value, 1e-6, 2e-6, 11e-6, 2.5e-6)
+    assert fitted
+    assert level == pytest.approx(5e-6, rel=1e-4)
     # the run is read between its samples as straight lines, as everywhere else
-    assert step == pytest.approx(-3e-6, rel=1e-4)
+    assert step == pytest.approx(-300e-6, rel=1e-4)
     assert tau == pytest.approx(2e-6, rel=1e-4)
 
 
-@pytest.mark.parametrize("step, tau", [(200e-6, 1e-6), (-200e-6, 2e-6)])
+@pytest.mark.parametrize("step, tau", [(200e-6, 2e-6), (-200e-6, 3e-6)])
 def test_settling_either_sign_and_time_constant(step, tau):
     time = np.arange(0, 10e-6, 10e-9)
-    level, found_step, found_tau = model.settling(time, -40e-6 + step * np.exp(-time / tau), 0, 1e-6, 9.9e-6, 2.5e-6)
+    level, found_step, found_tau, fitted = model.settling(time, -40e-6 + step * np.exp(-time / tau), 0, 1e-6, 9.9e-6,
+                                                          2.5e-6)
+    assert fitted
     assert (level, found_step, found_tau) == pytest.approx((-40e-6, step, tau), rel=1e-4)
 
 
-@pytest.mark.parametrize("value", [lambda time: 3e-6 + 0.5 * time, lambda time: np.full_like(time, 3e-6),
-                                   lambda time: 1e-6 * np.sin(2 * np.pi * time / 1e-6)])
+@pytest.mark.parametrize("value", [lambda time: 3e-6 + 10.0 * time,
+                                   lambda time: 20e-6 * np.sin(2 * np.pi * time / 1e-6),
+                                   lambda time: 300e-6 * np.exp(-time / 2e-6) + 5e-6 * np.sin(2 * np.pi * time / 3e-6)])
 def test_settling_of_no_exponential_fails(value):
+    # a 100 uV ramp, a 20 uV sine, and an exponential with 3.5 uV rms on it
     time = np.arange(0, 10e-6, 10e-9)
     with pytest.raises(ValueError):
         model.settling(time, value(time), 0, 1e-6, 9.9e-6, 2.5e-6)
+
+
+def test_settling_too_small_to_show_its_time_constant_keeps_the_loops():
+    # 3 uV that settle with 0.6 us after the recovery and a 1 uV wander, as at ff_hot
+    time = np.arange(0, 10e-6, 10e-9)
+    value = 770e-6 + 3e-6 * np.exp(-(time - 1e-6) / 0.6e-6) + 1e-6 * np.sin(2 * np.pi * time / 20e-6)
+    level, step, tau, fitted = model.settling(time, value, 0, 1e-6, 9.9e-6, 2.9e-6)
+    assert not fitted and tau == 2.9e-6
+    assert level == pytest.approx(770e-6, abs=1.5e-6)
+    # a hold that does not move at all
+    level, step, tau, fitted = model.settling(time, np.full_like(time, 3e-6), 0, 1e-6, 9.9e-6, 2.9e-6)
+    assert (level, step, tau, fitted) == pytest.approx((3e-6, 0.0, 2.9e-6, False), abs=1e-12)
+
+
+def test_settling_with_a_time_constant_far_from_the_loops_keeps_the_loops():
+    # a clean 1 us settling against a crossover's 2.9 us is not the loop's, and 1 us does not fit it
+    time = np.arange(0, 10e-6, 10e-9)
+    with pytest.raises(ValueError):
+        model.settling(time, 300e-6 * np.exp(-time / 1e-6), 0, 1e-6, 9.9e-6, 2.9e-6)
 
 
 def test_settling_outside_the_run_fails():
@@ -275,10 +300,12 @@ def test_assemble_without_0_mv_fails():
         model.assemble({}, {20: {}}, 2.0)
 
 
-def test_loop_time_constants_named_by_point():
-    found = model.loop_time_constants({"tau_a_loop_us": 1.66}, {0: {"tau_b_loop_us": 2.59},
-                                                                -20: {"tau_b_loop_us": 2.82}})
-    assert found == {"tau_a_loop_us": 1.66, "tau_b_loop_us_n20": 2.82, "tau_b_loop_us": 2.59}
+def test_time_constant_checks_named_by_point():
+    found = model.time_constant_checks({"tau_a_loop_us": 1.66}, {
+        0: {"tau_b_loop_us": 2.59, "tau_a_fitted": 1.0, "tau_b_fitted": 0.0},
+        -20: {"tau_b_loop_us": 2.82, "tau_a_fitted": 0.0, "tau_b_fitted": 1.0}})
+    assert found == {"tau_a_loop_us": 1.66, "tau_b_loop_us_n20": 2.82, "tau_a_fitted_n20": 0.0,
+                     "tau_b_fitted_n20": 1.0, "tau_b_loop_us": 2.59, "tau_a_fitted": 1.0, "tau_b_fitted": 0.0}
 
 
 def test_parameters_round_trip(tmp_path):
