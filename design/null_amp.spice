@@ -1,4 +1,5 @@
-.subckt null_amp vdd vss vbp vbpc vbnc sn fn_p fn_n ca_p ca_n nout_a nout_b steer_a steer_a_b steer_b steer_b_b
+.subckt null_amp vdd vss vbp vbpc vbnc sn fn_p fn_n ca_p ca_n nout_a nout_b
++ steer_a steer_a_b steer_b steer_b_b
 * nulling pair tail, unit density, 1 uA
 xtail sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * auxiliary tail, 0.3 uA
@@ -11,7 +12,7 @@ xcas_p mirror vbnc fn_p vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 * low-voltage cascode mirror, diode on the N1 side
 xload_p load_p mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_n load_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pmos cascodes, vbpc density; w=8 l=2 so that an off branch's sources hold about the nmos charge
+* pmos cascodes, vbpc density; w=8 l=2 so that an off branch's pmos source holds about the charge of its nmos one
 xcasp_p mirror vbpc load_p vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * one output branch for each hold, carrying the fold current while its steering switches are on.
