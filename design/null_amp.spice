@@ -16,7 +16,8 @@ xlow_n mid_n vbnc fn_n vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 * low-voltage cascode mirror, diode on the N1 side
 xload_p load_p mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_n load_n mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* pmos cascodes, vbpc density; w=8 l=2 so that an off branch's pmos source holds about the charge of its nmos one
+* pmos cascodes, vbpc density; 16 um^2, since the two branch cascodes' mismatch moves the load
+* current between phases
 xcasp_p mirror vbpc load_p vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * one output branch for each hold, carrying the fold current while its steering switches are on.
@@ -33,8 +34,8 @@ xsw_nb src_nb steer_b mid_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xcas_nb nout_b vbnc src_nb vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsw_pb src_pb steer_b_b load_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcasp_nb nout_b vbpc src_pb vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 0.1 pF to vdd on each output, so that an off output moves tens of mV, not to the output floor,
-* while its cascodes turn off; to vdd, as the holds' bottom plates
+* 0.1 pF to vdd on each output, so that an off output drifts about 0.15 V, not to the floor, while
+* its cascodes turn off; to vdd, as the holds' bottom plates
 xcout_a nout_a vdd sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xcout_b nout_b vdd sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
