@@ -26,7 +26,7 @@ NOISE_GAIN = 2.0
 # phase-change run: static phase b until 1 us, then a and b in turn; the holds take three cycles to
 # reach their steady pattern, so the last three changes are measured
 CHANGES_US = (1.0, 11.0, 21.0, 31.0, 41.0, 51.0, 61.0)
-CHANGE_STOP_US = 64.0
+CHANGE_STOP_US = 65.0
 CHANGE_VECTORS = ("v(inp) v(inn) v(phi_a) v(phi_b) v(xamp.sa) v(xamp.sb) v(xamp.nout_a) v(xamp.nout_b) "
                   "v(xamp.vref_aux) v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)")
 

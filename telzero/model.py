@@ -21,8 +21,10 @@ NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_
 POINT_NAMES = ("b_m", "a_n", "a_m", "tau_a_us", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa",
                "off_a_mv", "off_b_mv", "on_a_mv", "on_b_mv", "gap_ns", "open_ns", "kick_a_uv", "kick_b_uv",
                "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
-# the main loop's recovery from the switch edges is over within this of a phase start
-RECOVERY_S = 1e-6
+# the main loop's recovery from the switch edges, and the return of the charge that moved inside an
+# off output branch, are over within this of a phase start: at ff_hot CB stays flat for 1.5 us
+# after its closing, and a fit from 2 us still leaves 2.4 uV rms
+RECOVERY_S = 3e-6
 # a reference level in inp - inn is its mean over this before the reference instant: in phase a
 # the simulator rings from step to step at inp by some 10 uV, which a mean over whole steps cancels
 REFERENCE_S = 1e-6

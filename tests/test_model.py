@@ -90,7 +90,7 @@ def change_table(vdd=1.8, step_a=10e-6, step_b=-2e-6, slope_b=0.25, off_a=-30e-3
     moves by on_x as the other switch opens; at a closing its hold takes the output's share (C_out
     against C) and the kick. inp - inn follows cb through B_M 0.25, has a glitch of the area given in
     the first 100 ns of phase b, and rings by ringing from sample to sample in phase a."""
-    time = np.arange(0, 24e-6, 1e-9)
+    time = np.arange(0, 25e-6, 1e-9)
 
     def control(edges, start_high):
         level = np.full_like(time, vdd if start_high else 0.0)
