@@ -5,8 +5,10 @@ The plan was reviewed before and during the first circuit, each time from the re
 plan alone. The first review's findings (R1 to R8) were fixed in the plan before any circuit
 existed. The second review's cases (S1 to S5) were worked against the first circuit. The third
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
-(P1 to P5) on the plan for the drawn core, the model and the logic. Each row names the bench or run
-that covers it, or the open item that says it is not covered yet. Figures come from `make signoff`
+(P1 to P5) on the plan for the drawn core, the model and the logic. The fifth (T1 to T7) was held on
+the landed specification, and the sixth (U1 to U8) on the plan for the guard, the quiet wells,
+sleep, the watchdog and the drawn amplifiers. Each row names the bench or run that covers it, the
+open item that says it is not covered yet, or the later step that will cover it. Figures come from `make signoff`
 with the core extracted where marked so, and from the schematic otherwise.
 
 .. list-table::
@@ -133,10 +135,10 @@ with the core extracted where marked so, and from the schematic otherwise.
        vdd between 100 kHz and 50 MHz.
      - ripple bench, rows ripple_locked, ripple_square, ripple_unlocked and ground_bounce at every
        corner, 725 uV at tt before the fix. On the schematic every case met (97.7 uV worst,
-       square, ss_hot). With the core extracted ripple_square misses at ss_hot (121.2 uV): the
-       remaining term is the input stage's capacitance from vdd into a high-impedance inn, not
-       the plates, and three recorded attempts did not reach 100 uV. Listed in signoff/pending
-       with its best figure.
+       square, ss_hot). With the core extracted ripple_square missed at ss_hot (121.2 uV): the
+       remaining term was the input stage's capacitance from vdd into a high-impedance inn, not
+       the plates. With each pair's well of its own (T3) every case is met with the core
+       extracted, 52.9 uV worst (square, ss_hot).
    * - L2
      - Out saturated for 50 us and back: -54.8 mV of offset with ready high at tt (-61.2 mV at
        ss_hot).
@@ -195,18 +197,21 @@ with the core extracted where marked so, and from the schematic otherwise.
        charge that nout carries into CB at each phase-B start decays over 2 to 3.5 us inside the
        window.
      - serious
-     - The model settles each phase as an exponential with its loop's time constant, shares nout's
-       charge with the plate that it meets, and takes the same windows and last-four-cycle means
-       as the transistor measurement; every parameter comes from block runs at each sweep point.
-     - model bench, row model_agreement: 2.07 uV at tt, 4.86 uV worst (ss_cold), core extracted.
-       A model of gains, time constants, switch charge and nout's share alone missed by 31.5 uV at
-       ss_hot; the kick onto CB and the glitch areas, taken from a phase-change run of the analog
-       circuit, closed it (design notes, Model of the nulling loop).
+     - The model settles each phase as an exponential with its loop's time constant (fitted by
+       scipy where the fit shows it), shares each nulling output's charge with its own hold, and
+       takes the same windows and last-four-cycle means as the transistor measurement; every
+       parameter comes from block runs at each sweep point.
+     - model bench, row model_agreement: 0.61 uV at tt, 2.73 uV worst (ff_hot), core extracted, with
+       the steered nulling output (2.07 and 4.86 uV with the single output). A model of gains,
+       time constants, switch charge and nout's share alone missed by 31.5 uV at ss_hot; the kick
+       onto CB and the glitch areas, taken from a phase-change run of the analog circuit, closed
+       it (design notes, Model of the nulling loop).
    * - P3
      - The residual budget's glitch line of 5 uV was short of the charge-sharing term.
      - lesser
      - Budget now 20 + 10 + 10 + 20 + 30 uV, about 90 uV.
-     - offset row: 50.5 uV worst (ss_hot, core extracted); the model's tables give each term.
+     - offset row: 22.2 uV worst (ss_hot, core extracted; 50.5 uV with the single nulling
+       output); the model's tables give each term.
    * - P4
      - A planted fault that only resizes an auxiliary pair or drops a dummy moves the offset by less
        than its margin, and the model follows it.
@@ -224,3 +229,111 @@ with the core extracted where marked so, and from the schematic otherwise.
      - logic bench, row logic_bench: no overlap of the requests over every case of the sequencer
        bench, 0 failures (RTL); gap_min_ns of the function bench, 28 ns (ff_hot) to 62 ns
        (ss_hot, schematic).
+   * - T1
+     - The stretch row for offset at typical was missed with the core extracted (39.8 uV against
+       30 uV) and missing from signoff/pending.
+     - serious
+     - Listed at once; then met by a nulling output steered into one branch per hold, so no
+       high-impedance node carries ca_p's level to cb_p (design notes, Nulling output steered per
+       hold). The sign-dependent part fell from 32.7 to about 4 uV.
+     - row offset_typical (stretch): 14.8 uV at tt, core extracted; row offset
+       22.2 uV worst (ss_hot); row offset_mismatch 44.1 uV worst of 20 samples (sample 7), against
+       50.5 and 66.6 uV before. A first version with lone branch cascodes
+       gave 78.0 uV worst of 20 samples, a fold-node mismatch term that the shared long device
+       removed.
+   * - T2
+     - An in-range output step corrupts the held correction with ready high (-247 uV at tt for
+       0.15 V with 1 us edges).
+     - serious
+     - Not in this step: the step on in-range output steps slows the phase-B loop and adds a
+       guard.
+     - the step on in-range output steps (its step and guard-event rows); the ground square, the
+       same physics from a vss edge, is pending (see U3).
+   * - T3
+     - The square supply-edge row was not shown out of reach: the pairs' wells on vdd coupled a vdd
+       edge into a high-impedance inn (121.2 uV at ss_hot, core extracted).
+     - serious
+     - Each input pair in a well of its own, held at vdd through 1 MOhm and bootstrapped to its own
+       common source through 1 pF; the core redrawn with both filters under the sinks. inn's
+       coupling from vdd at 10 MHz fell from 0.57 to 0.066 (tt, schematic).
+     - row ripple_square: 39.6 uV at tt, 52.9 uV worst (ss_hot), core extracted. Rows ripple_locked
+       33.3 uV, ripple_unlocked 25.3 uV, ground_bounce 88.9 uV (ss_hot, against 60.9 uV before),
+       power_up 19.2 uV, worst of the corners (the well lags vdd's 10 us ramp by
+       at most 0.20 V).
+   * - T4
+     - No sleep state: en low leaves about 88 uA flowing.
+     - serious
+     - Not in this step.
+     - the step on sleep and the clock watchdog (pd pin, sleep-current and waking rows).
+   * - T5
+     - ready stays high with the clock stopped while a hold droops.
+     - serious
+     - Not in this step. The steered output changes the droop: an off output sits some 150 mV
+       from its hold, so the model bench's droop over a 10 us hold is a few uV, partly coupling
+       of the output's move through the open switch.
+     - the step on sleep and the clock watchdog (watchdog rows).
+   * - T6
+     - Only the core is drawn.
+     - serious
+     - Not in this step; the core was redrawn with the wells and the two nulling outputs.
+     - the step that draws both amplifiers (signoff/telzero_main_amp.toml and
+       signoff/telzero_null_amp.toml, whose locked limits are copied); main-amp-layout and
+       null-amp-layout in signoff/pending.
+   * - T7
+     - The measurement code used numpy alone although the specification names scipy.
+     - lesser
+     - scipy integrates the noise densities over ln f (Simpson's rule) and fits each hold's
+       settling in the model bench (curve_fit); the crossover, window means and droops stay
+       interpolations and trapezoid integrals, for the reasons in the design notes.
+     - tests: test_sheet_figures (single-pole densities with known integrals, band edges between
+       points, a falling sweep) and test_model (the fits); make test.
+   * - U1
+     - No guard threshold both protects against steps and lets the correction settle; phase B
+       integrates the main loop's tracking error.
+     - serious
+     - The shared charge that a slower phase-B loop could not reduce is gone (T1). The guard and
+       the slower loop are not in this step.
+     - the step on in-range output steps.
+   * - U2
+     - A guard can cut every phase B while ready stays high.
+     - serious
+     - Not in this step.
+     - the step on in-range output steps (guard-event row with the 1 MOhm network and under each
+       ripple case).
+   * - U3
+     - A well filtered to vss would trade supply edges for ground bounce.
+     - serious
+     - The wells follow their own pair's common source, not vss: 1 pF to the source against 68 fF
+       (wn) and 29 fF (wm) to substrate, extracted. A vss square at the openings was added as its
+       own row; it misses with the wells on vdd as without them, because its path is the nfet
+       output stage: each vss edge leaves the main loop a recovery area of dV Cc/gm1, which phase
+       B integrates and holds at the opening.
+     - row ground_square: 260.1 uV at tt, 242.8 to 284.4 uV over the corners, core extracted, pending as out of reach after three recorded
+       attempts (CB 8 pF 150.8 uV, Cc 5 pF 188.5 uV, nulling tail halved 173.0 uV; ss_hot,
+       schematic). ground_bounce 88.9 uV worst (ss_hot), met.
+   * - U4
+     - The sleep-current row cannot see the logic, whose d_cosim bridges draw nothing.
+     - serious
+     - Not in this step.
+     - the step on sleep and the clock watchdog.
+   * - U5
+     - Nets between drawn cells would never be simulated.
+     - serious
+     - Not in this step: nout_a, nout_b, the folding nodes, sm and sn keep their wire estimates in
+       the schematic blocks that they leave the core for.
+     - the step that draws both amplifiers.
+   * - U6
+     - pd must set the latch and open the phase switches before the analog side turns off.
+     - lesser
+     - Not in this step.
+     - the step on sleep and the clock watchdog.
+   * - U7
+     - A watchdog timer of tens of nA meets a short reset switch's leakage at ff_hot.
+     - lesser
+     - Not in this step.
+     - the step on sleep and the clock watchdog.
+   * - U8
+     - Step, sleep, watchdog and ground-square rows may add 100 to 200 CPU minutes.
+     - lesser
+     - The ground square adds two ripple runs at each corner.
+     - CI time of the whole run: 19 min 58 s on 8 cores (140 CPU minutes), .ci/run on a clean clone of commit bfbc816.

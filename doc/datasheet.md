@@ -6,8 +6,11 @@ trim, over process, 1.71 to 1.89 V and -40 to 125 C, with input common mode from
 amplifier (PMOS-input folded cascode with a Miller-compensated class-A nfet output stage) stays in
 the signal path at all times, so the output is valid throughout. A nulling amplifier alternately
 zeroes its own offset (phase A) and corrects the main amplifier through its auxiliary input pair
-(phase B), and both corrections are held on 4 pF MIM capacitor pairs. A sequencer on sky130_fd_sc_hd
-makes the phases from a 100 kHz clock and raises ready once the offset has settled.
+(phase B), and both corrections are held on 4 pF MIM capacitor pairs. The nulling amplifier drives
+each hold from an output branch of its own, and each input pair sits in a well that is held at vdd
+and bootstrapped to the pair's common source, so supply edges stay out of the inputs. A sequencer
+on sky130_fd_sc_hd makes the phases from a 100 kHz clock and raises ready once the offset has
+settled.
 
 ## Pins
 
@@ -31,72 +34,73 @@ One auto-zero cycle takes two clock periods (20 us). In the first period (phase 
 amplifier's inputs are shorted and it nulls its own offset onto CA through its auxiliary pair. In
 the second (phase B) its non-inverting input moves to inp, and its output drives CB, which steers
 the main amplifier's auxiliary pair until inp - inn is nulled. The drivers leave a break-before-make
-gap of 28 to 62 ns between the phases. The first phase after en rises is always A.
+gap of 28 to 62 ns between the phases, and in that gap they hand the nulling amplifier's fold
+current from the output branch of the hold that has just opened to the branch of the hold that is
+about to close. The first phase after en rises is always A.
 
-The residual offset is set by the loop gains, by the charge that the switches and the nulling output
-leave on the holds at each phase change, and by what the supply does at the instant that a hold's
-switches open. Offset in this datasheet is the mean of inp - inn at the pins over each phase window
+The residual offset is set by the loop gains, by the charge that the switches and each nulling
+output leave on their hold at each phase change, and by what the supply does at the instant that a
+hold's switches open. Offset in this datasheet is the mean of inp - inn at the pins over each phase window
 (from its switches closing to the other phase's closing, so the update glitches count), the larger
 of the two phases, averaged over the last four auto-zero cycles of a run.
 
 ## Results
 
 Every row of the specification and every row of the project's own is listed below. The figures come
-from the last whole run: .ci/run on a clean clone of commit ab357ce (`make signoff`, `signoff run` on
-signoff/telzero.toml and signoff/telzero_core.toml), whose spec/values.csv they are taken from. In
-that run the drawn core
-(both input pairs, the folding sinks, the switches and the hold capacitors) is extracted from its
-layout (capacitance only) and the other blocks are schematics with junction areas and estimated wire
-loads, which is why signoff's own table labels such a run schematic. Typical is tt at 1.8 V and
-27 C. The worst figure is taken over tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C
-(ss_hot) and ff at 1.89 V and 125 C (ff_hot), with the resistor and capacitor corners that go with
-them, at common mode 0, 0.3 and 0.6 V where the bench sweeps it.
+from the last whole run: .ci/run on a clean clone of commit bfbc816 (`make signoff`, `signoff run`
+on signoff/telzero.toml and signoff/telzero_core.toml), whose spec/values.csv they are taken from.
+In that run the drawn core (both input pairs with their wells' filters, the folding sinks, the
+switches and the hold capacitors) is extracted from its layout (capacitance only) and the other
+blocks are schematics with junction areas and estimated wire loads, which is why signoff's own
+table labels such a run schematic. Typical is tt at 1.8 V and 27 C. The worst figure is taken over
+tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C (ss_hot) and ff at 1.89 V and 125 C
+(ff_hot), with the resistor and capacitor corners that go with them, at common mode 0, 0.3 and
+0.6 V where the bench sweeps it.
 
 | Row | Limit | Typical | Worst (where) | Run, netlist | Status |
 |---|---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 39.8 uV | 50.5 uV (ss_hot) | whole run, core extracted | met |
-| offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 66.6 uV (sample 10) | whole run, core extracted | met |
-| offset at typical (stretch) | at most 30 uV | 39.8 uV | | whole run, core extracted | missed |
-| raw offset of the main pair, sigma of 20 samples (reported) | none | 5.10 mV | | whole run, core extracted | reported |
-| offset within 100 uV of its final value after enable | at most 16 cycles | 5.2 | 6.2 (ss_hot) | whole run, core extracted | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 8.9 uV | 10.3 uV (ff_hot) | whole run, core extracted | met |
-| supply current, whole cycles after ready | at most 180 uA | 87.8 uA | | whole run, core extracted | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 14.8 uV | 22.2 uV (ss_hot) | whole run, core extracted | met |
+| offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 44.1 uV (sample 7) | whole run, core extracted | met |
+| offset at typical (stretch) | at most 30 uV | 14.8 uV | | whole run, core extracted | met |
+| raw offset of the main pair, sigma of 20 samples (reported) | none | 4.93 mV | | whole run, core extracted | reported |
+| offset within 100 uV of its final value after enable | at most 16 cycles | 6.2 | 6.2 (ss_hot) | whole run, core extracted | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 12.0 uV | 19.7 uV (ss_hot) | whole run, core extracted | met |
+| supply current, whole cycles after ready | at most 180 uA | 87.7 uA | | whole run, core extracted | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | whole run, core extracted | met |
-| phase margin, worse of state R and phase B | at least 55 deg | 79.9 deg | 77.3 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.5 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
 | PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | whole run, core extracted | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 64.2 dB | 61.3 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 72.3 deg | 70.2 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 63.8 dB | 62.4 dB (ff_hot, 0 V) | whole run, core extracted | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 73.0 deg | 70.9 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
 | DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| model residual offset against the transistors, largest over -20 to +20 mV injected and both phases | at most 20 uV | 2.07 uV | 4.86 uV (ss_cold) | whole run, model against transistors with the core extracted | met |
+| model residual offset against the transistors, largest over -20 to +20 mV injected and both phases | at most 20 uV | 0.61 uV | 2.73 uV (ff_hot) | whole run, model against transistors with the core extracted | met |
 | self-checking sequencer bench around the model | 0 failures | 0 | | whole run, RTL and model in Icarus | met |
 | outputs unknown after reset in Icarus | 0 outputs | 0 | | whole run, RTL and synthesised gates in Icarus | met |
 | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | | whole run, stock flow | met |
 | setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.29 ns | | whole run, routed sequencer with extracted parasitics | met |
 | setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.24 ns | | whole run, routed sequencer with extracted parasitics | met |
-| offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | whole run, core extracted | met |
-| overload flag, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.3, 102.1 mV | 68.2 mV (ff_hot), 118.8 mV (ss_hot) | whole run, schematic (no core in the bench) | met |
+| offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | whole run, core extracted | met |
+| overload flag, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.2, 102.1 mV | 68.2 mV (ff_hot), 118.8 mV (ss_hot) | whole run, schematic (no core in the bench) | met |
 | overload flag, top edge under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 mV (ff_hot), 142.2 mV (ss_cold) | whole run, schematic (no core in the bench) | met |
 | overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | whole run, schematic (no core in the bench) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.1 uV | 9.5 uV (ss_cold) | whole run, core extracted | met |
-| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the openings (own row) | at most 100 uV | 40.2 uV | 53.0 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 90.6 uV | 121.2 uV (ss_hot) | whole run, core extracted | missed, out of reach |
-| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 39.6 uV | 50.3 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 55.4 uV | 60.9 uV (ss_cold) | whole run, core extracted | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the openings (own row) | at most 100 uV | 17.1 uV | 33.3 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 39.6 uV | 52.9 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 14.3 uV | 25.3 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 51.3 uV | 88.9 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 260.1 uV | 284.4 uV (ss_cold) | whole run, core extracted | missed, out of reach |
 
-The supply current row is judged at typical only. The function bench gives 84.8 uA at ss_cold,
-92.4 uA at ss_hot and 93.2 uA at ff_hot (`signoff sim` at each corner, core extracted).
+The supply current row is judged at typical only.
 
-Every row is met except the square ripple case, which stands in signoff/pending as out of reach
-after three recorded attempts (see Integration). The typical offset misses its 30 uV stretch goal
-with the core extracted (26.6 uV on the schematic core); stretch rows gate nothing. The same run
-caught all four planted faults: swapped NA drains and swapped MA gates (nulling_phase_margin),
-ready one edge early (logic_bench) and the CB reset switch on sb (LVS of the drawn core).
+Every row is met except the ground square, which stands in signoff/pending as out of reach after
+three recorded attempts (see Integration). The same run caught all four planted faults: swapped NA
+drains and swapped MA gates (nulling_phase_margin), ready one edge early (logic_bench) and the CB
+reset switch on sb (LVS of the drawn core).
 
 ## Curves
 
 The plots are drawn by `make plots` (telzero/plots.py). Those below come from the whole run named
-above (.ci/run on commit ab357ce), the swing and glitch plots from `make sheet`, and the model's long
+above (.ci/run on commit bfbc816), the swing and glitch plots from `make sheet`, and the model's long
 records from `make records` with the model bench's parameters at tt of the same whole run. Each
 title names its run and says what it shows: transistors with the core extracted and the other
 blocks schematic, or the model.
@@ -122,32 +126,36 @@ Real-number model.
 
 model/telzero_model.sv is a real-number SystemVerilog model of the nulling loop: the residual of the
 two loops' gains, each phase settling as an exponential with its loop's time constant, the charge
-that each switch leaves on its hold, hold leakage, and the charge that the nulling output carries
-into each hold at a phase start, measured over the same phase windows as the transistors. The model
+that each switch leaves on its hold, hold leakage, and the charge that each nulling output brings
+back to its own hold at its phase start, measured over the same phase windows as the transistors. The model
 bench takes every parameter from block runs of the analog circuit at the same corner, with the core
 extracted, and compares the model with a transistor sweep of -20 to +20 mV injected (design notes,
 Model of the nulling loop, which also say what the agreement does and does not show).
 
 | Corner | Largest difference, model against transistors | Transistors at -20 mV, phase A / B | Transistors at +20 mV, phase A / B |
 |---|---|---|---|
-| tt | 2.07 uV | 22.5 / 39.8 uV | -7.8 / -25.7 uV |
-| ss_cold | 4.86 uV | 15.4 / 38.1 uV | -7.9 / -27.6 uV |
-| ss_hot | 4.63 uV | 28.0 / 50.5 uV | -12.8 / -36.9 uV |
-| ff_hot | 4.07 uV | 30.6 / 44.6 uV | -10.4 / -41.2 uV |
+| tt | 0.61 uV | 8.6 / 14.8 uV | -0.2 / 5.9 uV |
+| ss_cold | 1.51 uV | 7.8 / 18.8 uV | -1.3 / 7.9 uV |
+| ss_hot | 1.02 uV | 11.2 / 22.3 uV | -0.3 / 9.2 uV |
+| ff_hot | 2.73 uV | 9.9 / 11.1 uV | -2.0 / -1.1 uV |
 
 The model is the record for what is too long for CI. From the model alone, with the parameters of
-tt: after enable with 20 mV injected the offset is within 5 uV of its final value from the fourth
-auto-zero cycle and stays there over 50 cycles; with the clock stopped in phase A (CB held) the
-offset drifts by -57.7 uV over 1 ms as CB leaks, so the clock should not stop for more than about
-1 ms while the offset matters. These curves come from the model, not from transistors.
+tt: after enable with 20 mV injected the offset settles within a few auto-zero cycles and stays
+there over 50 cycles. With the clock stopped in phase A (CB held) the model extrapolates the hold's
+change over a 10 us hold, which is now mostly the off nulling output's move (about 150 mV) coupled
+through the open switch's 0.35 fF, not leakage, so its drift record (94.0 uV over 1 ms)
+overstates what a stopped clock does; no transistor run of a stopped clock was made with this
+design, and the clock watchdog of a later step bounds the time that ready can stay high without
+clock edges. These curves come from the model, not from transistors.
 
 ![the model's settling over 50 cycles and its drift with the clock stopped, model only](model_records.png)
 
 ## Output glitch at the phase changes
 
 The main path is never switched, but each phase change moves out by a fraction of a millivolt:
-charge from the nulling input switches reaches inn through the feedback network, and at each phase-B
-start the nulling output shares its charge with CB. The glitch benches (glitch_gain2 and
+charge from the nulling input switches reaches inn through the feedback network, and at each phase
+start the output branch that takes the fold current gives back, through its hold, the charge that
+moved inside it while it was off, and its cascode's turn-on kicks the shared cascode bias lines. The glitch benches (glitch_gain2 and
 glitch_gain10, `make sheet`) run the whole circuit with the sequencer in a loop at 0 V common mode,
 out at mid-supply and 10 pF, and measure out from 0.1 us before a phase's switches open to 3 us
 after the next phase's close, over the last three changes of each kind, ready high. The figure is
@@ -155,17 +163,21 @@ the largest peak to peak of the three.
 
 | Corner | Noise gain 2, A to B | Noise gain 2, B to A | Noise gain 10, A to B | Noise gain 10, B to A |
 |---|---|---|---|---|
-| tt | 0.42 mV | 0.39 mV | 0.24 mV | 0.10 mV |
-| ss_cold | 0.42 mV | 0.37 mV | 0.32 mV | 0.10 mV |
-| ss_hot | 0.36 mV | 0.35 mV | 0.21 mV | 0.09 mV |
-| ff_hot | 0.37 mV | 0.38 mV | 0.13 mV | 0.11 mV |
+| tt | 0.69 mV | 0.46 mV | 0.40 mV | 0.09 mV |
+| ss_cold | 0.70 mV | 0.58 mV | 0.57 mV | 0.13 mV |
+| ss_hot | 0.66 mV | 0.53 mV | 0.46 mV | 0.11 mV |
+| ff_hot | 0.63 mV | 0.38 mV | 0.42 mV | 0.17 mV |
 
 ![out around the last phase changes of the glitch runs at tt, noise gains 2 and 10](glitch.png)
 
 The glitch at noise gain 2 lasts about 0.6 us. At noise gain 10 the fast part is smaller, and the
-charge that the nulling output shares with CB at the start of phase B settles over about 3 us. These
-are schematic figures with the core extracted. Referred to the input through the noise gain, the
-gain-2 glitch is about 0.2 mV for well under a microsecond in each 10 us phase.
+charge that the output branch gives back to CB at the start of phase B settles over about 3 us. These
+are schematic figures with the core extracted, from `make sheet` on the design of this release.
+Before the nulling output was steered per hold the same benches gave 0.35 to 0.42 mV at noise gain
+2 and 0.09 to 0.32 mV at noise gain 10: the branch that takes the fold current gives back the
+charge that moved inside it in the first 100 ns of its phase, and its cascode's turn-on kicks vbnc
+and vbpc. Referred to the input through the noise gain, the gain-2 glitch is about 0.35 mV for well
+under a microsecond in each 10 us phase.
 
 The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm against
 50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm), and the glitch follows the impedance at inn
@@ -188,13 +200,14 @@ referred by the open-loop gain and includes the 1 kOhm source resistance at inp 
 | input noise, state R, 1 kHz | 455 nV/rtHz | 456 nV/rtHz | 461 nV/rtHz | 471 nV/rtHz |
 | input noise, state R, 10 kHz | 175 nV/rtHz | 175 nV/rtHz | 179 nV/rtHz | 183 nV/rtHz |
 | input noise, state R, 0.1 Hz to 10 kHz | 40.1 uV rms | 40.2 uV rms | 40.6 uV rms | 41.5 uV rms |
-| input noise, static phase B, 10 kHz | 722 nV/rtHz | 664 nV/rtHz | 809 nV/rtHz | 801 nV/rtHz |
-| input noise, static phase B, 0.1 Hz to 10 kHz | 164 uV rms | 151 uV rms | 184 uV rms | 180 uV rms |
+| input noise, static phase B, 10 kHz | 685 nV/rtHz | 634 nV/rtHz | 773 nV/rtHz | 750 nV/rtHz |
+| input noise, static phase B, 0.1 Hz to 10 kHz | 155 uV rms | 144 uV rms | 175 uV rms | 169 uV rms |
 | vref_aux, 10 kHz | 1.05 uV/rtHz | 1.14 uV/rtHz | 1.04 uV/rtHz | 0.96 uV/rtHz |
-| vref_aux, above 50 kHz | 40.6 uV rms | 38.8 uV rms | 38.8 uV rms | 43.1 uV rms |
+| vref_aux, above 50 kHz | 40.5 uV rms | 38.6 uV rms | 38.6 uV rms | 43.0 uV rms |
 | kT/C of one 4 pF plate | 32.2 uV rms | 28.4 uV rms | 37.1 uV rms | 37.1 uV rms |
 
-These are schematic figures with the core extracted, from the noise bench of `make sheet`.
+These are schematic figures with the core extracted, from the noise bench of `make sheet` on the
+design of this release; the bands are integrated over ln f by Simpson's rule.
 
 State R is the main amplifier's own noise, flicker noise of the input pair dominating below 100 kHz.
 In operation the nulling loop removes the main amplifier's noise below its crossover (45 to 110 kHz)
@@ -229,24 +242,25 @@ dynamic error. The overload flag's trip kicks the error for a few microseconds, 
 
 | Corner | Linear to, above vss | Linear to, under vdd | Error departure at 0.15 V | Error departure at vdd - 0.2 V |
 |---|---|---|---|---|
-| tt | 43 mV | 36 mV | -18.9 uV | +14.9 uV |
+| tt | 42 mV | 36 mV | -18.9 uV | +14.9 uV |
 | ss_cold | 32 mV | 28 mV | -15.1 uV | +12.8 uV |
-| ss_hot | 72 mV | 47 mV | -33.2 uV | +20.5 uV |
+| ss_hot | 70 mV | 46 mV | -33.2 uV | +20.5 uV |
 | ff_hot | 91 mV | 76 mV | -49.5 uV | +33.2 uV |
 
 These are schematic figures with the core extracted, from the swing bench of `make sheet`. The
 saturated levels are 9 to 21 mV above vss and 20 to 36 mV under vdd.
 
-The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 58 to 118 mV to spare at the
-bottom and 124 to 172 mV at the top. The overload detector flags out at 68 to 82 mV above vss and 80
+The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 59 to 118 mV to spare at the
+bottom and 124 to 172 mV at the top (swing bench of `make sheet` on the design of this release). The overload detector flags out at 68 to 82 mV above vss and 80
 to 98 mV under vdd (its own rows), outside the stated range.
 
 ## Layout
 
-The drawn core holds both input pairs, both folding sink arrays, the ten auto-zero switches with
-their dummies and both hold capacitor pairs, laid out common-centroid. It is 109.5 x 145.2 um,
-15,897 um^2, of which the 32 MIM units of the holds are 8,000 um^2. The Miller capacitor, the bias
-block, the output stage, the drivers and the overload detector are schematics and are not drawn.
+The drawn core holds both input pairs in wells of their own, both folding sink arrays, the ten
+auto-zero switches with their dummies, both hold capacitor pairs, laid out common-centroid, and
+under them each well's 1 MOhm resistor and 1 pF bootstrap capacitor. It is 109.5 x 185.8 um,
+20,348 um^2, of which MIM is 9,590 um^2. The Miller capacitor, the bias block, the amplifiers'
+own devices, the drivers and the overload detector are schematics and are not drawn.
 
 ![drawn core, from build/gds/core.gds by layout/picture.py](core_layout.png)
 
@@ -262,15 +276,20 @@ having none at 125 C: 1.29 ns and 0.24 ns of worst slack in the whole run above.
 Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from vdd is above 60 dB
 to 100 kHz, and ripple locked to the clock, which a static PSRR cannot show, is covered by the
 ripple rows: a 2 MHz sine of 20 mV p-p with its peak or trough at the switch openings, an unlocked
-sine, and 40 mV of ground bounce at each opening all stay under 61 uV. A 500 kHz square of 20 mV p-p
-with an edge ending exactly at a switch opening misses at ss_hot (121.2 uV) and ss_cold (110.4 uV).
-The edge couples through the input pairs' n-wells on vdd into inn, which sits behind the feedback
-network, and the nulling loop integrates that real input error at the start of phase B. Three
-recorded attempts did not reach 100 uV (the design as it stands, a nulling pair of a quarter of the
-gate area, and doubled holds), and moving the pairs' wells onto their sources would bring back a
-headroom failure at 0 V common mode. The same edge 300 ns before the opening adds nothing, so large
-supply edges must be kept at least 300 ns away from the rising clock edge (the switches open about
-5 ns after it), or the block's vdd decoupled from them.
+sine, a 500 kHz square of 20 mV p-p with an edge ending exactly at a switch opening, and 40 mV of
+ground bounce for 30 ns at each opening all stay under CI_RIPPLE_WORST uV. Each input pair's well is
+held at vdd through 1 MOhm and follows its own pair's common source through 1 pF, so a vdd edge no
+longer reaches inn through the wells; the wells lag vdd's ramp at power-up by at most 0.2 V, which
+the power-up rule below covers.
+
+Ground shared with logic. A 500 kHz square of 20 mV p-p on the block's vss, an edge ending at each
+switch opening, misses: CI_GSQ_RANGE uV at the four corners (own row, pending as out of reach). A vss
+edge moves out with the nfet output stage, the main loop needs an input error of about
+dV / (2 pi GBW) to put out back, and phase B integrates that error onto CB; the edge that falls at
+the opening is held into the next phase A. The ground of the block must therefore not step by tens
+of mV locked to the rising clock edge. Single pulses of 40 mV for 30 ns at the openings stay within
+the ground-bounce row, because their two edges cancel. A slower phase-B loop, the next step of the
+design, reduces this case.
 
 Feedback network and its impedance. out drives 10 pF and the feedback network, for which the benches
 use kit high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and
@@ -289,7 +308,7 @@ later. An overload of a few microseconds inside one phase is caught as surely as
 
 Fast steps inside the range. While out slews, the main amplifier's inputs carry a real error, and
 in phase B the nulling amplifier integrates it onto CB. An exploratory transient at tt (not kept as a
-bench, no row) with out stepped by 0.6 V in 100 ns inside a phase B, out staying in its linear range,
+bench, no row, run on the design before the steered nulling output) with out stepped by 0.6 V in 100 ns inside a phase B, out staying in its linear range,
 left -954 uV and then -235 uV of offset in the next two phases, with ready high, before the nulling
 loop pulled it back. A loop that drives out in fast large steps should treat ready as meaning that
 the offset settles within a few auto-zero cycles of such a step, not that it stays under 100 uV

@@ -15,32 +15,40 @@ is 20 us. The drivers' break-before-make gap is 28 ns (ff_hot) to 62 ns (ss_hot)
 gap_min_ns by the function bench.
 
 ### Main amplifier
-The main pair M1/M2 is pfet_01v8_lvt w=32 l=0.8 at 6 uA a side (gm 95 uS, 25.6 um^2), wells on vdd.
-Its tail is a pfet_01v8 w=38 l=2 (12 uA, Vdsat 0.11 to 0.16 V). The folding sinks are 13 unit
-nfets a side (12.4 uA). The auxiliary pair MA is pfet_01v8_lvt w=1.5 l=0.5 at 2.5 uA a side (gm 24
-uS), so B_M is 0.25 at tt (0.24 to 0.28 over the corners). The class-A stage is an nfet w=10 l=0.5
-at about 45 uA (gm 590 uS) with a pfet w=160 l=2 load. Cc is 7 pF (MIM 59 x 59 um), with about
-3 kOhm of res_high_po in series. The ac bench gives 2.0 MHz and 80 deg at tt, 1.67 MHz at ss_hot.
+The main pair M1/M2 is pfet_01v8_lvt w=32 l=0.8 at 6 uA a side (gm 95 uS, 25.6 um^2), on a well of
+its own (see Input pairs' wells). Its tail is a pfet_01v8 w=38 l=2 (12 uA, Vdsat 0.11 to 0.16 V).
+The folding sinks are 13 unit nfets a side (12.4 uA). The auxiliary pair MA is pfet_01v8_lvt w=1.5
+l=0.5 at 2.5 uA a side (gm 24 uS), so B_M is 0.25 at tt (0.24 to 0.28 over the corners). The class-A
+stage is an nfet w=10 l=0.5 at about 45 uA (gm 590 uS) with a pfet w=160 l=2 load. Cc is 7 pF (MIM
+59 x 59 um), with about 3 kOhm of res_high_po in series. The ac bench gives 2.0 MHz and 80 deg at
+tt, 1.67 MHz at ss_hot.
 
 ### Nulling amplifier
 The nulling pair N1/N2 is pfet_01v8_lvt w=8 l=8 at 0.5 uA a side (gm_N 6.3 uS), in moderate
-inversion. Its gain comes from long cascodes (nfet w=8 l=8) over unit sinks and a pfet w=4 l=4
-mirror with l=1 cascodes: A_N is 81.5 dB at tt. NA is pfet_01v8_lvt w=6 l=4 at 0.15 uA a side
-(gm 2.45 uS), so B_N is 0.39. The nulling bench gives a DC loop gain of 73.5 dB in phase A at tt,
-which agrees with A_N B_N.
+inversion. Its gain comes from long nfet cascodes over unit sinks and a pfet w=4 l=4 mirror with
+w=8 l=2 cascodes: A_N is 87.3 dB at tt and at least 84.7 dB at every corner (nulling bench,
+schematic). NA is pfet_01v8_lvt w=6 l=4 at 0.15 uA a side (gm 2.45 uS), so B_N is 0.39.
+
+The output side is steered into one branch per hold (see Nulling output steered per hold): nout_a
+only ever meets CA+ and nout_b only CB+. Each branch is an nfet switch w=0.84 l=0.15 under an nfet
+cascode w=6 l=6, a pfet switch w=0.84 l=0.15 under a pfet cascode w=8 l=2, and 0.1 pF of MIM from
+its output to vdd. The nfet cascodes of both branches stand on one shared long device (w=2 l=8 on
+vbnc), which takes 60 to 90 mV from the fold node and none from the output's floor.
 
 ### Nulling loop crossover
 gm_N was chosen for the loop crossovers and not for speed of the amplifier itself: with 4 pF holds
 the phase-A loop crosses at 79 to 110 kHz and the phase-B loop (noise gain 10) at 45 to 74 kHz over
 the corners, with at least 70.5 deg. Phase B is kept above the plan's one-fifth rule (about 26 kHz at
-ss_hot) because a faster loop removes more of the charge that nout carries between CA and CB at
-each phase change. Phase A does not involve the main loop, so it is faster still.
+ss_hot) because a faster loop removed more of the charge that the single nulling output carried
+between CA and CB at each phase change. Phase A does not involve the main loop, so it is faster
+still. With the steered output and its 0.1 pF a branch the crossovers are about 5% lower: phase A
+74 to 104 kHz and phase B 42 to 70 kHz over the corners (nulling bench, schematic).
 
 ### Hold capacitors and switches
 CA and CB are 4 pF on each plate (MIM 44.57 x 44.57 um), equal, since an error on CA reaches the
 input unreduced. The switches are transmission gates of nfet and pfet w=0.84 l=0.15 with half-size
-dummies on the hold side. nout carries 11.7 fF, so each phase change moves a hold by 0.29% of the
-difference between the two holds.
+dummies on the hold side. Each nulling output meets only its own hold's plus plate, so no phase
+change moves a hold toward the other hold's level.
 
 ### Bias
 Every current is mirrored from the 2 uA at iref, so the block has no start-up circuit and draws
@@ -58,7 +66,9 @@ rising edge after en is sampled high (ready_cycles is 17 counted from en's own e
 The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU; with the core
 extracted it takes 50 s. `make signoff` with the core extracted, the windup cases and the ripple
 bench took 12.4 minutes on 8 cores (90.5 CPU minutes), both configurations and their faults
-included. The longest single runs are the ripple cases, about 90 s of CPU each at 497 us.
+included. The longest single runs are the ripple cases, about 90 s of CPU each at 497 us. With the
+wells' filters, the steered nulling output and the ground-square cases, .ci/run on a clean clone of
+commit bfbc816 took 19 min 58 s on 8 cores (140 CPU minutes, 713% CPU), setup and tests included.
 
 ### Overload detector
 The detector (design/overload.spice) is a window comparator on out made of two common-gate
@@ -346,7 +356,7 @@ frequency-flat by 10 pF across each resistor, the phase-B shift falls from -46 t
 (scratch run), which confirms the path. The architecture's 30 uV for supply coupling is exceeded
 in this case; the row holds with 2.3 uV to spare at ss_hot.
 
-### Square case with the drawn core, out of reach after three attempts
+### Square case with the drawn core, before the wells of their own
 With the core extracted, ripple_square misses at ss_hot: 121.2 uV (edge falling into the opening)
 and 105.4 uV (rising), `signoff sim signoff/telzero.toml ripple --corner ss_hot`. The other three
 ripple rows hold there (53.0, 50.3 and 53.4 uV). Without ripple the same bench gives 50.5 uV at
@@ -380,8 +390,106 @@ removes only the nulling pair's share of the input coupling, and wells on sn bri
 headroom failure of the plan's review (the sign-dependent offset grows to 220 uV). What is left is
 the input stage's capacitance from vdd into a high-impedance inn; reaching 100 uV needs an input
 stage whose common sources do not follow vdd (wells on a filtered supply, or sources decoupled to
-the inputs), which changes both pairs and the drawn core. The row stays in signoff/pending with
-its best figure, 121.2 uV at ss_hot (the design as it stands).
+the inputs), which changes both pairs and the drawn core. That is what the next section built:
+with each pair's well held at vdd through a resistor and bootstrapped to its own common source,
+the row is met at every corner with the core extracted.
+
+### Input pairs' wells
+Each input pair sits in a well of its own: M1/M2 and their two dummies on wm, N1/N2 and their four
+dummies on wn. Each well is held at vdd's DC level through 1 MOhm of res_high_po_0p35 (l=1000,
+0.93 to 1.16 MOhm over the corners) and takes its edges from its own pair's common source through
+1 pF of MIM (top plate on the well, bottom plate on sm or sn, the low-impedance side). At DC the
+bodies stay on vdd, so no headroom changes (review R6); for an edge the well follows the source, so
+no junction current flows into the sources on a vdd edge, and the well does not follow vss either,
+because its 1 pF to the source is 15 to 30 times its capacitance to substrate (review U3).
+
+The dummies' gates are on their own well: with the gates on vdd, the nulling dummies' 64 um^2 of
+gate tied wn to vdd, and inn still saw 0.33 of vdd at 10 MHz against 0.066 with the gates moved
+(scratch .ac deck of telzero_amp, tt, schematic).
+
+Time constants, from an .ac run of the well against vdd (schematic, estimates of the wells'
+capacitance to substrate in place of the layout's):
+
+| Well | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| wm | 150 kHz (1.06 us) | 127 kHz (1.25 us) | 116 kHz (1.37 us) | 178 kHz (0.89 us) |
+| wn | 130 kHz (1.22 us) | 111 kHz (1.43 us) | 102 kHz (1.56 us) | 153 kHz (1.04 us) |
+
+About 1.2 us is long against the gap (28 to 62 ns) and inn's recovery after an edge (about 300
+ns), and short against vdd's ramp at power-up: the powerup bench ramps vdd from 0 to 1.8 V in 10 us
+(0.18 V/us), and the well lags vdd by at most 0.19 V at tt and 0.20 V at ff_hot. No source or drain
+rises above its well by more than 2 mV (at 80 ns, with everything near 0), the well is within 25 mV
+of vdd 2 us after the ramp ends and within 1 mV after 5 us, and power_up keeps its margin. Under the
+500 kHz square each well rides at vdd's mean +-3 mV, the same for both devices of a pair.
+
+The drawn wells (`signoff extract`, see Drawn core) have 68 fF (wn) and 29 fF (wm) to vss and 2.2 and
+0.9 fF to vdd, so with 1 pF a vss edge reaches the well with 6% and 3%, and a vdd edge with 0.2%
+and 0.1%.
+
+Coupling of inn from each supply, from a scratch .ac deck (closed loop at noise gain 2, 0 V common
+mode, schematic), before and after:
+
+| Source, state | tt, 1 MHz | tt, 10 MHz | ss_hot, 1 MHz | ss_hot, 10 MHz |
+|---|---|---|---|---|
+| vdd, state R or phase A | 0.0446 to 0.0102 | 0.572 to 0.066 | 0.0587 to 0.0130 | 0.619 to 0.069 |
+| vdd, phase B | 0.0269 to 0.0059 | 0.338 to 0.029 | 0.0348 to 0.0074 | 0.368 to 0.029 |
+| vss, state R or phase A | 0.356 to 0.345 | 0.293 to 0.176 | 0.403 to 0.388 | 0.228 to 0.086 |
+| vss, phase B | 0.372 to 0.367 | 0.311 to 0.242 | 0.415 to 0.409 | 0.249 to 0.159 |
+
+The ripple rows with the wells, schematic (`signoff sim ... ripple --schematic`), before and after:
+
+| Row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ripple_square, rising / falling | 72.0/66.5 to 53.9/49.5 uV | 94.3/85.8 to 63.4/55.2 uV | 97.2/90.6 to 71.0/65.5 uV | 77.2/58.4 to 64.7/50.8 uV |
+| ground_bounce, +40 / -40 mV | 45.1/41.5 to 30.3/30.8 uV | 64.5/55.5 to 36.6/24.6 uV | 52.6/48.4 to 46.7/42.4 uV | 48.2/30.1 to 46.0/34.1 uV |
+| ripple_locked, 0 / 180 deg | 30.1/34.2 to 26.1/31.1 uV | 34.3/47.0 to 30.2/38.7 uV | 37.7/46.2 to 32.9/35.2 uV | 32.3/45.4 to 34.3/38.1 uV |
+| ripple_unlocked | 26.6 to 25.7 uV | 31.2 to 27.8 uV | 35.5 to 34.1 uV | 39.0 to 36.2 uV |
+
+The ac rows did not move (DC gain and PSRR at 10 kHz within 0.01 dB, unity-gain bandwidth and
+margin within 0.1 deg), except PSRR at 100 kHz, which loses about 2 dB (66.1 to 64.4 dB at tt)
+because the well's corner sits near 100 kHz; it stays far above its 30 dB. With the core drawn and
+extracted the square case is met at every corner (see README, from the whole run).
+
+Each resistor is 30 strips of 33.33 um in series, side by side at 0.83 um, and each MIM 22.21 um
+square; the two wells' filters take a strip of 109 x 38 um under the sinks (see Drawn core). The
+resistor's size is a choice: 500 kOhm leaves inn at 0.11 of vdd at 10 MHz (against 0.066), and 3
+MOhm gives 61.4/56.2 uV on the square at ss_hot (against 71.0/65.5 uV, schematic) for three times
+the area and three times the lag at power-up.
+
+### Ground square
+Row ground_square (own row, at every corner) puts a 500 kHz square of 20 mV p-p with 20 ns edges
+on the block's vss, an edge ending at each switch opening, and misses by a wide margin: 265 to 289
+uV on the schematic, against 260 to 284 uV with the wells on vdd, since the wells are not its
+path. Phase A carries it (vos_pos_a -265 uV for a rising edge, +246 uV for a falling one at ss_hot)
+while phase B stays near its mean.
+
+The class-A output stage is an nfet with its source on vss, so a vss step moves out with it (17 mV
+for 20 mV at tt): with Cc from the driver's gate to out, the driver acts as a diode at high
+frequency. To put out back where the feedback network wants it, the first stage must move the
+driver's gate by the step against Cc, so every vss edge leaves an error area of about
+dV Cc / gm_1 = dV / (2 pi GBW) at the inputs, 1.5 nV s for 20 mV. That is the in-range output step
+of the plan's review (T2, U1) in another form, and no choice of wells, holds or output stage
+reference removes it: a capacitor from the driver's gate to vss leaves the charge on Cc unchanged.
+Phase B integrates each edge's area onto CB, which steps by about 2.5 mV for a falling edge at tt
+(0.6 mV at the input), and the alternating edges cancel in the phase's mean. The edge that ends at
+the opening lands after sb has opened, so CB is held about half a step from its mean, and phase A
+shows it: about area / (2 tau_B) at the input.
+
+Three attempts, each on the schematic at ss_hot with a rising vss edge, in scratch copies of the
+project:
+
+| Attempt | Figure |
+|---|---|
+| the design as it stands (wells bootstrapped) | 265.3 uV |
+| CB 8 pF a plate (a slower phase-B loop) | 150.8 uV |
+| Cc 7 to 5 pF (a smaller error area, less margin in the main loop) | 188.5 uV |
+| nulling tail halved (a slower phase-B loop through gm_N) | 173.0 uV; 60.9 uV without ripple, against 34.6 |
+
+Reaching 100 uV needs tau_B about three times today's (CB about 12 pF a plate, 16 pF more MIM), or a
+phase-B update that leaves out the main loop's recovery from a supply step. Both belong to the
+step on in-range output steps, which slows the phase-B loop and adds a guard. The row stands in
+signoff/pending with the design's own figure from the whole run.
+
 
 ### Failures
 
@@ -420,29 +528,145 @@ Cause: the same coupling falls 4.4 times with the wells on sn, but at ff_hot and
 then runs at |Vds| 0.10 V against a Vdsat of 0.22 V, which is the headroom case that the plan's
 review fixed with the wells on vdd. Not taken.
 
+## Nulling output steered per hold
+
+The single nulling output used to be switched to CA+ in phase A and to CB+ in phase B, so at each
+phase-B start it brought ca_p's level to cb_p and shared it: 13.1 fF on the schematic and 17.7 fF
+with the drawn core, against a cb_p that sits about 80 mV from vref_aux with 20 mV injected. The
+phase-B loop removed that charge with its 2.6 us time constant, so it stayed in the phase-B mean as
+an offset that follows the correction's sign: 23.2 uV of the schematic's 26.6 uV at tt, and 32.7
+uV of the drawn core's 39.8 uV (review T1).
+
+The nulling amplifier now steers its fold current into one of two output branches, nout_a (only
+ever switched to ca_p by xsa_p) and nout_b (only ever switched to cb_p by xsb_p). Each branch has
+its own cascodes with source-side switches, and 0.1 pF of MIM from its output to vdd. An off branch
+floats: its output and its two cascode sources keep their charge, which the cascodes only move
+between them, and give it back through the fold nodes when the branch turns on again. So each
+output starts each phase at the level that its hold had at the end of its previous phase, and no
+high-impedance node passes from one phase to the other. No gate on a shared bias line is switched.
+
+The drivers make the steering (steer_a, steer_b and their complements, 28 minimum-size devices, no
+static current). Branch b takes the current only once the a switches have opened, and gives it
+back only once the b switches have opened, each opening read from the switch's complement, which
+turns its pfet off last: request_b = sa_b and (phi_b or not sb_b), and a NOR latch lets each branch
+turn on only after the other's last control has turned it off. Both changes fall in the gap on
+floating outputs. Measured from sa_b or sb_b rising through half supply (function bench's circuit,
+schematic):
+
+| Change | Corner | Old branch off | New branch on | Next switch closes |
+|---|---|---|---|---|
+| A to B | tt | 0.14 to 0.17 ns | 0.27 to 0.30 ns | 39.0 ns |
+| A to B | ss_hot | 0.20 to 0.25 ns | 0.37 to 0.42 ns | 61.5 ns |
+| B to A | tt | 0.18 to 0.22 ns | 0.31 to 0.35 ns | 38.9 ns |
+| B to A | ss_hot | 0.25 to 0.31 ns | 0.43 to 0.47 ns | 61.7 ns |
+
+In state R branch a is on. With en falling mid-phase, branch b turns off only after sb_b rises. When
+the overload latch drops phi_b mid-phase, sb falls 0.3 ns later and branch b turns off 0.2 ns after
+that; branch a then carries the current through the idle period and through the phase A that takes
+B's period (windup bench at tt, schematic: 3.0 to 3.8 uV).
+
+An off output moves -167 mV at tt, -152 mV at ss_hot and -231 mV at ff_hot over a 10 us phase,
+almost all of it charge moving inside the floating branch, which comes back when the branch turns
+on: CB+ dips by 1.9 mV at tt and 4.3 mV at ff_hot for about 50 ns after the closing and is back
+within 20 uV after 1 us. The real loss is junction leakage: at ff_hot 10 to 15 pA from the
+amplifier's side and 1.6 to 1.9 pA through the open switch, 0.09 to 0.13 fC a phase, which moves
+CB+ by 21 to 32 uV at the next phase-B start, about 2 uV in the phase mean. At tt it is 0.2 pA.
+
+The nfet cascodes of both branches stand on one long device (w=2 l=8 on vbnc) shared by the
+branches. Without it the two branch cascodes set the fold node in turn, so their threshold
+mismatch moved the fold current between phases: 23.5 uV at the input per mV between them (a 2 mV
+source in series with one cascode's gate moved the offset by 47 uV at tt, extracted core), a sigma
+of about 27 uV over samples, which turned up as a common offset of both phases. The shared device
+halves the sensitivity and lets the branch cascodes grow to w=6 l=6.
+
+Figures on the schematic, `signoff sim` at each corner, before and after:
+
+| Bench, corner | Before | After |
+|---|---|---|
+| offset tt: vos_max (pos_a / pos_b / neg_a / neg_b), settle | 26.6 (-5.2 / -26.6 / 12.9 / 19.8) uV, 5.2 cycles | 8.0 (-0.5 / -2.7 / 8.0 / 5.8) uV, 6.2 cycles |
+| offset ss_hot | 35.8 (-9.1 / -35.8 / 16.0 / 27.1) uV | 9.5 (-0.3 / -1.7 / 8.8 / 9.5) uV |
+| offset ss_cold | 31.7 (-5.7 / -31.7 / 10.2 / 19.9) uV | 6.8 (-1.1 / -4.8 / 6.8 / 4.1) uV |
+| offset ff_hot | 39.0 (-9.8 / -39.0 / 14.9 / 19.1) uV | 9.6 (-1.8 / -3.9 / 9.6 / 7.7) uV |
+| nulling pm_deg, lowest over 0, 0.3, 0.6 V at tt / ss_hot / ss_cold / ff_hot | 72.2 / 74.1 / 70.5 / 73.2 deg | 73.0 / 74.8 / 71.2 / 73.9 deg |
+| A_N in phase B at vcm 0 / 0.3 / 0.6, tt | 82.1 / 81.9 / 81.6 dB | 87.3 / 87.0 / 86.6 dB |
+| A_N, lowest, ff_hot | 78.8 dB | 84.7 dB |
+| A_N with out 150 mV under vref_aux at ss_cold / above it at ff_hot | 71.2 / 79.1 dB | 78.4 / 83.4 dB |
+| ac at tt: a0, UGB, PM, PSRR 10 kHz and 100 kHz | 103.8 dB, 2.02 MHz, 80.1 deg, 68.0, 66.1 dB | the same, PM 80.3 deg |
+| function at tt: vos_max, idd, gap_min, ready | 3.5 uV, 87.75 uA, 38.9 ns, 17 | 3.7 uV, 87.73 uA, 38.9 ns, 17 |
+| glitch_gain2 at tt, A to B / B to A | 0.466 / 0.434 mV | 0.506 / 0.380 mV |
+
+The part of the offset that follows the injection's sign falls from 23.2 uV (schematic) and 32.7 uV
+(drawn core) to about 4 uV; what is left is the finite-gain term. The floor of the output swing is
+unchanged, because each branch cascode's source sits where the fold node used to. The crossovers
+are about 5% lower, mostly from the 0.1 pF a branch. Turning a cascode on kicks vbnc by about 20 mV
+and vbpc by about 16 mV for some 50 ns at each phase change, which raises the output glitch at
+noise gain 2 from 0.466 to 0.506 mV at tt; 1 pF of MIM on each line in the bias block brought it to
+0.498 mV on a first version and was not taken. The settling after enable went from 5.2 to 6.2 clock
+cycles (limit 16).
+
+With the core drawn and extracted (signoff/telzero.toml, `signoff sim ... offset`): 14.8 uV at tt
+(vos_pos_a/b -0.2/5.9, vos_neg_a/b 8.6/14.8 uV), and 44.1 uV worst of 20 mismatch samples (sample
+7; 6.8 to 44.1 uV), against 39.8 and 66.6 uV before the change. The figures at every corner are in
+the README, from the whole run.
+
+### Failures
+
+#### Floating branch sources with no output capacitor
+The off output fell to the output's floor (0.40 V) and came back 61 to 265 mV short. Cause: an off
+output held only its own few fF against the charge of its cascodes' sources. Fix: 0.1 pF a branch
+to vdd and break-before-make steering.
+
+#### One complementary steering pair
+The two pfet switches overlapped for one inverter delay, so the floating branches traded charge
+through load_n, and the a output came back 3.7 mV (1.1 fC) short. Fix: the NOR latch.
+
+#### Larger branch cascodes without the shared device
+w=8 l=8, 6x6, 8x4, 12x4 and 16x4 all returned their larger charge too slowly (the fold node's time
+constant is about 43 ns for w=8 l=8): 29 to 77 uV at ss_hot. Fix: the shared long device, with
+w=6 l=6 branch cascodes over it.
+
+#### Branch cascodes of w=4 l=4 alone
+The first version gave 12.4 uV at tt (schematic) and 17.4 uV with the drawn core, but 78.0 uV worst
+of 20 mismatch samples with the drawn core (sample 17), against 66.6 uV before: both phases of a
+sample carried the same offset, with a sigma of 25 uV against 6 uV in phase A before. Cause: the
+fold node's mismatch term above. Fix: the shared long device.
+
+#### A shared cascode with transmission gates at its drain
+It has no mismatch term, but its drain still carries about 4 fF of the old charge between the
+holds: 19.8 uV at tt and 47.2 uV at ss_hot (schematic). Not taken.
+
+#### Other sizes
+pfet cascodes of w=6 or w=16, to balance the branches' leakage or charge, were worse at the hot
+corners (19.8 and 23.3 uV), and the final circuit with no output capacitor gave 15.8 uV at ff_hot.
+
 ## Crossings of the ranges
 
 `make crossings` runs each block's shortest bench once at four corners outside CI, from
-crossings/telzero_crossings.toml, which includes signoff/telzero.toml and adds the corners, then
-the offset bench at ss_cold over 20 mismatch samples with 20 mV injected in each sign. The ac
-bench covers bias, core (extracted), main amplifier and drivers in their static states, the
-nulling bench the nulling amplifier, the overload bench the detector, and the powerup bench the
-drivers and the sequencer in a whole-circuit transient. One run, 7.7 minutes on 8 cores, with the
-core extracted; every row was met, so no new row or pending item came of it.
+crossings/telzero_crossings.toml, which includes signoff/telzero.toml and adds the corners, then the
+offset bench at ss_cold over 20 mismatch samples with 20 mV injected in each sign. The ac bench
+covers bias, core (extracted), main amplifier and drivers in their static states, the nulling bench
+the nulling amplifier, the overload bench the detector, and the powerup bench the drivers, the
+sequencer and the wells' lag in a whole-circuit transient. Last run: on the design of this release
+(wells of their own, steered nulling output, core redrawn and extracted), about 25 minutes of wall
+time beside the datasheet benches. Every row was met, so no new row or pending item came of it.
 
 | Corner | dc_gain | UGB | PM | PSRR 10k / 100k | nulling PM | detector low / high entry | power_up |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v89 (ss, 1.89 V, -40 C, high R and C) | 106.0 dB | 2.07 MHz | 83.2 deg | 68.5 / 65.5 dB | 70.3 deg | 76.1 / 93.4 mV | 8.2 uV |
-| ff_hot_1v71 (ff, 1.71 V, 125 C, low R and C) | 92.6 dB | 1.77 MHz | 77.6 deg | 60.4 / 58.8 dB | 72.4 deg | 66.9 / 79.6 mV | 8.1 uV |
-| ss_hot_low_rc (ss, 1.71 V, 125 C, low R and C) | 99.0 dB | 2.06 MHz | 75.5 deg | 65.6 / 62.5 dB | 74.0 deg | 61.6 / 73.2 mV | 7.5 uV |
-| ff_hot_high_rc (ff, 1.89 V, 125 C, high R and C) | 95.9 dB | 1.50 MHz | 82.2 deg | 65.1 / 61.5 dB | 73.1 deg | 90.8 / 107.5 mV | 8.9 uV |
+| ss_cold_1v89 (ss, 1.89 V, -40 C, high R and C) | 106.0 dB | 2.06 MHz | 83.4 deg | 68.5 / 65.3 dB | 70.9 deg | 76.1 / 93.4 mV | 12.0 uV |
+| ff_hot_1v71 (ff, 1.71 V, 125 C, low R and C) | 92.6 dB | 1.76 MHz | 77.8 deg | 60.4 / 59.9 dB | 72.7 deg | 66.9 / 79.6 mV | 6.2 uV |
+| ss_hot_low_rc (ss, 1.71 V, 125 C, low R and C) | 99.0 dB | 2.06 MHz | 75.7 deg | 65.6 / 61.7 dB | 74.4 deg | 61.6 / 73.2 mV | 13.5 uV |
+| ff_hot_high_rc (ff, 1.89 V, 125 C, high R and C) | 95.9 dB | 1.49 MHz | 82.4 deg | 65.1 / 63.2 dB | 73.5 deg | 90.8 / 107.5 mV | 9.0 uV |
 
-Each figure is the worst over 0, 0.3 and 0.6 V common mode. The detector's exits were 89.6 to 129.7 mV at the low
-edge and 104.8 to 151.6 mV under vdd at the high edge, inside their rows' limits.
+Each figure is the worst over 0, 0.3 and 0.6 V common mode. The detector's exits were 89.6 to
+129.7 mV at the low edge and 104.8 to 151.6 mV under vdd at the high edge, inside their rows'
+limits. Against the run before the wells and the steered output, power_up moved from 7.5 to 8.9
+uV to 6.2 to 13.5 uV, PSRR at 100 kHz by -1.2 to +1.7 dB, and the rest by less than 0.6 dB or
+0.7 deg.
 
 The offset bench at ss_cold over 20 mismatch samples (the thin correction range of the first
-circuit's review) gave 61.6 uV worst (sample 10; 31.7 to 61.6 uV), settling within 6.2 cycles, with
-a raw offset sigma of 5.5 mV; the nominal run gave 38.1 uV.
+circuit's review) gave 46.2 uV worst (sample 7; 13.0 to 46.2 uV), settling within 5.2 cycles, with
+a raw offset sigma of 5.3 mV; the nominal run gave 18.8 uV. Before this release the same run gave
+61.6 uV worst and 38.1 uV nominal.
 
 ## Kickback into a high-impedance feedback network
 
@@ -460,7 +684,8 @@ benches use the 100 kOhm network only.
   estimate, since transients carry no device noise (Datasheet benches, Noise).
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
-- The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux.
+- The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux (single
+  output; with the steered output it is 83.4 dB at 150 mV above vref_aux at ff_hot, schematic).
 - Phase B winds CB while the main amplifier slews. With 100 ns edges on the level source, the
   error across the inputs reaches 0.48 V while out slews through its linear range, and phase B
   writes about 140 mV onto cb_p before out leaves the range (tt): -32.9 mV of offset in the next
@@ -470,8 +695,20 @@ benches use the 100 kOhm network only.
   phases. No row covers it. A fix would treat a fully steered nulling amplifier (or a slewing main
   amplifier) as an overload. The datasheet states it under Integration.
 - The overload thresholds were run at the four corners without mismatch samples.
-- ripple_square misses with the drawn core extracted (121.2 uV at ss_hot, 97.7 uV on the schematic);
-  see Square case with the drawn core. The ripple bench runs no mismatch samples.
+- ground_square misses at every corner (see Ground square): a vss edge moves out with the nfet
+  output stage, and phase B integrates the main loop's recovery. The ripple bench runs no mismatch
+  samples.
+- The output glitch at the phase changes grew with the steered output (noise gain 2: 0.63 to 0.70
+  mV p-p against 0.35 to 0.42 mV, `make sheet`, core extracted): an off branch's charge comes back
+  through its hold's plus plate in the first 100 ns of its phase, and turning a branch cascode on
+  kicks vbnc and vbpc for some 50 ns.
+- An off nulling output floats some 150 mV from its hold, so a hold's open switch sees that much
+  across it: the model bench's droop over a 10 us hold is a few uV, partly the output's move
+  coupled through the open switch and partly leakage. Over a stopped clock the off output keeps
+  moving; the clock watchdog of a later step bounds that time.
+- After a long state R or a long overload latch, the off output nout_b rests far from CB (up to
+  +718 mV from vref_aux at ss_hot, model bench), so the first phase B after it puts about 20 mV on
+  CB (5 mV at the input), which decays with tau_B well inside the 16 cycles before ready.
 - vref_aux has no follower, so there is no reference-buffer loop whose margin a bench could show.
 
 ## Drawn core
@@ -480,10 +717,11 @@ The drawn core is the cell `core` of layout/core.py, run by `make layout` (part 
 which writes build/gds/core.gds. The script draws every shape from the kit's layers; the kit's
 KLayout device generators are not used. It holds plain functions for one row of fingers (`row`),
 taps, a common-centroid pair (`pair`), a sink array (`sinks`), a MIM unit and a MIM column array
-(`mim`, `mim_array`), the transmission gate (`tgate`), a hold pair with its four switches (`hold`)
-and the core itself. The cell is 109.5 x 145.2 um, 15,897 um^2 (core.area_um2 of the analog
-configuration), of which the 32 MIM units are 8,000 um^2; the floorplan's estimate was 105 x 140
-um. doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
+(`mim`, `mim_array`), a chain of res_high_po_0p35 strips (`resistor`), the transmission gate
+(`tgate`), a hold pair with its four switches (`hold`) and the core itself. The cell is 109.5 x
+185.8 um, 20,348 um^2 (core.area_um2 of the analog configuration), of which the MIM is 9,590 um^2.
+It was 109.5 x 145.2 um (15,897 um^2) before the wells' filters were added under the sinks. 
+doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 
 ![drawn core](core_layout.png)
 
@@ -494,10 +732,11 @@ um. doc/core_layout.png is drawn from the GDS by layout/picture.py (`make pictur
 | CA | top | columns D A B B A D of two 22.21 um units (ca_p on A, ca_n on B, D dummies on vdd), plate tracks in a vdd ring, switches xsa_p, xsa_n, xsra_n, xsra_p under the columns |
 | CB | under CA, mirrored | the same with cb_p, cb_n and xsb_p, xsb_n, xsrb_n, xsrb_p; both switch rows share one vss rail |
 | nulling input switches | under CB, left | xsb and xsz side by side, hold sides (ng) joined on met4 to N1's gate line |
-| N1/N2 | under CB, middle | 2x2 cross (AB over BA) of w=2 l=8 fingers, an end dummy on each row end, drawn mirrored so that its lines face the switches |
-| M1/M2 | under CB, right | ABBAABBA of w=4 l=0.8 fingers with an end dummy at each end |
+| N1/N2 | under CB, middle | 2x2 cross (AB over BA) of w=2 l=8 fingers, an end dummy on each row end, drawn mirrored so that its lines face the switches; its own well, wn |
+| M1/M2 | under CB, right | ABBAABBA of w=4 l=0.8 fingers with an end dummy at each end; its own well, wm, 1.4 um from wn |
 | channel | under the pairs | one met4 track a net (inn, fn_n, fn_p, sn, fm_p, fm_n, sm, gp, vbn, vss), joining the pairs to the sinks and leaving at the right edge |
-| sinks | bottom | two rows of 16 w=1 l=2 fingers: fm_p end unit, ABBAAB, fn_p end unit, over fm_n end unit, BAABBA, fn_n end unit |
+| sinks | under the channel | two rows of 16 w=1 l=2 fingers: fm_p end unit, ABBAAB, fn_p end unit, over fm_n end unit, BAABBA, fn_n end unit |
+| well filters | bottom | from the left: wn's resistor (30 strips of 33.33 um), wn's MIM (22.21 um), wm's resistor, wm's MIM; a met2 vdd rail under both resistors |
 
 Every port is labelled on a drawn metal of the top cell at an edge, where the block that uses it
 lies:
@@ -505,22 +744,27 @@ lies:
 | Edge | Ports | Layer |
 |---|---|---|
 | left | sa, sa_b, sra, sra_b, sb, sb_b, srb, srb_b, sz, sz_b, inp | met2 |
-| left | nout | met4 |
+| left | nout_a, nout_b (either side of the shared vss rail) | met4 |
 | left | vss (the shared switch rail), vdd (CA's bottom plate) | met1, met3 |
 | right | vref_aux | met2 |
 | right | ca_p, ca_n, cb_p, cb_n | met4 |
 | right | inn, fn_n, fn_p, sn, fm_p, fm_n, sm, gp, vbn | met4 |
 
-The wells of both pairs are tapped to vdd and joined to CB's bottom plate by a met1 rail, the
-substrate taps of the sinks and of the two nulling input switches reach the shared vss rail through
-a met3 line down the left edge, and sb and sb_b come down beside it from CB's buses.
+Each pair's well is tapped to its own net: wn leaves the nulling pair's top tap down a met3 line in
+the 1.4 um gap between the wells, wm leaves the main pair's top tap down a met3 line right of that
+pair's lines, and each runs on met4 along the bottom of the filter strip to its resistor's far end
+and its MIM's top plate. sn and sm drop from their channel tracks on met3 onto their MIM's bottom
+plate. vdd reaches the resistors' rail on a met3 line from the switches' vdd rail, which is the only
+part of the old vdd rail left under CB. The substrate taps of the sinks and of the two nulling input
+switches reach the shared vss rail through a met3 line down the left edge, and sb and sb_b come down
+beside it from CB's buses.
 
 ### Checks
 
 `signoff run signoff/telzero_core.toml` ends SIGNOFF PASS: Magic's and KLayout's DRC find no
-error, netgen matches the extraction uniquely, and the planted layout fault is caught. The whole
-run takes 64 s on one core (11 s on eight). `signoff extract signoff/telzero_core.toml core`
-takes 1.4 s and `make layout` 0.2 s. The configuration's one row, the open-loop DC gain with the
+error, netgen matches the extraction uniquely, and the planted layout fault is caught. With the
+wells' filters the whole run takes 38 s on eight cores (2.9 CPU minutes). `signoff extract
+signoff/telzero_core.toml core` takes 2.5 s and `make layout` 0.2 s. The configuration's one row, the open-loop DC gain with the
 extracted core, from that run:
 
 | Corner | vcm 0 | vcm 0.3 V | vcm 0.6 V |
@@ -528,7 +772,7 @@ extracted core, from that run:
 | tt | 103.7 dB | 104.4 dB | 104.7 dB |
 | ss_cold | 105.4 dB | 105.7 dB | 105.9 dB |
 | ss_hot | 100.2 dB | 103.4 dB | 104.0 dB |
-| ff_hot | 94.6 dB | 101.3 dB | 102.1 dB |
+| ff_hot | 94.6 dB | 101.3 dB | 102.2 dB |
 
 The schematic gives 96.9 dB at ff_hot and vcm 0. A schematic with M1/M2 and N1/N2 written as
 the drawn fingers (8 of w=4, 4 of w=2) gives the same 94.6 dB and 1.86 MHz as the extraction
@@ -586,45 +830,43 @@ common half moves from -3.4 to +7.1 uV, mostly from the nulling input node ng, w
 0.43 fF to sz and sb against 0.31 and 0.33 fF to their complements (see Failures). The figures at
 the other corners are in the README, from one whole run.
 
-### Plate matching and nout
+### Plate matching and the nulling outputs
 
 From build/extracted/core.spice (`signoff extract signoff/telzero_core.toml core`), the wiring
 capacitance of each plate, besides its 4 pF to vdd and the switch devices, which are the same for
 both plates of a pair by construction:
 
-| Plate | to vdd | to vss | to phase control, complement | to reset control, complement | to nout, vref_aux | to the other plate |
+| Plate | to vdd | to vss | to phase control, complement | to reset control, complement | to its nulling output, vref_aux | to the other plate |
 |---|---|---|---|---|---|---|
-| ca_p | 34.13 fF | 6.78 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.344, 0.343 fF | 11.69 fF |
+| ca_p | 34.13 fF | 6.78 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.347, 0.343 fF | 11.69 fF |
 | ca_n | 33.94 fF | 6.98 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
-| cb_p | 34.16 fF | 6.70 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.344, 0.343 fF | 11.69 fF |
-| cb_n | 34.01 fF | 6.91 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
+| cb_p | 34.13 fF | 6.70 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.347, 0.343 fF | 11.69 fF |
+| cb_n | 33.94 fF | 6.91 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
 
-The pair mismatch of the coupling to vdd is 0.19 fF for CA and 0.15 fF for CB, 0.005% and 0.004%
-of the 4 pF hold, and to vss 0.20 and 0.22 fF (0.005%), a hundred times inside the 0.5% of the
-budget. The unequal coupling to the phase control and its complement leaves 0.05 fC across a pair
-when its switches open, about 13 uV on the hold. nout's own plate (ca_p, cb_p) sees 0.34 fF of
-nout, which the other plate sees as vref_aux.
+The pair mismatch of the coupling to vdd is 0.19 fF, 0.005% of the 4 pF hold, and to vss 0.20 and
+0.22 fF (0.005%), a hundred times inside the 0.5% of the budget. The unequal coupling to the phase
+control and its complement leaves 0.05 fC across a pair when its switches open, about 13 uV on the
+hold. The plus plate sees 0.35 fF of its nulling output, which the other plate sees as vref_aux.
+cb_p and cb_n now also see the wells' lines where they pass the pairs' row (wm 0.021 fF, wn 0.064 fF).
 
-The wiring of nout in the core is 4.6 fF (2.6 fF to vss, 0.7 fF to the two plus plates, 1.0 fF to
-the controls whose buses pass it). An ac run at 1 MHz with every switch open and nout held at
-0.85 V (a deck kept outside the project, tt) gives 11.0 fF on the nulling amplifier's side and
-6.7 fF on the core's, 2.1 fF of it the switches: 17.7 fF in all, 0.44% of a hold, against 13.1 fF
-(0.33%) with the schematic core. The budget took 0.29%, from 11.7 fF.
+Each nulling output's wiring in the core is 4.1 fF: 1.4 to 1.5 fF to vss, 0.35 fF to its plus
+plate, about 0.6 fF to the controls whose buses it passes, and 1.7 fF to the other output, since
+both leave on met4 1.2 um apart. With each output at 114 fF (0.1 pF of MIM in the nulling
+amplifier) that coupling carries 1.5% of one output's move onto the other while it floats; the
+model bench's figures include it, and no hold sees more than a few uV of it.
 
 ### Open items of the drawn core
 
-- The stretch row for offset at typical is missed with the extracted core: 39.8 uV at tt against
-  30 uV (26.6 uV on the schematic). The binding rows hold: 50.3 uV worst over the corners (ss_hot)
-  and 65.5 uV worst of the 20 mismatch samples.
-- The raw offset sigma of 20 samples reads 6.19 mV with the extracted core against 4.25 mV on the
-  schematic; a schematic with the drawn fingers gives 4.82 mV. A sigma from 20 samples is uncertain
-  by about 16%, and the draws fall on other devices once the netlist changes, so the runs do not
-  separate the fingers' model bin from sampling.
-- The plus plates see 0.34 fF of nout through their phase switch (the switch's own terminals and
-  the wiring inside the tgate), which the minus plates see as vref_aux. It is not balanced.
+- The raw offset sigma of 20 samples reads 4.93 mV with the redrawn core (5.10 mV before the
+  redraw, 4.25 mV on the first schematic). A sigma from 20 samples is uncertain by about 16%, and
+  the draws fall on other devices once the netlist changes, so the runs do not separate the
+  fingers' model bin from sampling.
+- The plus plates see 0.35 fF of their nulling output through their phase switch (the switch's own
+  terminals and the wiring inside the tgate), which the minus plates see as vref_aux. It is not
+  balanced.
 - ng still couples 0.1 fF more to each control than to its complement, inside the tgate and at the
   crossings.
-- The crossing corners (`make crossings`) were not run with the extracted core.
+- The two nulling outputs couple by 1.7 fF where they leave side by side (see above).
 
 ### Planted layout fault
 
@@ -712,14 +954,21 @@ The trial cells behind this table were removed from the script once the core was
   the crossings, and is not balanced.
 - The ac deck did not include the overload detector, so a configuration that lists only core
   could not simulate it (unknown subckt xr.xdetect). Fix: the deck includes design/overload.spice.
+- The sm drop onto wm's MIM missed its track: the sm track starts at the main pair's sm line, right
+  of the drop, so LVS found the MIM's bottom plate on a net of its own (port sm lacking one
+  cap_mim_m3_1 bottom plate). Fix: each source's drop extends its track on met4 to itself.
+- The res_high_po strips were first checked alone in a trial cell (DRC and LVS through signoff):
+  the kit's head is 2.08 um of poly past the body with a 0.19 x 2.0 um contact, psdm 0.11 um and
+  rpm 0.46 um around the strips, npc 0.095 um around each, at a 0.83 um pitch, and Magic extracts
+  each strip at its drawn body length; netgen merges the 30 strips in series.
 
 ## Model of the nulling loop
 
 model/telzero_model.sv is a real-number model of the nulling loop in SystemVerilog. It takes the
 four switch controls as the sequencer requests them and the offset injected at the main pair, and
-gives inp - inn at the pins every 5 ns. Its parameters are plusargs read at time 0, and a missing
-one stops the simulation. model/telzero_model_bench.sv drives it from the sequencer's RTL with the
-offset bench's clock and enable.
+gives inp - inn at the pins every 5 ns, with each hold and each nulling output. Its parameters are
+plusargs read at time 0, and a missing one stops the simulation. model/telzero_model_bench.sv
+drives it from the sequencer's RTL with the offset bench's clock and enable.
 
 ### Equations
 
@@ -728,27 +977,30 @@ With the main loop closed at noise gain G, the pins carry
     Vos = g (Vos_M - Vinj - B_M V_CB),   g = A_M / (A_M + G)
 
 where V_CB and V_CA are the differential voltages of the hold pairs and Vos_M is the main
-amplifier's own offset at the pins. The nulling amplifier drives nout to
+amplifier's own offset at the pins. The nulling amplifier steers its fold current into one of two
+output branches and drives that branch's output, nout_a in phase A and nout_b in phase B, to
 A_N (v(ng) - v(inn) + Vos_N - B_N V_CA), with ng on inn in phase A and on inp in phase B. Each
 phase settles its hold exponentially toward the value that closes its loop:
 
-    phase A:  V_CA -> A_N Vos_N / (1 + A_N B_N),                         time constant tau_A
+    phase A:  V_CA -> A_N Vos_N / (1 + A_N B_N),                                  time constant tau_A
     phase B:  V_CB -> A_N (g (Vos_M - Vinj) + Vos_N - B_N V_CA) / (1 + A_N B_M g),   tau_B
 
 Settled, phase B leaves Vos = (Vos_M - Vinj)/(1 + A_N B_M g) - Vos_N/(1 + A_N B_N) + B_N dV_CA,
-and phase A adds -B_M dV_CB from the charge that CB's switches leave, which is the architecture's
-residual with the signs of these references. The events of each change are:
+and phase A adds -B_M dV_CB from the charge that CB's switches leave. The events of each change are:
 
 | Event | Effect in the model |
 |---|---|
-| a phase switch opens | its hold steps by q / C (the switch charge, including what nout couples through the open switch as the next phase starts) |
+| a phase switch opens | its hold steps by q / C (the switch charge, with what the outputs couple through the open switch as the next phase starts); its output's branch turns off and the output moves by V_off, its move over the whole off phase, taken at once; the other branch takes the fold current and its output moves by V_on |
 | a hold is held | it drifts at I_leak / C |
-| the gap | nout moves by its drift, measured over the gap, from the value of the hold it left |
-| a phase switch closes | nout shares its charge with the plus plate, V += C_nout / (C_nout + C) (v_nout - V); phase B also takes the kick |
+| a phase switch closes | its own output shares its charge with its plus plate, V += C_out / (C_out + C) (V_out - V), and the hold takes its phase's kick |
+| a phase switch is closed | its output follows its hold |
 | the first 500 ns of a phase | inp - inn carries the area of the main loop's glitches at the start of that phase and at the gap that ends its window |
 
-The switches open open_ns after their request falls and close gap_ns after the other phase's have
-opened. With phi_ra or phi_rb high the hold is zero, and in state R nout rests at its own level.
+An output meets only its own hold, so it comes to its closing at the level that its hold had at
+the end of its previous phase, plus V_off + V_on. The switches open open_ns after their request
+falls and close gap_ns after the other phase's have opened. With phi_ra or phi_rb high the hold is
+zero. In state R branch a carries the fold current with its switch open, so nout_a rests at the
+nulling amplifier's open-loop level, and nout_b rests where its off branch floats.
 
 ### Measurement
 
@@ -758,78 +1010,113 @@ supplies (core extracted), and takes every parameter from them:
 
 | Parameter | Block run | Measured as |
 |---|---|---|
-| A_N, tau_B | static phase B (phi_b with phi_ra) at each sweep point, nout cut, double injection at the cut | A_N from v(nout) over v(inp) - v(inn) at 0.01 Hz; tau_B = 1 / (2 pi f_c) of the loop gain |
+| A_N, tau_B of the loop | static phase B (phi_b with phi_ra) at each sweep point, nout_b cut, double injection at the cut | A_N from v(nout_b) over v(inp) - v(inn) at 0.01 Hz; 1 / (2 pi f_c) of the loop gain, printed as tau_b_loop_us |
 | A_M, B_M | the same state with the main loop and the nulling loop closed only at dc (1e15 H, 1 F) | A_M = -v(out)/v(inn), B_M = v(out)/(A_M V_CB) at 0.01 Hz |
-| B_N, tau_A, Vos_N | static phase A (phi_a with phi_rb), nout cut, double injection | A_N B_N = -v(nout)/V_CA at 0.01 Hz; B_N with A_N of the 0 mV point; Vos_N from the held V_CA of the operating point |
-| Vos_M, nout in state R | state R, operating point | inp - inn over g; nout - vref_aux |
-| C_nout, C_A, C_B | every switch open; nout, ca_p and cb_p driven in turn from a copy of vref_aux | capacitance at 1 MHz |
-| q_A, q_B, I_leak, drift, kick, glitch areas, gap, open_ns | 64 us transient at each sweep point from a static phase B, with phase requests from 1 kOhm sources with 1 ns edges, A and B in turn every 10 us | the last three changes (41, 51, 61 us), once the holds have reached their steady pattern |
+| B_N, Vos_N, tau_A of the loop | static phase A (phi_a with phi_rb), nout_a cut, double injection | A_N B_N = -v(nout_a)/V_CA at 0.01 Hz; B_N with A_N of the 0 mV point; Vos_N from the held V_CA of the operating point; 1 / (2 pi f_c), printed as tau_a_loop_us |
+| Vos_M, rest levels | state R, operating point | inp - inn over g; nout_a - vref_aux and nout_b - vref_aux |
+| C_out_A, C_out_B, C_A, C_B | every switch open (branch a carries the current, branch b is off); each output and each plus plate driven in turn from a copy of vref_aux | capacitance at 1 MHz |
+| q_A, q_B, I_leak, V_off, V_on, tau_A, tau_B, kicks, glitch areas, gap, open_ns | 65 us transient at each sweep point from a static phase B, with phase requests from 1 kOhm sources with 1 ns edges, A and B in turn every 10 us | the last three changes (41, 51, 61 us), once the holds have reached their steady pattern |
 
-In the phase-change run the kick is what cb_p takes in the first microsecond of phase B beyond
-nout's share, found by extrapolating its settling back to the switch closing with tau_B. The
-glitch areas are the part of inp - inn that the held V_CB does not explain, integrated over the
-first microsecond of each phase and over each gap. The transistor sweep is the offset bench's
-circuit with the sequencer through d_cosim and en high throughout: one run steps the injection
--20, -10, 0 mV and the other +20, +10 mV, each step held 180 us (260 us for the first), and each
-gives its last four auto-zero cycles by the offset bench's phase windows. The model runs each sweep
-point from enable for 260 us with that point's parameters and is measured by the same code.
-residual_error_uv is the largest |model - transistors| over the ten points and phases.
+An output's V_off is its level at the end of the other phase, 5 ns before that phase's request
+falls, less its level at the end of its own phase; V_on is its level 1 ns before its own switch
+starts to close, less its level at the end of the other phase.
 
-One corner takes 3.1 CPU minutes (1.7 minutes of wall time on two threads, tt): two sweep
-transients of 663 and 483 us, five 64 us phase-change runs, six operating-point and ac decks, and
-five model runs in Icarus.
+Each hold's settling in its phase is fitted with one exponential by least squares (scipy's
+curve_fit, 500 points evenly in time) from 3 us after its switch closes, when the main loop has
+recovered from the switch edges and the output branch has given back the charge that moved inside
+it (at ff_hot CB stays flat for about 1.5 us after its closing, and a fit from 2 us still left 2.4
+uV rms), to the end of the phase. Where the fitted time constant is known
+to 5 % and lies within a factor 1.5 of the crossover's, it is the model's tau_A or tau_B. Elsewhere
+the hold moves too little after the recovery to show its time constant, and the crossover's is
+kept, with the level and step fitted to it by linear least squares. tau_a_fitted and tau_b_fitted
+say which was used. A fit that leaves more than 2 uV rms on the hold (0.5 uV at the input) stops
+the bench. The fit extrapolated back to the closing, less the hold's level before the change and
+its output's share, is the kick.
+
+scipy is used for that fit alone in the model's measurement. The crossover stays a linear
+interpolation in log frequency and log gain (a root finder on the same interpolant finds the same
+point), the window means, glitch areas and droops stay trapezoid integrals and end-point
+differences on ngspice's piecewise-linear table (the trapezoid cancels the simulator's
+step-to-step ringing, and the model needs the droop's end level, not a slope), and an off
+output's relaxation is taken as its measured move, since it is no single exponential (see
+Choices).
+
+The glitch areas are the part of inp - inn that the model's hold does not explain, integrated over
+the first 3 us of each phase and over each gap; in phase B the model's hold is the fitted
+settling. Each is referred to a settled stretch, the mean of inp - inn and of the hold over the
+microsecond before the end of a phase (or of the run). In phase A the simulator rings at inp from
+time step to time step by some 12 uV, which a single instant would read and the mean cancels.
+
+The transistor sweep is the offset bench's circuit with the sequencer through d_cosim and en high
+throughout: one run steps the injection -20, -10, 0 mV and the other +20, +10 mV, each step held
+180 us (260 us for the first), and each gives its last four auto-zero cycles by the offset bench's
+phase windows. The model runs each sweep point from enable for 260 us with that point's parameters
+and is measured by the same code. residual_error_uv is the largest |model - transistors| over the
+ten points and phases.
 
 What the agreement shows. The phase-change run is telzero_amp, the whole analog circuit, with its
 phases switched from sources in place of the sequencer, started from a static phase B and measured
-after three cycles. The kick onto CB, the switch charges and the glitch areas that it gives are the
-same events that the transistor sweep contains, taken at the same operating point. The agreement
-therefore shows that the model turns those events, the loops' settling and nout's charge sharing
-into the same window means from enable onward; it does not show that the model predicts the kick and
-the glitches from gains and capacitances alone. Without them the model missed by 31.5 uV at ss_hot
-(Failures, below), which is the figure for a model of gains, time constants, switch charge and
-nout's share only.
+after three cycles. The kicks, the outputs' moves, the switch charges and the glitch areas that it
+gives are the same events that the transistor sweep contains, taken at the same operating point.
+The agreement therefore shows that the model turns those events, the loops' settling and each
+output's share into the same window means from enable onward; it does not show that the model
+predicts the kicks from capacitances alone. The share and the kick largely cancel: CB falls by
+the share within 20 ns of the closing and comes most of the way back within 100 ns.
 
 ### Parameters and agreement
 
-`signoff sim signoff/telzero.toml model --corner CORNER`, model against transistors with the core
-extracted. The whole run of .ci/run on commit ab357ce gave the same agreement at every corner
-(2.07, 4.86, 4.63 and 4.07 uV) and the same transistor offsets:
+`signoff sim signoff/telzero.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the design of this
+release (commit bfbc816's model bench), model against transistors with the core extracted. Values
+at 0 mV, at -20 and +20 mV in brackets where they vary:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| B_M at 0 mV (at -20, +20 mV) | 0.247 (0.227, 0.232) | 0.264 (0.236, 0.240) | 0.242 (0.228, 0.233) | 0.240 (0.226, 0.231) |
-| B_N | 0.390 | 0.397 | 0.420 | 0.402 |
-| A_N at 0 mV (at -20, +20 mV) | 81.7 (81.8, 81.7) dB | 81.0 (81.7, 78.8) dB | 80.3 (80.5, 79.6) dB | 76.5 (76.2, 76.6) dB |
-| A_M at 0 mV | 103.7 dB | 105.4 dB | 100.2 dB | 94.6 dB |
-| tau_A | 1.62 us | 1.48 us | 2.06 us | 1.72 us |
-| tau_B at 0 mV (at -20, +20 mV) | 2.53 (2.75, 2.68) us | 2.20 (2.47, 2.43) us | 3.53 (3.74, 3.67) us | 2.86 (3.03, 2.96) us |
-| C_A, C_B | 4.12, 4.06 pF | 4.62, 4.56 pF | 4.61, 4.56 pF | 3.64, 3.59 pF |
-| C_nout | 17.1 fF | 36.7 fF | 32.8 fF | 15.2 fF |
-| Vos_M at the pins, Vos_N | -28.3, -14.5 uV | -133.3, -5.1 uV | -2.4, -4.4 uV | 187.0, -41.2 uV |
-| q_A at 0 mV (at -20, +20 mV) | 36 (65, 6) aC | 32 (59, 5) aC | 25 (54, -3) aC | -17 (12, -46) aC |
-| q_B at 0 mV (at -20, +20 mV) | -2 (-70, 51) aC | 21 (14, 33) aC | -23 (-81, 30) aC | -136 (-155, -112) aC |
-| CB droop over a 10 us hold at -20, +20 mV | -2.46, 2.48 uV | -1.97, 2.12 uV | -2.23, 2.22 uV | -2.92, 2.83 uV |
-| nout's drift over the gap before B, before A (0 mV) | 5.97, 9.70 mV | -3.72, -4.40 mV | 6.89, 10.06 mV | 31.85, 42.59 mV |
-| kick onto CB at a B start, 0 mV (at -20, +20 mV) | -137 (-154, -111) uV | -123 (137, -282) uV | -147 (94, -361) uV | -201 (-242, -159) uV |
-| glitch areas, A window and B window (0 mV) | 28.2, -30.9 uV us | 23.0, -26.9 uV us | 40.8, -33.8 uV us | 40.6, -33.7 uV us |
-| gap | 38.9 ns | 57.1 ns | 61.1 ns | 28.3 ns |
+| B_M | 0.247 (0.227, 0.232) | 0.264 (0.236, 0.240) | 0.242 (0.228, 0.233) | 0.240 (0.226, 0.232) |
+| B_N | 0.389 | 0.397 | 0.418 | 0.397 |
+| A_N, dB | 87.1 (87.2, 86.9) | 87.5 (88.3, 85.4) | 86.8 (87.1, 86.0) | 84.4 (84.0, 84.5) |
+| A_M, dB | 103.7 | 105.4 | 100.2 | 94.6 |
+| tau_A, us | 2.21 (2.26, 2.17) | 1.47 (1.62, 1.43) | 2.04 (2.30, 1.92) | 1.83 (1.83, 1.83) |
+| tau_B, us | 2.89 (3.12, 3.10) | 2.10 (2.38, 2.31) | 3.44 (3.72, 3.54) | 3.89 (4.48, 3.70) |
+| C_A, C_B, pF | 4.12, 4.06 | 4.62, 4.56 | 4.61, 4.56 | 3.64, 3.59 |
+| C_out_A, C_out_B, fF | 115, 115 | 151, 158 | 132, 132 | 102, 104 |
+| Vos_M at the pins, Vos_N, uV | -28.3, -7.9 | -133.3, -7.6 | -2.4, 3.8 | 187.1, -15.1 |
+| q_A, aC | 20 (20, 20) | 27 (27, 27) | 13 (13, 12) | -7 (-7, -7) |
+| q_B, aC | 15 (9, 20) | 24 (26, 24) | 7 (5, 8) | -31 (-32, -29) |
+| CA leak while held, fA | -2650 (-2650, -2650) | -1130 (-1136, -1122) | -1967 (-1972, -1936) | -3614 (-3615, -3614) |
+| CB leak while held, fA | -2636 (-3626, -1646) | -1116 (-2792, 786) | -1972 (-3746, 169) | -3624 (-4632, -2632) |
+| nout_a V_off, V_on, mV | -154.9, +64.5 | -93.9, +67.9 | -145.8, +92.3 | -212.0, +52.7 |
+| nout_b V_off, V_on, mV | -154.5, +66.2 | -93.7, +67.7 | -145.6, +92.5 | -211.4, +54.5 |
+| nout_a, nout_b in state R, mV | -174, +5 | -140, +288 | +63, -657 | -256, +222 |
+| kick onto CA at a phase-A start, uV | +2406 (+2409, +2454) | +648 (+679, +677) | +1334 (+1376, +1342) | +4346 (+4353, +4349) |
+| kick onto CB at a phase-B start, uV | +2273 (+2244, +2266) | +573 (+739, +324) | +1246 (+1415, +1050) | +4319 (+4280, +4345) |
+| glitch areas, A window and B window, uV us | 32.9, -22.1 | 25.2, -33.8 | 32.4, -34.5 | 35.9, 3.3 |
+| gap, ns | 38.7 | 57.1 | 61.7 | 28.5 |
 
-The droop at 0 mV is under 0.05 uV a hold: the open switch leaks toward nout, which sits near
-vref_aux in the other phase, so CB droops in proportion to its correction.
+The fitted time constants are the model's at every point, except tau_A at ff_hot, where the fit
+does not show the loop's and the crossover's is kept. An output's kick at its phase start is large
+(2.3 to 2.4 mV at tt) because its share is large and of the other sign: the output comes to its
+closing some 90 mV under its hold (V_off + V_on), so with 115 fF against 4.1 pF the share alone
+would move the hold by about -2.5 mV; the branch's charge comes back through the hold within about
+1.5 us, and what is left of the two is the hold's net move, -0.1 to -0.3 mV at a phase-B start.
+An off output sits some 90 to 210 mV under its hold through the other phase, and the open switch
+leaks and couples toward it: both holds move by 5 to 13 uV over a 10 us hold, 1.1 to 3.6 pA of
+equivalent current, where the single output, which sat near vref_aux in the other phase, left CB
+at 0 mV under 0.05 uV.
 
 Final offsets, transistors / model, uV:
 
 | Injected | tt A | tt B | ss_cold A | ss_cold B | ss_hot A | ss_hot B | ff_hot A | ff_hot B |
 |---|---|---|---|---|---|---|---|---|
-| -20 mV | 22.5 / 23.9 | 39.8 / 41.8 | 15.4 / 16.6 | 38.1 / 41.5 | 28.0 / 32.6 | 50.5 / 53.8 | 30.6 / 34.7 | 44.6 / 47.7 |
-| -10 mV | 14.4 / 14.0 | 23.0 / 23.5 | 9.4 / 9.7 | 23.1 / 23.6 | 17.5 / 20.4 | 29.0 / 30.0 | 20.3 / 23.0 | 22.7 / 24.2 |
-| 0 | 6.8 / 6.9 | 6.9 / 7.3 | 4.0 / 4.2 | 8.3 / 8.4 | 7.6 / 9.4 | 7.8 / 8.0 | 10.3 / 12.4 | 1.5 / 2.6 |
-| +10 mV | -0.6 / -0.5 | -9.1 / -9.0 | -1.4 / -0.2 | -7.8 / -8.5 | -2.3 / -1.7 | -13.9 / -14.4 | 0.2 / 1.9 | -19.6 / -18.6 |
-| +20 mV | -7.8 / -9.0 | -25.7 / -27.1 | -7.9 / -9.1 | -27.6 / -32.4 | -12.8 / -14.1 | -36.9 / -39.8 | -10.4 / -9.5 | -41.2 / -41.0 |
-| residual_error_uv | 2.07 | | 4.86 | | 4.63 | | 4.07 | |
+| -20 mV | 8.6 / 9.2 | 14.8 / 14.9 | 7.8 / 8.0 | 18.8 / 18.5 | 11.2 / 11.9 | 22.3 / 21.2 | 9.9 / 12.6 | 11.1 / 13.0 |
+| -10 mV | 6.2 / 6.6 | 12.5 / 12.2 | 5.7 / 5.6 | 17.2 / 15.7 | 8.8 / 8.9 | 20.2 / 19.4 | 6.8 / 8.6 | 8.0 / 9.3 |
+| 0 | 3.9 / 4.3 | 10.3 / 10.1 | 3.6 / 3.5 | 15.1 / 14.5 | 6.2 / 6.4 | 17.9 / 17.4 | 3.9 / 5.2 | 5.0 / 6.0 |
+| +10 mV | 1.8 / 2.1 | 8.1 / 7.7 | 1.2 / 1.3 | 11.6 / 12.4 | 3.2 / 3.7 | 14.2 / 15.0 | 1.0 / 1.9 | 1.9 / 2.9 |
+| +20 mV | -0.2 / 0.2 | 5.9 / 5.4 | -1.3 / -1.8 | 7.9 / 7.6 | -0.3 / 0.0 | 9.2 / 8.9 | -2.0 / -1.4 | -1.1 / -0.2 |
+| residual_error_uv | 0.61 | | 1.51 | | 1.02 | | 2.73 | |
 
-The transistor figures at +-20 mV equal the offset bench's at tt (22.5, 39.8, -7.8 and -25.7 uV).
-The specification's 20 uV is met at every corner.
+The transistor figures at +-20 mV equal the offset bench's (at tt 8.6, 14.8, -0.2 and 5.9 uV). The
+specification's 20 uV is met at every corner. One corner takes about 5.5 minutes of wall time on
+two threads when the four corners run side by side.
 
 ### Long records from the model
 
@@ -837,50 +1124,71 @@ The specification's 20 uV is met at every corner.
 model_params.txt and writes, from the model alone, model_settling.csv (the phase A and phase B
 means of each of the 50 auto-zero cycles after enable with 20 mV injected) and model_drift.csv
 (the offset every 10 us for 1 ms after the clock stops 1 us into a phase A, so CB is held).
-With the parameters of the runs above the offset is within 5 uV of its final value from the
-fourth cycle at tt, and it drifts by -57.7 uV over 1 ms at tt (-51.1 at ss_cold, -51.7 at ss_hot,
--65.4 at ff_hot), model.
+The drift takes CB's droop over a 10 us hold; over a longer stop the off output keeps moving, and
+the leakage toward it with it, which the model does not follow.
 
 ### Choices
 
 - One model run a sweep point, with that point's parameters, in place of one run with parameters
-  that vary with the correction: B_M, A_N, tau_B, the switch charges, the droop and the kick all
-  move with the correction on CB (B_M falls 6 to 11% at +-20 mV), and a point's parameters come
-  from block runs at that point's operating point.
-- The glitch of the gap that ends a window is put into the pulse at that window's start, so that the
-  window's mean holds it whatever the sampling of the table (10 ns against a gap of 28 to 61 ns).
-  Its place in time does not change the mean.
+  that vary with the correction: B_M, A_N, tau_B, the switch charges, the droop, the outputs'
+  moves and the kicks all move with the correction on CB (B_M falls 6 to 11 % at +-20 mV), and a
+  point's parameters come from block runs at that point's operating point.
+- An off output's move is taken at once as its switch opens. The output relaxes through the other
+  phase with no one time constant (a single exponential fitted from 0.3 us gives 2.2 us, from 1 us
+  3.0 us, and misses its level at the end of the phase by 0.3 to 0.7 mV, 7 to 17 uV on the hold
+  through its share). Only its level at its next closing reaches its hold, and the move measured
+  to the end of the other phase gives that level exactly.
+- The holds' time constants are the fitted ones where the fit shows them, in place of the
+  crossover's 1 / (2 pi f_c): the kick is the fit's value at the closing, and a model that settles
+  with another time constant than the one extrapolated would misplace the kick's area. The two
+  agree within 7 % where both are known.
+- The glitch of the gap that ends a window is put into the pulse at that window's start, so that
+  the window's mean holds it whatever the sampling of the table (10 ns against a gap of 28 to
+  61 ns). Its place in time does not change the mean.
 - The phase-change run is measured after three cycles. Its first phase A starts from a hold reset
-  in the operating point and ends with CA 37 uV from its steady value at tt (phase A settles with a
-  slow tail of about 3.5 us besides tau_A), which made the first phase B's kick 80 uV larger than in
-  the sweep.
+  in the operating point and has not reached its steady pattern; the second ends within a few uV
+  of the third.
 
 ### Failures
 
 - A model with gains, time constants, switch charge and nout's share alone missed at ss_hot:
-  31.5 uV (`signoff sim ... model --corner ss_hot`, model against extracted), 6.0 uV at tt. Its
-  common part was 4 to 8 uV low, and at ss_hot its injection-dependent part was 24 uV high. Cause:
-  the switch edges kick inp and inn through the feedback network, the main loop recovers within a
-  microsecond, and the nulling amplifier integrates that error onto CB at each phase-B start (about
-  -140 uV on CB at 0 mV). At the ss corners the kick also moves against nout's share as the
-  correction grows (94 uV at -20 mV, -361 uV at +20 mV at ss_hot), so C_nout at 1 MHz (33 to 37 fF
-  there, 15 to 17 fF at tt and ff_hot) overstates the charge that nout carries. Fix: the kick onto
-  CB and the glitch areas, measured in the phase-change run at each sweep point.
+  31.5 uV (`signoff sim ... model --corner ss_hot`, model against extracted), 6.0 uV at tt, with the
+  single nulling output. Cause: the switch edges kick inp and inn through the feedback network, the
+  main loop recovers within a microsecond, and the nulling amplifier integrates that error onto CB
+  at each phase-B start. Fix: the kick onto CB and the glitch areas, measured in the phase-change
+  run at each sweep point.
 - Measured at the first changes of a 24 us phase-change run, the kicks gave 10.9 uV at ss_hot and
-  6.7 uV at tt (the same runs' tables analysed again). Cause: see Choices, the holds had not reached
-  their steady pattern. Fix: the run is 64 us and its last three changes are measured: 2.1 uV at tt
-  and 4.6 uV at ss_hot.
+  6.7 uV at tt. Cause: the holds had not reached their steady pattern. Fix: the run is 64 us (now 65 us) and its
+  last three changes are measured.
 - `ac lin 2` writes one point in ngspice 45, which the table reader refuses. Fix: `ac dec 2`.
+- With the nulling output split in two, the bench still cut nout, which no longer exists: its
+  injection sources sat on new floating nets and no operating point was found (stopped). Fix: the
+  cut names nout_a or nout_b, and the bench refuses one that does not match the null_amp instance
+  once.
+- Every operating point with an off branch printed "Warning: Dynamic gmin stepping failed" before
+  true gmin stepping found it, and the bench counted it as a failed run. Fix: a warning that one
+  stepping method failed passes; an operating point that none finds is still an error.
+- The glitch references were single instants: the simulator's ringing at inp in phase A made the
+  phase-A start glitch -26.5 uV us at -20 mV against +1 to +2 at the other points, and
+  residual_error_uv 1.9 uV at tt. Fix: means over the microsecond before the instant, 1.0 uV.
+- At ff_hot the fit of CB in phase B found no time constant (5 ms, known to a factor of 44) and
+  stopped the bench: the output's share and the kick cancel to 10 uV and the hold moves 2 to 9 uV
+  after the recovery. Fix: the crossover's time constant where the fit does not show the loop's.
+- In the first whole run with the shared long device under the nulling cascodes, the bench stopped
+  at ff_hot: CA in phase A left 2.22 uV rms off its fit from 1 us, and, once that was mended, CB in
+  phase B 4.39 uV. Cause: at ff_hot the off branch gives its charge back through the fold node for
+  about 1.5 us after its closing, and the hold settles as from there. Fix: the fit and the glitch
+  areas' first window start 3 us after the closing (2 us still left 2.05 uV rms on CB), and the
+  phase-change run ends at 65 us, so that its last phase start keeps its 3 us; 0.61 to 2.73 uV.
 
 ### Planted fault
 
 tests/faults/swapped_ma_gates.patch swaps the gates of MA (cb_p onto the device at M2's folding
 node). B_M changes sign, phase B has positive feedback and the nulling output latches to a rail.
 It is a [[fault]] aimed at nulling_phase_margin: the nulling bench on the patched copy gives a
-phase-B loop gain of -63.5 dB with a negative sign at noise gains 1 and 10 and a margin of -180 deg
-at all three common modes (`signoff sim signoff/telzero.toml nulling --corner tt` on a patched copy).
-The model bench on the same copy stops at tt with no figure, because the phase-B loop gain of its
-block runs has positive dc feedback, so model_agreement fails too.
+phase-B loop gain with a negative sign at noise gains 1 and 10 and a margin of -180 deg at all
+three common modes. The model bench on the same copy stops with no figure, because the phase-B
+loop gain at nout_b in its block runs has positive dc feedback, so model_agreement fails too.
 
 ## Sequencer bench and flow
 
