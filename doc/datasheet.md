@@ -277,13 +277,14 @@ Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from
 to 100 kHz, and ripple locked to the clock, which a static PSRR cannot show, is covered by the
 ripple rows: a 2 MHz sine of 20 mV p-p with its peak or trough at the switch openings, an unlocked
 sine, a 500 kHz square of 20 mV p-p with an edge ending exactly at a switch opening, and 40 mV of
-ground bounce for 30 ns at each opening all stay under CI_RIPPLE_WORST uV. Each input pair's well is
+ground bounce for 30 ns at each opening all stay under 89 uV (the worst, 88.9 uV, is the ground bounce at ss_hot; whole run of bfbc816, core
+extracted). Each input pair's well is
 held at vdd through 1 MOhm and follows its own pair's common source through 1 pF, so a vdd edge no
 longer reaches inn through the wells; the wells lag vdd's ramp at power-up by at most 0.2 V, which
 the power-up rule below covers.
 
 Ground shared with logic. A 500 kHz square of 20 mV p-p on the block's vss, an edge ending at each
-switch opening, misses: CI_GSQ_RANGE uV at the four corners (own row, pending as out of reach). A vss
+switch opening, misses: 242.8 to 284.4 uV at the four corners (whole run of bfbc816, core extracted) (own row, pending as out of reach). A vss
 edge moves out with the nfet output stage, the main loop needs an input error of about
 dV / (2 pi GBW) to put out back, and phase B integrates that error onto CB; the edge that falls at
 the opening is held into the next phase A. The ground of the block must therefore not step by tens

@@ -461,7 +461,8 @@ Row ground_square (own row, at every corner) puts a 500 kHz square of 20 mV p-p 
 on the block's vss, an edge ending at each switch opening, and misses by a wide margin: 265 to 289
 uV on the schematic, against 260 to 284 uV with the wells on vdd, since the wells are not its
 path. Phase A carries it (vos_pos_a -265 uV for a rising edge, +246 uV for a falling one at ss_hot)
-while phase B stays near its mean.
+while phase B stays near its mean. With the core extracted, the whole run of .ci/run on commit
+bfbc816 gives 260.1 uV at tt and 242.8 to 284.4 uV over the corners (worst at ss_cold, falling edge).
 
 The class-A output stage is an nfet with its source on vss, so a vss step moves out with it (17 mV
 for 20 mV at tt): with Cc from the driver's gate to out, the driver acts as a diode at high
