@@ -75,9 +75,10 @@ xsb_p nout_b cb_p sb sb_b vdd vss tgate
 xsb_n vref_aux cb_n sb sb_b vdd vss tgate
 xsrb_p vref_aux cb_p srb srb_b vdd vss tgate
 xsrb_n vref_aux cb_n srb srb_b vdd vss tgate
-* hold capacitors, 4 pF a plate as four 1 pF units (22.21 um with the 0.15 um edge growth)
-* bottom plates on vdd: vref_aux and the auxiliary tails follow vdd, so the held
-* difference must too, or supply ripple reaches the input through the auxiliary pairs
+* hold capacitors, each plate against vdd (an m3_1's bottom plate, an m3_2's top plate): vref_aux
+* and the auxiliary tails follow vdd, so the held difference must too, or supply ripple reaches
+* the input through the auxiliary pairs
+* CA, 4 pF a plate as four 1 pF units (22.21 um with the 0.15 um edge growth)
 xca_p1 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xca_p2 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xca_p3 ca_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -86,12 +87,34 @@ xca_n1 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xca_n2 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xca_n3 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xca_n4 ca_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* CB, 11.80 pF a plate, about three times CA: tau_B three times longer, so that phase B holds
+* less of the main loop's recovery from a vss edge. Stacked, for the area: six units a plate, each
+* a 1 pF m3_1 under a 0.967 pF m3_2 on the same met4, in three rows where unstacked units would
+* take six, and the plate on met4 lies between vdd on met3 and on met5. The m3_2 is 21.465 um
+* wide, since the m3_1's via3 strip may not lie under capm2 and the next column's met4 must stay
+* 1.34 um from it
 xcb_p1 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_p2 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_p3 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_p4 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p5 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p6 cb_p vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_p7 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_p8 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_p9 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_p10 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_p11 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_p12 vdd cb_p sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
 xcb_n1 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n2 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n3 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcb_n4 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n5 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n6 cb_n vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcb_n7 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_n8 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_n9 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_n10 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_n11 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
+xcb_n12 vdd cb_n sky130_fd_pr__cap_mim_m3_2 w=21.465 l=22.21
 .ends core

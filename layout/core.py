@@ -6,6 +6,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "via4": (71, 44), "met5": (72, 20), "capm2": (97, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "polyres": (66, 13), "rpm": (86, 20),
 }
@@ -331,6 +332,77 @@ def mim_array(cell, x, y, unit, columns, rows, nets, dummy=4.0, gap=1.0):
     return plate, tops
 
 
+# stacked unit, across a column from the left: capm's via3 strip (cuts 0.14 inside capm, met4
+# 0.065 around them), capm2 from 0.14 past the strip, met4 0.14 around capm2. Neighbouring met4
+# bottom plates of capm2 lie 1.2 um apart, which also keeps capm2 1.34 um from unrelated met4; with
+# 1 um between capm columns, capm2 ends 0.265 in from capm's right edge
+STACK_VIA, STACK_LEFT, STACK_RIGHT = 0.14, 0.48, 0.265
+M4_VIA3, M4_CAPM2, M4_APART = 0.065, 0.14, 1.2
+# the vdd line on met4 between the two middle (same-net) columns
+SPLIT_LINE = 0.5
+
+
+def stacked(cell, x, y, w, l):
+    """One cap_mim_m3_1 (capm w by l with its lower left at (x, y)) and one cap_mim_m3_2 over it
+    on the same met4: the m3_1's top plate is the m3_2's bottom plate. The m3_1's via3 contacts
+    run in one strip along capm's left edge, where capm2 may not lie; capm2 is the rest of the
+    unit, and a column of via4 down its middle meets the met5 above. Returns the met4 span
+    that the unit needs across x."""
+    rect(cell, "capm", x, y, x + w, y + l)
+    for yc in centred(y, l, 0.2, 0.6, STACK_VIA):
+        rect(cell, "via3", x + STACK_VIA, yc, x + STACK_VIA + 0.2, yc + 0.2)
+    x2, x3 = x + STACK_LEFT, x + w - STACK_RIGHT
+    rect(cell, "capm2", x2, y, x3, y + l)
+    middle = round((x2 + x3) / 2 / GRID) * GRID
+    for yc in centred(y, l, 0.8, 1.6, 0.2):
+        rect(cell, "via4", middle - 0.4, yc, middle + 0.4, yc + 0.8)
+    return x + STACK_VIA - M4_VIA3, x3 + M4_CAPM2
+
+
+def stacked_array(cell, x, y, unit, columns, rows, nets, dummy=3.15, gap=1.0):
+    """mim_array's columns of stacked units: the plate nets on met4, vdd on the met3 plate under
+    all and on a met5 plate over all. Each column's met4 covers its units' via3 strips and capm2.
+
+    Every column edge faces another net on met4 at 1.2 um: the outer columns' outer edges face the
+    end dummies, the inner edges face each other, and the two middle columns, both on one net, face
+    a vdd line on met4 between them (tied down to the met3 plate), so each plate has one column edge
+    on vdd and one on the other plate, and the plates' extracted capacitances to vdd agree. The
+    dummies are narrow stacked units whose met4 is tied outwards to the met3 plate by via3 and to
+    the met5 plate by via4, so both of their devices are shorted; they are 0.85 um narrower than
+    CA's so that the line's room leaves the array as wide as CA.
+    Returns the met3 plate and, for each net, the box of each of its columns.
+    """
+    tops, x0 = {}, x
+    widths = [dummy] + [unit] * len(columns) + [dummy]
+    letters = [None] + list(columns) + [None]
+    height = rows * unit + (rows - 1) * gap
+    middle = len(columns) // 2
+    for k, (width, letter) in enumerate(zip(widths, letters)):
+        for r in range(rows):
+            left, right = stacked(cell, x0, y + r * (unit + gap), width, unit)
+        if letter:
+            tops.setdefault(nets[letter], []).append(db.Box(nm(x0), nm(y), nm(x0 + width), nm(y + height)))
+        elif k == 0:
+            cuts(cell, "via3", x0 - 0.75, y, x0 - 0.55, y + height, 0.2, 0.6, 0.2)
+            cuts(cell, "via4", x0 - 1.75, y, x0 - 0.95, y + height, 0.8, 1.6, 0.2)
+            left = x0 - 1.95
+        else:
+            cuts(cell, "via3", x0 + width + 0.55, y, x0 + width + 0.75, y + height, 0.2, 0.6, 0.2)
+            cuts(cell, "via4", x0 + width + 0.95, y, x0 + width + 1.75, y + height, 0.8, 1.6, 0.2)
+            right = x0 + width + 1.95
+        rect(cell, "met4", left, y - M4_CAPM2, right, y + height + M4_CAPM2)
+        x0 += width + gap
+        if k == middle:
+            line = right + M4_APART
+            rect(cell, "met4", line, y - M4_CAPM2, line + SPLIT_LINE, y + height + M4_CAPM2)
+            cuts(cell, "via3", line, y, line + SPLIT_LINE, y + height, 0.2, 0.6, 0.15)
+            x0 = line + SPLIT_LINE + M4_APART - (STACK_VIA - M4_VIA3)
+    end = x0 - gap
+    rect(cell, "met5", x - 2.06, y - 0.5, end + 2.06, y + height + 0.5)
+    plate = rect(cell, "met3", x - 1.5, y - 0.5, end + 1.5, y + height + 0.5)
+    return plate, tops
+
+
 def resistor(cell, x, y, length, count, pitch=0.83):
     """res_high_po_0p35 strips of one body length, side by side at pitch from (x, y), joined in series
     by met1 links at alternate ends. Each head is the kit's 2.08 um of poly past the body with a
@@ -412,17 +484,19 @@ def tgate(layout):
     return cell, ports
 
 
-def hold(cell, gate, x, y, unit, rows, nets, switches, controls):
+def hold(cell, gate, x, y, unit, rows, kind, nets, switches, controls):
     """A hold pair with its switches, both plates drawn alike.
 
-    The MIM columns (ABBA, one net each, dummies at the ends) stand on the array's bottom edge.
+    The MIM columns (ABBA, one net each, dummies at the ends) stand on the array's bottom edge;
+    kind is "single" for units of cap_mim_m3_1 alone, "stacked" for stacked units.
     Each column drops a met4 stub across both plate tracks, landing on its own with via3, and
     on down to the switch under it, so every plate has equal tracks, stubs and switches. The
     tracks lie in a met3 ring on vdd at equal distances. switches gives, for each column, the
     net of the switch's far side and its control. The controls' buses run above the switch row
     and their complements' below it, in the order given. Returns every bus and track by net.
     """
-    plate, tops = mim_array(cell, x, y, unit, "ABBA", rows, nets)
+    array = stacked_array if kind == "stacked" else mim_array
+    plate, tops = array(cell, x, y, unit, "ABBA", rows, nets)
     edge = um(plate.bottom)
     columns = sorted((box for boxes in tops.values() for box in boxes), key=lambda box: box.left)
     letters = [next(net for net, boxes in tops.items() if box in boxes) for box in columns]
@@ -569,15 +643,15 @@ def core(layout, switch):
     """
     cell = layout.create_cell("core")
     gate = switch[0]
-    unit, rows = 22.21, 2
+    unit, rows, rows_b = 22.21, 2, 3
     ports = {}
 
     # hold pairs
     base_a = 13.9
-    buses_a = hold(cell, gate, 0, base_a, unit, rows, {"A": "ca_p", "B": "ca_n"},
+    buses_a = hold(cell, gate, 0, base_a, unit, rows, "single", {"A": "ca_p", "B": "ca_n"},
                    [("nout_a", "sa"), ("vref_aux", "sa"), ("vref_aux", "sra"), ("vref_aux", "sra")], ["sa", "sra"])
     drawn = layout.create_cell("hold_b")
-    buses_b = hold(drawn, gate, 0, 0, unit, rows, {"A": "cb_p", "B": "cb_n"},
+    buses_b = hold(drawn, gate, 0, 0, unit, rows_b, "stacked", {"A": "cb_p", "B": "cb_n"},
                    [("nout_b", "sb"), ("vref_aux", "sb"), ("vref_aux", "srb"), ("vref_aux", "srb")], ["sb", "srb"])
     mirror = db.Trans(db.Trans.M0, 0, buses_a["vss"].center().y + buses_b["vss"].center().y)
     placed(cell, drawn, mirror)

@@ -718,10 +718,14 @@ The drawn core is the cell `core` of layout/core.py, run by `make layout` (part 
 which writes build/gds/core.gds. The script draws every shape from the kit's layers; the kit's
 KLayout device generators are not used. It holds plain functions for one row of fingers (`row`),
 taps, a common-centroid pair (`pair`), a sink array (`sinks`), a MIM unit and a MIM column array
-(`mim`, `mim_array`), a chain of res_high_po_0p35 strips (`resistor`), the transmission gate
-(`tgate`), a hold pair with its four switches (`hold`) and the core itself. The cell is 109.5 x
-185.8 um, 20,348 um^2 (core.area_um2 of the analog configuration), of which the MIM is 9,590 um^2.
-It was 109.5 x 145.2 um (15,897 um^2) before the wells' filters were added under the sinks. 
+(`mim`, `mim_array`), a stacked MIM unit and its column array (`stacked`, `stacked_array`), a
+chain of res_high_po_0p35 strips (`resistor`), the transmission gate (`tgate`), a hold pair with its
+four switches (`hold`) and the core itself. The cell is 109.5 x 209.0 um, 22,890 um^2
+(core.area_um2 of the analog configuration), of which the MIM is 11,627 um^2 of capm, with 6,041
+um^2 of capm2 stacked over CB's. It was 109.5 x 185.8 um (20,348 um^2) with CB at 4 pF a plate, and
+109.5 x 145.2 um (15,897 um^2) before the wells' filters were added under the sinks. CB of 11.80 pF
+a plate of unstacked 1 pF units would have taken six rows of 23.2 um, three more than the stacked
+units. 
 doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 
 ![drawn core](core_layout.png)
@@ -731,7 +735,7 @@ doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 | Part | Place | Content |
 |---|---|---|
 | CA | top | columns D A B B A D of two 22.21 um units (ca_p on A, ca_n on B, D dummies on vdd), plate tracks in a vdd ring, switches xsa_p, xsa_n, xsra_n, xsra_p under the columns |
-| CB | under CA, mirrored | the same with cb_p, cb_n and xsb_p, xsb_n, xsrb_n, xsrb_p; both switch rows share one vss rail |
+| CB | under CA, mirrored | columns D A B B A D of three stacked units (a 22.21 um m3_1 under a 21.465 x 22.21 um m3_2 on one met4 plate; cb_p on A, cb_n on B, D 3.15 um dummies on vdd), a vdd line on met4 between the two B columns, vdd on the met3 plate under and the met5 plate over the columns; plate tracks, vdd ring and switches xsb_p, xsb_n, xsrb_n, xsrb_p as CA's; both switch rows share one vss rail |
 | nulling input switches | under CB, left | xsb and xsz side by side, hold sides (ng) joined on met4 to N1's gate line |
 | N1/N2 | under CB, middle | 2x2 cross (AB over BA) of w=2 l=8 fingers, an end dummy on each row end, drawn mirrored so that its lines face the switches; its own well, wn |
 | M1/M2 | under CB, right | ABBAABBA of w=4 l=0.8 fingers with an end dummy at each end; its own well, wm, 1.4 um from wn |
@@ -763,10 +767,11 @@ beside it from CB's buses.
 ### Checks
 
 `signoff run signoff/telzero_core.toml` ends SIGNOFF PASS: Magic's and KLayout's DRC find no
-error, netgen matches the extraction uniquely, and the planted layout fault is caught. With the
-wells' filters the whole run takes 38 s on eight cores (2.9 CPU minutes). `signoff extract
-signoff/telzero_core.toml core` takes 2.5 s and `make layout` 0.2 s. The configuration's one row, the open-loop DC gain with the
-extracted core, from that run:
+error, netgen matches the extraction uniquely (with CB's cap_mim_m3_2 units), and the planted layout
+fault is caught. With CB stacked the whole run takes 47 s with `-j 2` (1.3 CPU minutes). `signoff
+extract signoff/telzero_core.toml core` takes 1.6 s and `make layout` 0.2 s. The configuration's one
+row, the open-loop DC gain with the extracted core, from that run (the same to 0.1 dB as with CB at
+4 pF):
 
 | Corner | vcm 0 | vcm 0.3 V | vcm 0.6 V |
 |---|---|---|---|
@@ -780,10 +785,36 @@ the drawn fingers (8 of w=4, 4 of w=2) gives the same 94.6 dB and 1.86 MHz as th
 (`signoff sim` of the ac bench on a configuration kept outside the project), so the kit's model
 bin for the narrower fingers accounts for the difference, not the wiring.
 
+With CB at 11.80 pF a plate, `signoff sim signoff/telzero.toml BENCH --corner C --samples 0 -j 1`
+(core extracted, the other blocks schematics), against the same runs of the core drawn with CB at
+4 pF:
+
+| Bench, corner | Figure | CB 4 pF | CB 11.80 pF |
+|---|---|---|---|
+| offset, tt | vos_max, 20 mV injected in both signs | 14.76 uV | 15.08 uV |
+| offset, tt | settling after enable | 6.20 cycles | 12.20 cycles |
+| offset, ss_hot | vos_max | 22.25 uV | 28.09 uV |
+| offset, ss_hot | settling after enable | 6.21 cycles | 15.21 cycles |
+| offset, ss_cold | vos_max, settling | | 18.91 uV, 11.21 cycles |
+| offset, ff_hot | vos_max, settling | | 13.48 uV, 12.20 cycles |
+| ac, tt | DC gain, worst vcm | 103.71 dB | 103.71 dB |
+| ac, tt | unity-gain bandwidth, worst | 2.006 MHz | 2.035 MHz |
+| ac, tt | phase margin, worst | 80.11 deg | 80.51 deg |
+| ac, tt | PSRR at 10 kHz, 100 kHz, worst | 67.89, 63.81 dB | 67.89, 66.36 dB |
+
+The settling after enable doubles with tau_B, and at ss_hot it stands 0.8 cycles inside its 16. The
+bench's final value is the mean of the last four cycles of each enabled span (26 and 28 cycles), and
+at ss_hot those cycles still move by 1 to 2 uV a cycle (phase B 28.1, 24.7, 23.3 uV in the
+negative span, against 22.2 uV steady with CB at 4 pF), so part of its 28.09 uV is the tail of the
+settling; at tt they move by under 0.5 uV a cycle. The mismatch samples, the whole circuit and the
+ripple and ground-square rows were not run with CB at 11.80 pF.
+
 ### Schematic for LVS
 
-design/core.spice changed only where the layout needs it: each hold plate is four repeated units
-of w=22.21 l=22.21 (top plate first, bottom plates on vdd), the dummies that LVS keeps are listed
+design/core.spice changed only where the layout needs it: each CA plate is four repeated units
+of w=22.21 l=22.21 (top plate first, bottom plates on vdd), each CB plate six such cap_mim_m3_1
+units and six cap_mim_m3_2 units of w=21.465 l=22.21 (top plate first, here vdd on met5, the plate
+on the bottom), the dummies that LVS keeps are listed
 (two w=4 l=0.8 on sm and four w=2 l=8 on sn, gates and bodies on vdd; four sink dummies w=1 l=2
 whose drains are the row-end units' drains, gates and sources on vss), and the estimated load
 cw_ng is gone. `signoff sim signoff/telzero.toml` at tt, schematic before and after:
@@ -834,21 +865,32 @@ the other corners are in the README, from one whole run.
 ### Plate matching and the nulling outputs
 
 From build/extracted/core.spice (`signoff extract signoff/telzero_core.toml core`), the wiring
-capacitance of each plate, besides its 4 pF to vdd and the switch devices, which are the same for
-both plates of a pair by construction:
+capacitance of each plate, besides its MIM to vdd (4 pF on CA, 11.80 pF on CB) and the switch
+devices, which are the same for both plates of a pair by construction:
 
 | Plate | to vdd | to vss | to phase control, complement | to reset control, complement | to its nulling output, vref_aux | to the other plate |
 |---|---|---|---|---|---|---|
-| ca_p | 34.13 fF | 6.78 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.347, 0.343 fF | 11.69 fF |
-| ca_n | 33.94 fF | 6.98 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
-| cb_p | 34.13 fF | 6.70 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.347, 0.343 fF | 11.69 fF |
-| cb_n | 33.94 fF | 6.91 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
+| ca_p | 34.13 fF | 6.79 fF | 0.398, 0.306 fF | 0.536, 0.273 fF | 0.347, 0.343 fF | 11.69 fF |
+| ca_n | 33.94 fF | 7.00 fF | 0.392, 0.272 fF | 0.568, 0.327 fF | 0, 0.641 fF | 11.69 fF |
+| cb_p | 502.69 fF | 5.73 fF | 0.401, 0.306 fF | 0.546, 0.273 fF | 0.352, 0.344 fF | 19.41 fF |
+| cb_n | 502.19 fF | 6.00 fF | 0.394, 0.272 fF | 0.581, 0.327 fF | 0, 0.642 fF | 19.41 fF |
 
-The pair mismatch of the coupling to vdd is 0.19 fF, 0.005% of the 4 pF hold, and to vss 0.20 and
-0.22 fF (0.005%), a hundred times inside the 0.5% of the budget. The unequal coupling to the phase
-control and its complement leaves 0.05 fC across a pair when its switches open, about 13 uV on the
-hold. The plus plate sees 0.35 fF of its nulling output, which the other plate sees as vref_aux.
-cb_p and cb_n now also see the wells' lines where they pass the pairs' row (wm 0.021 fF, wn 0.064 fF).
+The pair mismatch of the coupling to vdd is 0.19 fF on CA, 0.005% of its 4 pF, and 0.50 fF on CB,
+0.004% of its 11.80 pF; to vss 0.21 fF on CA and 0.27 fF on CB (0.005% and 0.002%); to each switch
+control at most 0.06 fF. All lie at least a hundred times inside the 0.5% of the budget. The unequal coupling
+to the phase control and its complement leaves 0.05 fC across a pair when its switches open, about
+13 uV on CA and 4 uV on CB. The plus plate sees 0.35 fF of its nulling output, which the other plate
+sees as vref_aux.
+
+CB's 502 fF to vdd is mostly Magic's overlap across the stacked plates: 255 fF of the plate's met4
+over the met3 plate (through capm, 0.084 fF/um^2) and 218 fF that the met5 plate adds (through
+capm2). In silicon capm and capm2 lie between and carry the field, so the extracted CB, 12.30 pF a
+plate, is about 4% above the drawn one, and the benches see a slightly slower phase-B loop than
+silicon would. CB's columns meet the other plate along their whole height, so the plates couple by
+19.4 fF where CA's straps couple by 11.7 fF. CB's edge over the amplifier row meets the nulling
+input ng (cb_p 0.355 fF, cb_n 0.142 fF) and the wells' lines (wn 0.156 and 0.518 fF, wm 0.165 and
+0.061 fF); the differences, 0.21 fF to ng and 0.36 fF to wn, are 2e-5 and 3e-5 of CB, so 20 mV
+on ng leaves 0.4 uV across CB.
 
 Each nulling output's wiring in the core is 4.1 fF: 1.4 to 1.5 fF to vss, 0.35 fF to its plus
 plate, about 0.6 fF to the controls whose buses it passes, and 1.7 fF to the other output, since
@@ -896,16 +938,38 @@ changed in one point.
 | well and substrate | an n-well with no tap leaves the pfet bodies on a net of their own; with no substrate tap the nfet bodies fall on untied_substrate; a second ground label on another substrate tap is reported as shorted to vss |
 | port labels | every port needs a label on a drawn metal of the top cell; labels inside a subcell or on a metal that is not drawn under them leave the port unlabelled |
 
-The trial cells behind this table were removed from the script once the core was drawn.
+The trial cells behind this table were removed from the script once the core was drawn. The
+stacked CB needed nothing more: Magic extracts each capm2 on met4 as sky130_fd_pr__cap_mim_m3_2
+with its capm2 plate (met5, here vdd) first, and before the schematic listed them netgen reported
+one merged device a plate (2 in the layout, parallel ones as one) with the shorted dummies dropped.
 
 ### Choices
 
 - The MIM unit is 22.21 x 22.21 um, 1 pF with the kit's 0.15 um edge growth, four to a plate in
   ABBA columns of two rows, so each pair is common-centroid in both directions. The dummy columns
   are 4 um wide, with their top plates tied to the vdd bottom plate, so LVS drops them.
-- The top plate is a 2 um met4 strap down each column on via3. Magic counts met4 over capm as
+- CA's top plate is a 2 um met4 strap down each column on via3. Magic counts met4 over capm as
   coupling to the met3 plate beneath, which the capm shields in silicon: a full met4 plate added
   190 fF to vdd on each plate (4.8% of the hold), the strap 34 fF.
+- CB is about three times CA (see Ground square: a three times slower phase-B loop) in one more
+  row than CA, as stacked units: a 22.21 um cap_mim_m3_1 (1 pF) and over it, on the same
+  met4, a cap_mim_m3_2 of 21.465 x 22.21 um (0.967 pF), six units a plate in ABBA columns of three
+  rows, 11.80 pF a plate. The plate net lies on met4, between vdd on the met3 plate under it and vdd
+  on a met5 plate over it, and each plate's columns, tracks and switches are drawn as the other's.
+- In the stacked unit the m3_1's via3 contacts run in one strip 0.14 um inside capm's left edge,
+  and capm2 starts 0.14 um past the cuts: the kit's Magic rules keep via3 0.08 um from capm2 on
+  Magic's contact, which is the cut and 0.06 um, and neither deck checks it for a via3 on capm (a
+  trial draw with 0.06 um raised no error of that kind in either). capm2 ends 0.265 um inside
+  capm's right edge, so that the next column's met4, 0.065 um around its own strip, lies 1.34 um
+  from it (cap2m.11 in Magic's rules; the KLayout deck's cap2m.2b wants the met4 bottom plates 1.2
+  um apart, which this gives). Each column's met4 covers its strips and capm2 with 0.14 um to
+  spare, and a column of via4 down each capm2 meets the met5 plate, which is tied to vdd through
+  the dummies.
+- CB's dummy columns are stacked units 3.15 um wide, their met4 tied outwards to the met3 plate by
+  via3 and to the met5 plate by via4, so both of their devices are shorted and LVS drops them. A
+  vdd line on met4, 0.5 um wide and tied to the met3 plate by via3 along its length, lies 1.2 um
+  from each of the two middle columns (see Failures); the 1.7 um that it adds to the middle gap
+  comes from the dummies, 0.85 um narrower than CA's, so CB is as wide as CA.
 - The plate tracks sit in a met3 ring on vdd, 1.2 um from it on their outer sides, so each track
   sees vdd on one side and the other track on the other.
 - The tgate is point-symmetric: substrate tap, nfet dummy, nfet switch, pfet switch, pfet dummy,
@@ -962,6 +1026,15 @@ The trial cells behind this table were removed from the script once the core was
   the kit's head is 2.08 um of poly past the body with a 0.19 x 2.0 um contact, psdm 0.11 um and
   rpm 0.46 um around the strips, npc 0.095 um around each, at a 0.83 um pitch, and Magic extracts
   each strip at its drawn body length; netgen merges the 30 strips in series.
+- via4 off the grid in CB's first draw: the dummies' capm2 put the middle of its via4 column on a
+  half grid step, and rounding each edge gave 0.795 um cuts (via4.1_a in KLayout, the contact width
+  in Magic). Fix: the middle snapped to the grid before the cuts are placed.
+- CB's plates 7.9 fF apart to vdd in its first stacked draw (cb_p 502.64, cb_n 494.78 fF, 0.064% of
+  CB; CA's differ by 0.19 fF). Cause: with full met4 plates the two middle columns, both cb_n, faced
+  each other at 1.2 um, and Magic gives an edge that faces its own net no coupling, while the outer
+  columns' edges, both cb_p, fringe onto vdd. Trials: the dummies moved 3 um out changed it by 0.7
+  fF, the amplifier row moved 5 um down or the plate tracks swapped by at most 1 fF. Fix: a vdd line
+  between the middle columns, so that each plate has one column edge on vdd: 0.50 fF.
 
 ## Model of the nulling loop
 
