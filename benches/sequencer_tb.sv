@@ -143,9 +143,17 @@ module sequencer_tb;
             else if ($realtime - a_rise < period - settle) miss("phase A shorter than a clock period");
         end
 
+    // ready as phase B rose, and whether it rose during that phase B
+    bit  b_ready = 0;
+    bit  b_ready_rose = 0;
+
+    always @(posedge ready) b_ready_rose = 1;
+
     always @(posedge phi_b) begin
         b_rise = $realtime;
+        b_ready_rose = 0;
         #settle;
+        b_ready = ready;
         if (phi_b) begin
             b_since_clear++;
             if (checking && b_rise != edge_time) miss("phase B rose between clock edges");
@@ -155,11 +163,17 @@ module sequencer_tb;
         end
     end
 
+    // phase B is one clock period once ready is high; while the loops acquire it is three, or
+    // fewer when ready rises during it, so that A comes at least every fourth period
     always @(negedge phi_b)
         if (checking && en && !overload) begin
             if ($realtime != edge_time) miss("phase B fell between clock edges");
-            else if ($realtime - b_rise < period - settle || $realtime - b_rise > period + settle)
-                miss("phase B not one clock period");
+            else if (b_ready && ($realtime - b_rise < period - settle || $realtime - b_rise > period + settle))
+                miss("phase B not one clock period with ready high");
+            else if (!b_ready && $realtime - b_rise > 3 * period + settle)
+                miss("phase B longer than three clock periods while acquiring");
+            else if (!b_ready && !b_ready_rose && $realtime - b_rise < 3 * period - settle)
+                miss("phase B shorter than three clock periods while acquiring");
         end
 
     // ready at its edge and at no other

@@ -14,7 +14,8 @@ module sequencer (
     logic       en_meta;
     logic       run;
     logic       reset_req;
-    logic       first;
+    logic [1:0] slot;
+    logic [1:0] next_slot;
     logic       overload_meta;
     logic       overload_sync;
     logic       caught;
@@ -56,17 +57,21 @@ module sequencer (
 
     assign held = (caught && en_meta) || overload_meta || overload_sync;
 
-    // phase requests; first marks the first period of each cycle, so A always comes first,
-    // and A also takes B's period while the latch is set
+    // phase requests. slot is the period of the cycle that starts at an edge: slot 0 is A, the
+    // others B. A cycle is A and one B period once ready is high, and A and three B periods while
+    // the loops acquire, so that CB's slow loop gets three quarters of the time; A always comes
+    // first after en, and A also takes B's periods while the latch is set
+    assign next_slot = !run ? 2'd0 : (slot >= (ready ? 2'd1 : 2'd3)) ? 2'd0 : slot + 2'd1;
+
     always_ff @(posedge clk or negedge en)
         if (!en) begin
             reset_req <= 1'b1;
-            first     <= 1'b0;
+            slot      <= 2'd3;
             phi_a     <= 1'b0;
         end else begin
             reset_req <= !run;
-            first     <= run && !first;
-            phi_a     <= run && (!first || held);
+            slot      <= run ? next_slot : 2'd3;
+            phi_a     <= run && (next_slot == 2'd0 || held);
         end
 
     // phase b drops at once with the flag and starts again only with a period
@@ -74,7 +79,7 @@ module sequencer (
         if (stop)
             phi_b <= 1'b0;
         else
-            phi_b <= run && first && !held;
+            phi_b <= run && next_slot != 2'd0 && !held;
 
     assign phi_ra = reset_req;
     assign phi_rb = reset_req;
