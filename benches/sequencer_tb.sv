@@ -143,15 +143,14 @@ module sequencer_tb;
             else if ($realtime - a_rise < period - settle) miss("phase A shorter than a clock period");
         end
 
-    // ready as phase B rose, and whether it rose during that phase B
+    // the edge at which phase B rose: three periods long up to eight edges before ready is due,
+    // one period from three edges before it (and with ready high), either between
+    int  b_edge = 0;
     bit  b_ready = 0;
-    bit  b_ready_rose = 0;
-
-    always @(posedge ready) b_ready_rose = 1;
 
     always @(posedge phi_b) begin
         b_rise = $realtime;
-        b_ready_rose = 0;
+        b_edge = edge_count;
         #settle;
         b_ready = ready;
         if (phi_b) begin
@@ -163,16 +162,18 @@ module sequencer_tb;
         end
     end
 
-    // phase B is one clock period once ready is high; while the loops acquire it is three, or
-    // fewer when ready rises during it, so that A comes at least every fourth period
+    // phase B is three clock periods while the loops acquire and one once the count to ready is
+    // within four edges of its end, so that A comes at least every fourth period
     always @(negedge phi_b)
         if (checking && en && !overload) begin
             if ($realtime != edge_time) miss("phase B fell between clock edges");
-            else if (b_ready && ($realtime - b_rise < period - settle || $realtime - b_rise > period + settle))
-                miss("phase B not one clock period with ready high");
-            else if (!b_ready && $realtime - b_rise > 3 * period + settle)
-                miss("phase B longer than three clock periods while acquiring");
-            else if (!b_ready && !b_ready_rose && $realtime - b_rise < 3 * period - settle)
+            else if ((b_ready || ready_edge < 0 || b_edge >= ready_edge - 3)
+                     && ($realtime - b_rise < period - settle || $realtime - b_rise > period + settle))
+                miss("phase B not one clock period with ready high or due");
+            else if ($realtime - b_rise > 3 * period + settle)
+                miss("phase B longer than three clock periods");
+            else if (!b_ready && ready_edge >= 0 && b_edge <= ready_edge - 8
+                     && ($realtime - b_rise < 3 * period - settle))
                 miss("phase B shorter than three clock periods while acquiring");
         end
 

@@ -16,6 +16,7 @@ module sequencer (
     logic       reset_req;
     logic [1:0] slot;
     logic [1:0] next_slot;
+    logic       acquiring;
     logic       overload_meta;
     logic       overload_sync;
     logic       caught;
@@ -58,10 +59,12 @@ module sequencer (
     assign held = (caught && en_meta) || overload_meta || overload_sync;
 
     // phase requests. slot is the period of the cycle that starts at an edge: slot 0 is A, the
-    // others B. A cycle is A and one B period once ready is high, and A and three B periods while
-    // the loops acquire, so that CB's slow loop gets three quarters of the time; A always comes
-    // first after en, and A also takes B's periods while the latch is set
-    assign next_slot = !run ? 2'd0 : (slot >= (ready ? 2'd1 : 2'd3)) ? 2'd0 : slot + 2'd1;
+    // others B. A cycle is A and one B period, but over the first twelve edges of the count to
+    // ready it is A and three B periods, so that CB's slow loop acquires in three quarters of the
+    // time, and the last four edges before ready are plain cycles again. A always comes first after
+    // en, and A also takes B's periods while the latch is set.
+    assign acquiring = !ready && count < 4'd12;
+    assign next_slot = !run ? 2'd0 : (slot >= (acquiring ? 2'd3 : 2'd1)) ? 2'd0 : slot + 2'd1;
 
     always_ff @(posedge clk or negedge en)
         if (!en) begin
