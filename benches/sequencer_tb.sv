@@ -143,16 +143,24 @@ module sequencer_tb;
             else if ($realtime - a_rise < period - settle) miss("phase A shorter than a clock period");
         end
 
-    // the edge at which phase B rose: three periods long up to eight edges before ready is due,
-    // one period from three edges before it (and with ready high), either between
-    int  b_edge = 0;
-    bit  b_ready = 0;
+    // a cycle that starts (phase A rising) more than three edges before ready is due is long: A
+    // and three periods of B; any other is A and one period of B. A phase B after a phase A of
+    // more than one period (the latch held it) is only checked to be at most three periods.
+    int  a_edge = 0;
+    bit  a_long = 0;
+    bit  b_checked = 0;
+    bit  b_long = 0;
+
+    always @(posedge phi_a) begin
+        a_edge = edge_count;
+        a_long = ready_edge >= 0 && edge_count < ready_edge - 3 && !ready;
+    end
 
     always @(posedge phi_b) begin
         b_rise = $realtime;
-        b_edge = edge_count;
+        b_checked = edge_count == a_edge + 1;
+        b_long = a_long;
         #settle;
-        b_ready = ready;
         if (phi_b) begin
             b_since_clear++;
             if (checking && b_rise != edge_time) miss("phase B rose between clock edges");
@@ -162,19 +170,15 @@ module sequencer_tb;
         end
     end
 
-    // phase B is three clock periods while the loops acquire and one once the count to ready is
-    // within four edges of its end, so that A comes at least every fourth period
     always @(negedge phi_b)
         if (checking && en && !overload) begin
             if ($realtime != edge_time) miss("phase B fell between clock edges");
-            else if ((b_ready || ready_edge < 0 || b_edge >= ready_edge - 3)
-                     && ($realtime - b_rise < period - settle || $realtime - b_rise > period + settle))
-                miss("phase B not one clock period with ready high or due");
             else if ($realtime - b_rise > 3 * period + settle)
                 miss("phase B longer than three clock periods");
-            else if (!b_ready && ready_edge >= 0 && b_edge <= ready_edge - 8
-                     && ($realtime - b_rise < 3 * period - settle))
-                miss("phase B shorter than three clock periods while acquiring");
+            else if (b_checked && b_long && ($realtime - b_rise < 3 * period - settle))
+                miss("phase B of a long cycle shorter than three clock periods");
+            else if (b_checked && !b_long && ($realtime - b_rise > period + settle))
+                miss("phase B of a plain cycle longer than one clock period");
         end
 
     // ready at its edge and at no other

@@ -17,6 +17,7 @@ module sequencer (
     logic [1:0] slot;
     logic [1:0] next_slot;
     logic       acquiring;
+    logic       long_cycle;
     logic       overload_meta;
     logic       overload_sync;
     logic       caught;
@@ -59,22 +60,26 @@ module sequencer (
     assign held = (caught && en_meta) || overload_meta || overload_sync;
 
     // phase requests. slot is the period of the cycle that starts at an edge: slot 0 is A, the
-    // others B. A cycle is A and one B period, but over the first twelve edges of the count to
-    // ready it is A and three B periods, so that CB's slow loop acquires in three quarters of the
-    // time, and the last four edges before ready are plain cycles again. A always comes first after
+    // others B. A cycle is A and one B period, but a cycle that starts over the first twelve edges
+    // of the count to ready is A and three B periods (long), so that CB's slow loop acquires in
+    // three quarters of the time. Every cycle is two or four periods long, so A and B keep their
+    // periods' parity and ready rises where it did with plain cycles. A always comes first after
     // en, and A also takes B's periods while the latch is set.
     assign acquiring = !ready && count < 4'd12;
-    assign next_slot = !run ? 2'd0 : (slot >= (acquiring ? 2'd3 : 2'd1)) ? 2'd0 : slot + 2'd1;
+    assign next_slot = !run ? 2'd0 : (slot >= (long_cycle ? 2'd3 : 2'd1)) ? 2'd0 : slot + 2'd1;
 
     always_ff @(posedge clk or negedge en)
         if (!en) begin
-            reset_req <= 1'b1;
-            slot      <= 2'd3;
-            phi_a     <= 1'b0;
+            reset_req  <= 1'b1;
+            slot       <= 2'd3;
+            long_cycle <= 1'b1;
+            phi_a      <= 1'b0;
         end else begin
-            reset_req <= !run;
-            slot      <= run ? next_slot : 2'd3;
-            phi_a     <= run && (next_slot == 2'd0 || held);
+            reset_req  <= !run;
+            slot       <= run ? next_slot : 2'd3;
+            if (next_slot == 2'd0)
+                long_cycle <= run && acquiring;
+            phi_a      <= run && (next_slot == 2'd0 || held);
         end
 
     // phase b drops at once with the flag and starts again only with a period
