@@ -286,6 +286,71 @@ def ripple_bench(table, vdd):
     return found
 
 
+
+# a nulling output against its hold just before its switch closes: read this long before the control
+# rises through half supply, while the switch is still open
+HOLD_LEAD = 2e-9
+# the hold pair's difference again this long after the closing
+HOLD_AFTER = 1e-6
+# closings of each switch measured, the last of each enable pulse
+HOLD_CLOSINGS = 3
+# each output: its switch's control, the output, and its hold's plus and minus plates
+HOLD_SIDES = {"a": ("v(xamp.sa)", "v(xamp.nout_a)", "v(xamp.ca_p)", "v(xamp.ca_n)"),
+              "b": ("v(xamp.sb)", "v(xamp.nout_b)", "v(xamp.cb_p)", "v(xamp.cb_n)")}
+
+
+def hold_steps(time, control, output, plus, minus, level, start, stop, count=HOLD_CLOSINGS):
+    """The last few closings of one switch within [start, stop]: for each, the output less the plus plate
+    HOLD_LEAD before the control rises through the level, and the change of the plate difference from
+    then to HOLD_AFTER after that crossing, in volts. A closing counts only if HOLD_AFTER after it still
+    lies within the span."""
+    closings = crossings(time, control, level, rising=True)
+    closings = closings[(closings > start) & (closings + HOLD_AFTER < stop)]
+    if len(closings) < count:
+        raise ValueError(f"only {len(closings)} closings from {start:g} to {stop:g} s, {count} needed")
+    closings = closings[-count:]
+    before = closings - HOLD_LEAD
+    if np.any(np.interp(before, time, control) > 0.2 * level):
+        raise ValueError("a switch's control is not low just before its closing")
+    difference = plus - minus
+    step = np.interp(before, time, output) - np.interp(before, time, plus)
+    moved = np.interp(closings + HOLD_AFTER, time, difference) - np.interp(before, time, difference)
+    return step, moved
+
+
+def _signed_worst(values):
+    values = np.asarray(values, float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def holds_bench(table, vdd):
+    """Each nulling output against its hold at its switch's closing, over the last few closings of each
+    enable pulse (one pulse with each sign injected): the step between output and plus plate just before
+    the closing and the change of the pair's difference over the first microsecond after it, each the
+    worst magnitude with its sign, for each sign and over both; the worst of both outputs."""
+    time, injected, enable = need(table, "time", "injected", "v(en)")
+    sides = {side: need(table, *names) for side, names in HOLD_SIDES.items()}
+    level = vdd / 2
+    found, steps, moves = {}, {side: [] for side in sides}, {side: [] for side in sides}
+    for start, stop in _enabled_spans(time, enable, level):
+        sign = "pos" if np.interp((start + stop) / 2, time, injected) > 0 else "neg"
+        if f"step_a_{sign}_mv" in found:
+            raise ValueError(f"two enable pulses with {sign} injection")
+        for side, (control, output, plus, minus) in sides.items():
+            step, moved = hold_steps(time, control, output, plus, minus, level, start, stop)
+            found[f"step_{side}_{sign}_mv"] = _signed_worst(step) * 1e3
+            found[f"diff_{side}_{sign}_mv"] = _signed_worst(moved) * 1e3
+            steps[side] += list(step)
+            moves[side] += list(moved)
+    if len(found) != 4 * len(sides):
+        raise ValueError("the run needs one enable pulse with each sign injected")
+    for side in sides:
+        found[f"step_{side}_mv"] = _signed_worst(steps[side]) * 1e3
+        found[f"diff_{side}_mv"] = _signed_worst(moves[side]) * 1e3
+    found["step_max_mv"] = max(abs(found[f"step_{side}_mv"]) for side in sides)
+    found["diff_max_mv"] = max(abs(found[f"diff_{side}_mv"]) for side in sides)
+    return found
+
 # glitch window: from before the old phase's switches open to after the new phase's close
 GLITCH_LEAD = 0.1e-6
 GLITCH_TAIL = 3e-6

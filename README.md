@@ -156,7 +156,7 @@ plots` draws the datasheet's plots into doc/ from the whole run, `make sheet` an
 | rtl/ | the sequencer |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it (`make flow` writes build/flow/) |
 | layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) and the one that draws its picture (`make picture`) |
-| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple, and the datasheet's glitch, noise and swing), the script that reads their tables, the model's command bench, and the sequencer bench and reset test with the script that runs them |
+| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple, holds, and the datasheet's glitch, noise and swing), the script that reads their tables, the model's command bench, and the sequencer bench and reset test with the script that runs them |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |

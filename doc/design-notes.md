@@ -25,15 +25,18 @@ tt, 1.67 MHz at ss_hot.
 
 ### Nulling amplifier
 The nulling pair N1/N2 is pfet_01v8_lvt w=8 l=8 at 0.5 uA a side (gm_N 6.3 uS), in moderate
-inversion. Its gain comes from long nfet cascodes over unit sinks and a pfet w=4 l=4 mirror with
-w=8 l=2 cascodes: A_N is 87.3 dB at tt and at least 84.7 dB at every corner (nulling bench,
-schematic). NA is pfet_01v8_lvt w=6 l=4 at 0.15 uA a side (gm 2.45 uS), so B_N is 0.39.
+inversion. Its gain comes from split nfet cascodes over unit sinks (a long w=2 l=8 under a short
+lvt w=2 l=0.5, both on vbnc) and a pfet w=4 l=4 mirror with split pfet cascodes (w=8 l=2 under
+w=2 l=0.5, both on vbpc): A_N is 95.3 dB at tt, 93.6 dB at ss_cold and 94.3 dB at ff_hot (the
+nulling bench's phase-B loop gain at noise gain 1 over the model bench's B_M, 0.3 V common mode,
+core extracted; 86.6, 87.1 and 84.4 dB with the cascodes before). NA is pfet_01v8_lvt w=6 l=4 at
+0.15 uA a side (gm 2.45 uS), so B_N is 0.39.
 
 The output side is steered into one branch per hold (see Nulling output steered per hold): nout_a
-only ever meets CA+ and nout_b only CB+. Each branch is an nfet switch w=0.84 l=0.15 under an nfet
-cascode w=6 l=6, a pfet switch w=0.84 l=0.15 under a pfet cascode w=8 l=2, and 0.1 pF of MIM from
-its output to vdd. The nfet cascodes of both branches stand on one shared long device (w=2 l=8 on
-vbnc), which takes 60 to 90 mV from the fold node and none from the output's floor.
+only ever meets CA+ and nout_b only CB+. Each branch is the short top of each split cascode, whose
+gate is switched (on at vbnc or vbpc, off at vss or vdd), and 0.1 pF of MIM from its output to
+vdd. The long devices are shared by both branches: the nfet one takes about 0.16 V from the fold
+node and none from the output's floor.
 
 ### Nulling loop crossover
 gm_N was chosen for the loop crossovers and not for speed of the amplifier itself: with 4 pF holds
@@ -538,21 +541,32 @@ phase-B loop removed that charge with its 2.6 us time constant, so it stayed in 
 an offset that follows the correction's sign: 23.2 uV of the schematic's 26.6 uV at tt, and 32.7
 uV of the drawn core's 39.8 uV (review T1).
 
-The nulling amplifier now steers its fold current into one of two output branches, nout_a (only
-ever switched to ca_p by xsa_p) and nout_b (only ever switched to cb_p by xsb_p). Each branch has
-its own cascodes with source-side switches, and 0.1 pF of MIM from its output to vdd. An off branch
-floats: its output and its two cascode sources keep their charge, which the cascodes only move
-between them, and give it back through the fold nodes when the branch turns on again. So each
-output starts each phase at the level that its hold had at the end of its previous phase, and no
-high-impedance node passes from one phase to the other. No gate on a shared bias line is switched.
+The nulling amplifier steers its fold current into one of two output branches, nout_a (only ever
+switched to ca_p by xsa_p) and nout_b (only ever switched to cb_p by xsb_p), so no high-impedance
+node passes from one phase to the other. Each output must also meet its hold at that hold's level
+when its switch closes, or each phase start puts a kick onto the hold that a slower phase-B loop
+removes more slowly (review V1). The branches are therefore steered at their cascodes' gates. Each
+cascode is split: a long device shared by both branches (nfet w=2 l=8 on vbnc over the fold node,
+pfet w=8 l=2 on vbpc on the load's drain) and a short top of each branch (nfet_01v8_lvt w=2 l=0.5 to
+nout_x, pfet w=2 l=0.5 to nout_x), whose gate is switched on at vbnc or vbpc and off at vss or
+vdd. No source ever floats: the node under the tops (mid_n, pmid_n) is held by the branch that is
+on. An off output floats with only its tops' gate and junction capacitance and its 0.1 pF on it,
+and what its tops' gates take from it at turn-off they give back at turn-on. The diode side of the
+mirror has the same stacks with their tops always on, so both sides stay alike.
 
-The drivers make the steering (steer_a, steer_b and their complements, 28 minimum-size devices, no
-static current). Branch b takes the current only once the a switches have opened, and gives it
-back only once the b switches have opened, each opening read from the switch's complement, which
-turns its pfet off last: request_b = sa_b and (phi_b or not sb_b), and a NOR latch lets each branch
-turn on only after the other's last control has turned it off. Both changes fall in the gap on
-floating outputs. Measured from sa_b or sb_b rising through half supply (function bench's circuit,
-schematic):
+The short lvt top needs about 0.1 V less vgs than a long device at 0.32 uA (0.51 V against 0.62 V
+for the old w=6 l=6 at tt), so the shared long nfet gets about 0.16 V across it and saturates: A_N
+rises by 4 to 10 dB (see Nulling amplifier and Output range below). A regular-threshold top of the same size sits 0.1 V
+higher in threshold than a long device (0.70 V against 0.60 V), leaves the long device 70 mV, in
+triode, and A_N 8 dB lower than before (Failures).
+
+The drivers make the steering signals (steer_a, steer_b and their complements, 28 minimum-size
+devices, no static current). Branch b takes the current only once the a switches have opened, and
+gives it back only once the b switches have opened, each opening read from the switch's complement,
+which turns its pfet off last: request_b = sa_b and (phi_b or not sb_b), and a NOR latch lets each
+branch turn on only after the other's last control has turned it off. Both changes fall in the gap
+on floating outputs. Measured from sa_b or sb_b rising through half supply (function bench's
+circuit, schematic, steering signals):
 
 | Change | Corner | Old branch off | New branch on | Next switch closes |
 |---|---|---|---|---|
@@ -561,26 +575,94 @@ schematic):
 | B to A | tt | 0.18 to 0.22 ns | 0.31 to 0.35 ns | 38.9 ns |
 | B to A | ss_hot | 0.25 to 0.31 ns | 0.43 to 0.47 ns | 61.7 ns |
 
+In the nulling amplifier each top's gate is driven by an inverter from those signals: the nfet
+tops' from steer_x_b, pulling up through a pfet_01v8_lvt w=0.42 l=0.35 (vsg 0.88 to 0.96 V, on at
+every corner, where a standard pfet or an nfet pass device is all but off at ss_cold), the pfet
+tops' from steer_x, pulling down to vbpc through an nfet w=0.42 l=0.15. The on levels come from
+local copies of the bias lines, vbnc_g and vbpc_g: 0.5 pF each (to vss and to vdd, as the gates
+that they drive) fed through 330 kOhm of res_high_po (165 ns). A turn-on moves vbnc_g by -5.9 to
+-7.4 mV and vbpc_g by +6.8 to +7.9 mV (3 to 4 fC), and the shared lines by -3.7 to -4.4 mV (vbnc)
+and +2.8 to +3.4 mV (vbpc) around a phase change, against -9 to -20 mV and +16 to +17 mV with the
+source-switched branches, and -24 and +40 mV with the same tops driven straight from the lines
+(90 us whole-circuit transient with 20 mV injected, core extracted, every corner).
+
 In state R branch a is on. With en falling mid-phase, branch b turns off only after sb_b rises. When
 the overload latch drops phi_b mid-phase, sb falls 0.3 ns later and branch b turns off 0.2 ns after
 that; branch a then carries the current through the idle period and through the phase A that takes
-B's period (windup bench at tt, schematic: 3.0 to 3.8 uV).
+B's period (windup bench at tt, schematic, source-switched branches: 3.0 to 3.8 uV).
 
-An off output moves -167 mV at tt, -152 mV at ss_hot and -231 mV at ff_hot over a 10 us phase,
-almost all of it charge moving inside the floating branch, which comes back when the branch turns
-on: CB+ dips by 1.9 mV at tt and 4.3 mV at ff_hot for about 50 ns after the closing and is back
-within 20 uV after 1 us. The real loss is junction leakage: at ff_hot 10 to 15 pA from the
-amplifier's side and 1.6 to 1.9 pA through the open switch, 0.09 to 0.13 fC a phase, which moves
-CB+ by 21 to 32 uV at the next phase-B start, about 2 uV in the phase mean. At tt it is 0.2 pA.
+An off output sits -1.4 to -2.5 mV (tt, ss_cold, ss_hot) or +1.4 to +1.8 mV (ff_hot) from its
+hold once its tops are off, much of it the switch's own charge at its opening (at ff_hot +4.5 mV on
+nout_a before its tops move, which the same switch takes back at its closing). Over the other
+phase it drifts by at most 0.8 mV (ff_hot, about 8 pA of junction leakage; +0.1 mV at ss_cold),
+and its tops' turn-on brings it to within -2.1 to +5.0 mV of its hold when its switch closes
+(90 us transient as above, and the holds bench). With the source-switched branches an off output
+fell 122 mV at tt over a phase as its cascodes kept conducting from their floating sources
+(src_nb rose from 0.34 to 0.55 V, src_pb fell from 1.57 to 1.22 V), and met its hold 31 to 161 mV
+under it.
 
-The nfet cascodes of both branches stand on one long device (w=2 l=8 on vbnc) shared by the
-branches. Without it the two branch cascodes set the fold node in turn, so their threshold
-mismatch moved the fold current between phases: 23.5 uV at the input per mV between them (a 2 mV
-source in series with one cascode's gate moved the offset by 47 uV at tt, extracted core), a sigma
-of about 27 uV over samples, which turned up as a common offset of both phases. The shared device
-halves the sensitivity and lets the branch cascodes grow to w=6 l=6.
+### Holds bench
 
-Figures on the schematic, `signoff sim` at each corner, before and after:
+benches/holds.sp runs the whole circuit (telzero_amp and the sequencer) for 256 us, en pulsed for
+six auto-zero cycles with 20 mV injected in each sign, and saves both outputs, the four plates and
+sa, sb. holds_bench (telzero/figures.py) reads, over the last three closings of each switch in each
+pulse, the step from each output to its plus plate 2 ns before its switch's control rises through
+half supply, and the move of that pair's difference from then to 1 us after, each the worst
+magnitude with its sign. The own row hold_step is the larger output step, at most 10 mV. It takes
+about 60 s of CPU a corner (56.8 s at tt before the change, 62.8 s after). Core extracted,
+`signoff sim ... holds` at each corner, worst of both signs:
+
+| Corner | Step a, before / after | Step b, before / after | CA difference over 1 us, before / after | CB difference over 1 us, before / after |
+|---|---|---|---|---|
+| tt | -90.3 / +1.41 mV | -90.0 / +1.42 mV | -0.046 / -0.047 mV | -0.131 / -0.102 mV |
+| ss_cold | -27.2 / -2.10 mV | -31.1 / -1.21 mV | -0.096 / -0.072 mV | -0.198 / -0.141 mV |
+| ss_hot | -54.5 / +1.65 mV | -60.4 / +1.30 mV | -0.096 / -0.060 mV | -0.190 / -0.144 mV |
+| ff_hot | -160.6 / +5.01 mV | -159.5 / +4.67 mV | +0.033 / -0.040 mV | -0.079 / -0.082 mV |
+
+The differences moved little over the first microsecond even before: the source-switched output's
+share dipped CB's difference by about 1.3 mV for 20 ns at tt, and the charge that had moved inside
+the branch came back through the fold nodes within about 100 ns. Now the closing leaves no dip
+(CB's difference -0.005, -0.09 and -0.095 mV at 20 ns, 100 ns and 1 us at tt, against -1.31, -0.23
+and -0.13 mV before; 90 us transient). What is left over the microsecond does not depend on the
+local copies: with 50 pF in place of each 0.5 pF it is -0.089 mV at tt.
+
+### Mismatch of the branch tops
+
+With both gates of a split device at the same level, the top is the upper part of a longer device,
+so its threshold moves the fold node (or the load's drain) by about its share of the length over
+width, a seventeenth for the nfets. A 2 mV source in series with branch b's top gate moved the
+offset at tt as follows (offset bench, core extracted; the four figures are pos_a, pos_b, neg_a,
+neg_b; per mV from vos_max):
+
+| Gate with 2 mV | Before | After |
+|---|---|---|
+| nfet, branch b | +22.9, +25.3, +22.7, +25.0 uV; 12.5 uV per mV (w=6 l=6 over the shared w=2 l=8) | +1.7, +2.4, +1.6, +2.3 uV; 1.2 uV per mV |
+| pfet, branch b | +5.8, +5.9, +5.8, +5.8 uV; 2.9 uV per mV (w=8 l=2 on its switched source) | +0.8, +1.6, +0.8, +1.7 uV; 0.8 uV per mV |
+
+Without the shared device the nfet cascode gave 23.5 uV per mV. The load's drain barely moves the
+load current, so the pfet side is the less sensitive. A top of 1 um^2 has the larger threshold
+spread of the two, so the gain in sensitivity is larger than the gain in offset spread.
+
+### Output range
+
+The phase-B loop gain at noise gain 1 (nulling bench's circuit with an offset in series with the
+main pair's gate that puts nout_b 150 mV under or over vref_aux, schematic core, dB) shows the
+output's floor and ceiling within the auxiliary gate swing budget:
+
+| Corner | nout_b - vref_aux: -150 mV, before / after | 0, before / after | +150 mV, before / after |
+|---|---|---|---|
+| tt | 72.1 / 80.3 | 74.6 / 83.3 | 72.3 / 81.3 |
+| ss_cold | 63.0 / 63.5 | 75.6 / 82.1 | 72.5 / 79.5 |
+| ss_hot | 70.9 / 74.6 | 74.4 / 78.8 | 73.2 / 78.1 |
+| ff_hot | 71.1 / 80.7 | 72.1 / 82.0 | 69.0 / 75.9 |
+
+At ss_cold the floor (nout_b at 0.41 V) is where it was, and the new stack's gain falls more
+steeply toward it: 70.3 against 67.0 dB at -129 mV, 54.0 against 56.7 dB at -173 mV.
+
+### Figures
+
+The first steering (source-switched branches against the single output), on the schematic,
+`signoff sim` at each corner, before and after:
 
 | Bench, corner | Before | After |
 |---|---|---|
@@ -596,19 +678,34 @@ Figures on the schematic, `signoff sim` at each corner, before and after:
 | function at tt: vos_max, idd, gap_min, ready | 3.5 uV, 87.75 uA, 38.9 ns, 17 | 3.7 uV, 87.73 uA, 38.9 ns, 17 |
 | glitch_gain2 at tt, A to B / B to A | 0.466 / 0.434 mV | 0.506 / 0.380 mV |
 
-The part of the offset that follows the injection's sign falls from 23.2 uV (schematic) and 32.7 uV
-(drawn core) to about 4 uV; what is left is the finite-gain term. The floor of the output swing is
-unchanged, because each branch cascode's source sits where the fold node used to. The crossovers
-are about 5% lower, mostly from the 0.1 pF a branch. Turning a cascode on kicks vbnc by about 20 mV
-and vbpc by about 16 mV for some 50 ns at each phase change, which raises the output glitch at
-noise gain 2 from 0.466 to 0.506 mV at tt; 1 pF of MIM on each line in the bias block brought it to
-0.498 mV on a first version and was not taken. The settling after enable went from 5.2 to 6.2 clock
-cycles (limit 16).
+With the core drawn and extracted (signoff/telzero.toml, `signoff sim ... offset`) the first
+steering gave 14.8 uV at tt (vos_pos_a/b -0.2/5.9, vos_neg_a/b 8.6/14.8 uV), and 44.1 uV worst of
+20 mismatch samples (sample 7; 6.8 to 44.1 uV), against 39.8 and 66.6 uV before it.
 
-With the core drawn and extracted (signoff/telzero.toml, `signoff sim ... offset`): 14.8 uV at tt
-(vos_pos_a/b -0.2/5.9, vos_neg_a/b 8.6/14.8 uV), and 44.1 uV worst of 20 mismatch samples (sample
-7; 6.8 to 44.1 uV), against 39.8 and 66.6 uV before the change. The figures at every corner are in
-the README, from the whole run.
+The gate-steered branches against the source-switched ones, core extracted, `signoff sim` of each
+bench at each corner (ac and nulling lowest over 0, 0.3 and 0.6 V):
+
+| Bench, corner | Source-switched | Gate-steered |
+|---|---|---|
+| holds, step_max_mv, tt / ss_cold / ss_hot / ff_hot | 90.3 / 31.1 / 60.4 / 160.6 mV | 1.42 / 2.10 / 1.65 / 5.01 mV |
+| holds, diff_max_mv, tt / ss_cold / ss_hot / ff_hot | 0.131 / 0.198 / 0.190 / 0.079 mV | 0.102 / 0.141 / 0.144 / 0.082 mV |
+| offset tt: vos_max (pos_a / pos_b / neg_a / neg_b), settle | 14.8 (-0.2 / 5.9 / 8.6 / 14.8) uV, 6.2 cycles | 11.0 (3.9 / 6.1 / 7.9 / 11.0) uV, 6.2 cycles |
+| offset ss_hot | 22.2 (-0.3 / 9.2 / 11.2 / 22.2) uV, 6.2 cycles | 15.3 (3.7 / 6.9 / 10.2 / 15.3) uV, 6.2 cycles |
+| offset tt, 20 mismatch samples, worst | 44.1 uV (sample 7; 6.8 to 44.1 uV, whole run of bfbc816) | 38.1 uV (sample 5; 4.8 to 38.1 uV) |
+| nulling pm_deg tt / ss_cold / ff_hot | 73.0 / 70.9 / 73.2 deg | 73.4 / 71.2 / 73.6 deg |
+| nulling t0_b1 at 0.3 V, tt / ss_cold / ff_hot | 74.5 / 75.5 / 72.0 dB | 83.2 / 82.0 / 81.9 dB |
+| ac tt: a0, UGB, PM, PSRR 10 kHz, 100 kHz | 103.7 dB, 2.01 MHz, 80.1 deg, 67.9, 63.8 dB | 103.7 dB, 2.01 MHz, 79.6 deg, 67.9, 63.4 dB |
+| ac ff_hot: a0, UGB, PM, PSRR 10 kHz, 100 kHz | 94.6 dB, 1.86 MHz, 77.5 deg, 65.2, 62.4 dB | 94.6 dB, 1.87 MHz, 77.0 deg (76.97), 65.2, 61.8 dB |
+| function tt: vos_max, idd, gap_min, ready | 12.0 uV, 87.73 uA, 39.0 ns, 17 | 10.7 uV, 87.74 uA, 39.0 ns, 17 |
+| glitch_gain2 tt, A to B / B to A | 0.690 / 0.459 mV | 0.536 / 0.447 mV |
+
+The offset falls because A_N rose (the finite-gain term) and because the phase-B mean no longer
+carries the output's share. The phase-B margin of the main loop (ac) falls by about 0.5 deg at
+ff_hot, to 76.97 deg at 0.3 V: at the main loop's crossover the nulling path from inn to nout_b no
+longer has the pole of the old cascodes' source nodes (0.11 at 61 deg against 0.10 at 40 deg at 2
+MHz, ff_hot). The glitch at noise gain 2 falls with the bias-line kicks. Not run on this change:
+the model bench (its kick and V_off, V_on parameters follow the transistors), the ripple, windup,
+power-up and overload benches, and the corners not listed.
 
 ### Failures
 
@@ -639,6 +736,42 @@ holds: 19.8 uV at tt and 47.2 uV at ss_hot (schematic). Not taken.
 #### Other sizes
 pfet cascodes of w=6 or w=16, to balance the branches' leakage or charge, were worse at the hot
 corners (19.8 and 23.3 uV), and the final circuit with no output capacitor gave 15.8 uV at ff_hot.
+
+#### Source-switched branches
+An off branch's cascodes kept conducting while their floating sources moved, so its output fell
+0.15 V at tt over a phase and the gap restored only part of it: each output met its hold 90 mV
+under it at tt and 161 mV at ff_hot (holds bench, core extracted). Fix: the gate-steered tops.
+
+#### Regular-threshold tops of w=2 l=0.5
+Steered at their gates and driven straight from vbnc and vbpc, they met their holds within +3.7 and
++4.7 mV at tt, but the phase-B loop gain fell by 8.3 dB at tt (66.3 against 74.6 dB) and to 55.4
+dB at the ss_cold floor (63.0 before). Cause: the short top's threshold, 0.1 V above a long
+device's, left the shared long device 70 mV, in triode. Fix: lvt tops.
+
+#### Wider regular-threshold tops
+w=8 l=0.5 over a w=2 l=4 long device gave the gain back (77.0 dB at tt, 62.6 dB at the ss_cold
+floor), w=8 l=1 more (78.4 dB), but their 15 to 31 fF of gate moved vbnc by -78 mV at each turn-on,
+and the output met its hold 15 mV over it at tt. Not taken.
+
+#### Tops driven straight from vbnc and vbpc
+With the lvt tops the outputs met their holds within +3.7 and +4.4 mV at tt, but each turn-on moved
+vbnc by -24 mV and vbpc by +40 mV (vbpc's line has only about 0.1 pF), and the lines were still
+7 to 9 mV off at the closing, pulling charge through load_n and mid_n into the floating output. Fix:
+the local copies through 330 kOhm. 0.5 pF on each line with no resistor gave 2.2 mV at tt and 5.3
+mV at ff_hot against 1.2 and 4.5 mV with it, and left the lines to carry the charge. Not taken.
+
+#### Stronger gate drives and smaller tops
+An lvt pull-up of w=1 for the nfet tops changed the steps by about 0.2 mV. pfet tops of w=1 gave
+4.1 against 4.5 mV at ff_hot and nfet tops of w=1 5.4 mV, with 1.4 times the threshold spread.
+Not taken.
+
+#### Fold-node capacitors for the main loop's margin
+200 fF of MIM on each fold node brings the ac bench's phase-B margin at ff_hot back to 77.5 deg
+(0.3 V) but takes the nulling loop's margin at ss_cold from 71.2 to 70.6 deg (below the 70.9 deg
+of the source-switched branches) and raises the steps by up to 0.6 mV. Not taken.
+
+All figures in these last entries come from 90 us whole-circuit transients with 20 mV injected and
+from the phase-B loop gain at noise gain 1, core extracted, at tt unless a corner is named.
 
 ## Crossings of the ranges
 
@@ -686,7 +819,9 @@ benches use the 100 kOhm network only.
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux (single
-  output; with the steered output it is 83.4 dB at 150 mV above vref_aux at ff_hot, schematic).
+  output; with the steered output it is 83.4 dB at 150 mV above vref_aux at ff_hot, schematic;
+  the gate-steered branches' loop gain over that range is under Nulling output steered per hold,
+  Output range).
 - Phase B winds CB while the main amplifier slews. With 100 ns edges on the level source, the
   error across the inputs reaches 0.48 V while out slews through its linear range, and phase B
   writes about 140 mV onto cb_p before out leaves the range (tt): -32.9 mV of offset in the next
@@ -699,17 +834,23 @@ benches use the 100 kOhm network only.
 - ground_square misses at every corner (see Ground square): a vss edge moves out with the nfet
   output stage, and phase B integrates the main loop's recovery. The ripple bench runs no mismatch
   samples.
-- The output glitch at the phase changes grew with the steered output (noise gain 2: 0.63 to 0.70
-  mV p-p against 0.35 to 0.42 mV, `make sheet`, core extracted): an off branch's charge comes back
-  through its hold's plus plate in the first 100 ns of its phase, and turning a branch cascode on
-  kicks vbnc and vbpc for some 50 ns.
-- An off nulling output floats some 150 mV from its hold, so a hold's open switch sees that much
-  across it: the model bench's droop over a 10 us hold is a few uV, partly the output's move
+- The output glitch at the phase changes grew with the source-switched output branches (noise
+  gain 2: 0.63 to 0.70 mV p-p against 0.35 to 0.42 mV, `make sheet`, core extracted): an off
+  branch's charge came back through its hold's plus plate in the first 100 ns of its phase, and
+  turning a branch cascode on kicked vbnc and vbpc for some 50 ns. With the gate-steered branches
+  glitch_gain2 gives 0.536 mV at tt against 0.690 mV (`signoff sim`, core extracted); the other
+  corners and noise gain 10 wait for the next `make sheet`.
+- An off nulling output now floats within a few mV of its hold (see Nulling output steered per
+  hold), so a hold's open switch sees little across it; with the source-switched branches it was
+  some 150 mV, and the model bench's droop over a 10 us hold was a few uV, partly the output's move
   coupled through the open switch and partly leakage. Over a stopped clock the off output keeps
-  moving; the clock watchdog of a later step bounds that time.
-- After a long state R or a long overload latch, the off output nout_b rests far from CB (up to
-  +718 mV from vref_aux at ss_hot, model bench), so the first phase B after it puts about 20 mV on
-  CB (5 mV at the input), which decays with tau_B well inside the 16 cycles before ready.
+  drifting with its junction leakage (about 8 pA at ff_hot); the clock watchdog of a later step
+  bounds that time.
+- After a long state R or a long overload latch, the off output nout_b rests far from CB, where its
+  tops' and junctions' leakage balance (up to +718 mV from vref_aux at ss_hot with the
+  source-switched branches, model bench; -0.93 V at ff_hot with the gate-steered ones, from the
+  operating point of state R), so the first phase B after it puts about 20 mV on CB (5 mV at the
+  input), which decays with tau_B well inside the 16 cycles before ready.
 - vref_aux has no follower, so there is no reference-buffer loop whose margin a bench could show.
 
 ## Drawn core
