@@ -555,10 +555,10 @@ and what its tops' gates take from it at turn-off they give back at turn-on. The
 mirror has the same stacks with their tops always on, so both sides stay alike.
 
 The short lvt top needs about 0.1 V less vgs than a long device at 0.32 uA (0.51 V against 0.62 V
-for the old w=6 l=6 at tt), so the shared long nfet gets about 0.16 V across it and saturates: A_N
-rises by 4 to 10 dB (see Nulling amplifier and Output range below). A regular-threshold top of the same size sits 0.1 V
-higher in threshold than a long device (0.70 V against 0.60 V), leaves the long device 70 mV, in
-triode, and A_N 8 dB lower than before (Failures).
+for the old w=6 l=6 at tt), so the shared long nfet gets about 0.16 V across it and saturates: the
+loop gain rises by 4 to 10 dB (see Nulling amplifier, and Output range below). A regular-threshold
+top of the same size sits 0.1 V higher in threshold than a long device (0.70 V against 0.60 V),
+leaves the long device 70 mV, in triode, and the loop gain 8 dB lower than before (Failures).
 
 The drivers make the steering signals (steer_a, steer_b and their complements, 28 minimum-size
 devices, no static current). Branch b takes the current only once the a switches have opened, and
@@ -593,7 +593,8 @@ B's period (windup bench at tt, schematic, source-switched branches: 3.0 to 3.8 
 
 An off output sits -1.4 to -2.5 mV (tt, ss_cold, ss_hot) or +1.4 to +1.8 mV (ff_hot) from its
 hold once its tops are off, much of it the switch's own charge at its opening (at ff_hot +4.5 mV on
-nout_a before its tops move, which the same switch takes back at its closing). Over the other
+nout_a before its tops move, which the same switch's channel takes back in part at its closing:
+CA's difference moves by only -0.04 mV over the microsecond after it). Over the other
 phase it drifts by at most 0.8 mV (ff_hot, about 8 pA of junction leakage; +0.1 mV at ss_cold),
 and its tops' turn-on brings it to within -2.1 to +5.0 mV of its hold when its switch closes
 (90 us transient as above, and the holds bench). With the source-switched branches an off output
@@ -641,7 +642,8 @@ neg_b; per mV from vos_max):
 
 Without the shared device the nfet cascode gave 23.5 uV per mV. The load's drain barely moves the
 load current, so the pfet side is the less sensitive. A top of 1 um^2 has the larger threshold
-spread of the two, so the gain in sensitivity is larger than the gain in offset spread.
+spread of the two, so the gain in sensitivity is larger than the gain in offset spread: 20
+mismatch samples give 38.1 uV worst against 44.1 uV (Figures below).
 
 ### Output range
 
@@ -699,11 +701,13 @@ bench at each corner (ac and nulling lowest over 0, 0.3 and 0.6 V):
 | function tt: vos_max, idd, gap_min, ready | 12.0 uV, 87.73 uA, 39.0 ns, 17 | 10.7 uV, 87.74 uA, 39.0 ns, 17 |
 | glitch_gain2 tt, A to B / B to A | 0.690 / 0.459 mV | 0.536 / 0.447 mV |
 
-The offset falls because A_N rose (the finite-gain term) and because the phase-B mean no longer
-carries the output's share. The phase-B margin of the main loop (ac) falls by about 0.5 deg at
+The part of the offset that follows the injection's sign (half the difference between the signs)
+falls at tt from 4.4 to 2.0 uV in phase A and from 4.5 to 2.5 uV in phase B, as A_N rose (the
+finite-gain term); the part common to both signs moves by under 2 uV. The phase-B margin of the main loop (ac) falls by about 0.5 deg at
 ff_hot, to 76.97 deg at 0.3 V: at the main loop's crossover the nulling path from inn to nout_b no
 longer has the pole of the old cascodes' source nodes (0.11 at 61 deg against 0.10 at 40 deg at 2
-MHz, ff_hot). The glitch at noise gain 2 falls with the bias-line kicks. Not run on this change:
+MHz, ff_hot). The glitch at noise gain 2, A to B, falls from 0.69 to 0.54 mV at tt. Not run on
+this change:
 the model bench (its kick and V_off, V_on parameters follow the transistors), the ripple, windup,
 power-up and overload benches, and the corners not listed.
 
