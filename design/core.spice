@@ -54,6 +54,12 @@ xn_dummy4 sn wn sn wn sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 * nulling pair well, its own, as the main pair's; bottom plate on sn
 xwell_hold_n vdd wn vss sky130_fd_pr__res_high_po_0p35 l=1000
 xwell_bootstrap_n wn sn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* wn to vdd, 0.2 pF (9.85 um square), bottom plate on vdd: wn's 68 fF junction to substrate
+* couples a vss bounce into wn and through the bootstrap into sn. With 68 fF from wn to vss on the
+* schematic, ss_hot, a wn-to-vdd capacitor of 0 / 68 / 136 / 272 fF gives 57.6 / 43.0 / 31.5 /
+* 16.5 uV on the +40 mV ground bounce and 43.6 / 40.4 / 42.1 / 48.2 uV on the -20 mV supply square.
+* wm needs none (29 fF, no effect on the bounce)
+xwell_split_n wn vdd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * folding sinks, unit, 0.96 uA: pair 0.5, auxiliary 0.15, cascode 0.32
 xsink_p fn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_n fn_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

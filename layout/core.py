@@ -437,6 +437,8 @@ TGATE_TOP, TGATE_BOTTOM = 1.9, -1.0
 
 # well filters: 1 MOhm of res_high_po_0p35 in strips of 33.33 um, 1 pF of MIM
 WELL_R_STRIPS, WELL_R_LENGTH, WELL_C = 30, 1000.0 / 30, 22.21
+# wn's MIM to vdd: 0.2 pF, 9.85 um square (10 um with the 0.15 um edge growth)
+WELL_SPLIT = 9.85
 
 
 def tgate(layout):
@@ -836,6 +838,16 @@ def core(layout, switch):
     wire(cell, "met3", x_up, y_vdd, x_up, y_rail, 0.5)
     via2(cell, x_up, y_rail)
     wire(cell, "met2", -3.5 + 0.175, y_rail, 49.0 + 0.175, y_rail, 0.26)
+
+    # wn's MIM to vdd under wn's filter MIM, on that MIM's strap down to the well's line: top plate
+    # the well, bottom plate a met3 plate of its own down to the vdd rail, 1.2 um from sn's plate
+    # (capm.2b) and 1.34 um from the other capm (capm.11) both ways
+    x_strap = filters["wn"][1]
+    x_split, y_split = x_strap - WELL_SPLIT / 2, y_plate - 0.5 - 1.2 - 0.3 - WELL_SPLIT
+    mim(cell, x_split, y_split, WELL_SPLIT, WELL_SPLIT)
+    rect(cell, "met3", x_split - 0.5, y_rail - 0.25, x_split + WELL_SPLIT + 0.5, y_split + WELL_SPLIT + 0.3)
+    for xv in centred(x_split - 0.5, WELL_SPLIT + 1.0, 0.37, 1.0, 0.3):
+        via2(cell, xv + 0.185, y_rail)
 
     # each source from its track down to its MIM's bottom plate
     for net in ("sn", "sm"):

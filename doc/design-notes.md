@@ -424,7 +424,7 @@ of vdd 2 us after the ramp ends and within 1 mV after 5 us, and power_up keeps i
 
 The drawn wells (`signoff extract`, see Drawn core) have 68 fF (wn) and 29 fF (wm) to vss and 2.2 and
 0.9 fF to vdd, so with 1 pF a vss edge reaches the well with 6% and 3%, and a vdd edge with 0.2%
-and 0.1%.
+and 0.1% (wn before its MIM to vdd, below).
 
 Coupling of inn from each supply, from a scratch .ac deck (closed loop at noise gain 2, 0 V common
 mode, schematic), before and after:
@@ -455,6 +455,32 @@ square; the two wells' filters take a strip of 109 x 38 um under the sinks (see 
 resistor's size is a choice: 500 kOhm leaves inn at 0.11 of vdd at 10 MHz (against 0.066), and 3
 MOhm gives 61.4/56.2 uV on the square at ss_hot (against 71.0/65.5 uV, schematic) for three times
 the area and three times the lag at power-up.
+
+wn's MIM to vdd. wn's junction to the substrate (68 fF extracted) couples a vss bounce into wn and
+through the bootstrap into sn and the nulling pair: with the core extracted, ground_bounce gave 86.6
+uV at ss_hot for +40 mV, against 61 uV before the wells had filters. On the schematic with 68 fF
+from wn to vss added, a capacitor from wn to vdd took the +40 mV bounce at ss_hot from 57.6 uV to
+43.0, 31.5 and 16.5 uV (68, 136 and 272 fF) and the -20 mV supply square from 43.6 to 40.4, 42.1 and
+48.2 uV: on a vdd edge the capacitor brings the edge onto wn (by capacitive division about 16% of it
+with 0.2 pF, against 0.2% before). xwell_split_n, 0.2 pF of cap_mim_m3_1 (9.85 um square) with its
+bottom plate on vdd, is the choice; wm needs none (29 fF, no effect on the bounce). It lies under
+wn's filter MIM (see Drawn core). From the extraction, wn before and after: to vdd 2.89 fF of
+wiring, then the 0.2 pF MIM and 8.09 fF (Magic counts the strap's met4 over the new capm and the
+well's met4 line over its vdd plate); to vss 67.97 and 67.10 fF (the vdd plate shields part of the
+well's line); to sn the 1 pF MIM and 10.72 and 10.70 fF. `signoff sim signoff/telzero.toml ripple
+--corner ss_hot --samples 0 -j 1` with the core extracted, no sine and no ground square, before and
+after (uV):
+
+| Case | vos_max | vos_pos_a | vos_pos_b | vos_neg_a | vos_neg_b |
+|---|---|---|---|---|---|
+| bounce +40 mV | 86.64 to 47.15 | 29.66 to 13.61 | 73.05 to 33.79 | 44.30 to 27.83 | 86.64 to 47.15 |
+| bounce -40 mV | 48.80 to 15.12 | -15.71 to -2.84 | -48.80 to -15.12 | -0.66 to 8.26 | -34.12 to -3.85 |
+| supply square -20 mV | 51.32 to 55.91 | 28.20 to 39.25 | 38.56 to 44.26 | 41.68 to 51.48 | 51.32 to 55.91 |
+
+The bounce falls by 39 and 34 uV, mostly in phase B; the square case gains 4.6 uV, as the
+schematic's trend predicts, and keeps 44 uV to its 100 uV. Not run with the capacitor: the other
+corners, the +20 mV square, the other ripple rows, the ac rows of the models configuration, the
+whole circuit and mismatch samples; the time constants in the table above predate it.
 
 ### Ground square
 Row ground_square (own row, at every corner) puts a 500 kHz square of 20 mV p-p with 20 ns edges
@@ -718,14 +744,14 @@ The drawn core is the cell `core` of layout/core.py, run by `make layout` (part 
 which writes build/gds/core.gds. The script draws every shape from the kit's layers; the kit's
 KLayout device generators are not used. It holds plain functions for one row of fingers (`row`),
 taps, a common-centroid pair (`pair`), a sink array (`sinks`), a MIM unit and a MIM column array
-(`mim`, `mim_array`), a stacked MIM unit and its column array (`stacked`, `stacked_array`), a
-chain of res_high_po_0p35 strips (`resistor`), the transmission gate (`tgate`), a hold pair with its
-four switches (`hold`) and the core itself. The cell is 109.5 x 209.0 um, 22,890 um^2
-(core.area_um2 of the analog configuration), of which the MIM is 11,627 um^2 of capm, with 6,041
-um^2 of capm2 stacked over CB's. It was 109.5 x 185.8 um (20,348 um^2) with CB at 4 pF a plate, and
-109.5 x 145.2 um (15,897 um^2) before the wells' filters were added under the sinks. CB of 11.80 pF
-a plate of unstacked 1 pF units would have taken six rows of 23.2 um, three more than the stacked
-units. 
+(`mim`, `mim_array`), a stacked MIM unit and its column array (`stacked`, `stacked_array`), a chain
+of res_high_po_0p35 strips (`resistor`), the transmission gate (`tgate`), a hold pair with its four
+switches (`hold`) and the core itself. The cell is 109.5 x 209.0 um, 22,890 um^2 (core.area_um2 of
+the analog configuration), of which the MIM is 11,724 um^2 of capm, with 6,041 um^2 of capm2 stacked
+over CB's. wn's 0.2 pF MIM to vdd (see Input pairs' wells) took free room in the filter strip, so
+the outline did not grow. It was 109.5 x 185.8 um (20,348 um^2) with CB at 4 pF a plate, and 109.5 x
+145.2 um (15,897 um^2) before the wells' filters were added under the sinks. CB of 11.80 pF a plate
+of unstacked 1 pF units would have taken six rows of 23.2 um, three more than the stacked units.
 doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 
 ![drawn core](core_layout.png)
@@ -741,7 +767,7 @@ doc/core_layout.png is drawn from the GDS by layout/picture.py (`make picture`).
 | M1/M2 | under CB, right | ABBAABBA of w=4 l=0.8 fingers with an end dummy at each end; its own well, wm, 1.4 um from wn |
 | channel | under the pairs | one met4 track a net (inn, fn_n, fn_p, sn, fm_p, fm_n, sm, gp, vbn, vss), joining the pairs to the sinks and leaving at the right edge |
 | sinks | under the channel | two rows of 16 w=1 l=2 fingers: fm_p end unit, ABBAAB, fn_p end unit, over fm_n end unit, BAABBA, fn_n end unit |
-| well filters | bottom | from the left: wn's resistor (30 strips of 33.33 um), wn's MIM (22.21 um), wm's resistor, wm's MIM; a met2 vdd rail under both resistors |
+| well filters | bottom | from the left: wn's resistor (30 strips of 33.33 um), wn's MIM (22.21 um) with wn's MIM to vdd (xwell_split_n, 9.85 um) under it, wm's resistor, wm's MIM; a met2 vdd rail under both resistors and wn's MIM to vdd |
 
 Every port is labelled on a drawn metal of the top cell at an edge, where the block that uses it
 lies:
@@ -759,8 +785,11 @@ Each pair's well is tapped to its own net: wn leaves the nulling pair's top tap 
 the 1.4 um gap between the wells, wm leaves the main pair's top tap down a met3 line right of that
 pair's lines, and each runs on met4 along the bottom of the filter strip to its resistor's far end
 and its MIM's top plate. sn and sm drop from their channel tracks on met3 onto their MIM's bottom
-plate. vdd reaches the resistors' rail on a met3 line from the switches' vdd rail, which is the only
-part of the old vdd rail left under CB. The substrate taps of the sinks and of the two nulling input
+plate. wn's MIM to vdd sits on the strap that joins wn's filter MIM to the well's met4 line, so the
+strap is its top plate; its met3 plate lies 1.2 um from sn's plate (capm.2b), each capm 1.34 um
+from the other MIM's met3 (capm.11), and runs down under the well's line onto the vdd rail. vdd
+reaches the resistors' rail on a met3 line from the switches' vdd rail, which is the only part of
+the old vdd rail left under CB. The substrate taps of the sinks and of the two nulling input
 switches reach the shared vss rail through a met3 line down the left edge, and sb and sb_b come down
 beside it from CB's buses.
 
@@ -769,9 +798,10 @@ beside it from CB's buses.
 `signoff run signoff/telzero_core.toml` ends SIGNOFF PASS: Magic's and KLayout's DRC find no
 error, netgen matches the extraction uniquely (with CB's cap_mim_m3_2 units), and the planted layout
 fault is caught. With CB stacked the whole run takes 47 s with `-j 2` (1.3 CPU minutes). `signoff
-extract signoff/telzero_core.toml core` takes 1.6 s and `make layout` 0.2 s. The configuration's one
-row, the open-loop DC gain with the extracted core, from that run (the same to 0.1 dB as with CB at
-4 pF):
+extract signoff/telzero_core.toml core` takes 1.6 s and `make layout` 0.2 s. With wn's MIM to vdd
+added the run ends SIGNOFF PASS again (119 devices and 29 ports match). The
+configuration's one row, the open-loop DC gain with the extracted core, from that run (the same to
+0.1 dB as with CB at 4 pF, and unchanged by wn's MIM to vdd):
 
 | Corner | vcm 0 | vcm 0.3 V | vcm 0.6 V |
 |---|---|---|---|
@@ -1035,6 +1065,10 @@ one merged device a plate (2 in the layout, parallel ones as one) with the short
   columns' edges, both cb_p, fringe onto vdd. Trials: the dummies moved 3 um out changed it by 0.7
   fF, the amplifier row moved 5 um down or the plate tracks swapped by at most 1 fF. Fix: a vdd line
   between the middle columns, so that each plate has one column edge on vdd: 0.50 fF.
+- wn's MIM to vdd first drawn with its met3 plate 0.3 um from sn's plate (met3 spacing) broke
+  capm.2b (MIM bottom plates 1.2 um apart), met3.3d and m3.3cd (0.4 um beside a wide plate), and
+  capm.11 (capm 1.34 um from unrelated met3) for both MIMs. Fix: the plates 1.2 um apart and the
+  new capm 0.3 um inside its plate, 9.85 um square still fitting above the well's met4 line.
 
 ## Model of the nulling loop
 
