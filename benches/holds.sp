@@ -10,16 +10,17 @@ vrefsup isup 0 dc {vdd}
 iref isup iref dc 2u
 riref isup iref 100meg
 
-* six auto-zero cycles an enable pulse: the offset settles in about three, and the last three
-* closings of each switch are measured
+* ten auto-zero cycles an enable pulse: the sequencer runs long cycles (A and three periods of B)
+* up to 105 us after en rises and plain cycles from 145 us, whose last three closings of each
+* switch are measured
 vclock clocksource 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclock clocksource clk 1k
-venable enablesource 0 pwl(0 0 3u 0 3.005u {vdd} 123u {vdd} 123.005u 0 133u 0 133.005u {vdd})
+venable enablesource 0 pwl(0 0 3u 0 3.005u {vdd} 203u {vdd} 203.005u 0 213u 0 213.005u {vdd})
 renable enablesource en 1k
 
 vcm src 0 dc 0
 rin src inp 1k
-vinject gp inp pwl(0 20m 126u 20m 127u -20m)
+vinject gp inp pwl(0 20m 206u 20m 207u -20m)
 vlevel lev 0 dc {level0}
 xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
@@ -33,7 +34,7 @@ set wr_singlescale
 set wr_vecnames
 save v(gp) v(inp) v(en) v(xamp.sa) v(xamp.sb) v(xamp.nout_a) v(xamp.nout_b)
 + v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)
-tran 10n 256u 0 10n
+tran 10n 416u 0 10n
 let injected = v(gp) - v(inp)
 wrdata holds.txt injected v(en) v(xamp.sa) v(xamp.sb) v(xamp.nout_a) v(xamp.nout_b)
 + v(xamp.ca_p) v(xamp.ca_n) v(xamp.cb_p) v(xamp.cb_n)
