@@ -33,9 +33,10 @@ xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.5
 
 * 3 kOhm, above 1/gm of the driver: zero in the left half plane near 18 MHz
 xzero stage1 zero vss sky130_fd_pr__res_high_po_0p35 l=2
-* 5 pF for 2.9 MHz with gm 96 uS (PM 75 deg at tt, 72 at ff_hot): each vss edge leaves the
-* loop an error area of dV Cc / gm1, which phase B integrates onto CB; bottom plate on out
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=49.9 l=49.9
+* 4.5 pF for about 3.1 MHz with gm 96 uS (PM 69 deg at ff_hot): each vss edge and each output
+* step leaves the loop an error area of dV Cc / gm1, which phase B integrates onto CB (the ground
+* square 99.8 uV at ss_cold with 5 pF, 92.3 with 4.5); bottom plate on out
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=47.2 l=47.2
 
 * wire estimate
 cw_stage1 stage1 vss 3f
