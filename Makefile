@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # klayout.db is in the EDA python that PYTHON_EXE names
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup rtl model netlists layout picture sequencer-picture sheet plots test typical logic flow signoff crossings records clean
+.PHONY: all setup rtl model netlists layout picture sequencer-picture sheet plots test typical logic flow signoff crossings records step-sweep clean
 
 all: rtl model netlists layout
 
@@ -79,6 +79,27 @@ clean:
 
 crossings: all
 	crossings/run
+
+# The step bench's wider sweep at tt, outside CI: step sizes from 1 mV to 0.6 V, both edge rates,
+# step ends across phase B, its two changes and inside phase A, +20 mV injected. Each run places
+# its first two steps at one end and its last two at another, so the ends go in pairs, one sim each.
+# doc/step_sweep.md is written from every run, failed ones included; the target then fails if any
+# sim failed.
+STEP_SWEEP_RUN ?= build/signoff/telzero.step_sweep
+STEP_SIZES ?= 0.001,0.003,0.01,0.03,0.1,0.15,0.3,0.6
+STEP_EDGES ?= 1e-7,2e-6
+STEP_PAIRS ?= 9e-8:3e-6 5e-6:7e-6 9.1e-6:9.3e-6 9.5e-6:9.7e-6 9.8e-6:9.9e-6 1.009e-5:1.5e-5
+STEP_SIM = signoff sim signoff/telzero.toml step --corner tt --samples 0 -j 2 --at dv=$(STEP_SIZES) \
+	--at edge=$(STEP_EDGES) --at inject=0.02
+STEP_SWEEP_WHAT = \`$(STEP_SIM)\`, with end_1 and end_2 at the first and end_3 and end_4 at the second end of each pair in $(STEP_PAIRS),
+step-sweep: all
+	rm -rf $(STEP_SWEEP_RUN) && mkdir -p $(STEP_SWEEP_RUN)
+	status=0; for pair in $(STEP_PAIRS); do first=$${pair%:*}; second=$${pair#*:}; \
+		$(STEP_SIM) --at end_1=$$first --at end_2=$$first --at end_3=$$second --at end_4=$$second \
+			--out $(STEP_SWEEP_RUN)/$$pair >> $(STEP_SWEEP_RUN)/sim.log 2>&1 || status=1; done; \
+	$(PYTHON) -m telzero.step_sweep "$(STEP_SWEEP_WHAT) at commit $$(git describe --always --dirty) on $$(date -u +%F)" \
+		$(STEP_SWEEP_RUN)/*/ > doc/step_sweep.md.new && \
+	mv doc/step_sweep.md.new doc/step_sweep.md && exit $$status
 
 # long settling and drift records from the model alone, with the parameters of the model bench
 # at typical in the last whole run

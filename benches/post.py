@@ -13,6 +13,7 @@ ac_runs = {"ac": (figures.ac, "ac_input.txt", "ac_supply.txt"),
 transients = {"offset": figures.offset_bench, "function": figures.function_bench,
               "powerup": figures.function_bench, "windup": figures.windup_bench,
               "overload": figures.overload_bench, "ripple": figures.ripple_bench,
+              "step": figures.step_bench,
               "swing": figures.swing_bench}
 if bench in ac_runs:
     measure, first, second = ac_runs[bench]

@@ -286,6 +286,113 @@ def ripple_bench(table, vdd):
     return found
 
 
+# in-range steps: the level source is flat between its steps and moves faster than this (V/s) on them
+STEP_SLOPE = 10.0
+# moves of the level source less than this apart are one step
+STEP_JOIN = 0.1e-6
+# a step ends in the last microsecond of phase B when phase B's switches open within this of its end
+STEP_LAST = 1e-6
+# out's own change over a step, between like phases before it and at the end of its recovery, must
+# agree with the level source's change reversed within this share of it and this much (out also
+# carries twice the offset's change)
+STEP_AGREE = (0.1, 0.2e-3)
+
+
+def level_steps(time, level):
+    """Spans over which the level source moves: [(start, stop, change)], in time order."""
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not rise")
+    moving = np.nonzero(np.abs(np.diff(level) / np.diff(time)) > STEP_SLOPE)[0]
+    if not len(moving):
+        raise ValueError("the level source never steps")
+    spans = []
+    for group in np.split(moving, np.nonzero(np.diff(moving) > 1)[0] + 1):
+        first, last = group[0], group[-1] + 1
+        if spans and time[first] - spans[-1][1] < STEP_JOIN:
+            first = spans.pop()[3]
+        spans.append((time[first], time[last], level[last] - level[first], first))
+    return [(start, stop, change) for start, stop, change, _ in spans]
+
+
+def _high_throughout(time, control, level, start, stop):
+    inside = (time > start) & (time < stop)
+    return min(np.interp([start, stop], time, control).min(), control[inside].min(initial=np.inf)) > level
+
+
+def step_bench(table, vdd):
+    """Offset with ready high around in-range output steps made by the level source (out moves by the
+    level's change reversed). A phase window counts when ready is high throughout it and no part of
+    a step's edge lies in it. Figures: the worst |offset| over the counted windows, with its
+    window's start and phase; the worst before the first step and after each step (numbered from 1
+    in time); each step's size and edge, and where it ends from its phase B's switches closing; the
+    injected offset; and, for each step that ends in the last microsecond of phase B, the change of
+    the next phase A's offset against the last phase A before the step, per mV of out's step
+    (signed: negative where the offset moves against out), with the largest magnitude and its sign."""
+    time, inp, inn, injected, out, lev, ready, phase_a, phase_b = need(
+        table, "time", "v(inp)", "v(inn)", "injected", "v(out)", "v(lev)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)")
+    level = vdd / 2
+    steps = level_steps(time, lev)
+    readied = crossings(time, ready, level, rising=True)
+    for start, _, _ in steps:
+        if not len(readied) or readied[0] > start or np.interp(start, time, ready) <= level:
+            raise ValueError(f"ready is not high when the step at {start:g} s starts")
+
+    windows = offset.measure(time, inp - inn, offset.phase_windows(time, phase_a, phase_b, level, readied[0]))
+    counted = [window for window in windows
+               if _high_throughout(time, ready, level, window.start, window.stop)
+               and not any(window.start < stop and window.stop > start for start, stop, _ in steps)]
+    before = [window for window in counted if window.stop <= steps[0][0]]
+    if {window.phase for window in before} != {"A", "B"}:
+        raise ValueError("no phase A and phase B with ready high before the first step")
+    worst = max(counted, key=lambda window: abs(window.mean))
+    found = {"vos_max_uv": abs(worst.mean) * 1e6, "worst_at_us": worst.start * 1e6,
+             "worst_phase_b": float(worst.phase == "B"),
+             "vos_before_uv": max(abs(window.mean) for window in before) * 1e6,
+             "ready_low_us": (time[-1] - steps[0][0] - _time_high(time, ready, level, steps[0][0], time[-1])) * 1e6,
+             "inject_mv": offset.window_mean(time, injected, counted[0].start, counted[-1].stop) * 1e3}
+
+    closings = crossings(time, phase_b, level, rising=True)
+    openings = crossings(time, phase_b, level, rising=False)
+    residuals = []
+    for number, (start, stop, change) in enumerate(steps, start=1):
+        name = f"step{number}"
+        following = steps[number][0] if number < len(steps) else time[-1]
+        after = [window for window in counted if window.start >= stop and window.stop <= following]
+        if {window.phase for window in after} != {"A", "B"}:
+            raise ValueError(f"no phase A and phase B with ready high after the step at {start:g} s")
+        found[f"vos_after_{name}_uv"] = max(abs(window.mean) for window in after) * 1e6
+
+        earlier = [window for window in counted if window.stop <= start]
+        last = after[-1]
+        like = [window for window in earlier if window.phase == last.phase][-1]
+        moved = (offset.window_mean(time, out, last.start, last.stop)
+                 - offset.window_mean(time, out, like.start, like.stop))
+        if abs(moved + change) > STEP_AGREE[0] * abs(change) + STEP_AGREE[1]:
+            raise ValueError(f"out moved {moved:g} V over the step at {start:g} s, whose level moved {change:g} V")
+        found[f"{name}_mv"] = -change * 1e3
+        found[f"{name}_edge_us"] = (stop - start) * 1e6
+        closed = closings[closings <= stop]
+        if not len(closed):
+            raise ValueError(f"the step at {start:g} s ends before any phase B")
+        found[f"{name}_end_b_us"] = (stop - closed[-1]) * 1e6
+
+        opened = openings[openings > stop]
+        inside = [window for window in windows if window.start <= stop < window.stop]
+        if not inside or inside[0].phase != "B" or not len(opened) or opened[0] - stop > STEP_LAST:
+            continue
+        reference = [window for window in earlier if window.phase == "A"]
+        following_a = [window for window in windows if window.start >= stop and window.phase == "A"]
+        if not reference or not following_a or not any(window is following_a[0] for window in counted):
+            raise ValueError(f"no phase A with ready high on each side of the step at {start:g} s")
+        per_mv = (following_a[0].mean - reference[-1].mean) * 1e6 / (-change * 1e3)
+        found[f"residual_{name}_per_mv_uv"] = per_mv
+        residuals.append(per_mv)
+    if residuals:
+        chosen = max(residuals, key=abs)
+        found["residual_per_mv_uv"] = abs(chosen)
+        found["residual_sign"] = float(np.sign(chosen))
+    return found
+
 # glitch window: from before the old phase's switches open to after the new phase's close
 GLITCH_LEAD = 0.1e-6
 GLITCH_TAIL = 3e-6

@@ -143,10 +143,12 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then `make signoff`, wh
 `signoff run` on every configuration in signoff/. `make crossings` runs each block's shortest
 bench at the crossings of the ranges (slow and cold at 1.89 V, fast and hot at 1.71 V, and each
 process against the other resistor and capacitor corner) outside CI; its last results are in the
-design notes. `make sheet` runs the datasheet's own benches (output glitch, noise, swing), which no
-row uses and signoff run leaves out, at every corner. `make records` writes the model's long
-settling and drift records from the model bench's parameters at tt of the whole run, and `make
-plots` draws the datasheet's plots into doc/ from the whole run, `make sheet` and `make records`.
+design notes. `make step-sweep` runs the step bench outside CI over step sizes from 1 mV to 0.6 V,
+both edge rates and step ends across phase B at tt, and writes doc/step_sweep.md. `make sheet`
+runs the datasheet's own benches (output glitch, noise, swing), which no row uses and signoff run
+leaves out, at every corner. `make records` writes the model's long settling and drift records
+from the model bench's parameters at tt of the whole run, and `make plots` draws the datasheet's
+plots into doc/ from the whole run, `make sheet` and `make records`.
 
 ## Layout of the repository
 
@@ -156,7 +158,7 @@ plots` draws the datasheet's plots into doc/ from the whole run, `make sheet` an
 | rtl/ | the sequencer |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it (`make flow` writes build/flow/) |
 | layout/ | the klayout.db script that draws the core (`make layout` writes build/gds/core.gds) and the one that draws its picture (`make picture`) |
-| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple, and the datasheet's glitch, noise and swing), the script that reads their tables, the model's command bench, and the sequencer bench and reset test with the script that runs them |
+| benches/ | ngspice decks (offset, function, ac, nulling, power-up, overload, windup, ripple, step, and the datasheet's glitch, noise and swing), the script that reads their tables, the model's command bench, and the sequencer bench and reset test with the script that runs them |
 | telzero/ | measurement code |
 | tests/ | tests of the measurement code, their cases and the planted faults |
 | signoff/ | the configurations (the whole amplifier, and the drawn core alone), the locked limits and the open items |
