@@ -122,9 +122,12 @@ def _residual(entries):
     return f"**{value:+.1f}**" if abs(value) > RESIDUAL_LIMIT else f"{value:+.1f}"
 
 
-def _grid(cells, edge, inject, cell):
+def _has_residual(entries):
+    return any(figures is not None and f"residual_step{number}_per_mv_uv" in figures for figures, number, _ in entries)
+
+
+def _grid(cells, edge, inject, cell, ends):
     sizes = sorted({key[0] for key in cells})
-    ends = sorted({key[3] for key in cells})
     lines = ["| step | " + " | ".join(_place(end) for end in ends) + " |", "|---|" + "---|" * len(ends)]
     for size in sizes:
         row = []
@@ -155,12 +158,17 @@ def table(results, description):
              f"the steps placed there, signed (negative: against out's move), for steps ending in the last "
              f"microsecond of phase B (limit {RESIDUAL_LIMIT:g} uV/mV). Bold misses its limit; failed is a "
              "run that printed no figures (listed below)."]
+    ends = sorted({key[3] for key in cells})
+    # the residual only where a step ends in the last microsecond of phase B
+    residual_ends = [end for end in ends if any(_has_residual(entries) for key, entries in cells.items() if key[3] == end)]
     for inject in sorted({key[2] for key in cells}, reverse=True):
         for edge in sorted({key[1] for key in cells}):
-            lines += ["", f"## {inject * 1e3:+g} mV injected, edges of {edge * 1e9:g} ns", "", "Offset, uV:", ""]
-            lines += _grid(cells, edge, inject, _vos)
-            lines += ["", "Residual, uV per mV of step:", ""]
-            lines += _grid(cells, edge, inject, _residual)
+            shown = f"{edge * 1e6:g} us" if edge >= 1e-6 else f"{edge * 1e9:g} ns"
+            lines += ["", f"## {inject * 1e3:+g} mV injected, edges of {shown}", "", "Offset, uV:", ""]
+            lines += _grid(cells, edge, inject, _vos, ends)
+            if residual_ends:
+                lines += ["", "Residual, uV per mV of step:", ""]
+                lines += _grid(cells, edge, inject, _residual, residual_ends)
     failed = [(values, reason) for values, figures, reason in results if figures is None]
     lines += ["", "## Failed runs", ""]
     if failed:

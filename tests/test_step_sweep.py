@@ -48,8 +48,9 @@ def test_table_places_each_step_and_marks_misses(tmp_path):
     rows = [line for line in text.splitlines() if line.startswith("| 10 mV")]
     # steps 3 and 4 across the change from A to B come first, steps 1 and 2 in phase B's last microsecond
     assert rows[0] == "| 10 mV | 7.4 | **180.5** |"
-    # the larger residual of steps 1 and 2, with its sign
-    assert rows[1] == "| 10 mV | - | **-18.3** |"
+    # the larger residual of steps 1 and 2, with its sign, in the one column where steps end in the
+    # last microsecond of phase B
+    assert rows[1] == "| 10 mV | **-18.3** |"
     assert "None." in text
 
 
@@ -61,7 +62,7 @@ def test_worst_step_of_a_placement_either_order(tmp_path, after, residual, cells
     rows = [line for line in step_sweep.table(step_sweep.collect([tmp_path]), "x").splitlines()
             if line.startswith("| 10 mV")]
     assert rows[0].split(" | ")[2].strip(" |") == cells[0]
-    assert rows[1].split(" | ")[2].strip(" |") == cells[1]
+    assert rows[1].split(" | ")[1].strip(" |") == cells[1]
 
 
 def test_failed_run_is_listed_with_its_reason(tmp_path):
@@ -95,3 +96,10 @@ def test_no_runs_fail(tmp_path):
     (tmp_path / "spec" / "step").mkdir(parents=True)
     with pytest.raises(ValueError, match="no runs"):
         step_sweep.collect([tmp_path])
+
+
+def test_no_residual_grid_without_a_step_in_the_last_microsecond(tmp_path):
+    write_run(tmp_path, name(ends=(9e-8, 9e-8, 3e-6, 3e-6)), figures(residual=(None,) * 4))
+    text = step_sweep.table(step_sweep.collect([tmp_path]), "x")
+    assert "Residual" not in text
+    assert "| 10 mV | 7.4 | 180.5 |" not in text and "| 10 mV | **180.5** | 7.4 |" in text
