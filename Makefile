@@ -83,8 +83,9 @@ crossings: all
 # The step bench's wider sweep at tt, outside CI: step sizes from 1 mV to 0.6 V, both edge rates,
 # step ends across phase B, its two changes and inside phase A, +20 mV injected. Each run places
 # its first two steps at one end and its last two at another, so the ends go in pairs, one sim each.
-# doc/step_sweep.md is written from every run, failed ones included; the target then fails if any
-# sim failed.
+# doc/step_sweep.md is written from every run, failed ones included, and the target then fails if
+# a run printed no figures. signoff sim's own verdict is left aside: the rows it judges miss on the
+# design as it stands, and the table records by how much.
 STEP_SWEEP_RUN ?= build/signoff/telzero.step_sweep
 STEP_SIZES ?= 0.001,0.003,0.01,0.03,0.1,0.15,0.3,0.6
 STEP_EDGES ?= 1e-7,2e-6
@@ -94,12 +95,13 @@ STEP_SIM = signoff sim signoff/telzero.toml step --corner tt --samples 0 -j 2 --
 STEP_SWEEP_WHAT = \`$(STEP_SIM)\`, with end_1 and end_2 at the first and end_3 and end_4 at the second end of each pair in $(STEP_PAIRS),
 step-sweep: all
 	rm -rf $(STEP_SWEEP_RUN) && mkdir -p $(STEP_SWEEP_RUN)
-	status=0; for pair in $(STEP_PAIRS); do first=$${pair%:*}; second=$${pair#*:}; \
+	for pair in $(STEP_PAIRS); do first=$${pair%:*}; second=$${pair#*:}; \
 		$(STEP_SIM) --at end_1=$$first --at end_2=$$first --at end_3=$$second --at end_4=$$second \
-			--out $(STEP_SWEEP_RUN)/$$pair >> $(STEP_SWEEP_RUN)/sim.log 2>&1 || status=1; done; \
+			--out $(STEP_SWEEP_RUN)/$$pair >> $(STEP_SWEEP_RUN)/sim.log 2>&1; done; \
 	$(PYTHON) -m telzero.step_sweep "$(STEP_SWEEP_WHAT) at commit $$(git describe --always --dirty) on $$(date -u +%F)" \
-		$(STEP_SWEEP_RUN)/*/ > doc/step_sweep.md.new && \
-	mv doc/step_sweep.md.new doc/step_sweep.md && exit $$status
+		$(STEP_SWEEP_RUN)/*/ > doc/step_sweep.md.new; status=$$?; \
+	if [ $$status -eq 0 ] || [ $$status -eq 3 ]; then mv doc/step_sweep.md.new doc/step_sweep.md; \
+		else rm -f doc/step_sweep.md.new; fi; exit $$status
 
 # long settling and drift records from the model alone, with the parameters of the model bench
 # at typical in the last whole run

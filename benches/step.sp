@@ -8,9 +8,9 @@ telzero in-range output steps: out stepped up and down twice through the level s
 * edge: the level source's edge time
 * end_1 to end_4: where each step ends, from the clock edge that starts its phase B: 9.3u and 9.8u
 * end in the last microsecond of phase B; 0.09u straddles the change from A to B and 10.09u the
-* change from B to A with either edge, starting before the old phase's switches open and ending
-* after the new phase's close at every corner (4.7 to 67 ns after the clock edge); 15u lies
-* inside phase A
+* change from B to A with either edge, starting before the old phase's switches open (about 5 ns
+* after the clock edge) and ending after the new phase's close (33 to about 70 ns after it over the
+* corners); 15u lies inside phase A
 * en rises at 3 us, so phase A runs from 25 us + k 20 us and phase B from 35 us + k 20 us, and
 * ready rises at 165 us; step k ends at 115 us + k 80 us + end_k, each followed by at least three
 * whole auto-zero cycles

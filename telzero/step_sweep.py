@@ -2,7 +2,8 @@
 
     python -m telzero.step_sweep DESCRIPTION OUT... > doc/step_sweep.md
 
-Each OUT is one sim's --out folder; DESCRIPTION names the runs in the table's first line. Each step
+Each OUT is one sim's --out folder; DESCRIPTION names the runs in the table's first line. The exit
+status is 3 when the table is written but a run printed no figures (it is listed as failed). Each step
 of a run is placed by its own parameter end_N, so a placement's figures are the worst over the steps
 placed there: the worst |offset| after the step and the residual per mV of the step."""
 
@@ -181,10 +182,19 @@ def table(results, description):
     return "\n".join(lines) + "\n"
 
 
+# exit status when the table is written but some run printed no figures
+FAILED_RUNS = 3
+
+
 def main(argv):
     if len(argv) < 3:
         raise SystemExit(__doc__)
-    sys.stdout.write(table(collect(argv[2:]), argv[1]))
+    results = collect(argv[2:])
+    sys.stdout.write(table(results, argv[1]))
+    failed = sum(figures is None for _, figures, _ in results)
+    if failed:
+        print(f"{failed} of {len(results)} runs printed no figures", file=sys.stderr)
+        raise SystemExit(FAILED_RUNS)
 
 
 if __name__ == "__main__":

@@ -103,3 +103,14 @@ def test_no_residual_grid_without_a_step_in_the_last_microsecond(tmp_path):
     text = step_sweep.table(step_sweep.collect([tmp_path]), "x")
     assert "Residual" not in text
     assert "| 10 mV | 7.4 | 180.5 |" not in text and "| 10 mV | **180.5** | 7.4 |" in text
+
+
+def test_main_writes_the_table_and_fails_on_a_failed_run(tmp_path, capsys):
+    write_run(tmp_path, name(), figures())
+    step_sweep.main(["step_sweep", "x", str(tmp_path)])
+    assert "**180.5**" in capsys.readouterr().out
+    write_run(tmp_path, name(dv=0.6), post="ValueError: out moved 0.3 V\n")
+    with pytest.raises(SystemExit) as stop:
+        step_sweep.main(["step_sweep", "x", str(tmp_path)])
+    assert stop.value.code == step_sweep.FAILED_RUNS
+    assert "| 600 mV | failed | failed |" in capsys.readouterr().out

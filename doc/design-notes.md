@@ -678,6 +678,159 @@ switches need no mending for it, and no row was added. Supply ripple is another 
 into inn grows with the network's impedance (see Square case with the drawn core), and the ripple
 benches use the 100 kOhm network only.
 
+## In-range output steps
+
+In a regulation loop out steps with every load change. In phase B the nulling loop integrates the
+main loop's tracking error, whose area is about dVout / (2 pi GBW) whatever the edge rate, so a
+step that ends just before phase B ends is held almost whole into the next phase (reviews T2 and
+U1). The step bench measures it on the design as it stands, before the phase-B loop is slowed and
+before the guard; both of its rows miss by far and stand in signoff/pending.
+
+### Bench
+
+benches/step.sp is the ripple bench's circuit: telzero_amp and the sequencer through d_cosim, the
+noise-gain-2 network of res_high_po returning to the level source lev (out = 2 inn - lev, so out
+moves by lev's step reversed), 10 pF of MIM, 0 V common mode, and the injected offset between inp
+and gp. The sign injected is a parameter (inject), not a second enable pulse: the 165 us before
+ready is a third of a run, and the rows then run the worse sign alone. en rises at 3 us and ready
+at 165 us; out then steps up, down, up and down by dv, centred on mid-supply, with edges of edge,
+each step k ending end_k after the clock edge that starts the phase B of 115 us + k 80 us, and each
+followed by at least three whole auto-zero cycles (516 us in all). The time step is at most 100 ns:
+against 20 ns the figures moved by under 0.4% (10 mV and 0.6 V, both edges, at tt), and a run takes
+54 to 58 s of CPU.
+
+The measure (figures.step_bench) takes the project's phase windows (offset.phase_windows and
+measure: the mean of inp - inn from a phase's switches closing to the other phase's closing) from
+ready's rise, and counts a window when ready is high throughout it and no part of a step's edge
+(where lev moves) lies in it. It prints the worst |offset| of the counted windows (vos_max_uv), the
+start of that window (worst_at_us) and its phase (worst_phase_b), the worst before the first step
+and after each step, each step's size, edge and end from its phase B's switches closing, and the
+time ready was low after the first step. For a step that ends in the last microsecond of phase B
+(phase B's switches open within 1 us of the edge's end), residual_stepN_per_mv_uv is the next phase
+A's offset less that of the last phase A before the step, per mV of out's step, signed (negative:
+the offset moves against out); residual_per_mv_uv is the largest magnitude and residual_sign its
+sign. It fails when ready is low at a step's start, when no phase A and phase B count before the
+first step or after any step, when out's own move over a step differs from lev's reversed by more
+than 10% and 0.2 mV, or when a column is missing.
+
+The window after a step also holds whatever is left of the main loop's own settling, which is its
+tracking error and not a held correction. A step that ends a few tenths of a microsecond before a
+phase change puts part of it there: by an estimate from the closed main loop's time constant (about
+0.16 us at tt), 10 mV ending 0.2 us before phase B ends leaves about a fifth of its area, some 18 uV
+of the next phase A's 177 uV at tt; the sweep's column at 9.9 us holds more. The steps across the
+phase changes therefore end 90 ns after the clock edge, after the new phase's switches have closed
+at every corner (33 ns at ff_hot to about 70 ns at ss_hot after the edge, from the rows' runs), so
+that their window is left out. A first version ended them at 50 ns: at ss_cold and ss_hot the edge then ended before phase A's
+switches closed, and that phase A counted the whole settling after a 0.6 V step in 100 ns, -9.6 mV
+at ss_hot, while the phase B after it read 22 uV.
+
+### Choice of the rows
+
+First the wider set at tt, one run for each combination, with the up and the down step at the same
+place (a first version of the deck with two steps a run and a 20 ns time step): steps of 10 mV,
+0.15 V and 0.6 V, edges of 100 ns and 2 us, steps ending 0.2 us before phase B ends (9.8 us),
+across the change from A to B (ending 50 ns after it) and across the change from B to A (10.05 us),
+each with +20 and -20 mV injected. Worst |offset| over both steps, uV, +20 / -20 mV:
+
+| Step | Edge | Last microsecond of B | Across A to B | Across B to A |
+|---|---|---|---|---|
+| 10 mV | 100 ns | 177.3 / 179.9 | 7.4 / 16.4 | 6.0 / 14.9 |
+| 10 mV | 2 us | 192.7 / 197.8 | 6.0 / 14.8 | 56.4 / 65.4 |
+| 0.15 V | 100 ns | 2789 / 2572 | 93.3 / 107.8 | 7.8 / 16.5 |
+| 0.15 V | 2 us | 2919 / 2877 | 8.6 / 17.5 | 763.5 / 776.9 |
+| 0.6 V | 100 ns | 5235 / 5169 | 603.8 / 607.0 | 15.2 / 22.7 |
+| 0.6 V | 2 us | 12049 / 11836 | 35.1 / 46.0 | 3073 / 3081 |
+
+Before the steps the offset reads 5.8 uV (+20 mV) and 14.7 uV (-20 mV), which sets the small
+entries and makes -20 mV the worse for 10 mV. Where a step dominates (0.15 and 0.6 V), +20 mV is
+worse in the last microsecond by 1.3 to 8%, and -20 mV across the changes by under 2%; the 10 mV
+residual read -17.7 / -17.2 uV/mV with 100 ns edges and -19.2 / -18.9 uV/mV with 2 us edges, +20 mV
+the worse. The rows inject +20 mV. The 36 runs took 35 CPU minutes.
+
+Then the end within the last microsecond (tt, +20 mV, the up step):
+
+| Step, edge | 9.1 | 9.2 | 9.3 | 9.4 | 9.5 | 9.6 | 9.7 | 9.8 | 9.9 us |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 mV, 100 ns | -21.8 | -22.6 | -23.4 | -24.0 | -24.4 | -24.1 | -22.3 | -17.7 | -8.0 |
+| 10 mV, 2 us | | | | | -18.0 | -18.6 | -19.1 | -19.2 | -19.0 |
+| 0.6 V, 100 ns | | | -32.8 | | -28.3 | | -16.6 | -8.7 | |
+| 0.6 V, 2 us | | | -17.3 | | -18.6 | | -19.8 | -20.1 | |
+
+(uV per mV of step). With 100 ns edges the area lies mostly after the level source's edge, in the
+main loop's settling, so the worst end is earlier; at 0.6 V out slews (about 0.8 V/us at ss_hot)
+and arrives some 0.8 us after the edge starts, which makes the area larger than dV / (2 pi GBW):
+-32.8 uV/mV at its worst end. With 2 us edges the worst end is 0.2 to 0.3 us before the
+phase ends.
+
+The rows take these worst cases and no more, four steps a run:
+
+- step (limit 100 uV): 0.6 V with 100 ns and with 2 us edges, the four steps ending at 9.3 us (the
+  worst end for 100 ns), 90 ns across the change from A to B (the worst change for 100 ns), 9.8 us
+  (the worst end for 2 us) and 10.09 us across the change from B to A (the worst change for 2 us):
+  two runs a corner. A smaller step leaves less (the sweep below).
+- step_residual (limit 8 uV/mV): 10 mV with 100 ns edges (worse than 2 us by a fifth), up and down
+  ending at 9.5 us (the worst at tt) and at 9.8 us, where the worst end moves as the phase-B loop
+  slows: one run a corner.
+
+Four steps a run share the 165 us before ready: three runs a corner take 2.7 to 2.9 CPU minutes,
+where the same steps in two-step runs would take five runs and about 3.6 minutes.
+
+### Figures
+
+`signoff sim signoff/telzero.toml step` at each corner, one run at a time (core extracted, other
+blocks schematic). Worst |offset| after each step in uV (the step's window left out), then the
+residual of the 10 mV run:
+
+| Corner | step | 100 ns: 9.3, A to B, 9.8, B to A | 2 us: 9.3, A to B, 9.8, B to A | Before the steps | step_residual, steps at 9.5, 9.5, 9.8, 9.8 us | CPU |
+|---|---|---|---|---|---|---|
+| tt | 19691 uV | 19691, 620.8, 5234, 5.9 | 10357, 40.7, 12052, 2975 | 5.9 uV | 24.38 uV/mV (-24.38, -24.19, -17.77, -17.61) | 168 s |
+| ss_cold | 20572 uV | 20572, 411.7, 5869, 7.9 | 11029, 26.7, 13237, 2936 | 7.9 uV | 26.90 uV/mV (-26.90, -26.60, -20.37, -20.15) | 174 s |
+| ss_hot | 19592 uV | 19592, 1864, 2432, 13.8 | 11203, 104.2, 12012, 3746 | 9.2 uV | 22.20 uV/mV (-22.20, -22.07, -12.56, -12.46) | 162 s |
+| ff_hot | 20699 uV | 20699, 865.2, 3146, 8.1 | 11192, 59.6, 12598, 3295 | 2.0 uV | 24.87 uV/mV (-24.87, -24.67, -15.79, -15.65) | 165 s |
+
+The worst window is at every corner the phase A after the 0.6 V step with 100 ns edges ending at
+9.3 us (205.03 to 205.07 us); its sign is that of residual_sign, -1 everywhere: the held correction
+moves the offset against out's step. The rows' runs take 668 s of CPU over the four corners (11.1
+minutes), 54 to 58 s a run. The residual misses 8 uV/mV by about three times at every corner, which
+is the factor by which the plan slows the phase-B loop; the step row misses 100 uV by some 200
+times, which a slower loop alone cannot close and the guard must.
+
+At ss_hot the 0.6 V step with 100 ns edges ending at 9.8 us leaves only -1.3 uV/mV: out slews for
+about 0.8 us, so most of its area falls after phase B's switches open, and the phase B after it
+reads 2.4 mV as the loop corrects what it had taken in.
+
+### Sweep
+
+`make step-sweep` runs the bench at tt outside CI over steps of 1, 3, 10 and 30 mV and 0.1, 0.15,
+0.3 and 0.6 V, both edges, +20 mV injected, and steps ending at 0.09 (across A to B), 3, 5, 7, 9.1,
+9.3, 9.5, 9.7, 9.8, 9.9, 10.09 (across B to A) and 15 us (inside phase A): 96 runs of four steps, each
+run placing two steps at one end and two at another. It writes doc/step_sweep.md, which says in its
+first line which runs made it. Its last run, on commit 5afd88b, took 46.6 minutes on two cores (92.4
+CPU minutes); every run printed its figures (signoff sim itself exits with a failure, since it judges
+the two rows, which miss). What it shows:
+
+- With 2 us edges the worst end is 9.8 us at every size, and the residual is linear: -19.3 uV/mV
+  from 1 mV to 30 mV, -20.1 uV/mV at 0.6 V.
+- With 100 ns edges the residual is -24.3 to -24.6 uV/mV at 9.5 us up to 30 mV and grows with the
+  step once out slews (-26.1 at 0.15 V, -29.0 at 0.3 V), and the worst end moves earlier (9.3 us at
+  0.6 V, -32.8 uV/mV, 19.7 mV).
+- A step that ends earlier in phase B leaves less, as the loop corrects what it took in for the rest
+  of the phase: 0.6 V ending at 7, 5 and 3 us leaves 8.5, 4.1 and 2.0 mV with 100 ns edges. The
+  change from A to B costs 621 uV for 0.6 V in 100 ns and 43 uV in 2 us; the change from B to A
+  costs 3.0 mV for 0.6 V in 2 us and at most 11 uV in 100 ns. Steps inside phase A leave at most
+  9.8 uV.
+- 100 uV holds at every end for steps up to 3 mV (73.2 uV at worst); 10 mV misses from 9.1 us on
+  with either edge (up to 244 uV), and 30 mV from 5 us on with 100 ns edges and from 7 us with 2 us.
+  The residual meets 8 uV/mV only at 9.9 us with 100 ns edges, for 1 and 3 mV and from 0.15 V
+  (-7.9 to +0.4 uV/mV), where most of the area falls after phase B's switches open.
+
+### What was not run
+
+No mismatch samples, no common mode but 0 V, no other noise gain, no network of 1 MOhm, and no step
+just under a guard's threshold, as there is no guard yet. The wider set and the end within the last
+microsecond were run at tt only, on the deck's first version with two steps a run (the wider set
+with a 20 ns time step); the rows' runs reproduce their figures within 0.4%.
+
 ## Open
 
 - vref_aux noise: the noise bench of `make sheet` gives 39 to 43 uV rms above 50 kHz (core
@@ -693,8 +846,8 @@ benches use the 100 kOhm network only.
   phase. The latch keeps ready low until this has decayed, so overload_recovery is met. A fast step
   that stays inside the linear range does the same with ready high: an exploratory run at tt with
   out stepped by 0.6 V in 100 ns inside a phase B left -954 uV and then -235 uV in the next two
-  phases. No row covers it. A fix would treat a fully steered nulling amplifier (or a slewing main
-  amplifier) as an overload. The datasheet states it under Integration.
+  phases. The rows step and step_residual now judge it (see In-range output steps) and stand in
+  signoff/pending. The datasheet states it under Integration.
 - The overload thresholds were run at the four corners without mismatch samples.
 - ground_square misses at every corner (see Ground square): a vss edge moves out with the nfet
   output stage, and phase B integrates the main loop's recovery. The ripple bench runs no mismatch
