@@ -423,9 +423,10 @@ def test_model_rest_levels_reach_only_the_first_cycle(tmp_path):
     plain = run_model(tmp_path, 0, cycles=True)
     rested = run_model(tmp_path, 0, cycles=True, c_out_a_ff=100, c_out_b_ff=100, rest_b_mv=-100)
     # nout_b rests 100 mV under vref_aux: the first phase b starts 2.4 mV low on cb, +610 uV at the
-    # input, and by the last cycles the start is gone
+    # input, and by the last cycles the start is gone; the first cycle is a long one, so its phase b
+    # window runs three clock periods
     start = 0.25 * 100e-3 * 100 / 4100 * 1e6
-    assert rested[0][2] - plain[0][2] == pytest.approx(start * 2.5 / 10 * (1 - math.exp(-9.96 / 2.5)), rel=0.05)
+    assert rested[0][2] - plain[0][2] == pytest.approx(start * 2.5 / 30 * (1 - math.exp(-29.96 / 2.5)), rel=0.05)
     assert rested[-1][1:] == pytest.approx(plain[-1][1:], abs=0.01)
 
 
