@@ -17,10 +17,11 @@ SWEEP_MV = (-20, -10, 0, 10, 20)
 # ngspice runs at once inside one corner's bench, each on one thread
 WORKERS = 2
 # transistor sweep: enable, then a step every STEP_US; each step is held long enough to settle
-# and then gives its last four auto-zero cycles
+# with the slow phase-B loop (tau_B 8 to 14 us, with ready high and plain cycles) and then gives
+# its last four auto-zero cycles
 ENABLE_US = 43.0
 FIRST_US = 303.0
-STEP_US = 180.0
+STEP_US = 300.0
 SWEEP_RUNS = {"negative": (-20, -10, 0), "positive": (20, 10)}
 NOISE_GAIN = 2.0
 # phase-change run: static phase b until 1 us, then a and b in turn; the holds take three cycles to
