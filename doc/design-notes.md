@@ -11,7 +11,8 @@ runs of each block on its own during design, which are not kept as benches.
 ### Clock and phases
 The clock is 100 kHz. Phase A (nulling amplifier zeroes itself onto CA) takes a whole clock period
 and phase B (nulling amplifier corrects the main amplifier onto CB) the next, so one auto-zero cycle
-is 20 us. The drivers' break-before-make gap is 28 ns (ff_hot) to 62 ns (ss_hot), printed as
+is 20 us. While the loops acquire, a cycle that starts more than three edges before ready is due is
+long: phase A and three periods of phase B (see Phase-B time constant). The drivers' break-before-make gap is 28 ns (ff_hot) to 62 ns (ss_hot), printed as
 gap_min_ns by the function bench.
 
 ### Main amplifier
@@ -19,9 +20,10 @@ The main pair M1/M2 is pfet_01v8_lvt w=32 l=0.8 at 6 uA a side (gm 95 uS, 25.6 u
 its own (see Input pairs' wells). Its tail is a pfet_01v8 w=38 l=2 (12 uA, Vdsat 0.11 to 0.16 V).
 The folding sinks are 13 unit nfets a side (12.4 uA). The auxiliary pair MA is pfet_01v8_lvt w=1.5
 l=0.5 at 2.5 uA a side (gm 24 uS), so B_M is 0.25 at tt (0.24 to 0.28 over the corners). The class-A
-stage is an nfet w=10 l=0.5 at about 45 uA (gm 590 uS) with a pfet w=160 l=2 load. Cc is 7 pF (MIM
-59 x 59 um), with about 3 kOhm of res_high_po in series. The ac bench gives 2.0 MHz and 80 deg at
-tt, 1.67 MHz at ss_hot.
+stage is an nfet w=10 l=0.5 at about 45 uA (gm 590 uS) with a pfet w=160 l=2 load. Cc is 4.5 pF
+(MIM 47.2 x 47.2 um), with about 3 kOhm of res_high_po in series; it was 7 pF (2.0 MHz and 80 deg at
+tt, 1.67 MHz at ss_hot) until the phase-B loop was slowed, and was lowered for the ground square's
+margin (see Phase-B time constant). The figures at every corner are in the README.
 
 ### Nulling amplifier
 The nulling pair N1/N2 is pfet_01v8_lvt w=8 l=8 at 0.5 uA a side (gm_N 6.3 uS), in moderate
@@ -45,11 +47,15 @@ the corners, with at least 70.5 deg. Phase B is kept above the plan's one-fifth 
 ss_hot) because a faster loop removed more of the charge that the single nulling output carried
 between CA and CB at each phase change. Phase A does not involve the main loop, so it is faster
 still. With the steered output and its 0.1 pF a branch the crossovers are about 5% lower: phase A
-74 to 104 kHz and phase B 42 to 70 kHz over the corners (nulling bench, schematic).
+74 to 104 kHz and phase B 42 to 70 kHz over the corners (nulling bench, schematic). With CB at 11.8
+pF a plate the phase-B loop crosses near 20 kHz at tt (nulling bench, core extracted, 84 deg), under
+the one-fifth rule now that the steered outputs carry no charge between the holds.
 
 ### Hold capacitors and switches
-CA and CB are 4 pF on each plate (MIM 44.57 x 44.57 um), equal, since an error on CA reaches the
-input unreduced. The switches are transmission gates of nfet and pfet w=0.84 l=0.15 with half-size
+CA is 4 pF on each plate (four 1 pF MIM units a plate). CB is 11.80 pF on each plate, six stacked
+units a plate (a cap_mim_m3_1 of 1.000 pF under a cap_mim_m3_2 of 0.967 pF), so that the phase-B
+loop is about three times slower than with 4 pF (see Phase-B time constant); CA stays at 4 pF, as
+large as CB once was, since an error on CA reaches the input unreduced. The switches are transmission gates of nfet and pfet w=0.84 l=0.15 with half-size
 dummies on the hold side. Each nulling output meets only its own hold's plus plate, so no phase
 change moves a hold toward the other hold's level.
 
@@ -61,9 +67,14 @@ sampling instant): 0.89 V at tt, 0.56 V at ss_cold, 0.82 V at ss_hot, 1.25 V at 
 draws about 6 uA including iref.
 
 ### Sequencer
-The sequencer has fourteen flip-flops. en passes through two flip-flops cleared while en is low, the
-flop first marks the first period of each cycle, and one register drives both reset requests. ready rises at the 16th
-rising edge after en is sampled high (ready_cycles is 17 counted from en's own edge).
+The sequencer has sixteen flip-flops. en passes through two flip-flops cleared while en is low, a
+two-bit slot counts the periods of each cycle (slot 0 is phase A, the others phase B), a flop marks a
+long cycle, and one register drives both reset requests. ready rises at the 16th rising edge after en
+is sampled high (ready_cycles is 17 counted from en's own edge). A cycle that starts more than three
+edges before ready is due (the count under 12) is long, A and three periods of B; every other cycle
+is A and one period of B. Every cycle is two or four periods, so A and B keep their periods' parity
+and the cycles from four edges before ready on are the plain cycles of before; after an overload,
+whose latch restarts the count, the re-acquisition runs long cycles too.
 
 ### Simulation time
 The first whole-circuit transient (function bench, 660 us at tt) took 37 s of CPU; with the core
