@@ -470,6 +470,26 @@ resistor's size is a choice: 500 kOhm leaves inn at 0.11 of vdd at 10 MHz (again
 MOhm gives 61.4/56.2 uV on the square at ss_hot (against 71.0/65.5 uV, schematic) for three times
 the area and three times the lag at power-up.
 
+Why about 1 us (review V4). The filter must be long against what it bootstraps, the 20 ns supply
+edges and the gap, and also against the square's 1 us half period: between two edges a shorter
+filter lets the well relax toward vdd's level, so each edge finds the well and the source apart
+again. It must be short against vdd's ramp at power-up (10 us in the powerup bench). The wells'
+strip is 109 x 38 um (about 4,100 um^2 of the core's 22,890), set by the two strings of 33.33 um
+strips (about 830 um^2 each) beside the two 1 pF MIMs. A shorter resistor with the same bootstrap,
+250 kOhm (0.25 us, l=250), on the schematic with CB 12 pF a plate and Cc 5 pF, the output branches
+as they were (`signoff sim ... ripple --schematic`, square of 20 mV p-p on vdd, uV):
+
+| Case | 1 MOhm | 250 kOhm |
+|---|---|---|
+| ss_hot, rising edge | 35.8 | 52.5 |
+| ss_hot, falling edge | 55.9 | 69.8 |
+| tt, rising edge | 27.8 | 33.8 |
+| tt, falling edge | 33.5 | 36.5 |
+
+It holds the row, but gives up 3 to 17 uV of its margin at the corner where the row is tightest,
+for a strip that could shrink to the MIMs' height (about 1,600 um^2 less). 1 MOhm is kept. The other
+ripple rows and power-up were not run with 250 kOhm.
+
 wn's MIM to vdd. wn's junction to the substrate (68 fF extracted) couples a vss bounce into wn and
 through the bootstrap into sn and the nulling pair: with the core extracted, ground_bounce gave 86.6
 uV at ss_hot for +40 mV, against 61 uV before the wells had filters. On the schematic with 68 fF
@@ -526,10 +546,26 @@ project:
 | Cc 7 to 5 pF (a smaller error area, less margin in the main loop) | 188.5 uV |
 | nulling tail halved (a slower phase-B loop through gm_N) | 173.0 uV; 60.9 uV without ripple, against 34.6 |
 
-Reaching 100 uV needs tau_B about three times today's (CB about 12 pF a plate, 16 pF more MIM), or a
-phase-B update that leaves out the main loop's recovery from a supply step. Both belong to the
-step on in-range output steps, which slows the phase-B loop and adds a guard. The row stands in
-signoff/pending with the design's own figure from the whole run.
+Reaching 100 uV needs tau_B about three times what it was (CB about 12 pF a plate), or a phase-B
+update that leaves out the main loop's recovery from a supply step.
+
+The phase-B loop was then slowed (see Phase-B time constant). Before the outputs were held at their
+holds' levels, on the schematic at ss_cold with a falling edge (the extracted worst): CB 12 pF a
+plate 106.6 uV (103.2 rising), CB 16 pF 86.7 uV (rising) but 18.2 cycles to settle at ss_hot
+(limit 16), and CB 12 pF with Cc 5 pF 78.7 uV. The attempts that follow the held outputs, each with
+the core extracted (CB 11.80 pF, stacked), `signoff sim ... ripple` at ss_cold with a falling edge:
+
+| Attempt | Figure |
+|---|---|
+| CB 11.80 pF, Cc 5 pF, long cycles while acquiring, gate-steered outputs | 99.8 uV (phase A 98.3 and 99.8, phase B 43.1 and 48.3) |
+| the same with Cc 4.5 pF (main margin 69.4 deg at ff_hot) | 92.3 uV, taken |
+| the same with the nulling tail at w=2 l=3 (gm_N about a third lower) | 91.5 uV, but offset 26.3 uV and 14.2 cycles at ss_hot; not taken |
+
+With Cc 4.5 pF the row is met at every corner (`signoff sim` of each case, core extracted, before the
+whole run): 57.0 and 83.6 uV at tt (rising, falling), 66.8 and 92.3 uV at ss_cold, 64.1 and 94.6 uV
+at ss_hot, 53.4 and 83.8 uV at ff_hot. Phase A still carries most of it: the edge that ends at the
+opening is held about half a step from CB's mean, and the step is now a third as large. The figures
+of the whole run are in the README.
 
 
 ### Failures
@@ -1004,6 +1040,67 @@ No mismatch samples, no common mode but 0 V, no other noise gain, no network of 
 just under a guard's threshold, as there is no guard yet. The wider set and the end within the last
 microsecond were run at tt only, on the deck's first version with two steps a run (the wider set
 with a 20 ns time step); the rows' runs reproduce their figures within 0.4%.
+
+## Phase-B time constant
+
+In phase B the nulling loop integrates the main loop's tracking error onto CB, and whatever it
+integrates in the last microsecond before sb opens is held into the next phase. The residual of an
+in-range output step, of each vss edge (ground square, ground bounce) and of what is left of a
+kick at each phase start all go with the loop's time constant tau_B = CB / (gm_N B_M): the first
+two as 1/tau_B, the kick as kick / (e^(T/tau_B) - 1). The outputs were held at their holds' levels
+first (see Nulling output steered per hold: at most 5.0 mV from the hold at each closing, at every
+corner, holds bench), so the kick no longer pulls the other way, and tau_B was raised through CB,
+which leaves the kick's input-referred charge as it is.
+
+Choice: CB 11.80 pF a plate (from 4 pF), drawn as stacked MIMs (see Drawn core), and Cc 4.5 pF
+(from 7 pF) in the main amplifier, with long cycles while the loops acquire. The model bench fits
+tau_B 7.8 to 8.4 us at tt over the injected sweep (2.2 to 2.7 us before). The three terms at the
+chosen value (`signoff sim`, core extracted, one run per case):
+
+| Term | Figure | Before |
+|---|---|---|
+| step residual, 10 mV with 100 ns edges ending in the last us of phase B | 5.62 uV/mV at tt, 6.22 at ss_cold, 5.76 at ff_hot (step bench) | 22.2 to 26.9 uV/mV |
+| ground square, worst edge | 83.6 uV at tt, 92.3 at ss_cold, 94.6 at ss_hot, 83.8 at ff_hot (ripple bench) | 242.8 to 284.4 uV |
+| ground bounce, +40 mV at ss_hot | 47.2 uV with the wn capacitor and the outputs as they were; with both, see the README | 86.6 uV |
+| kick at each phase-B start | 40 to 49 uV on CB's difference at tt (model fit), 9 to 11 uV at the input through B_M, 4 uV held (over e^(T/tau_B) - 1 = 2.5) | 9.5 to 17 fC a phase B |
+
+The cost: settling after enable, area and main-loop margin. With plain cycles CB 11.80 pF took
+15.2 cycles to settle at ss_hot (limit 16), and the offset bench's last four cycles still carried
+the tail: 28.3 uV at ss_hot against 22.2 before (offset bench, core extracted, Cc 5 pF, the outputs
+as they were). So while the loops acquire the sequencer runs long cycles, A and three periods of B,
+which give the phase-B loop three quarters of the time: 10.2 cycles and 21.9 uV at ss_hot, and
+16.1 uV with the gate-steered outputs. CB 16 pF a plate would have settled in 18.2 cycles with
+plain cycles (schematic, ss_hot), so it was not taken. The core grew from 20,348 to 22,890 um^2
+(one more row of MIM, stacked, where unstacked units would have needed three); Cc 4.5 pF takes
+2,230 um^2 of MIM in the main amplifier where 7 pF took 3,480. The main loop's margin falls from
+77.5 to about 69 deg at ff_hot (ac bench) and its unity-gain bandwidth rises to about 3 MHz; the
+nulling loop's phase-B crossover falls near 20 kHz, with more margin.
+
+Ground bounce (review V5). The bounce row rose from 60.9 uV (before the wells had filters) to 88.9
+uV with the filtered wells. Its path is wn's junction to the substrate (68 fF extracted): a vss
+bounce moves wn, and through the 1 pF bootstrap sn and the nulling pair, around each opening.
+On the schematic with 68 fF from wn to vss added, the +40 mV case at ss_hot went from 19.2 to 57.6
+uV; the same on wm changed nothing (19.5 uV), and a larger bootstrap did not help (2 pF 59.8 uV,
+3 pF 60.2 uV), since sn follows wn through any bootstrap. Two changes bring it down: the
+gate-steered outputs, which no longer carry the disturbance of the gap into their holds (47.9 uV
+at ss_hot with the core extracted, against 88.3), and 0.2 pF from wn to vdd (see Input pairs'
+wells). The whole run's figures are in the README.
+
+### Failures
+
+#### Long cycles up to ready
+The first version ran long cycles until ready rose. ready then fell inside a long phase B, which
+ran on one or two periods past it, so the ripple bench's last four cycles reached back into the
+acquisition (its measure stopped: ready is low in a phase B window, ground square at ss_cold).
+Fix: long cycles only when a cycle starts more than three edges before ready
+is due.
+
+#### Long cycles ended by the count alone
+Ending the long pattern when the count reached 12, whatever the cycle, left a cycle of three
+periods: the pattern printed from the RTL had phase B at the edge where ready rises, where plain
+cycles have A, so the step and windup benches, which place their events by period, would find B
+where they expect A (neither was run with it). Fix: the choice is made at each cycle's
+start, so every cycle is two or four periods.
 
 ## Open
 
