@@ -444,7 +444,8 @@ def records(folder):
     chosen = parameters[20]
     build_model(folder)
     cycles = 50
-    stop_us = ENABLE_US + 20 * (cycles + 3)
+    # the first three cycles after enable are long ones (40 us each)
+    stop_us = ENABLE_US + 20 * (cycles + 6)
     table = icarus(folder, "model_settling", chosen, 20, stop_us)
     settling = model.cycle_offsets(table, ENABLE_US * 1e-6)[:cycles]
     if len(settling) < cycles:

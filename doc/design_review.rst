@@ -6,8 +6,9 @@ plan alone. The first review's findings (R1 to R8) were fixed in the plan before
 existed. The second review's cases (S1 to S5) were worked against the first circuit. The third
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
 (P1 to P5) on the plan for the drawn core, the model and the logic. The fifth (T1 to T7) was held on
-the landed specification, and the sixth (U1 to U8) on the plan for the guard, the quiet wells,
-sleep, the watchdog and the drawn amplifiers. Each row names the bench or run that covers it, the
+the landed specification, the sixth (U1 to U8) on the plan for the guard, the quiet wells,
+sleep, the watchdog and the drawn amplifiers, and the seventh (V1 to V5) on the quiet wells and the
+steered nulling output as landed. Each row names the bench or run that covers it, the
 open item that says it is not covered yet, or the later step that will cover it. Figures come from `make signoff`
 with the core extracted where marked so, and from the schematic otherwise.
 
@@ -245,10 +246,11 @@ with the core extracted where marked so, and from the schematic otherwise.
      - An in-range output step corrupts the held correction with ready high (-247 uV at tt for
        0.15 V with 1 us edges).
      - serious
-     - Not in this step: the step on in-range output steps slows the phase-B loop and adds a
-       guard.
-     - the step on in-range output steps (its step and guard-event rows); the ground square, the
-       same physics from a vss edge, is pending (see U3).
+     - The phase-B loop is about three times slower (CB 11.8 pF a plate, Cc 4.5 pF, long cycles
+       while acquiring; design notes, Phase-B time constant). The guard is the next step.
+     - step bench: row step_residual 5.62 uV/mV at tt, 5.41 to 6.22 over the corners (met, was
+       22.2 to 26.9); row step 4419 uV at tt, 2987 to 4854 over the corners for 0.6 V steps,
+       pending until the guard (whole run of 4fb2c6f, core extracted).
    * - T3
      - The square supply-edge row was not shown out of reach: the pairs' wells on vdd coupled a vdd
        edge into a high-impedance inn (121.2 uV at ss_hot, core extracted).
@@ -291,9 +293,9 @@ with the core extracted where marked so, and from the schematic otherwise.
      - No guard threshold both protects against steps and lets the correction settle; phase B
        integrates the main loop's tracking error.
      - serious
-     - The shared charge that a slower phase-B loop could not reduce is gone (T1). The guard and
-       the slower loop are not in this step.
-     - the step on in-range output steps.
+     - The shared charge that a slower phase-B loop could not reduce is gone (T1), the outputs keep
+       their holds' levels (V1), and the loop is slower (T2). The guard is not in this step.
+     - rows step_residual (met) and step (pending); the guard's step.
    * - U2
      - A guard can cut every phase B while ready stays high.
      - serious
@@ -308,9 +310,9 @@ with the core extracted where marked so, and from the schematic otherwise.
        own row; it misses with the wells on vdd as without them, because its path is the nfet
        output stage: each vss edge leaves the main loop a recovery area of dV Cc/gm1, which phase
        B integrates and holds at the opening.
-     - row ground_square: 260.1 uV at tt, 242.8 to 284.4 uV over the corners, core extracted, pending as out of reach after three recorded
-       attempts (CB 8 pF 150.8 uV, Cc 5 pF 188.5 uV, nulling tail halved 173.0 uV; ss_hot,
-       schematic). ground_bounce 88.9 uV worst (ss_hot), met.
+     - row ground_square: 83.6 uV at tt, 53.4 to 94.6 uV over the corners (met; 242.8 to 284.4
+       before the slower phase-B loop), ground_bounce 37.7 uV worst (ss_cold, met), whole run of
+       4fb2c6f, core extracted.
    * - U4
      - The sleep-current row cannot see the logic, whose d_cosim bridges draw nothing.
      - serious
@@ -335,5 +337,45 @@ with the core extracted where marked so, and from the schematic otherwise.
    * - U8
      - Step, sleep, watchdog and ground-square rows may add 100 to 200 CPU minutes.
      - lesser
-     - The ground square adds two ripple runs at each corner.
-     - CI time of the whole run: 19 min 58 s on 8 cores (140 CPU minutes), .ci/run on a clean clone of commit bfbc816.
+     - The ground square adds two ripple runs at each corner; the holds bench one run and the
+       step rows three runs at each corner (about 11 CPU minutes for the step rows).
+     - CI time of the whole run: 20 min 11 s on 8 cores (146 CPU minutes), .ci/run on a clean
+       clone of commit 4fb2c6f (19 min 58 s and 140 CPU minutes before).
+   * - V1
+     - The steered outputs do not start their phases at their holds' levels (85 to 154 mV), so
+       each phase start kicks its hold, which a slower loop would leave in the offset.
+     - serious
+     - Each branch is the short top of a split cascode whose gate is switched (on at a local copy
+       of vbnc or vbpc, off at vss or vdd), so no source floats and an off output keeps its level
+       (design notes, Nulling output steered per hold).
+     - holds bench, row hold_step: 1.41 mV at tt, 1.45 to 4.94 mV over the corners (90.3 to 160.6
+       before); CB's difference moves 0.03 to 0.07 mV in the first microsecond after a closing
+       (whole run of 4fb2c6f, core extracted).
+   * - V2
+     - The ground square's three attempts were not in the landed files.
+     - serious
+     - Each attempt with its figure in the design notes (Ground square), with the attempts after V1
+       and the core picture redrawn.
+     - design notes, Ground square; doc/core_layout.png from this layout.
+   * - V3
+     - The ground square and the kick pull tau_B in opposite directions.
+     - serious
+     - With V1 done, tau_B raised through CB (11.8 pF a plate) and Cc lowered to 4.5 pF; each term
+       at the chosen value in the design notes (Phase-B time constant).
+     - step residual 5.41 to 6.22 uV/mV, ground square 53.4 to 94.6 uV, kick 40 to 67 uV on CB's
+       difference at a phase-B start (model bench fits), 3 to 7 uV held at the input; settle 10.2
+       cycles (whole run of 4fb2c6f).
+   * - V4
+     - The wells' filters cost about 4,450 um^2; why 1 us, and would a shorter resistor do?
+     - lesser
+     - 1 us is long against the edges and the square's 1 us half period and short against
+       power-up; 250 kOhm holds the square row but gives up 3 to 17 uV of it (design notes, Input
+       pairs' wells). Kept.
+     - scratch ripple runs on the schematic, recorded in the design notes.
+   * - V5
+     - The ground-bounce row lost a third of its margin (88.9 uV at ss_hot).
+     - serious
+     - Its path is wn's junction to the substrate into sn; the gate-steered outputs and 0.2 pF
+       from wn to vdd take it out (design notes, Phase-B time constant and Input pairs' wells).
+     - row ground_bounce: 33.8 uV at tt, 11.9 to 37.7 uV over the corners (whole run of 4fb2c6f,
+       core extracted).

@@ -12,16 +12,16 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ```
               +-------------------------- main amplifier --------------------------+
- inp ---+---->| M1 (gp)   folded cascode   class-A nfet stage, Miller 7 pF         |---> out
+ inp ---+---->| M1 (gp)   folded cascode   class-A nfet stage, Miller 4.5 pF       |---> out
         |     | M2 (inn)  + MA pair (cb_p, cb_n)                                   |     10 pF
  inn ---|--+->| well wm: 1 MOhm to vdd, 1 pF to sm                                 |
         |  |  +-------------------------------^------------------------------------+
-        |  |                                  | cb_p, cb_n (4 pF each)
+        |  |                                  | cb_p, cb_n (11.8 pF each, stacked MIM)
         |  |  +------- nulling amplifier -----+--------------+     phase B: nout_b -> cb_p
         |  +->| N2 (inn)  folded cascode, single stage      |---> nout_b
         +-sb->| N1 (ng)   + NA pair (ca_p, ca_n)           |---> nout_a
-   inn -sz--->| well wn: 1 MOhm to vdd, 1 pF to sn         |     phase A: nout_a -> ca_p
-              | fold current steered to one output a phase |
+   inn -sz--->| well wn: 1 MOhm, 0.2 pF to vdd, 1 pF to sn |     phase A: nout_a -> ca_p
+              | cascode tops' gates steer one output/phase |
               +--------------------^-----------------------+
                                    | ca_p, ca_n (4 pF each)
  iref ---> bias (vbn, vbnc, vbp, vbpc, vref_aux)
@@ -33,9 +33,9 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit bfbc816 (`make
-signoff`: `signoff run` on signoff/telzero.toml and on signoff/telzero_core.toml), 19 min 58 s on eight
-cores. The drawn core is simulated as extracted from its layout (capacitance only); the other blocks
+Every figure below comes from one run of .ci/run on a clean clone of commit 4fb2c6f (`make
+signoff`: `signoff run` on signoff/telzero.toml and on signoff/telzero_core.toml), 20 min 11 s on eight
+cores (146 CPU minutes). The drawn core is simulated as extracted from its layout (capacitance only); the other blocks
 are schematics with junction areas and estimated wire loads, which is why signoff's own table
 labels these figures schematic. The sequencer acts through d_cosim in every transient. Typical is
 tt, 1.8 V, 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and
@@ -44,50 +44,58 @@ the project's, from its design review.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 14.8 uV | 22.2 uV (ss_hot) | met |
-| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 44.1 uV (sample 7) | met |
-| offset at typical (stretch) | at most 30 uV | 14.8 uV | | met |
-| raw offset of the main pair, sigma of 20 samples | reported | 4.93 mV | | reported |
-| settling of the offset after enable | at most 16 cycles | 6.2 | 6.2 (ss_hot) | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 12.0 uV | 19.7 uV (ss_hot) | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 11.7 uV | 15.2 uV (ss_hot) | met |
+| offset after auto-zero, 20 mismatch samples | at most 100 uV | | 28.8 uV (sample 15) | met |
+| offset at typical (stretch) | at most 30 uV | 11.7 uV | | met |
+| raw offset of the main pair, sigma of 20 samples | reported | 6.35 mV | | reported |
+| settling of the offset after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.6 uV | 12.1 uV (ss_hot) | met |
 | supply current | at most 180 uA | 87.7 uA | | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
-| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | met |
-| phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.5 deg (ff_hot, 0.3 V) | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 3.10 MHz | 2.54 MHz (ss_hot, 0 V) | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 72.5 deg | 69.4 deg (ff_hot, 0.3 V) | met |
 | PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 63.8 dB | 62.4 dB (ff_hot, 0 V) | met |
-| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 73.0 deg | 70.9 deg (ss_cold, 0.6 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 67.8 dB | 64.3 dB (ss_cold, 0 V) | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 86.1 deg | 85.5 deg (ss_cold, 0.6 V) | met |
 | DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
-| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | met |
 | overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.2, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
 | overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
 | overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
-| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the switch openings (own row) | at most 100 uV | 17.1 uV | 33.3 uV (ss_hot) | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 39.6 uV | 52.9 uV (ss_hot) | met |
-| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 14.3 uV | 25.3 uV (ss_hot) | met |
-| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 51.3 uV | 88.9 uV (ss_hot) | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 260.1 uV | 284.4 uV (ss_cold) | missed, out of reach after three attempts |
-| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 0.61 uV | 2.73 uV (ff_hot) | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the switch openings (own row) | at most 100 uV | 33.3 uV | 46.6 uV (ss_hot) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 28.2 uV | 39.3 uV (ss_hot) | met |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 8.9 uV | 12.1 uV (ss_cold) | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 33.8 uV | 37.7 uV (ss_cold) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 83.6 uV | 94.6 uV (ss_hot) | met |
+| each nulling output against its hold when its switch closes (own row) | at most 10 mV | 1.41 mV | 4.94 mV (ff_hot) | met |
+| change of the next phase A's offset per mV of a 10 mV output step with 100 ns edges ending in the last microsecond of phase B (own row) | at most 8 uV/mV | 5.62 uV/mV | 6.22 uV/mV (ss_cold) | met |
+| offset with ready high in every phase window without a step edge, out stepped 0.6 V with 100 ns or 2 us edges ending 0.7 or 0.2 us before phase B ends and across each phase change (own row) | at most 100 uV | 4419 uV | 4854 uV (ss_hot) | missed, pending until the guard |
+| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 0.86 uV | 2.07 uV (ss_hot) | met |
 | sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
 | outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
 | routed sequencer, DRC and antenna violations | 0 | 0 | | met |
-| worst setup and hold slack with a 5% derate, slow Liberty, routed with extracted parasitics | at least 0 ns | 1.29 ns | | met |
-| worst setup and hold slack with a 5% derate, fast Liberty, routed with extracted parasitics | at least 0 ns | 0.24 ns | | met |
+| worst setup and hold slack with a 5% derate, slow Liberty, routed with extracted parasitics | at least 0 ns | 1.24 ns | | met |
+| worst setup and hold slack with a 5% derate, fast Liberty, routed with extracted parasitics | at least 0 ns | 0.22 ns | | met |
 
 The same run caught all four planted faults (swapped NA drains and swapped MA gates by
 nulling_phase_margin, ready one edge early by logic_bench, and the CB reset switch on sb by the drawn
 core's LVS). The datasheet (doc/datasheet.md) gives the pins, every row's figures, the main curves,
 the real-number model, the output glitch, noise estimates and swing, and how to integrate the block.
 
-The supply square is met since each input pair has a well of its own, held at vdd through 1 MOhm
-and bootstrapped to its own common source through 1 pF, and the typical offset meets its stretch
-goal since the nulling amplifier drives each hold from an output branch of its own (design notes,
-Input pairs' wells and Nulling output steered per hold). The ground square misses at every corner
-(242.8 to 284.4 uV): a vss edge moves out with the nfet output stage, and phase B integrates the
-main loop's recovery onto CB; the design notes (Ground square) give the analysis and the three
-attempts, and it stands in signoff/pending. The crossing corners, run outside CI by `make
-crossings`, met every row that they ran (design notes, Crossings of the ranges).
+The phase-B loop is about three times slower than before (tau_B 6.6 to 11.5 us over the corners,
+model bench fits): CB is 11.8 pF a plate, drawn as stacked MIMs, and Cc is 4.5 pF. Each nulling
+output is steered at its cascode tops' gates, so an off output keeps its hold's level and brings
+little charge to its hold at the next closing. While the loops acquire after enable, the sequencer
+runs cycles of phase A and three periods of phase B, so the offset still settles in 10.2 cycles.
+With these the ground square, the step residual and the holds' row are met, and the ground bounce
+is back under its earlier figure (design notes, Phase-B time constant, Nulling output steered per
+hold, Ground square). The in-range step row misses: a 0.6 V step held into the next phase at about
+6 uV per mV still leaves mV, and the guard that stops phase B's update after out moves is the next
+step of the design; it stands in signoff/pending. The 20 mismatch samples are redrawn whenever the
+netlist's device list changes, as it did here, so the raw sigma (6.35 against 4.93 mV) and the worst
+sample compare samples that are not the same. The crossing corners, run outside CI by `make
+crossings`, were not rerun for this design (design notes, Crossings of the ranges).
 
 Offset in a transient is the mean of inp minus inn at the pins, taken separately over phase A and
 phase B, each phase from its own switches closing to the other phase's switches closing, so the
@@ -99,8 +107,9 @@ magnitude, averaged over the last four auto-zero cycles. The open items are list
 
 The drawn core (both input pairs in wells of their own, both folding sink arrays, the ten auto-zero
 switches with their dummies, both hold pairs, and each well's resistor and bootstrap MIM under the
-sinks) is 109.5 x 185.8 um, 20,348 um^2. The design notes give its floorplan, its plate matching
-and its figures against the schematic.
+sinks, with a 0.2 pF MIM from the nulling pair's well to vdd) is 109.5 x 209.0 um, 22,890 um^2;
+CB's plates are stacked cap_mim_m3_1 and cap_mim_m3_2 units. The design notes give its floorplan,
+its plate matching and its figures against the schematic.
 `signoff run signoff/telzero_core.toml` checks it with Magic's and KLayout's DRC, LVS and the DC
 gain with the extracted core at every corner.
 

@@ -6,9 +6,12 @@ trim, over process, 1.71 to 1.89 V and -40 to 125 C, with input common mode from
 amplifier (PMOS-input folded cascode with a Miller-compensated class-A nfet output stage) stays in
 the signal path at all times, so the output is valid throughout. A nulling amplifier alternately
 zeroes its own offset (phase A) and corrects the main amplifier through its auxiliary input pair
-(phase B), and both corrections are held on 4 pF MIM capacitor pairs. The nulling amplifier drives
-each hold from an output branch of its own, and each input pair sits in a well that is held at vdd
-and bootstrapped to the pair's common source, so supply edges stay out of the inputs. A sequencer
+(phase B), and the corrections are held on MIM capacitor pairs: 4 pF a plate for the nulling
+amplifier's own correction (CA) and 11.8 pF a plate for the main amplifier's (CB), which makes the
+phase-B loop slow enough that an in-range output step or a ground edge moves the held correction
+little. The nulling amplifier drives each hold from an output branch of its own, steered at its
+cascodes' gates, and each input pair sits in a well that is held at vdd and bootstrapped to the
+pair's common source, so supply edges stay out of the inputs. A sequencer
 on sky130_fd_sc_hd makes the phases from a 100 kHz clock and raises ready once the offset has
 settled.
 
@@ -36,7 +39,11 @@ the second (phase B) its non-inverting input moves to inp, and its output drives
 the main amplifier's auxiliary pair until inp - inn is nulled. The drivers leave a break-before-make
 gap of 28 to 62 ns between the phases, and in that gap they hand the nulling amplifier's fold
 current from the output branch of the hold that has just opened to the branch of the hold that is
-about to close. The first phase after en rises is always A.
+about to close; an off branch keeps its hold's level within 5 mV. The first phase after en rises is
+always A. While the loops acquire after en (or after an overload), each cycle that starts more than
+three clock edges before ready is due is long: phase A and then three periods of phase B, so the
+slow phase-B loop settles in about 10 clock periods; the cycles from four edges before ready on are
+the plain two-period cycles.
 
 The residual offset is set by the loop gains, by the charge that the switches and each nulling
 output leave on their hold at each phase change, and by what the supply does at the instant that a

@@ -83,6 +83,9 @@ bench took 12.4 minutes on 8 cores (90.5 CPU minutes), both configurations and t
 included. The longest single runs are the ripple cases, about 90 s of CPU each at 497 us. With the
 wells' filters, the steered nulling output and the ground-square cases, .ci/run on a clean clone of
 commit bfbc816 took 19 min 58 s on 8 cores (140 CPU minutes, 713% CPU), setup and tests included.
+With the holds bench, the step rows (three runs of 516 us at each corner, about 11 CPU minutes) and
+the model bench's longer injected steps, .ci/run on a clean clone of commit 4fb2c6f took 20 min 11 s
+(146 CPU minutes, 736% CPU).
 
 ### Overload detector
 The detector (design/overload.spice) is a window comparator on out made of two common-gate
@@ -515,6 +518,9 @@ The bounce falls by 39 and 34 uV, mostly in phase B; the square case gains 4.6 u
 schematic's trend predicts, and keeps 44 uV to its 100 uV. Not run with the capacitor: the other
 corners, the +20 mV square, the other ripple rows, the ac rows of the models configuration, the
 whole circuit and mismatch samples; the time constants in the table above predate it.
+The whole run of .ci/run on commit 4fb2c6f, with the capacitor, the gate-steered outputs and the
+slower phase-B loop, gives ground_bounce 11.9 to 37.7 uV and ripple_square 8.7 to 39.3 uV over the
+four corners (core extracted); the wells' time constants above were not rerun.
 
 ### Ground square
 Row ground_square (own row, at every corner) puts a 500 kHz square of 20 mV p-p with 20 ns edges
@@ -1054,15 +1060,16 @@ which leaves the kick's input-referred charge as it is.
 
 Choice: CB 11.80 pF a plate (from 4 pF), drawn as stacked MIMs (see Drawn core), and Cc 4.5 pF
 (from 7 pF) in the main amplifier, with long cycles while the loops acquire. The model bench fits
-tau_B 7.8 to 8.4 us at tt over the injected sweep (2.2 to 2.7 us before). The three terms at the
-chosen value (`signoff sim`, core extracted, one run per case):
+tau_B of 7.7 to 8.4 us at tt, 6.6 to 7.3 at ss_cold, 11.0 to 11.5 at ss_hot and 8.6 to 9.1 at
+ff_hot over the injected sweep (2.1 to 3.9 us before). The three terms at the chosen value, from the
+whole run of .ci/run on commit 4fb2c6f (core extracted):
 
 | Term | Figure | Before |
 |---|---|---|
-| step residual, 10 mV with 100 ns edges ending in the last us of phase B | 5.62 uV/mV at tt, 6.22 at ss_cold, 5.76 at ff_hot (step bench) | 22.2 to 26.9 uV/mV |
-| ground square, worst edge | 83.6 uV at tt, 92.3 at ss_cold, 94.6 at ss_hot, 83.8 at ff_hot (ripple bench) | 242.8 to 284.4 uV |
-| ground bounce, +40 mV at ss_hot | 47.2 uV with the wn capacitor and the outputs as they were; with both, see the README | 86.6 uV |
-| kick at each phase-B start | 40 to 49 uV on CB's difference at tt (model fit), 9 to 11 uV at the input through B_M, 4 uV held (over e^(T/tau_B) - 1 = 2.5) | 9.5 to 17 fC a phase B |
+| step residual, 10 mV with 100 ns edges ending in the last us of phase B (row step_residual) | 5.62 uV/mV at tt, 6.22 at ss_cold, 5.41 at ss_hot, 5.76 at ff_hot | 22.2 to 26.9 uV/mV |
+| ground square, rising and falling edge (row ground_square) | 57.0 and 83.6 uV at tt, 66.8 and 92.3 at ss_cold, 64.1 and 94.6 at ss_hot, 53.4 and 83.8 at ff_hot | 242.8 to 284.4 uV |
+| ground bounce, +40 and -40 mV (row ground_bounce) | 17.6 and 33.8 uV at tt, 11.9 and 37.7 at ss_cold, 14.5 and 34.1 at ss_hot, 21.2 and 27.5 at ff_hot | 88.9 uV worst |
+| kick at each phase-B start (model bench fits) | 40 to 49 uV on CB's difference at tt, ss_cold and ss_hot, 61 to 67 uV at ff_hot; through B_M (0.23 to 0.26) 9 to 15 uV at the input, and held over e^(T/tau_B) - 1 (2.2 to 3.6) 3 to 7 uV | 9.5 to 17 fC a phase B |
 
 The cost: settling after enable, area and main-loop margin. With plain cycles CB 11.80 pF took
 15.2 cycles to settle at ss_hot (limit 16), and the offset bench's last four cycles still carried
