@@ -54,7 +54,7 @@ of the two phases, averaged over the last four auto-zero cycles of a run.
 ## Results
 
 Every row of the specification and every row of the project's own is listed below. The figures come
-from the last whole run: .ci/run on a clean clone of commit bfbc816 (`make signoff`, `signoff run`
+from the last whole run: .ci/run on a clean clone of commit 4fb2c6f (`make signoff`, `signoff run`
 on signoff/telzero.toml and signoff/telzero_core.toml), whose spec/values.csv they are taken from.
 In that run the drawn core (both input pairs with their wells' filters, the folding sinks, the
 switches and the hold capacitors) is extracted from its layout (capacitance only) and the other
@@ -66,48 +66,51 @@ tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C (ss_hot) and ff at 
 
 | Row | Limit | Typical | Worst (where) | Run, netlist | Status |
 |---|---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 14.8 uV | 22.2 uV (ss_hot) | whole run, core extracted | met |
-| offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 44.1 uV (sample 7) | whole run, core extracted | met |
-| offset at typical (stretch) | at most 30 uV | 14.8 uV | | whole run, core extracted | met |
-| raw offset of the main pair, sigma of 20 samples (reported) | none | 4.93 mV | | whole run, core extracted | reported |
-| offset within 100 uV of its final value after enable | at most 16 cycles | 6.2 | 6.2 (ss_hot) | whole run, core extracted | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 12.0 uV | 19.7 uV (ss_hot) | whole run, core extracted | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 11.7 uV | 15.2 uV (ss_hot) | whole run, core extracted | met |
+| offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 28.8 uV (sample 15) | whole run, core extracted | met |
+| offset at typical (stretch) | at most 30 uV | 11.7 uV | | whole run, core extracted | met |
+| raw offset of the main pair, sigma of 20 samples (reported) | none | 6.35 mV | | whole run, core extracted | reported |
+| offset within 100 uV of its final value after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | whole run, core extracted | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.6 uV | 12.1 uV (ss_hot) | whole run, core extracted | met |
 | supply current, whole cycles after ready | at most 180 uA | 87.7 uA | | whole run, core extracted | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| unity-gain bandwidth into 10 pF | at least 1 MHz | 2.01 MHz | 1.66 MHz (ss_hot, 0 V) | whole run, core extracted | met |
-| phase margin, worse of state R and phase B | at least 55 deg | 80.1 deg | 77.5 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
+| unity-gain bandwidth into 10 pF | at least 1 MHz | 3.10 MHz | 2.54 MHz (ss_hot, 0 V) | whole run, core extracted | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 72.5 deg | 69.4 deg (ff_hot, 0.3 V) | whole run, core extracted | met |
 | PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | whole run, core extracted | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 63.8 dB | 62.4 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 73.0 deg | 70.9 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 67.8 dB | 64.3 dB (ss_cold, 0 V) | whole run, core extracted | met |
+| nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 86.1 deg | 85.5 deg (ss_cold, 0.6 V) | whole run, core extracted | met |
 | DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
-| model residual offset against the transistors, largest over -20 to +20 mV injected and both phases | at most 20 uV | 0.61 uV | 2.73 uV (ff_hot) | whole run, model against transistors with the core extracted | met |
+| model residual offset against the transistors, largest over -20 to +20 mV injected and both phases | at most 20 uV | 0.86 uV | 2.07 uV (ss_hot) | whole run, model against transistors with the core extracted | met |
 | self-checking sequencer bench around the model | 0 failures | 0 | | whole run, RTL and model in Icarus | met |
 | outputs unknown after reset in Icarus | 0 outputs | 0 | | whole run, RTL and synthesised gates in Icarus | met |
 | routing, DRC and antenna violations of the routed sequencer | 0 | 0 | | whole run, stock flow | met |
-| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.29 ns | | whole run, routed sequencer with extracted parasitics | met |
-| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.24 ns | | whole run, routed sequencer with extracted parasitics | met |
-| offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | whole run, core extracted | met |
+| setup and hold slack at the slow corner, 5% derate | at least 0 ns | 1.24 ns | | whole run, routed sequencer with extracted parasitics | met |
+| setup and hold slack at the fast corner, 5% derate | at least 0 ns | 0.22 ns | | whole run, routed sequencer with extracted parasitics | met |
+| offset after power-up, en 30 us after vdd and iref (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | whole run, core extracted | met |
 | overload flag, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.2, 102.1 mV | 68.2 mV (ff_hot), 118.8 mV (ss_hot) | whole run, schematic (no core in the bench) | met |
 | overload flag, top edge under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 mV (ff_hot), 142.2 mV (ss_cold) | whole run, schematic (no core in the bench) | met |
 | overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | whole run, schematic (no core in the bench) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 11.5 uV | 19.2 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the openings (own row) | at most 100 uV | 17.1 uV | 33.3 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 39.6 uV | 52.9 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 14.3 uV | 25.3 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 51.3 uV | 88.9 uV (ss_hot) | whole run, core extracted | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 260.1 uV | 284.4 uV (ss_cold) | whole run, core extracted | missed, out of reach |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | whole run, core extracted | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the openings (own row) | at most 100 uV | 33.3 uV | 46.6 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 28.2 uV | 39.3 uV (ss_hot) | whole run, core extracted | met |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 8.9 uV | 12.1 uV (ss_cold) | whole run, core extracted | met |
+| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 33.8 uV | 37.7 uV (ss_cold) | whole run, core extracted | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 83.6 uV | 94.6 uV (ss_hot) | whole run, core extracted | met |
+| each nulling output against its hold when its switch closes (own row) | at most 10 mV | 1.41 mV | 4.94 mV (ff_hot) | whole run, core extracted | met |
+| change of the next phase A's offset per mV of a 10 mV output step with 100 ns edges ending in the last microsecond of phase B (own row) | at most 8 uV/mV | 5.62 uV/mV | 6.22 uV/mV (ss_cold) | whole run, core extracted | met |
+| offset with ready high in every phase window without a step edge, out stepped 0.6 V with 100 ns or 2 us edges ending 0.7 or 0.2 us before phase B ends and across each phase change (own row) | at most 100 uV | 4419 uV | 4854 uV (ss_hot) | whole run, core extracted | missed, pending until the guard |
 
 The supply current row is judged at typical only.
 
-Every row is met except the ground square, which stands in signoff/pending as out of reach after
-three recorded attempts (see Integration). The same run caught all four planted faults: swapped NA
+Every row is met except the in-range step row, which stands in signoff/pending until the phase-B
+guard of the next step (see Integration). The same run caught all four planted faults: swapped NA
 drains and swapped MA gates (nulling_phase_margin), ready one edge early (logic_bench) and the CB
 reset switch on sb (LVS of the drawn core).
 
 ## Curves
 
 The plots are drawn by `make plots` (telzero/plots.py). Those below come from the whole run named
-above (.ci/run on commit bfbc816), the swing and glitch plots from `make sheet`, and the model's long
+above (.ci/run on commit 4fb2c6f), the swing and glitch plots from `make sheet`, and the model's long
 records from `make records` with the model bench's parameters at tt of the same whole run. Each
 title names its run and says what it shows: transistors with the core extracted and the other
 blocks schematic, or the model.
@@ -265,14 +268,16 @@ to 98 mV under vdd (its own rows), outside the stated range.
 
 The drawn core holds both input pairs in wells of their own, both folding sink arrays, the ten
 auto-zero switches with their dummies, both hold capacitor pairs, laid out common-centroid, and
-under them each well's 1 MOhm resistor and 1 pF bootstrap capacitor. It is 109.5 x 185.8 um,
-20,348 um^2, of which MIM is 9,590 um^2. The Miller capacitor, the bias block, the amplifiers'
+under them each well's 1 MOhm resistor and 1 pF bootstrap capacitor, and 0.2 pF from the nulling
+pair's well to vdd. CB's plates are stacked MIMs (cap_mim_m3_1 under cap_mim_m3_2), each plate on
+met4 between vdd on met3 and met5. It is 109.5 x 209.0 um, 22,890 um^2, of which capm is 11,724
+um^2 with 6,041 um^2 of capm2 over CB. The Miller capacitor, the bias block, the amplifiers'
 own devices, the drivers and the overload detector are schematics and are not drawn.
 
 ![drawn core, from build/gds/core.gds by layout/picture.py](core_layout.png)
 
-The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 60 cells,
-14 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
+The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 50 cells after synthesis,
+16 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
 a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the kit
 having none at 125 C: 1.29 ns and 0.24 ns of worst slack in the whole run above.
 
@@ -284,20 +289,20 @@ Supply shared with logic. vdd may carry the ripple of switching logic. PSRR from
 to 100 kHz, and ripple locked to the clock, which a static PSRR cannot show, is covered by the
 ripple rows: a 2 MHz sine of 20 mV p-p with its peak or trough at the switch openings, an unlocked
 sine, a 500 kHz square of 20 mV p-p with an edge ending exactly at a switch opening, and 40 mV of
-ground bounce for 30 ns at each opening all stay under 89 uV (the worst, 88.9 uV, is the ground bounce at ss_hot; whole run of bfbc816, core
+ground bounce for 30 ns at each opening all stay under 47 uV (the worst, 46.6 uV, is the locked sine at ss_hot; whole run of 4fb2c6f, core
 extracted). Each input pair's well is
 held at vdd through 1 MOhm and follows its own pair's common source through 1 pF, so a vdd edge no
 longer reaches inn through the wells; the wells lag vdd's ramp at power-up by at most 0.2 V, which
 the power-up rule below covers.
 
 Ground shared with logic. A 500 kHz square of 20 mV p-p on the block's vss, an edge ending at each
-switch opening, misses: 242.8 to 284.4 uV at the four corners (whole run of bfbc816, core extracted) (own row, pending as out of reach). A vss
-edge moves out with the nfet output stage, the main loop needs an input error of about
-dV / (2 pi GBW) to put out back, and phase B integrates that error onto CB; the edge that falls at
-the opening is held into the next phase A. The ground of the block must therefore not step by tens
-of mV locked to the rising clock edge. Single pulses of 40 mV for 30 ns at the openings stay within
-the ground-bounce row, because their two edges cancel. A slower phase-B loop, the next step of the
-design, reduces this case.
+switch opening, gives 53.4 to 94.6 uV over the four corners (own row, met; whole run of 4fb2c6f,
+core extracted). A vss edge moves out with the nfet output stage, the main loop needs an input error
+of about dV / (2 pi GBW) to put out back, and phase B integrates that error onto CB; the edge that
+falls at the opening is held into the next phase A. The slow phase-B loop (CB 11.8 pF a plate) and
+the 3 MHz main loop keep that under the row's 100 uV, but a ground that steps by more than 20 mV
+locked to the rising clock edge would still show. Single pulses of 40 mV for 30 ns at the openings
+give 11.9 to 37.7 uV (ground-bounce row).
 
 Feedback network and its impedance. out drives 10 pF and the feedback network, for which the benches
 use kit high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 are supported, and
@@ -315,18 +320,22 @@ finds the flag low, phase B resumes at the next phase start, and ready returns 1
 later. An overload of a few microseconds inside one phase is caught as surely as a long one.
 
 Fast steps inside the range. While out slews, the main amplifier's inputs carry a real error, and
-in phase B the nulling amplifier integrates it onto CB. An exploratory transient at tt (not kept as a
-bench, no row, run on the design before the steered nulling output) with out stepped by 0.6 V in 100 ns inside a phase B, out staying in its linear range,
-left -954 uV and then -235 uV of offset in the next two phases, with ready high, before the nulling
-loop pulled it back. A loop that drives out in fast large steps should treat ready as meaning that
-the offset settles within a few auto-zero cycles of such a step, not that it stays under 100 uV
-through it.
+in phase B the nulling amplifier integrates it onto CB. A step that ends in the last microsecond of
+phase B is held into the next phase A: 5.4 to 6.2 uV of offset per mV of step at the four corners
+(step bench, 10 mV with 100 ns edges, own row, met). Steps of up to about 10 mV therefore stay
+within the offset rows wherever they fall; a 0.6 V step leaves 3.0 to 4.9 mV in the next phase,
+with ready high, and the nulling loop then pulls it back over a few auto-zero cycles (tau_B 6.6 to
+11.5 us). The step row, which asks for 100 uV after such steps, is pending until the phase-B guard
+of the next step of the design. Until then a loop that drives out in fast large steps should treat
+ready as meaning that the offset settles within a few auto-zero cycles of such a step, not that it
+stays under 100 uV through it. doc/step_sweep.md gives the step bench's wider sweep at tt.
 
 Clock, en and ready. clk is a 100 kHz square at 1.8 V levels, and the switches open within about
 5 ns of its rising edge. en is sampled through two flip-flops. ready rises at the 16th rising edge
 after en is sampled high (170 us after en), falls at once with en and on an overload, and is high
-only while the offset is within its final value. The offset settles within 6.2 clock periods of
-enable at every corner, well before ready.
+only while the offset is within its final value. While the loops acquire, the sequencer runs long
+cycles (phase A and three periods of phase B); the offset settles within 10.2 clock periods of
+enable at every corner, before ready.
 
 Power-down. Every current in the block is mirrored from iref, so removing iref (with en low) powers
 it down to under 1 nA, and the overload flag then holds high, the safe level. Restore iref, wait
