@@ -279,7 +279,7 @@ own devices, the drivers and the overload detector are schematics and are not dr
 The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 50 cells after synthesis,
 16 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
 a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the kit
-having none at 125 C: 1.29 ns and 0.24 ns of worst slack in the whole run above.
+having none at 125 C: 1.24 ns and 0.22 ns of worst slack in the whole run above.
 
 ![routed sequencer, from the stock flow's GDS by layout/picture.py](sequencer_layout.png)
 

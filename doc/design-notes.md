@@ -1820,6 +1820,11 @@ gap_min_ns 38.958, 87.76 uA and 8.93 uV, against 17, 38.958, 87.76 uA and 8.93 u
 the same copy (vos_max_uv 8.9268 against 8.9293 uV, the unit delays moving the requests by a few
 nanoseconds). rtl/sequencer.spice was not changed for it.
 
+With the long cycles while acquiring (a two-bit slot and a long-cycle flop in place of the flop
+that marked the first period: 16 flip-flops, 50 cells after synthesis), the whole run of .ci/run on
+commit 4fb2c6f gives 1.24 ns of worst slack at the slow corner and 0.22 ns at the fast one, with no
+routing or antenna violation; the sequencer's picture was not redrawn.
+
 ### Failures
 
 - Icarus 13 returns 1 for $isunknown of a concatenation whose bits are all known, so the first
