@@ -1823,7 +1823,7 @@ nanoseconds). rtl/sequencer.spice was not changed for it.
 With the long cycles while acquiring (a two-bit slot and a long-cycle flop in place of the flop
 that marked the first period: 16 flip-flops, 50 cells after synthesis), the whole run of .ci/run on
 commit 4fb2c6f gives 1.24 ns of worst slack at the slow corner and 0.22 ns at the fast one, with no
-routing or antenna violation; the sequencer's picture was not redrawn.
+routing or antenna violation; doc/sequencer_layout.png is drawn from that run's GDS.
 
 ### Failures
 
