@@ -144,19 +144,19 @@ Model of the nulling loop, which also say what the agreement does and does not s
 
 | Corner | Largest difference, model against transistors | Transistors at -20 mV, phase A / B | Transistors at +20 mV, phase A / B |
 |---|---|---|---|
-| tt | 0.61 uV | 8.6 / 14.8 uV | -0.2 / 5.9 uV |
-| ss_cold | 1.51 uV | 7.8 / 18.8 uV | -1.3 / 7.9 uV |
-| ss_hot | 1.02 uV | 11.2 / 22.3 uV | -0.3 / 9.2 uV |
-| ff_hot | 2.73 uV | 9.9 / 11.1 uV | -2.0 / -1.1 uV |
+| tt | 0.86 uV | 11.7 / 9.9 uV | 7.3 / 5.0 uV |
+| ss_cold | 1.22 uV | 11.5 / 13.0 uV | 7.0 / 7.4 uV |
+| ss_hot | 2.07 uV | 15.5 / 14.5 uV | 7.1 / 4.7 uV |
+| ff_hot | 0.98 uV | 12.3 / 8.9 uV | 6.6 / 2.7 uV |
 
 The model is the record for what is too long for CI. From the model alone, with the parameters of
-tt: after enable with 20 mV injected the offset settles within a few auto-zero cycles and stays
-there over 50 cycles. With the clock stopped in phase A (CB held) the model extrapolates the hold's
-change over a 10 us hold, which is now mostly the off nulling output's move (about 150 mV) coupled
-through the open switch's 0.35 fF, not leakage, so its drift record (94.0 uV over 1 ms)
-overstates what a stopped clock does; no transistor run of a stopped clock was made with this
-design, and the clock watchdog of a later step bounds the time that ready can stay high without
-clock edges. These curves come from the model, not from transistors.
+tt from the whole run of 4fb2c6f (`make records`): after enable with 20 mV injected the offset
+settles within the first long cycles and stays there over 50 cycles. With the clock stopped in
+phase A (CB held) the model's offset drifts by -18.7 uV over 1 ms: the off output no longer moves
+by 150 mV while it waits, so what is left is the holds' leakage as the model bench fits it. No
+transistor run of a stopped clock was made with this design, and the clock watchdog of a later step
+bounds the time that ready can stay high without clock edges. These curves come from the model,
+not from transistors.
 
 ![the model's settling over 50 cycles and its drift with the clock stopped, model only](model_records.png)
 
