@@ -157,7 +157,7 @@ def model_records(root, output, label):
     axes[0].semilogy(cycles, np.abs(phase_a), "o-", markersize=3, label="phase A")
     axes[0].semilogy(cycles, np.abs(phase_b), "s-", markersize=3, label="phase B")
     axes[0].axhline(100, color="grey", linestyle=":", label="100 uV")
-    axes[0].set_xlabel("auto-zero cycles after en rises (20 us each)")
+    axes[0].set_xlabel("auto-zero cycles after en rises (the first three long, 40 us each, then 20 us)")
     axes[0].set_ylabel("|offset|, phase window mean (uV)")
     axes[0].set_title("settling, 20 mV injected", fontsize=9)
     axes[1].plot(moments / 1e3, drift)
@@ -240,7 +240,7 @@ def settling(root, output, label, corner="tt"):
             axis.semilogy(cycles, [abs(window.mean) * 1e6 for window in own], marker + "-", markersize=4,
                           label=f"{sign} injected, phase {phase}")
     axis.axhline(100, color="grey", linestyle=":", label="100 uV")
-    axis.set_xlabel("auto-zero cycles after en rises (20 us each)")
+    axis.set_xlabel("time after en rises, in plain auto-zero cycles of 20 us")
     axis.set_ylabel("|offset|, phase window mean (uV)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
