@@ -1126,12 +1126,14 @@ start, so every cycle is two or four periods.
   phase. The latch keeps ready low until this has decayed, so overload_recovery is met. A fast step
   that stays inside the linear range does the same with ready high: an exploratory run at tt with
   out stepped by 0.6 V in 100 ns inside a phase B left -954 uV and then -235 uV in the next two
-  phases. The rows step and step_residual now judge it (see In-range output steps) and stand in
-  signoff/pending. The datasheet states it under Integration.
+  phases. The rows step and step_residual now judge it (see In-range output steps). With the
+  phase-B loop slowed, step_residual is met (5.41 to 6.22 uV/mV) and step stands in
+  signoff/pending (2987 to 4854 uV for 0.6 V steps, whole run of 4fb2c6f) until the guard. The
+  datasheet states it under Integration.
 - The overload thresholds were run at the four corners without mismatch samples.
-- ground_square misses at every corner (see Ground square): a vss edge moves out with the nfet
-  output stage, and phase B integrates the main loop's recovery. The ripple bench runs no mismatch
-  samples.
+- ground_square is met with 5.4 uV to spare at ss_hot (94.6 uV, see Ground square): a vss edge
+  moves out with the nfet output stage, and phase B integrates the main loop's recovery. The ripple
+  bench runs no mismatch samples, so how mismatch moves that margin is not known.
 - The output glitch at the phase changes grew with the source-switched output branches (noise
   gain 2: 0.63 to 0.70 mV p-p against 0.35 to 0.42 mV, `make sheet`, core extracted): an off
   branch's charge came back through its hold's plus plate in the first 100 ns of its phase, and
@@ -1148,7 +1150,7 @@ start, so every cycle is two or four periods.
   tops' and junctions' leakage balance (up to +718 mV from vref_aux at ss_hot with the
   source-switched branches, model bench; -0.93 V at ff_hot with the gate-steered ones, from the
   operating point of state R), so the first phase B after it puts about 20 mV on CB (5 mV at the
-  input), which decays with tau_B well inside the 16 cycles before ready.
+  input), which decays with tau_B inside the long cycles before ready.
 - vref_aux has no follower, so there is no reference-buffer loop whose margin a bench could show.
 
 ## Drawn core
