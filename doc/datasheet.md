@@ -164,8 +164,8 @@ not from transistors.
 
 The main path is never switched, but each phase change moves out by a fraction of a millivolt:
 charge from the nulling input switches reaches inn through the feedback network, and at each phase
-start the output branch that takes the fold current gives back, through its hold, the charge that
-moved inside it while it was off, and its cascode's turn-on kicks the shared cascode bias lines. The glitch benches (glitch_gain2 and
+start the output branch that takes the fold current turns on, its cascode tops' gates kicking the
+local copies of the cascode bias lines, and the main loop, now about 3 MHz, answers faster. The glitch benches (glitch_gain2 and
 glitch_gain10, `make sheet`) run the whole circuit with the sequencer in a loop at 0 V common mode,
 out at mid-supply and 10 pF, and measure out from 0.1 us before a phase's switches open to 3 us
 after the next phase's close, over the last three changes of each kind, ready high. The figure is
@@ -173,21 +173,21 @@ the largest peak to peak of the three.
 
 | Corner | Noise gain 2, A to B | Noise gain 2, B to A | Noise gain 10, A to B | Noise gain 10, B to A |
 |---|---|---|---|---|
-| tt | 0.69 mV | 0.46 mV | 0.40 mV | 0.09 mV |
-| ss_cold | 0.70 mV | 0.58 mV | 0.57 mV | 0.13 mV |
-| ss_hot | 0.66 mV | 0.53 mV | 0.46 mV | 0.11 mV |
-| ff_hot | 0.63 mV | 0.38 mV | 0.42 mV | 0.17 mV |
+| tt | 0.69 mV | 0.62 mV | 0.23 mV | 0.14 mV |
+| ss_cold | 0.69 mV | 0.65 mV | 0.28 mV | 0.14 mV |
+| ss_hot | 0.61 mV | 0.58 mV | 0.20 mV | 0.13 mV |
+| ff_hot | 0.64 mV | 0.53 mV | 0.20 mV | 0.12 mV |
 
 ![out around the last phase changes of the glitch runs at tt, noise gains 2 and 10](glitch.png)
 
-The glitch at noise gain 2 lasts about 0.6 us. At noise gain 10 the fast part is smaller, and the
-charge that the output branch gives back to CB at the start of phase B settles over about 3 us. These
-are schematic figures with the core extracted, from `make sheet` on the design of this release.
-Before the nulling output was steered per hold the same benches gave 0.35 to 0.42 mV at noise gain
-2 and 0.09 to 0.32 mV at noise gain 10: the branch that takes the fold current gives back the
-charge that moved inside it in the first 100 ns of its phase, and its cascode's turn-on kicks vbnc
-and vbpc. Referred to the input through the noise gain, the gain-2 glitch is about 0.35 mV for well
-under a microsecond in each 10 us phase.
+These are schematic figures with the core extracted, from `make sheet` on the design of this
+release (gate-steered outputs, CB 11.8 pF a plate, Cc 4.5 pF). At noise gain 2 the A-to-B glitch is
+as it was with the source-switched branches (0.63 to 0.70 mV) and the B-to-A one larger (0.38 to
+0.58 mV before); at noise gain 10 the A-to-B glitch halved (0.40 to 0.57 mV before). With 7 pF and
+the gate-steered outputs glitch_gain2 gave 0.54 mV A to B at tt (`signoff sim`, core extracted), so
+the smaller Miller capacitor accounts for part of the noise-gain-2 figure; the two were not
+separated further. Referred to the input through the noise gain, the gain-2 glitch is about 0.35 mV
+for under a microsecond in each 10 us phase, and it counts in the offset rows, which are met.
 
 The gain-10 network is the nulling bench's (100.6 kOhm over 11.2 kOhm), so inn sees 10 kOhm against
 50 kOhm at noise gain 2 (100.6 kOhm over 100.6 kOhm), and the glitch follows the impedance at inn
@@ -210,35 +210,38 @@ referred by the open-loop gain and includes the 1 kOhm source resistance at inp 
 | input noise, state R, 1 kHz | 455 nV/rtHz | 456 nV/rtHz | 461 nV/rtHz | 471 nV/rtHz |
 | input noise, state R, 10 kHz | 175 nV/rtHz | 175 nV/rtHz | 179 nV/rtHz | 183 nV/rtHz |
 | input noise, state R, 0.1 Hz to 10 kHz | 40.1 uV rms | 40.2 uV rms | 40.6 uV rms | 41.5 uV rms |
-| input noise, static phase B, 10 kHz | 685 nV/rtHz | 634 nV/rtHz | 773 nV/rtHz | 750 nV/rtHz |
-| input noise, static phase B, 0.1 Hz to 10 kHz | 155 uV rms | 144 uV rms | 175 uV rms | 169 uV rms |
-| vref_aux, 10 kHz | 1.05 uV/rtHz | 1.14 uV/rtHz | 1.04 uV/rtHz | 0.96 uV/rtHz |
-| vref_aux, above 50 kHz | 40.5 uV rms | 38.6 uV rms | 38.6 uV rms | 43.0 uV rms |
-| kT/C of one 4 pF plate | 32.2 uV rms | 28.4 uV rms | 37.1 uV rms | 37.1 uV rms |
+| input noise, static phase B, 10 kHz | 640 nV/rtHz | 604 nV/rtHz | 677 nV/rtHz | 688 nV/rtHz |
+| input noise, static phase B, 0.1 Hz to 10 kHz | 156 uV rms | 144 uV rms | 174 uV rms | 169 uV rms |
+| vref_aux, 10 kHz, state R / static phase B | 0.77 / 0.93 uV/rtHz | 0.81 / 0.99 uV/rtHz | 0.71 / 0.89 uV/rtHz | 0.74 / 0.87 uV/rtHz |
+| vref_aux, above 50 kHz, state R / static phase B | 26.1 / 32.1 uV rms | 23.3 / 29.7 uV rms | 26.7 / 31.5 uV rms | 28.6 / 34.6 uV rms |
+| kT/C of one 4 pF plate (CA) | 32.2 uV rms | 28.4 uV rms | 37.1 uV rms | 37.1 uV rms |
 
 These are schematic figures with the core extracted, from the noise bench of `make sheet` on the
-design of this release; the bands are integrated over ln f by Simpson's rule.
+design of this release (CB 11.8 pF a plate); the bands are integrated over ln f by Simpson's rule.
+vref_aux's noise above 50 kHz fell from 38.6 to 43.0 uV rms with CB at 4 pF: the reset and
+minus-plate switches load vref_aux with CB's minus plate, now 11.8 pF.
 
 State R is the main amplifier's own noise, flicker noise of the input pair dominating below 100 kHz.
-In operation the nulling loop removes the main amplifier's noise below its crossover (45 to 110 kHz)
+In operation the nulling loop removes the main amplifier's noise below its crossover (about 20 kHz
+in phase B, 74 to 104 kHz in phase A)
 as it removes its offset, and replaces it by what the holds sample. The static phase B figure keeps
 the nulling amplifier's flicker noise, which its own auto-zero in phase A removes in operation, so
 it overstates the noise below the clock rate.
 
-Sampled noise, an estimate: each hold plate takes kT/C when its switch opens (32 uV rms on 4 pF at
-27 C, 37 uV at 125 C), so a pair holds sqrt(2) kT/C differentially, which reaches the input through
-B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's noise above the loops' crossovers (above 50 kHz)
-is sampled on the minus plates in the same way. Added in power, with B_N and B_M taken at tt, the
-estimate is:
+Sampled noise, an estimate: each hold plate takes kT/C when its switch opens (32 uV rms on CA's 4 pF
+at 27 C, 37 uV at 125 C, and sqrt(4/11.8) of that on CB's 11.8 pF), so a pair holds sqrt(2) kT/C
+differentially, which reaches the input through B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's
+noise above 50 kHz (the static phase B figure, the larger) is sampled on the minus plates in the same
+way. Added in power, with B_N and B_M taken at tt, the estimate is:
 
 | Estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| holds, sqrt(2) kT/C through B_N and B_M | 21.1 uV rms | 18.6 uV rms | 24.3 uV rms | 24.3 uV rms |
-| vref_aux above 50 kHz through B_N and B_M | 18.8 uV rms | 18.0 uV rms | 18.0 uV rms | 20.0 uV rms |
-| sampled offset noise, each auto-zero cycle | 28.3 uV rms | 25.9 uV rms | 30.2 uV rms | 31.4 uV rms |
-| on a mean of four cycles (as the offset rows are measured) | 14.1 uV rms | 12.9 uV rms | 15.1 uV rms | 15.7 uV rms |
+| holds, sqrt(2) kT/C through B_N and B_M | 18.9 uV rms | 16.7 uV rms | 21.8 uV rms | 21.8 uV rms |
+| vref_aux above 50 kHz through B_N and B_M | 14.8 uV rms | 13.8 uV rms | 14.6 uV rms | 16.0 uV rms |
+| sampled offset noise, each auto-zero cycle | 24.1 uV rms | 21.6 uV rms | 26.2 uV rms | 27.1 uV rms |
+| on a mean of four cycles (as the offset rows are measured) | 12.0 uV rms | 10.8 uV rms | 13.1 uV rms | 13.5 uV rms |
 
-The sampled offset is held for a 20 us cycle, which gives a density of about 0.16 to 0.20 uV/rtHz at
+The sampled offset is held for a 20 us cycle, which gives a density of about 0.14 to 0.17 uV/rtHz at
 low frequency, close to the main amplifier's own at 10 kHz. These estimates are not simulated:
 transients carry no device noise, so the offset rows contain none of it.
 
@@ -252,16 +255,16 @@ dynamic error. The overload flag's trip kicks the error for a few microseconds, 
 
 | Corner | Linear to, above vss | Linear to, under vdd | Error departure at 0.15 V | Error departure at vdd - 0.2 V |
 |---|---|---|---|---|
-| tt | 42 mV | 36 mV | -18.9 uV | +14.9 uV |
-| ss_cold | 32 mV | 28 mV | -15.1 uV | +12.8 uV |
-| ss_hot | 70 mV | 46 mV | -33.2 uV | +20.5 uV |
-| ff_hot | 91 mV | 76 mV | -49.5 uV | +33.2 uV |
+| tt | 38 mV | 34 mV | -15.9 uV | +12.2 uV |
+| ss_cold | 28 mV | 26 mV | -12.3 uV | +10.1 uV |
+| ss_hot | 65 mV | 44 mV | -28.6 uV | +17.0 uV |
+| ff_hot | 87 mV | 72 mV | -45.5 uV | +30.1 uV |
 
 These are schematic figures with the core extracted, from the swing bench of `make sheet`. The
 saturated levels are 9 to 21 mV above vss and 20 to 36 mV under vdd.
 
-The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 59 to 118 mV to spare at the
-bottom and 124 to 172 mV at the top (swing bench of `make sheet` on the design of this release). The overload detector flags out at 68 to 82 mV above vss and 80
+The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 63 to 122 mV to spare at the
+bottom and 128 to 174 mV at the top (swing bench of `make sheet` on the design of this release). The overload detector flags out at 68 to 82 mV above vss and 80
 to 98 mV under vdd (its own rows), outside the stated range.
 
 ## Layout

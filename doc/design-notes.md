@@ -1111,9 +1111,10 @@ start, so every cycle is two or four periods.
 
 ## Open
 
-- vref_aux noise: the noise bench of `make sheet` gives 39 to 43 uV rms above 50 kHz (core
-  extracted) and the datasheet's sampled-noise estimate of 26 to 31 uV rms of offset a cycle; an
-  estimate, since transients carry no device noise (Datasheet benches, Noise).
+- vref_aux noise: the noise bench of `make sheet` gives 23 to 35 uV rms above 50 kHz (core
+  extracted, CB 11.8 pF a plate; 39 to 43 uV rms with 4 pF) and the datasheet's sampled-noise
+  estimate of 22 to 27 uV rms of offset a cycle; an estimate, since transients carry no device
+  noise (Datasheet benches, Noise).
 - MA gain falls 25% at +-150 mV of correction at tt (39% at ss_cold), which slows the loop at large
   corrections but stays monotonic.
 - The nulling amplifier's gain falls to 70.7 dB at ff_hot at 200 mV from vref_aux (single
@@ -1138,8 +1139,9 @@ start, so every cycle is two or four periods.
   gain 2: 0.63 to 0.70 mV p-p against 0.35 to 0.42 mV, `make sheet`, core extracted): an off
   branch's charge came back through its hold's plus plate in the first 100 ns of its phase, and
   turning a branch cascode on kicked vbnc and vbpc for some 50 ns. With the gate-steered branches
-  glitch_gain2 gives 0.536 mV at tt against 0.690 mV (`signoff sim`, core extracted); the other
-  corners and noise gain 10 wait for the next `make sheet`.
+  glitch_gain2 gave 0.536 mV at tt against 0.690 mV (`signoff sim`, core extracted, Cc 7 pF); with
+  Cc 4.5 pF `make sheet` gives 0.61 to 0.69 mV at noise gain 2 and 0.20 to 0.28 mV at noise gain 10
+  (datasheet, Output glitch).
 - An off nulling output now floats within a few mV of its hold (see Nulling output steered per
   hold), so a hold's open switch sees little across it; with the source-switched branches it was
   some 150 mV, and the model bench's droop over a 10 us hold was a few uV, partly the output's move
