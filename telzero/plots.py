@@ -157,7 +157,7 @@ def model_records(root, output, label):
     axes[0].semilogy(cycles, np.abs(phase_a), "o-", markersize=3, label="phase A")
     axes[0].semilogy(cycles, np.abs(phase_b), "s-", markersize=3, label="phase B")
     axes[0].axhline(100, color="grey", linestyle=":", label="100 uV")
-    axes[0].set_xlabel("auto-zero cycles after en rises (the first three long, 40 us each, then 20 us)")
+    axes[0].set_xlabel("cycles after en (the first three 40 us long)")
     axes[0].set_ylabel("|offset|, phase window mean (uV)")
     axes[0].set_title("settling, 20 mV injected", fontsize=9)
     axes[1].plot(moments / 1e3, drift)
