@@ -1015,6 +1015,13 @@ At ss_hot the 0.6 V step with 100 ns edges ending at 9.8 us leaves only -1.3 uV/
 about 0.8 us, so most of its area falls after phase B's switches open, and the phase B after it
 reads 2.4 mV as the loop corrects what it had taken in.
 
+With the phase-B loop slowed (CB 11.8 pF a plate, Cc 4.5 pF, gate-steered outputs, long cycles
+while acquiring; see Phase-B time constant), the whole run of .ci/run on commit 4fb2c6f gives, core
+extracted: step_residual 5.62 uV/mV at tt, 6.22 at ss_cold, 5.41 at ss_hot and 5.76 at ff_hot
+(met), and step 4419 and 3129 uV at tt (100 ns and 2 us edges), 4695 and 3502 at ss_cold, 4854 and
+2987 at ss_hot, 4726 and 3209 at ff_hot (pending until the guard), against 19592 to 20699 uV before.
+The figures above these lines are from the design before the slower loop.
+
 ### Sweep
 
 `make step-sweep` runs the bench at tt outside CI over steps of 1, 3, 10 and 30 mV and 0.1, 0.15,
