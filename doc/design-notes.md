@@ -863,27 +863,30 @@ crossings/telzero_crossings.toml, which includes signoff/telzero.toml and adds t
 offset bench at ss_cold over 20 mismatch samples with 20 mV injected in each sign. The ac bench
 covers bias, core (extracted), main amplifier and drivers in their static states, the nulling bench
 the nulling amplifier, the overload bench the detector, and the powerup bench the drivers, the
-sequencer and the wells' lag in a whole-circuit transient. Last run: on the design of this release
-(wells of their own, steered nulling output, core redrawn and extracted), about 25 minutes of wall
-time beside the datasheet benches. Every row was met, so no new row or pending item came of it.
+sequencer and the wells' lag in a whole-circuit transient. Last run: on the design with the slower
+phase-B loop (CB 11.8 pF a plate stacked, Cc 4.5 pF, gate-steered outputs, long cycles while
+acquiring, core extracted), beside the step sweep. Every row was met, so no new row or pending item
+came of it.
 
 | Corner | dc_gain | UGB | PM | PSRR 10k / 100k | nulling PM | detector low / high entry | power_up |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v89 (ss, 1.89 V, -40 C, high R and C) | 106.0 dB | 2.06 MHz | 83.4 deg | 68.5 / 65.3 dB | 70.9 deg | 76.1 / 93.4 mV | 12.0 uV |
-| ff_hot_1v71 (ff, 1.71 V, 125 C, low R and C) | 92.6 dB | 1.76 MHz | 77.8 deg | 60.4 / 59.9 dB | 72.7 deg | 66.9 / 79.6 mV | 6.2 uV |
-| ss_hot_low_rc (ss, 1.71 V, 125 C, low R and C) | 99.0 dB | 2.06 MHz | 75.7 deg | 65.6 / 61.7 dB | 74.4 deg | 61.6 / 73.2 mV | 13.5 uV |
-| ff_hot_high_rc (ff, 1.89 V, 125 C, high R and C) | 95.9 dB | 1.49 MHz | 82.4 deg | 65.1 / 63.2 dB | 73.5 deg | 90.8 / 107.5 mV | 9.0 uV |
+| ss_cold_1v89 (ss, 1.89 V, -40 C, high R and C) | 106.0 dB | 3.19 MHz | 75.9 deg | 68.5 / 68.3 dB | 85.5 deg | 76.1 / 93.4 mV | 9.5 uV |
+| ff_hot_1v71 (ff, 1.71 V, 125 C, low R and C) | 92.6 dB | 2.73 MHz | 69.9 deg | 60.4 / 60.3 dB | 86.0 deg | 66.9 / 79.6 mV | 8.6 uV |
+| ss_hot_low_rc (ss, 1.71 V, 125 C, low R and C) | 99.0 dB | 3.17 MHz | 67.4 deg | 65.7 / 65.7 dB | 86.5 deg | 61.6 / 73.2 mV | 11.1 uV |
+| ff_hot_high_rc (ff, 1.89 V, 125 C, high R and C) | 95.9 dB | 2.30 MHz | 75.1 deg | 65.1 / 63.9 dB | 86.2 deg | 90.8 / 107.5 mV | 9.9 uV |
 
 Each figure is the worst over 0, 0.3 and 0.6 V common mode. The detector's exits were 89.6 to
 129.7 mV at the low edge and 104.8 to 151.6 mV under vdd at the high edge, inside their rows'
-limits. Against the run before the wells and the steered output, power_up moved from 7.5 to 8.9
-uV to 6.2 to 13.5 uV, PSRR at 100 kHz by -1.2 to +1.7 dB, and the rest by less than 0.6 dB or
-0.7 deg.
+limits. Against the run before (7 pF, 4 pF holds, source-switched outputs: 1.49 to 2.06 MHz, 75.7
+to 83.4 deg, nulling 70.9 to 74.4 deg), the smaller Cc raised the bandwidth and took up to 8.4 deg
+of the main loop's margin (67.4 deg at ss_hot_low_rc, the lowest of every corner run), and the
+slower phase-B loop added 11 to 15 deg to the nulling loop's.
 
 The offset bench at ss_cold over 20 mismatch samples (the thin correction range of the first
-circuit's review) gave 46.2 uV worst (sample 7; 13.0 to 46.2 uV), settling within 5.2 cycles, with
-a raw offset sigma of 5.3 mV; the nominal run gave 18.8 uV. Before this release the same run gave
-61.6 uV worst and 38.1 uV nominal.
+circuit's review) gave 38.3 uV worst (sample 10; 5.2 to 38.3 uV), settling within 7.2 to 10.2
+cycles, with a raw offset sigma of 6.9 mV (the samples are drawn anew whenever the netlist's device
+list changes); the nominal run gave 13.1 uV. Before, the same run gave 46.2 uV worst and 18.8 uV
+nominal.
 
 ## Kickback into a high-impedance feedback network
 
