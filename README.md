@@ -95,7 +95,7 @@ hold, Ground square). The in-range step row misses: a 0.6 V step held into the n
 step of the design; it stands in signoff/pending. The 20 mismatch samples are redrawn whenever the
 netlist's device list changes, as it did here, so the raw sigma (6.35 against 4.93 mV) and the worst
 sample compare samples that are not the same. The crossing corners, run outside CI by `make
-crossings`, were not rerun for this design (design notes, Crossings of the ranges).
+crossings` on this design, met every row that they ran (design notes, Crossings of the ranges).
 
 Offset in a transient is the mean of inp minus inn at the pins, taken separately over phase A and
 phase B, each phase from its own switches closing to the other phase's switches closing, so the
