@@ -1031,24 +1031,25 @@ The figures above these lines are from the design before the slower loop.
 0.3 and 0.6 V, both edges, +20 mV injected, and steps ending at 0.09 (across A to B), 3, 5, 7, 9.1,
 9.3, 9.5, 9.7, 9.8, 9.9, 10.09 (across B to A) and 15 us (inside phase A): 96 runs of four steps, each
 run placing two steps at one end and two at another. It writes doc/step_sweep.md, which says in its
-first line which runs made it. Its last run, on commit 5afd88b, took 46.6 minutes on two cores (92.4
-CPU minutes); every run printed its figures (signoff sim itself exits with a failure, since it judges
-the two rows, which miss). What it shows:
+first line which runs made it. Its last run, on the design with the slower phase-B loop (commit
+d2914e9, the design of 4fb2c6f), ran at -j 4 beside `make crossings` in about 40 minutes; every run
+printed its figures (signoff sim itself exits with a failure, since the step row misses). What it
+shows:
 
-- With 2 us edges the worst end is 9.8 us at every size, and the residual is linear: -19.3 uV/mV
-  from 1 mV to 30 mV, -20.1 uV/mV at 0.6 V.
-- With 100 ns edges the residual is -24.3 to -24.6 uV/mV at 9.5 us up to 30 mV and grows with the
-  step once out slews (-26.1 at 0.15 V, -29.0 at 0.3 V), and the worst end moves earlier (9.3 us at
-  0.6 V, -32.8 uV/mV, 19.7 mV).
-- A step that ends earlier in phase B leaves less, as the loop corrects what it took in for the rest
-  of the phase: 0.6 V ending at 7, 5 and 3 us leaves 8.5, 4.1 and 2.0 mV with 100 ns edges. The
-  change from A to B costs 621 uV for 0.6 V in 100 ns and 43 uV in 2 us; the change from B to A
-  costs 3.0 mV for 0.6 V in 2 us and at most 11 uV in 100 ns. Steps inside phase A leave at most
-  9.8 uV.
-- 100 uV holds at every end for steps up to 3 mV (73.2 uV at worst); 10 mV misses from 9.1 us on
-  with either edge (up to 244 uV), and 30 mV from 5 us on with 100 ns edges and from 7 us with 2 us.
-  The residual meets 8 uV/mV only at 9.9 us with 100 ns edges, for 1 and 3 mV and from 0.15 V
-  (-7.9 to +0.4 uV/mV), where most of the area falls after phase B's switches open.
+- The residual is flat with size and edge: -4.8 to -5.3 uV/mV with 2 us edges (worst end 9.7 to
+  9.8 us), -5.3 to -5.9 uV/mV with 100 ns edges up to 0.15 V, growing once out slews (-6.7 at 0.3 V,
+  -7.5 at 0.6 V), every figure under 8 uV/mV. Before the loop was slowed it was -19.3 to -32.8.
+- 100 uV holds at every end for steps up to 10 mV (62.7 uV at worst, 100 ns edges ending at 9.7
+  us); 30 mV misses from 5 us on with 100 ns edges and from 7 us with 2 us edges, and 0.6 V leaves
+  up to 4.5 mV.
+- A slower loop corrects less of what it took in before the phase ends, so steps that end earlier in
+  phase B now leave more than before: 0.6 V with 100 ns edges ending at 3, 5 and 7 us leaves 2.0,
+  2.6 and 3.3 mV (2.0, 4.1 and 8.5 mV before). The change from A to B costs 1.4 mV for 0.6 V in
+  100 ns and 72 uV in 2 us, the change from B to A 12 uV and 1.7 mV; steps inside phase A leave at
+  most 22 uV. These larger steps are what the guard of the next step is for.
+
+The run before, on commit 5afd88b (the design before the slower loop, 46.6 minutes on two cores,
+92.4 CPU minutes), is in this file's history.
 
 ### What was not run
 
