@@ -325,8 +325,8 @@ later. An overload of a few microseconds inside one phase is caught as surely as
 Fast steps inside the range. While out slews, the main amplifier's inputs carry a real error, and
 in phase B the nulling amplifier integrates it onto CB. A step that ends in the last microsecond of
 phase B is held into the next phase A: 5.4 to 6.2 uV of offset per mV of step at the four corners
-(step bench, 10 mV with 100 ns edges, own row, met). Steps of up to about 10 mV therefore stay
-within the offset rows wherever they fall; a 0.6 V step leaves 3.0 to 4.9 mV in the next phase,
+(step bench, 10 mV with 100 ns edges, own row, met). Steps of up to 10 mV stayed under 100 uV
+wherever they ended in the step sweep at tt (62.7 uV at worst); a 0.6 V step leaves 3.0 to 4.9 mV in the next phase,
 with ready high, and the nulling loop then pulls it back over a few auto-zero cycles (tau_B 6.6 to
 11.5 us). The step row, which asks for 100 uV after such steps, is pending until the phase-B guard
 of the next step of the design. Until then a loop that drives out in fast large steps should treat
