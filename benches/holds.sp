@@ -11,8 +11,8 @@ iref isup iref dc 2u
 riref isup iref 100meg
 
 * ten auto-zero cycles an enable pulse: the sequencer runs long cycles (A and three periods of B)
-* up to 105 us after en rises and plain cycles from 145 us, whose last three closings of each
-* switch are measured
+* from 25, 65 and 105 us and plain cycles from 145 us, whose last three closings of each switch
+* are measured
 vclock clocksource 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclock clocksource clk 1k
 venable enablesource 0 pwl(0 0 3u 0 3.005u {vdd} 203u {vdd} 203.005u 0 213u 0 213.005u {vdd})

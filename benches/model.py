@@ -17,7 +17,7 @@ SWEEP_MV = (-20, -10, 0, 10, 20)
 # ngspice runs at once inside one corner's bench, each on one thread
 WORKERS = 2
 # transistor sweep: enable, then a step every STEP_US; each step is held long enough to settle
-# with the slow phase-B loop (tau_B 8 to 14 us, with ready high and plain cycles) and then gives
+# with the slow phase-B loop (tau_B 6.6 to 11.5 us over the corners, with ready high and plain cycles) and then gives
 # its last four auto-zero cycles
 ENABLE_US = 43.0
 FIRST_US = 303.0

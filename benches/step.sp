@@ -11,8 +11,9 @@ telzero in-range output steps: out stepped up and down twice through the level s
 * change from B to A with either edge, starting before the old phase's switches open (about 5 ns
 * after the clock edge) and ending after the new phase's close (33 to about 70 ns after it over the
 * corners); 15u lies inside phase A
-* en rises at 3 us, so phase A runs from 25 us + k 20 us and phase B from 35 us + k 20 us, and
-* ready rises at 165 us; step k ends at 115 us + k 80 us + end_k, each followed by at least three
+* en rises at 3 us; the sequencer runs long cycles (A and three periods of B) from 25, 65 and 105 us
+* and plain cycles from 145 us, so phase A runs from 145 us + k 20 us and phase B from 155 us + k 20
+* us, and ready rises at 165 us; step k ends at 115 us + k 80 us + end_k, each followed by at least three
 * whole auto-zero cycles
 .param inject=0.02 dv=0.01 edge=100n end_1=9.8u end_2=9.8u end_3=9.8u end_4=9.8u
 

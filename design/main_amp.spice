@@ -31,7 +31,7 @@ xdriver out stage1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 * 50 uA
 xload out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* 3 kOhm, above 1/gm of the driver: zero in the left half plane near 18 MHz
+* 3 kOhm, above 1/gm of the driver: zero in the left half plane near 27 MHz with 4.5 pF (estimate)
 xzero stage1 zero vss sky130_fd_pr__res_high_po_0p35 l=2
 * 4.5 pF for about 3.1 MHz with gm 96 uS (PM 69 deg at ff_hot): each vss edge and each output
 * step leaves the loop an error area of dV Cc / gm1, which phase B integrates onto CB (the ground
