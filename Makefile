@@ -84,8 +84,8 @@ crossings: all
 # step ends across phase B, its two changes and inside phase A, +20 mV injected. Each run places
 # its first two steps at one end and its last two at another, so the ends go in pairs, one sim each.
 # doc/step_sweep.md is written from every run, failed ones included, and the target then fails if
-# a run printed no figures. signoff sim's own verdict is left aside: the rows it judges miss on the
-# design as it stands, and the table records by how much.
+# a run printed no figures. signoff sim's own verdict is left aside: the step row that it judges misses
+# until the phase-B guard, and the table records by how much.
 STEP_SWEEP_RUN ?= build/signoff/telzero.step_sweep
 STEP_SIZES ?= 0.001,0.003,0.01,0.03,0.1,0.15,0.3,0.6
 STEP_EDGES ?= 1e-7,2e-6
