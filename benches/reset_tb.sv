@@ -7,7 +7,7 @@ module reset_tb;
     logic en;
     wire  phi_a, phi_b, phi_ra, phi_rb, ready;
 
-    sequencer dut (.clk, .en, .overload, .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
+    sequencer dut (.clk, .en, .overload, .guard(1'b0), .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
 
     int unknown;
 

@@ -11,11 +11,12 @@ module sequencer_tb;
     logic clk = 1'b0;
     logic en;
     logic overload = 1'b0;
+    logic guard = 1'b0;
     logic phi_a, phi_b, phi_ra, phi_rb, ready;
     real  vinj = 20e-3;
     real  vos;
 
-    sequencer dut (.clk, .en, .overload, .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
+    sequencer dut (.clk, .en, .overload, .guard, .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
 
     // model parameters come from the command line, nominal for this bench
     telzero_model model (.phi_a, .phi_b, .phi_ra, .phi_rb, .vinj, .vos);
@@ -60,11 +61,29 @@ module sequencer_tb;
         if (edge_count == ready_edge) ready_expected++;
     end
 
+    // expected record of the guard's cuts
+    // a guard flag counts while ready and phase B are high and cuts that phase B; cut_record holds
+    // whether the last phase B that ran was cut, and a counted flag with it set sets the latch, whose
+    // flag then falls with the guard's
+    bit  b_open = 0;
+    bit  b_cut = 0;
+    bit  cut_record = 0;
+    bit  guard_cut = 0;
+    bit  tripping = 0;
+
+    always @(posedge clk) begin
+        if (b_open) cut_record = b_cut;
+        b_open = 0;
+        guard_cut = 0;
+    end
+
     always @(negedge en) begin
         sampled = 0;
         latched = 0;
         ready_edge = -1;
         clear_edge = -1;
+        b_open = 0;
+        cut_record = 0;
     end
 
     always @(posedge en)
@@ -162,6 +181,8 @@ module sequencer_tb;
         b_long = a_long;
         #settle;
         if (phi_b) begin
+            b_open = 1;
+            b_cut = 0;
             b_since_clear++;
             if (checking && b_rise != edge_time) miss("phase B rose between clock edges");
             if (checking && !en) miss("phase B rose with en low");
@@ -171,7 +192,7 @@ module sequencer_tb;
     end
 
     always @(negedge phi_b)
-        if (checking && en && !overload) begin
+        if (checking && en && !overload && !guard_cut) begin
             if ($realtime != edge_time) miss("phase B fell between clock edges");
             else if ($realtime - b_rise > 3 * period + settle)
                 miss("phase B longer than three clock periods");
@@ -242,6 +263,46 @@ module sequencer_tb;
         overload = 1'b0;
     endtask
 
+    task automatic guard_flag(input real length);
+        bit counted, second, b_before, ready_before;
+        counted = en && ready && phi_b;
+        second = counted && cut_record;
+        b_before = phi_b;
+        ready_before = ready;
+        if (counted) begin
+            guard_cut = 1;
+            b_cut = 1;
+        end
+        if (second) begin
+            latched = 1;
+            tripping = 1;
+            flag_fall = -1;
+            ready_edge = -1;
+            clear_edge = -1;
+        end
+        guard = 1'b1;
+        #settle;
+        if (checking) begin
+            if (counted && phi_b) miss("guard flag counted and phase B stayed high");
+            if (!counted && phi_b !== b_before) miss("guard flag ignored and phase B moved");
+            if (second && ready) miss("second phase B cut in a row and ready stayed high");
+            if (!second && ready !== ready_before) miss("guard flag moved ready");
+        end
+        #(length - settle);
+        guard = 1'b0;
+        if (tripping) flag_fall = $realtime;
+        tripping = 0;
+    endtask
+
+    task automatic expect_phase(input bit a, input bit b, input string what);
+        @(posedge clk) #settle;
+        if (checking && !(phi_a === a && phi_b === b)) miss(what);
+    endtask
+
+    task automatic expect_ready(input bit level, input string what);
+        if (checking && ready !== level) miss(what);
+    endtask
+
     task automatic finish;
         if (ready_rises != ready_expected)
             miss($sformatf("ready rose %0d times, %0d were due", ready_rises, ready_expected));
@@ -306,6 +367,56 @@ module sequencer_tb;
         edges(1);
         #settle en = 1'b1;
         edges(25);
+
+        // guard: ignored in R and before ready, in two phases B in a row, and leaves no record
+        #2000 en = 1'b0;
+        #1000 guard_flag(2000);
+        #1000 en = 1'b1;
+        edges(4);
+        @(posedge phi_b) #3000 guard_flag(2000);
+        @(posedge phi_b) #3000 guard_flag(2000);
+        edges(25);
+        expect_ready(1, "ready not high after the guard's flags before it");
+
+        // guard: ignored in phase A and with phi_b low just after phase B
+        @(posedge phi_a) #3000 guard_flag(2000);
+        @(negedge phi_b) #5 guard_flag(20);
+        edges(2);
+
+        // one cut: phase B falls at once, A at the next edge, B again at its period, ready stays
+        @(posedge phi_b) #3000 guard_flag(2000);
+        expect_phase(1, 0, "phase A did not start at the edge after a cut phase B");
+        expect_phase(0, 1, "phase B did not run at its period after a cut");
+        expect_ready(1, "ready fell after one phase B cut");
+
+        // two cuts separated by a whole phase B: ready stays
+        @(posedge phi_b) #4000 guard_flag(300);
+        edges(4);
+        expect_ready(1, "ready fell after two cuts with a whole phase B between them");
+
+        // two cuts in phases B in a row: the latch at the second, flags ignored while it is set
+        @(posedge phi_b) #3000 guard_flag(2000);
+        @(posedge phi_b) #6000 guard_flag(1000);
+        edges(1);
+        #3000 guard_flag(2000);
+        edges(1);
+        #3000 guard_flag(2000);
+        edges(25);
+        expect_ready(1, "ready not back after the latch from two cuts");
+
+        // guard flags while the overload latch is set, one with the flag high; the latch falls so
+        // that ready rises with a phase B, whose flag counts
+        @(posedge phi_a) #3000 fork
+            flag(4000);
+            #1000 guard_flag(1000);
+        join
+        #2000 guard_flag(1000);
+        edges(1);
+        #3000 guard_flag(2000);
+        @(posedge ready) #3000 guard_flag(2000);
+        if (checking && !guard_cut) miss("ready did not rise with a phase B");
+        edges(4);
+        expect_ready(1, "ready fell at one cut after the overload latch");
 
         // in R: en high between two edges, and across one edge only
         #2000 en = 1'b0;

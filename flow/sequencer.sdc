@@ -13,10 +13,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# en and overload are asynchronous to clk and reach only asynchronous set and clear pins. They get
-# a bound of 5 ns from the pin to every register instead of an input delay, and no removal check:
-# the synchronisers after them take the release edge.
-set asynchronous [get_ports {en overload}]
+# en, overload and guard are asynchronous to clk and reach asynchronous set and clear pins, and
+# was_cut's input through phi_b, which was_cut holds a whole period before it is read. They get a
+# bound of 5 ns from the pin to every register instead of an input delay, and no removal check:
+# the synchronisers and the registered arming after them take the release edge.
+set asynchronous [get_ports {en overload guard}]
 set_max_delay 5 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 

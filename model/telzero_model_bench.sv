@@ -13,7 +13,7 @@ module telzero_model_bench;
     string path;
     integer file;
 
-    sequencer sequencer (.clk, .en, .overload, .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
+    sequencer sequencer (.clk, .en, .overload, .guard(1'b0), .phi_a, .phi_b, .phi_ra, .phi_rb, .ready);
     telzero_model model (.phi_a, .phi_b, .phi_ra, .phi_rb, .vinj, .vos, .switch_a, .switch_b,
                          .held_a, .held_b, .nulling_a, .nulling_b);
 

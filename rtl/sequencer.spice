@@ -1,9 +1,10 @@
 * simulation view of the sequencer for ngspice: rtl/sequencer.sv in Icarus through d_cosim
 
-.subckt sequencer vdd vss clk en overload phi_a phi_b phi_ra phi_rb ready
+.subckt sequencer vdd vss clk en overload guard phi_a phi_b phi_ra phi_rb ready
 
 * inputs at half supply, with no undefined band: an x on clk would count as an edge
-ain [%vd(clk vss) %vd(en vss) %vd(overload vss)] [clk_d en_d overload_d] sequencer_in
+ain [%vd(clk vss) %vd(en vss) %vd(overload vss) %vd(guard vss)] [clk_d en_d overload_d guard_d]
++ sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 
 * power-up reset
@@ -21,7 +22,7 @@ arb_or [phi_rb_q por_late] phi_rb_d sequencer_or
 .model sequencer_or d_or rise_delay=1e-12 fall_delay=1e-12
 
 * delay: clock to output of a sky130_fd_sc_hd flop
-aseq [clk_d en_v overload_d] [phi_a_d phi_b_d phi_ra_q phi_rb_q ready_d] sequencer_rtl
+aseq [clk_d en_v overload_d guard_d] [phi_a_d phi_b_d phi_ra_q phi_rb_q ready_d] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=4e-10
 
 aout [phi_a_d phi_b_d phi_ra_d phi_rb_d ready_d]

@@ -4,6 +4,7 @@ module sequencer (
     input  logic clk,
     input  logic en,
     input  logic overload,
+    input  logic guard,
     output logic phi_a,
     output logic phi_b,
     output logic phi_ra,
@@ -22,11 +23,22 @@ module sequencer (
     logic       overload_sync;
     logic       caught;
     logic       held;
+    logic       flagged;
     logic       stop;
     logic [3:0] count;
+    logic       ready_next;
+    logic       b_next;
+    logic       drop_b;
+    logic       armed;
+    logic       armed_twice;
+    logic       was_cut;
+    logic       cut;
+    logic       trip;
 
-    // en low or the flag
-    assign stop = !en || overload;
+    // en low or the flag, or the guard's flag in a second phase B cut in a row
+    assign flagged = !en || overload;
+    assign trip = guard && armed_twice;
+    assign stop = flagged || trip;
 
     // en synchroniser
     always_ff @(posedge clk or negedge en)
@@ -82,12 +94,38 @@ module sequencer (
             phi_a      <= run && (next_slot == 2'd0 || held);
         end
 
-    // phase b drops at once with the flag and starts again only with a period
-    always_ff @(posedge clk or posedge stop)
-        if (stop)
+    // phase-b guard
+    // armed for each phase B that starts with ready high, armed_twice when the last phase B was cut
+    // too: registers, so that the guard's flag alone times a cut and no edge glitches one. was_cut
+    // marks a period that ends armed with phi_b low, a cut phase B, and holds it over phase A for the
+    // edge that arms the next phase B.
+    assign b_next = run && next_slot != 2'd0 && !held;
+    assign ready_next = ready || (en_meta && !held && count == 4'd15);
+    assign cut = guard && armed;
+
+    always_ff @(posedge clk or posedge flagged)
+        if (flagged) begin
+            armed       <= 1'b0;
+            armed_twice <= 1'b0;
+        end else begin
+            armed       <= b_next && ready_next;
+            armed_twice <= b_next && ready_next && was_cut;
+        end
+
+    always_ff @(posedge clk or negedge en)
+        if (!en)
+            was_cut <= 1'b0;
+        else
+            was_cut <= armed && !phi_b;
+
+    // phase b drops at once with a flag or a cut and starts again only with a period
+    assign drop_b = stop || cut;
+
+    always_ff @(posedge clk or posedge drop_b)
+        if (drop_b)
             phi_b <= 1'b0;
         else
-            phi_b <= run && next_slot != 2'd0 && !held;
+            phi_b <= b_next;
 
     assign phi_ra = reset_req;
     assign phi_rb = reset_req;

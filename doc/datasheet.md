@@ -279,10 +279,10 @@ own devices, the drivers and the overload detector are schematics and are not dr
 
 ![drawn core, from build/gds/core.gds by layout/picture.py](core_layout.png)
 
-The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 50 cells after synthesis,
-16 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
+The sequencer goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (flow/run): 60 cells after synthesis,
+19 of them flip-flops, on a 70 x 70 um die, routed with no DRC or antenna violation, and timed with
 a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, the kit
-having none at 125 C: 1.24 ns and 0.22 ns of worst slack in the whole run above.
+having none at 125 C: 1.13 ns and 0.21 ns of worst slack from flow/run with the guard input.
 
 ![routed sequencer, from the stock flow's GDS by layout/picture.py](sequencer_layout.png)
 

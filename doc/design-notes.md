@@ -67,7 +67,7 @@ sampling instant): 0.89 V at tt, 0.56 V at ss_cold, 0.82 V at ss_hot, 1.25 V at 
 draws about 6 uA including iref.
 
 ### Sequencer
-The sequencer has sixteen flip-flops. en passes through two flip-flops cleared while en is low, a
+The sequencer has nineteen flip-flops, three of them for the phase-B guard's input. en passes through two flip-flops cleared while en is low, a
 two-bit slot counts the periods of each cycle (slot 0 is phase A, the others phase B), a flop marks a
 long cycle, and one register drives both reset requests. ready rises at the 16th rising edge after en
 is sampled high (ready_cycles is 17 counted from en's own edge). A cycle that starts more than three
@@ -132,6 +132,34 @@ asynchronous set, all mapped by dfflibmap onto sky130_fd_sc_hd) and no latch. A 
 (not kept) checked that the requests never overlap, the latch clears 20.0 to 30.0 us after the flag
 falls, ready returns 16 edges after the clear, no phase B runs during a 300 us flag, en low clears
 everything with the flag high, and no output is unknown after en falls.
+
+### Guard input
+The sequencer takes the phase-B guard's flag as the input guard. The flag counts only in a phase B
+that started with ready high (the register armed, set at that phase's start edge with ready's next
+value, so the phase B that starts at ready's own edge counts too) and while phi_b is high, since
+ready is low whenever the latch is set. A counted flag clears phi_b asynchronously, as the overload
+flag does; phi_b's input is low for the rest of the period, so the next edge starts phase A and
+phase B runs again at its next period. was_cut marks a period that ends armed with phi_b low and
+holds it over phase A, and armed_twice is set at the next phase B's start when it is set; the flag
+in that phase B is the trip, which joins en and the overload flag on stop and so sets the same
+latch, with the same clearing. A phase B that runs whole clears was_cut.
+
+armed and armed_twice are registers, not gates of ready and phi_b, for two reasons. A flag gated by
+phi_b clears phi_b, so it would clear its own reset after one cell delay (a pulse on a reset pin no
+wider than the loop); and the trip clears ready, so a trip gated by ready would do the same. A gate
+of two registers that change on the same edge (was_cut rising as armed falls) would glitch with the
+flag still high in the 20 ns the guard takes to fall. The arming registers are cleared by en and
+the overload flag but not by the trip, so the flags reach every asynchronous pin through one gate
+and no loop. A flag in phase A, in R, before ready or while the latch is set leaves no state.
+Until the guard block is in design/telzero.spice, the input is tied to vss there and in the
+benches' own instances, and the model bench and the reset test tie it low.
+
+flow/run with the guard input: 60 cells after synthesis, 19 of them flip-flops; routed with no DRC
+entry and no antenna violation, 29 hold buffers from CTS repair (the arming registers reach the
+asynchronous pins of phi_b, caught, count and ready, which adds removal paths). Worst slack 1.13 ns
+at the slow corner (hold; setup 2.44 ns on the reset request's output path) and 0.21 ns at the fast
+one (hold; setup 3.98 ns); the removal check of phi_b's clear from armed_twice keeps 1.35 and
+0.28 ns, and en keeps 3.37 ns of its 5 ns bound to caught at the slow corner. The flow took 79 s.
 
 ### Overload recovery bench
 The windup bench drives out to a rail with the level source of the noise-gain-2 network, 0.3 V past
@@ -1812,7 +1840,7 @@ detailed router's DRC report plus the nets that check_antennas reports.
 | SETUP_SLACK_MARGIN | 0.1 ns | |
 | derate | 5%, early and late, on cells and nets | set in the SDC, so every step and the final timing see it |
 | clock | 10 us, 0.25 ns uncertainty, 0.15 ns transition | the 100 kHz auto-zero clock |
-| en, overload | set_max_delay 5 ns -ignore_clock_latency from each, set_false_path -hold | asynchronous inputs that reach only asynchronous set and clear pins; the synchronisers take their release |
+| en, overload, guard | set_max_delay 5 ns -ignore_clock_latency from each, set_false_path -hold | asynchronous inputs that reach asynchronous set and clear pins (and was_cut's input through phi_b, read a period later); the synchronisers and the arming registers take their release |
 | outputs | within 5 ns of the rising edge (output delay 9995 ns), 20 fF | the drivers' break-before-make gate needs the requests early in a period, not at a set instant |
 
 `signoff sim signoff/telzero.toml flow --corner tt` (routed, with OpenRCX parasitics): no DRC
