@@ -26,8 +26,8 @@ xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 
-xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
-xsequencer vdd 0 clk en overload 0 phi_a phi_b phi_ra phi_rb ready sequencer
+xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload guard telzero_amp
+xsequencer vdd 0 clk en overload guard phi_a phi_b phi_ra phi_rb ready sequencer
 
 .control
 set wr_singlescale

@@ -99,7 +99,7 @@ def bench_ports(tag, phases):
     """Reference current, input source, injection and noise-gain-2 network of one instance, as in
     the offset bench; phases gives the static levels of phi_a, phi_b, phi_ra, phi_rb."""
     return {"vdd": "vdd", "vss": "0", "inp": f"inp{tag}", "inn": f"inn{tag}", "gp": f"gp{tag}",
-            "out": f"out{tag}", "iref": f"iref{tag}", "overload": f"overload{tag}",
+            "out": f"out{tag}", "iref": f"iref{tag}", "overload": f"overload{tag}", "guard": f"guard{tag}",
             **dict(zip(("phi_a", "phi_b", "phi_ra", "phi_rb"), ("vdd" if high else "0" for high in phases)))}
 
 
@@ -250,7 +250,7 @@ def change_deck(header, netlist, injected_mv):
 {supplies(header, netlist)}
 .include {ROOT / "design/telzero_amp.spice"}
 {surroundings("", injected_mv)}
-xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
+xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload guard telzero_amp
 {control_source("phi_a", phase_a)}
 {control_source("phi_b", phase_b)}
 {control_source("phi_ra", [(0, True), (CHANGES_US[0], False)])}
@@ -288,8 +288,8 @@ vinject gp inp pwl({' '.join(points)})
 xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
-xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
-xsequencer vdd 0 clk en overload 0 phi_a phi_b phi_ra phi_rb ready sequencer
+xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload guard telzero_amp
+xsequencer vdd 0 clk en overload guard phi_a phi_b phi_ra phi_rb ready sequencer
 iref isup iref dc 2u
 riref isup iref 100meg
 

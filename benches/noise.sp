@@ -24,7 +24,7 @@ vac acin 0 dc 0 ac 1
 irefr isup irefr dc 2u
 rirefr isup irefr 100meg
 rinr src inpr 1k
-xr vdd 0 inpr innr inpr outr irefr 0 0 vdd vdd overloadr telzero_amp
+xr vdd 0 inpr innr inpr outr irefr 0 0 vdd vdd overloadr guardr telzero_amp
 xclr outr 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 xrfr outr fbr 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrgr fbr lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
@@ -35,7 +35,7 @@ cbr innr acin 1
 irefb isup irefb dc 2u
 rirefb isup irefb 100meg
 rinb src inpb 1k
-xb vdd 0 inpb innb inpb outb irefb 0 vdd vdd 0 overloadb telzero_amp
+xb vdd 0 inpb innb inpb outb irefb 0 vdd vdd 0 overloadb guardb telzero_amp
 xclb outb 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 xrfb outb fbb 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrgb fbb lev 0 sky130_fd_pr__res_high_po w=0.35 l=100

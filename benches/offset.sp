@@ -23,14 +23,14 @@ xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 
-xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
-xsequencer vdd 0 clk en overload 0 phi_a phi_b phi_ra phi_rb ready sequencer
+xamp vdd 0 inp inn gp out iref phi_a phi_b phi_ra phi_rb overload guard telzero_amp
+xsequencer vdd 0 clk en overload guard phi_a phi_b phi_ra phi_rb ready sequencer
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(gp) v(en) v(clk) v(xamp.sa) v(xamp.sb)
+save v(inp) v(inn) v(gp) v(en) v(clk) v(xamp.sa) v(xamp.sb) v(ready) v(guard)
 tran 20n 600u 0 100n
 let injected = v(gp) - v(inp)
-wrdata offset.txt v(inp) v(inn) injected v(en) v(clk) v(xamp.sa) v(xamp.sb)
+wrdata offset.txt v(inp) v(inn) injected v(en) v(clk) v(xamp.sa) v(xamp.sb) v(ready) v(guard)
 .endc

@@ -41,15 +41,15 @@ xrf out inn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 
-xamp vdd vss inp inn gp out iref phi_a phi_b phi_ra phi_rb overload telzero_amp
-xsequencer vdd vss clk en overload vss phi_a phi_b phi_ra phi_rb ready sequencer
+xamp vdd vss inp inn gp out iref phi_a phi_b phi_ra phi_rb overload guard telzero_amp
+xsequencer vdd vss clk en overload guard phi_a phi_b phi_ra phi_rb ready sequencer
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(inn) v(gp) v(en) v(clk) v(ready) v(xamp.sa) v(xamp.sb) v(vdd) v(vss)
+save v(inp) v(inn) v(gp) v(en) v(clk) v(ready) v(xamp.sa) v(xamp.sb) v(vdd) v(vss) v(guard)
 tran 20n 497u 0 20n
 let injected = v(gp) - v(inp)
 let supply = v(vdd) - v(vss)
-wrdata ripple.txt v(inp) v(inn) injected v(en) v(clk) v(ready) v(xamp.sa) v(xamp.sb) supply v(vss)
+wrdata ripple.txt v(inp) v(inn) injected v(en) v(clk) v(ready) v(xamp.sa) v(xamp.sb) supply v(vss) v(guard)
 .endc

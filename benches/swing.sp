@@ -26,7 +26,7 @@ xrg inn lev 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 
 * state r: both reset requests high, corrections held at zero
-xamp vdd 0 inp inn inp out iref 0 0 vdd vdd overload telzero_amp
+xamp vdd 0 inp inn inp out iref 0 0 vdd vdd overload guard telzero_amp
 
 .csparam stop={90u + (vdd - 0.6)*1m + 0.35*20m}
 

@@ -81,11 +81,19 @@ def _enabled_spans(time, enable, level):
     return spans
 
 
+def guard_events(time, flag, ready, level):
+    """Rises of the phase-B guard's flag while ready is high, the only ones the sequencer takes."""
+    rises = crossings(time, flag, level, rising=True)
+    return int(np.count_nonzero(np.interp(rises, time, ready) > level))
+
+
 def offset_bench(table, vdd):
     """Raw offset in state r with nothing injected; then, for each enable pulse, the final offset of the
-    worse phase and the clock cycles from enable until every phase stays within the band."""
-    time, inp, inn, injected, enable, clock, phase_a, phase_b = need(
-        table, "time", "v(inp)", "v(inn)", "injected", "v(en)", "v(clk)", "v(xamp.sa)", "v(xamp.sb)")
+    worse phase and the clock cycles from enable until every phase stays within the band; and the
+    guard's events over the run."""
+    time, inp, inn, injected, enable, clock, phase_a, phase_b, ready, flag = need(
+        table, "time", "v(inp)", "v(inn)", "injected", "v(en)", "v(clk)", "v(xamp.sa)", "v(xamp.sb)",
+        "v(ready)", "v(guard)")
     level = vdd / 2
     difference = inp - inn
     period = _clock_period(time, clock, level)
@@ -108,6 +116,7 @@ def offset_bench(table, vdd):
         settle.append((offset.settle_time(windows, values) - start) / period)
     found["vos_max_uv"] = max(worst)
     found["settle_cycles"] = max(settle)
+    found["guard_events"] = guard_events(time, flag, ready, level)
     return found
 
 
@@ -252,10 +261,11 @@ def overload_bench(table, vdd):
 
 def ripple_bench(table, vdd):
     """Offset under supply ripple or ground bounce: for each enable pulse, the final offset of each
-    phase, whose windows must all have ready high throughout; the worst of both phases and both signs."""
-    time, inp, inn, injected, enable, ready, phase_a, phase_b, supply, ground = need(
+    phase, whose windows must all have ready high throughout; the worst of both phases and both
+    signs; and the guard's events over the run."""
+    time, inp, inn, injected, enable, ready, phase_a, phase_b, supply, ground, flag = need(
         table, "time", "v(inp)", "v(inn)", "injected", "v(en)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)",
-        "supply", "v(vss)")
+        "supply", "v(vss)", "v(guard)")
     level = vdd / 2
     difference = inp - inn
     found, worst, used = {}, [], []
@@ -283,6 +293,8 @@ def ripple_bench(table, vdd):
     found["supply_pp_mv"] = float(np.ptp(supply[inside])) * 1e3
     found["ground_pp_mv"] = float(np.ptp(ground[inside])) * 1e3
     found["vos_max_uv"] = max(worst)
+    # the flag is a logic level against the block's own vss
+    found["guard_events"] = guard_events(time, flag - ground, ready, level)
     return found
 
 
@@ -361,6 +373,27 @@ STEP_LAST = 1e-6
 # agree with the level source's change reversed within this share of it and this much (out also
 # carries twice the offset's change)
 STEP_AGREE = (0.1, 0.2e-3)
+# out's step lasts from the start of the level's edge until out stays within STEP_SETTLED of its
+# level over the STEP_HOLD that follows STEP_SLEW after the edge's end, and at most that long: a
+# window that opens while out still slews is part of the step, and a lasting offset, which moves out
+# with it, is never taken for a slew. out, not the input error, since the switch edges put spikes of
+# mV on inn at every phase change
+STEP_SETTLED = 1e-3
+STEP_SLEW = 1e-6
+STEP_HOLD = 0.5e-6
+# a window opening this close to out's settling counts
+STEP_OPEN = 2e-9
+
+
+def settled_after(time, out, stop):
+    """End of out's step whose level edge ends at stop: see STEP_SETTLED."""
+    limit = stop + STEP_SLEW
+    if time[-1] < limit + STEP_HOLD:
+        raise ValueError(f"the run ends before out settles after the step ending at {stop:g} s")
+    final = offset.window_mean(time, out, limit, limit + STEP_HOLD)
+    span = (time > stop) & (time < limit)
+    away = np.nonzero(span & (np.abs(out - final) > STEP_SETTLED))[0]
+    return float(time[away[-1] + 1]) if len(away) else stop
 
 
 def level_steps(time, level):
@@ -387,14 +420,17 @@ def _high_throughout(time, control, level, start, stop):
 def step_bench(table, vdd):
     """Offset with ready high around in-range output steps made by the level source (out moves by the
     level's change reversed). A phase window counts when ready is high throughout it and no part of
-    a step's edge lies in it. Figures: the worst |offset| over the counted windows, with its
-    window's start and phase; the worst before the first step and after each step (numbered from 1
+    a step lies in it, a step lasting from the start of the level's edge until out has settled
+    (see STEP_SETTLED). Figures: the worst |offset| over the counted windows, with its
+    window's start and phase; the worst over the windows clear of the level's edges that hold out's
+    slew (not judged); the worst before the first step and after each step (numbered from 1
     in time); each step's size and edge, and where it ends from its phase B's switches closing; the
-    injected offset; and, for each step that ends in the last microsecond of phase B, the change of
-    the next phase A's offset against the last phase A before the step, per mV of out's step
+    injected offset; the guard's events; how long out took to settle after each edge; and, for each step that ends in
+    the last microsecond of phase B, the change of the next phase A's offset against the last phase A before the step, per mV of out's step
     (signed: negative where the offset moves against out), with the largest magnitude and its sign."""
-    time, inp, inn, injected, out, lev, ready, phase_a, phase_b = need(
-        table, "time", "v(inp)", "v(inn)", "injected", "v(out)", "v(lev)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)")
+    time, inp, inn, injected, out, lev, ready, phase_a, phase_b, flag = need(
+        table, "time", "v(inp)", "v(inn)", "injected", "v(out)", "v(lev)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)",
+        "v(guard)")
     level = vdd / 2
     steps = level_steps(time, lev)
     readied = crossings(time, ready, level, rising=True)
@@ -403,9 +439,15 @@ def step_bench(table, vdd):
             raise ValueError(f"ready is not high when the step at {start:g} s starts")
 
     windows = offset.measure(time, inp - inn, offset.phase_windows(time, phase_a, phase_b, level, readied[0]))
-    counted = [window for window in windows
-               if _high_throughout(time, ready, level, window.start, window.stop)
+    high = [window for window in windows if _high_throughout(time, ready, level, window.start, window.stop)]
+    spans = [(start, settled_after(time, out, stop)) for start, stop, _ in steps]
+    counted = [window for window in high
+               if not any(window.start < stop - STEP_OPEN and window.stop > start for start, stop in spans)]
+    # windows clear of the level's edges but holding out's slew, given for reference and not judged
+    slewing = [window for window in high if window not in counted
                and not any(window.start < stop and window.stop > start for start, stop, _ in steps)]
+    edge_clear = [window for window in high
+                  if not any(window.start < stop and window.stop > start for start, stop, _ in steps)]
     before = [window for window in counted if window.stop <= steps[0][0]]
     if {window.phase for window in before} != {"A", "B"}:
         raise ValueError("no phase A and phase B with ready high before the first step")
@@ -414,7 +456,9 @@ def step_bench(table, vdd):
              "worst_phase_b": float(worst.phase == "B"),
              "vos_before_uv": max(abs(window.mean) for window in before) * 1e6,
              "ready_low_us": (time[-1] - steps[0][0] - _time_high(time, ready, level, steps[0][0], time[-1])) * 1e6,
-             "inject_mv": offset.window_mean(time, injected, counted[0].start, counted[-1].stop) * 1e3}
+             "inject_mv": offset.window_mean(time, injected, counted[0].start, counted[-1].stop) * 1e3,
+             "slewing_max_uv": max((abs(window.mean) for window in slewing), default=0.0) * 1e6,
+             "guard_events": guard_events(time, flag, ready, level)}
 
     closings = crossings(time, phase_b, level, rising=True)
     openings = crossings(time, phase_b, level, rising=False)
@@ -440,6 +484,7 @@ def step_bench(table, vdd):
         if not len(closed):
             raise ValueError(f"the step at {start:g} s ends before any phase B")
         found[f"{name}_end_b_us"] = (stop - closed[-1]) * 1e6
+        found[f"{name}_settled_us"] = (spans[number - 1][1] - stop) * 1e6
 
         opened = openings[openings > stop]
         inside = [window for window in windows if window.start <= stop < window.stop]
@@ -447,7 +492,7 @@ def step_bench(table, vdd):
             continue
         reference = [window for window in earlier if window.phase == "A"]
         following_a = [window for window in windows if window.start >= stop and window.phase == "A"]
-        if not reference or not following_a or not any(window is following_a[0] for window in counted):
+        if not reference or not following_a or not any(window is following_a[0] for window in edge_clear):
             raise ValueError(f"no phase A with ready high on each side of the step at {start:g} s")
         per_mv = (following_a[0].mean - reference[-1].mean) * 1e6 / (-change * 1e3)
         found[f"residual_{name}_per_mv_uv"] = per_mv

@@ -48,8 +48,10 @@ def offset_table(final_a, final_b, tau=15e-6, raw=2e-3):
         decay = 3e-3 * np.exp(-np.clip(time - first, 0, None) / tau)
         difference = np.where(span, settled + decay * (time >= first) + 5e-3 * (time < first), difference)
     difference = np.where(time < 32e-6, raw, difference)
+    ready = np.where(((time > 210e-6) & (time < 303e-6)) | (time > 490e-6), VDD, 0.0)
     return {"time": time, "v(inp)": difference / 2, "v(inn)": -difference / 2, "injected": injected,
-            "v(en)": enable, "v(clk)": square(time, 0.0), "v(xamp.sa)": phase_a, "v(xamp.sb)": phase_b}
+            "v(en)": enable, "v(clk)": square(time, 0.0), "v(xamp.sa)": phase_a, "v(xamp.sb)": phase_b,
+            "v(ready)": ready, "v(guard)": np.zeros_like(time)}
 
 
 @pytest.mark.parametrize("final_a, final_b", [(20e-6, -70e-6), (-70e-6, 20e-6)])
@@ -62,6 +64,25 @@ def test_offset_bench_known_answer(final_a, final_b):
     # 3 mV decaying with 15 us: inside 100 uV some 50 us after the first phase, which starts 2 to 3
     # clock periods after enable
     assert 6 < found["settle_cycles"] < 10
+
+
+def _flag_pulses(time, starts, width=50e-9):
+    return np.where(np.any([(time >= start) & (time < start + width) for start in starts], axis=0), VDD, 0.0)
+
+
+def test_offset_bench_counts_guard_events_with_ready_high():
+    table = offset_table(20e-6, -70e-6)
+    # two flags with ready high, one before ready and one with en low: two events
+    table["v(guard)"] = _flag_pulses(table["time"], [100e-6, 250e-6, 300.1e-6, 310e-6])
+    assert figures.offset_bench(table, VDD)["guard_events"] == 2
+    assert figures.offset_bench(offset_table(20e-6, -70e-6), VDD)["guard_events"] == 0
+
+
+def test_offset_bench_without_the_flag_fails():
+    table = offset_table(0, 0)
+    del table["v(guard)"]
+    with pytest.raises(waves.WaveError):
+        figures.offset_bench(table, VDD)
 
 
 def test_offset_bench_slower_settling_counts_more_cycles():

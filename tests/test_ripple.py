@@ -50,7 +50,7 @@ def ripple_table(offsets, ready_delay=READY_DELAY, early=1e-3):
     ripple = 10e-3 * np.cos(2 * np.pi * 2e6 * (time - 5e-6))
     return {"time": time, "v(inp)": difference, "v(inn)": np.zeros_like(time), "injected": injected,
             "v(en)": enable, "v(ready)": ready, "v(xamp.sa)": phase_a, "v(xamp.sb)": phase_b,
-            "supply": VDD + ripple, "v(vss)": np.zeros_like(time)}
+            "supply": VDD + ripple, "v(vss)": np.zeros_like(time), "v(guard)": np.zeros_like(time)}
 
 
 def test_known_answer():
@@ -93,3 +93,14 @@ def test_missing_ready_fails():
     del table["v(ready)"]
     with pytest.raises(waves.WaveError):
         figures.ripple_bench(table, VDD)
+
+
+def test_guard_events_counted_against_the_block_ground():
+    table = ripple_table({"pos": (0, 0), "neg": (0, 0)})
+    time = table["time"]
+    # the block's ground squares by 20 mV with the flag low on it: no event; one flag with ready
+    # high and one before ready: one event
+    table["v(vss)"] = 10e-3 * np.sign(np.sin(2 * np.pi * 500e3 * time))
+    flag = np.where(((time > 200e-6) & (time < 200.05e-6)) | ((time > 20e-6) & (time < 20.05e-6)), VDD, 0.0)
+    table["v(guard)"] = table["v(vss)"] + flag
+    assert figures.ripple_bench(table, VDD)["guard_events"] == 1

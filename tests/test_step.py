@@ -58,7 +58,8 @@ def step_table(offsets=None, steps=plan(), stop=516e-6, ready_at=READY):
     ready = np.where(time > ready_at, VDD, 0.0)
     return {"time": time, "v(inp)": difference, "v(inn)": np.zeros_like(time),
             "injected": np.full_like(time, 20e-3), "v(out)": -level - 2 * difference,
-            "v(lev)": level, "v(ready)": ready, "v(xamp.sa)": phase_a, "v(xamp.sb)": phase_b}
+            "v(lev)": level, "v(ready)": ready, "v(xamp.sa)": phase_a, "v(xamp.sb)": phase_b,
+            "v(guard)": np.zeros_like(time)}
 
 
 # the first step's edge lies in the phase B from 195 us, the second's in that from 275 us
@@ -142,6 +143,57 @@ def test_window_holding_a_step_is_left_out():
     # a step across the change from A to B does not end in the last microsecond of phase B
     assert "residual_step2_per_mv_uv" not in found
     assert found["residual_per_mv_uv"] == pytest.approx(0.3, abs=0.02)
+
+
+def _lag_between(table, start, stop, value):
+    """out lags its level by value between start and stop, and the input error shows it halved."""
+    time = table["time"]
+    inside = (time > start) & (time < stop)
+    table["v(out)"] = np.where(inside, table["v(out)"] - value, table["v(out)"])
+    table["v(inp)"] = np.where(inside, table["v(inp)"] + value / 2, table["v(inp)"])
+    return table
+
+
+def test_window_opening_while_out_slews_is_left_out():
+    # out 30 mV short of its level for 0.4 us after the first edge ends at 204.8 us: the phase A from
+    # 205.04 us opens while out slews, reads 3 uV + 15 mV x 0.16 / 10 and is reported, not judged
+    table = _lag_between(step_table(), 204.8e-6, 205.2e-6, 30e-3)
+    found = figures.step_bench(table, VDD)
+    assert found["vos_max_uv"] == pytest.approx(5, abs=0.1)
+    assert found["slewing_max_uv"] == pytest.approx(243, rel=0.1)
+    assert found["step1_settled_us"] == pytest.approx(0.4, abs=0.03)
+
+
+def test_lasting_offset_is_not_taken_for_a_slew():
+    # 2 mV of offset from the first edge's end on moves out by 4 mV for good: out has settled at once
+    # and the phase A from 205.04 us counts with its 2 mV
+    table = step_table()
+    time = table["time"]
+    lasting = (time > 204.8e-6) & (time < 230e-6)
+    table["v(inp)"] = np.where(lasting, table["v(inp)"] + 2e-3, table["v(inp)"])
+    table["v(out)"] = np.where(lasting, table["v(out)"] - 4e-3, table["v(out)"])
+    found = figures.step_bench(table, VDD)
+    assert found["step1_settled_us"] == pytest.approx(0, abs=0.03)
+    assert found["vos_max_uv"] == pytest.approx(2003, abs=1)
+    assert found["worst_at_us"] == pytest.approx(205.04, abs=0.02)
+
+
+def test_slew_outlasting_the_limit_is_cut_off():
+    # out closes a 30 mV lag linearly over 1.5 us after the edge ends: it still moves at the limit,
+    # so the step ends 1 us after the edge
+    table = step_table()
+    time = table["time"]
+    lag = np.where((time > 204.8e-6) & (time < 206.3e-6), 30e-3 * (206.3e-6 - time) / 1.5e-6, 0.0)
+    table["v(out)"] = table["v(out)"] - lag
+    table["v(inp)"] = table["v(inp)"] + lag / 2
+    found = figures.step_bench(table, VDD)
+    assert found["step1_settled_us"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_run_ending_while_out_slews_fails():
+    # the last edge ends at 444.8 us and the run 0.5 us later
+    with pytest.raises(ValueError, match="before out settles"):
+        figures.step_bench(step_table(stop=445.3e-6), VDD)
 
 
 def test_step_across_b_to_a_has_no_residual():
