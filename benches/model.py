@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -37,6 +39,15 @@ STEPPING = r"^\s*warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s
 
 MODEL_SOURCES = ("model/telzero_model.sv", "model/telzero_model_bench.sv", "rtl/sequencer.sv")
 SAMPLE_NS = 10
+# the model bench's clock: its first rising edge and period
+CLOCK_FIRST_US = 5.0
+CLOCK_PERIOD_US = 10.0
+# the step record: out 0.3 V up, past the guard's thresholds, then down by 0.9 of its lower one
+STEP_MV = (300.0, -0.9 * model.LOOP_TT["guard_lo_mv"])
+STEP_EDGE_US = 0.1
+STEP_END_US = 9.3
+STEP_FIRST = 3
+STEP_CYCLES = 4
 
 
 class BenchError(RuntimeError):
@@ -340,15 +351,20 @@ def spice(folder, name, text, outputs):
     return run
 
 
-def icarus(folder, name, parameters, injected_mv, stop_us, clock_stop_us=None):
+def icarus(folder, name, parameters, injected_mv, stop_us, clock_stop_us=None, steps=(), loop=model.LOOP_TT,
+           sample_ns=SAMPLE_NS):
+    """A run of the model with the sequencer; steps are out's, [(mV, end in us, edge in us)]."""
     table = folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     arguments = ["vvp", "-n", str(folder / "model.vvp"), f"+injected_mv={injected_mv:g}",
-                 f"+enable_us={ENABLE_US:g}", f"+stop_us={stop_us:g}", f"+sample_ns={SAMPLE_NS:g}",
+                 f"+enable_us={ENABLE_US:g}", f"+stop_us={stop_us:g}", f"+sample_ns={sample_ns:g}",
                  f"+table={table}"]
     if clock_stop_us is not None:
         arguments.append(f"+clock_stop_us={clock_stop_us:g}")
-    arguments += [f"+{key}={value:.9g}" for key, value in model.plusargs(parameters).items()]
+    if steps:
+        for key, column in (("step_mv", 0), ("step_at_us", 1), ("step_edge_us", 2)):
+            arguments.append(f"+{key}={','.join(f'{step[column]:.9g}' for step in steps)}")
+    arguments += [f"+{key}={value:.9g}" for key, value in model.plusargs(parameters, loop).items()]
     result = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode or "FATAL" in result.stdout + result.stderr or not table.is_file():
         raise BenchError(f"{name}: the model failed: {(result.stdout + result.stderr).strip()[-300:]}")
@@ -438,8 +454,9 @@ def analyse(folder, runs, vdd):
 
 
 def records(folder):
-    """The offset over 50 auto-zero cycles after enable at 20 mV injected, and its drift with the
-    clock stopped in phase a for 1 ms after 20 cycles, from the model alone."""
+    """The offset over 50 auto-zero cycles after enable at 20 mV injected, its drift with the clock
+    stopped in phase a for 1 ms after 20 cycles, and out stepped with ready high, with the guard
+    and without, from the model alone."""
     parameters = model.read_parameters(folder / "model_params.txt")
     chosen = parameters[20]
     build_model(folder)
@@ -455,15 +472,38 @@ def records(folder):
     table = icarus(folder, "model_drift", chosen, 20, halt_us + 1000, clock_stop_us=halt_us)
     drift = model.drift(table, halt_us * 1e-6, 1e-3)
     model.write_records(folder, settling, drift)
+
+    # out stepped with ready high: a step each STEP_CYCLES auto-zero cycles from the STEP_FIRST-th
+    # phase B after ready, each ending STEP_END_US after the clock edge that starts its phase B
+    ready = model.ready_rise(table)
+    closings = model.phase_starts(table, "B", ready)
+    edges = CLOCK_FIRST_US + np.floor((closings * 1e6 - CLOCK_FIRST_US) / CLOCK_PERIOD_US) * CLOCK_PERIOD_US
+    ends = [edges[STEP_FIRST + number * STEP_CYCLES] + STEP_END_US for number in range(len(STEP_MV))]
+    steps = [(millivolts, end, STEP_EDGE_US) for millivolts, end in zip(STEP_MV, ends)]
+    stop_us = ends[-1] + 2 * CLOCK_PERIOD_US * STEP_CYCLES
+    runs = {}
+    for name, loop in (("guarded", model.LOOP_TT), ("unguarded", model.UNGUARDED)):
+        runs[name] = icarus(folder, f"model_step_{name}", chosen, 20, stop_us, steps=steps, loop=loop, sample_ns=5)
+    start = (ends[0] - 2 * CLOCK_PERIOD_US) * 1e-6
+    model.write_step_record(folder, model.step_record(runs["guarded"], runs["unguarded"], start, stop_us * 1e-6))
+    found = {name: model.step_figures(table, 20) for name, table in runs.items()}
+
     print("from the real-number model (no transistors), parameters of", folder / "model_params.txt")
     print(f"settling: {len(settling)} auto-zero cycles at 20 mV injected written to {folder / 'model_settling.csv'}")
     print(f"drift with the clock stopped: {drift[-1][1] - drift[0][1]:.4g} uV over 1 ms written to {folder / 'model_drift.csv'}")
+    told = ", ".join(f"{millivolts:g} mV" for millivolts in STEP_MV)
+    print(f"steps of out ({told}, {STEP_EDGE_US * 1e3:g} ns edges, ending {STEP_END_US:g} us into a phase B) written "
+          f"to {folder / 'model_step.csv'}")
+    for name, figures in found.items():
+        after = ", ".join(f"{figures[f'vos_after_step{number}_uv']:.4g}" for number in range(1, len(STEP_MV) + 1))
+        print(f"{name}: worst |offset| after each step {after} uV, {figures['guard_events']:g} guard events, "
+              f"ready low {figures['ready_low_us']:g} us")
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["records"] and len(sys.argv) == 3:
-            records(Path(sys.argv[2]))
+            records(Path(sys.argv[2]).resolve())
         elif len(sys.argv) == 1:
             bench()
         else:

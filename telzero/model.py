@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import OptimizeWarning, curve_fit
 
+from . import figures as bench_figures
 from . import loop, offset
 from .edges import crossings
 from .waves import WaveError, need, read
@@ -21,6 +22,29 @@ NAMES = ("b_m", "b_n", "a_n", "a_m", "noise_gain", "tau_a_us", "tau_b_us", "c_a_
 POINT_NAMES = ("b_m", "a_n", "a_m", "tau_a_us", "tau_b_us", "q_a_fc", "q_b_fc", "leak_a_fa", "leak_b_fa",
                "off_a_mv", "off_b_mv", "on_a_mv", "on_b_mv", "gap_ns", "open_ns", "kick_a_uv", "kick_b_uv",
                "start_a_pvs", "start_b_pvs", "gap_a_pvs", "gap_b_pvs")
+# the main loop, the phase-B update's limit and the guard, in the model's units: set at tt, not
+# fitted by the model bench, whose sweep has no step and no guard event
+LOOP_NAMES = ("ugb_mhz", "slew_v_us", "slew_b_mv_us", "guard_lo_mv", "guard_hi_mv", "guard_blank_us",
+              "guard_delay_ns")
+LOOP_TT = {
+    # unity-gain bandwidth into 10 pF at tt, whole run of 4fb2c6f (datasheet)
+    "ugb_mhz": 3.10,
+    # out's steepest rise in the step bench at tt, 0.6 V with 100 ns edges
+    "slew_v_us": 1.69,
+    # fitted to the step bench at tt, 0.6 V with 100 ns edges ending 0.7 us before phase B ends,
+    # unguarded: 4419 uV (step row, whole run of 4fb2c6f), 4412 uV in the model. Not fitted but
+    # checked: 10 mV ending 0.5 and 0.2 us before, -5.81 and -5.22 uV/mV in the model against -5.6
+    # and -5.3 (doc/step_sweep.md; row step_residual 5.62 at tt)
+    "slew_b_mv_us": 67.0,
+    # the guard's design figures, until its transistor block sets them
+    "guard_lo_mv": 5.0,
+    "guard_hi_mv": 20.0,
+    "guard_blank_us": 0.5,
+    "guard_delay_ns": 5.0,
+}
+# the guard off: thresholds that no move in range reaches
+UNGUARDED = LOOP_TT | {"guard_lo_mv": 1e6, "guard_hi_mv": 1e6}
+
 # the main loop's recovery from the switch edges, and the return of the charge that moved inside an
 # off output branch, are over within this of a phase start: at ff_hot CB stays flat for 1.5 us
 # after its closing, and a fit from 2 us still leaves 2.4 uV rms
@@ -337,11 +361,12 @@ def assemble(shared, points, noise_gain):
     return parameters
 
 
-def plusargs(parameters):
-    missing = [name for name in NAMES if name not in parameters]
+def plusargs(parameters, loop=LOOP_TT):
+    """The model's plusargs: the fitted parameters and the main loop's, the update limit's and the guard's."""
+    missing = [name for name in NAMES if name not in parameters] + [name for name in LOOP_NAMES if name not in loop]
     if missing:
         raise ValueError(f"the model lacks {', '.join(missing)}")
-    return {name: float(parameters[name]) for name in NAMES}
+    return {name: float(parameters[name]) for name in NAMES} | {name: float(loop[name]) for name in LOOP_NAMES}
 
 
 def write_parameters(path, parameters):
@@ -484,3 +509,85 @@ def write_records(folder, settling, drifting):
         [note, "cycle,phase_a_uv,phase_b_uv"] + [f"{cycle},{a:.4f},{b:.4f}" for cycle, a, b in settling]) + "\n")
     Path(folder, "model_drift.csv").write_text("\n".join(
         [note, "time_us,offset_uv"] + [f"{moment:.3f},{value:.4f}" for moment, value in drifting]) + "\n")
+
+
+def guard_events(table, start=None):
+    """Times at which the model's guard rose, after start."""
+    time, guard = need(table, "time", "guard")
+    rises = crossings(time, guard, 0.5, rising=True)
+    return rises if start is None else rises[rises > start]
+
+
+def step_figures(table, injected_mv):
+    """The step bench's figures (figures.step_bench) from a run of the model with out stepped: inp at
+    0 V, inn at -vos, the level source at -command (out moves by its change reversed), controls at 0
+    and 1; and the guard's events from the first step on."""
+    time, vos, switch_a, switch_b, command, out, ready = need(
+        table, "time", "vos", "switch_a", "switch_b", "command", "out", "ready")
+    view = {"time": time, "v(inp)": np.zeros_like(time), "v(inn)": -vos,
+            "injected": np.full_like(time, injected_mv * 1e-3), "v(out)": out, "v(lev)": -command,
+            "v(ready)": ready, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b}
+    found = bench_figures.step_bench(view, 1.0)
+    first = bench_figures.level_steps(time, -command)[0][0]
+    found["guard_events"] = float(len(guard_events(table, first)))
+    return found
+
+
+def ready_rise(table):
+    """The instant at which ready first rose."""
+    time, ready = need(table, "time", "ready")
+    rises = crossings(time, ready, 0.5, rising=True)
+    if not len(rises):
+        raise ValueError("ready never rises")
+    return float(rises[0])
+
+
+def phase_means(table, start, stop):
+    """The phase windows of the model's vos from start to stop, each with its mean."""
+    time, value, control_a, control_b = need(table, "time", "vos", "switch_a", "switch_b")
+    windows = offset.measure(time, value, offset.phase_windows(time, control_a, control_b, 0.5, start, stop))
+    if not windows:
+        raise ValueError(f"no whole phase from {start * 1e6:g} to {stop * 1e6:g} us")
+    return windows
+
+
+def window_values(windows, moments):
+    """The mean of the window that holds each moment; every moment must lie in one."""
+    starts = np.array([window.start for window in windows])
+    chosen = np.searchsorted(starts, moments, side="right") - 1
+    if np.any(chosen < 0) or np.any(moments >= windows[-1].stop):
+        raise ValueError("a moment lies outside the phase windows")
+    means = np.array([window.mean for window in windows])
+    stops = np.array([window.stop for window in windows])
+    if np.any(moments >= stops[chosen]):
+        raise ValueError("a moment lies between two phase windows")
+    return means[chosen]
+
+
+def step_record(guarded, unguarded, start, stop, step=50e-9):
+    """[(time from start in us, out's command in V, out in V, phase b's switches, guard events so far,
+    phase mean offset in uV, the same unguarded)] every step over the whole phases from start to stop.
+    The two runs are the same steps with the guard on and off."""
+    windows = phase_means(guarded, start, stop)
+    others = phase_means(unguarded, start, stop)
+    first = max(windows[0].start, others[0].start)
+    last = min(windows[-1].stop, others[-1].stop)
+    moments = np.arange(first, last, step)
+    time, command, out, switch_b = need(guarded, "time", "command", "out", "switch_b")
+    events = np.searchsorted(guard_events(guarded, start), moments, side="right")
+    held = window_values(windows, moments)
+    left = window_values(others, moments)
+    return [(float((moment - start) * 1e6), float(np.interp(moment, time, command)),
+             float(np.interp(moment, time, out)), float(np.interp(moment, time, switch_b) > 0.5),
+             int(count), float(value * 1e6), float(other * 1e6))
+            for moment, count, value, other in zip(moments, events, held, left)]
+
+
+STEP_RECORD_HEADER = "time_us,command_v,out_v,phase_b,guard_events,offset_uv,offset_unguarded_uv"
+
+
+def write_step_record(folder, rows):
+    note = "# from the real-number model of the nulling loop, not from transistors"
+    Path(folder, "model_step.csv").write_text("\n".join(
+        [note, STEP_RECORD_HEADER] + [f"{moment:.3f},{command:.6f},{out:.6f},{phase:g},{count},{held:.4f},{left:.4f}"
+                                      for moment, command, out, phase, count, held, left in rows]) + "\n")

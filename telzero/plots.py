@@ -15,7 +15,12 @@ NETLIST = "core extracted, other blocks schematic"
 STATES = {"r": "state R", "b": "static phase B"}
 SWEEP_HEADER = ["injected_mv", "phase", "transistor_uv", "model_uv"]
 RECORD_NOTE = "# from the real-number model of the nulling loop, not from transistors"
-RECORD_HEADERS = {"model_settling.csv": ["cycle", "phase_a_uv", "phase_b_uv"], "model_drift.csv": ["time_us", "offset_uv"]}
+RECORD_HEADERS = {"model_settling.csv": ["cycle", "phase_a_uv", "phase_b_uv"], "model_drift.csv": ["time_us", "offset_uv"],
+                  "model_step.csv": ["time_us", "command_v", "out_v", "phase_b", "guard_events", "offset_uv",
+                                     "offset_unguarded_uv"]}
+# the step record's plot: out around each step's end, the offset from a cycle before it to four after, us
+STEP_NEAR = (-1.0, 1.5)
+STEP_SPAN = (-25.0, 85.0)
 # 800 x 500 pixels
 SIZE = (8, 5)
 DPI = 100
@@ -168,6 +173,54 @@ def model_records(root, output, label):
         axis.grid(True, alpha=0.3)
     axes[0].legend(fontsize=7)
     figure.suptitle(f"Long records of the real-number model\n{label}; model, not transistors", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    import matplotlib.pyplot as pyplot
+    pyplot.close(figure)
+
+
+def model_step(root, output, label):
+    """Out stepped with ready high in the model, with the guard and without: out and its command
+    around each step's end, and the phase mean offset before and after it; model only."""
+    moments, command, out, phase_b, events, guarded, unguarded = read_record(Path(root) / "model_step.csv")
+    try:
+        steps = figures.level_steps(moments * 1e-6, command)
+    except ValueError as error:
+        raise PlotError(f"{Path(root) / 'model_step.csv'}: {error}") from None
+    trips = moments[1:][np.diff(events) > 0]
+    figure, axes = _figure(2, len(steps), squeeze=False)
+    for column, (start, stop, change) in enumerate(steps):
+        end = stop * 1e6
+        top, bottom = axes[:, column]
+        near = (moments > end + STEP_NEAR[0]) & (moments < end + STEP_NEAR[1])
+        before = float(np.interp(start * 1e6, moments, out))
+        shift = moments[near] - end
+        top.plot(shift, (command[near] - before) * 1e3, label="command")
+        top.plot(shift, (out[near] - before) * 1e3, label="out")
+        top.fill_between(shift, 0, change * 1e3, where=phase_b[near] > 0.5, color="grey", alpha=0.15,
+                         label="phase B switches closed")
+        for trip in trips[(trips > end + STEP_NEAR[0]) & (trips < end + STEP_NEAR[1])]:
+            top.axvline(trip - end, color="tab:red", linestyle=":", label="guard")
+        top.set_title(f"out stepped {change * 1e3:+.4g} mV", fontsize=9)
+        top.set_xlabel("time from the step's end (us)")
+        top.set_ylabel("out less its level before (mV)")
+        span = (moments > end + STEP_SPAN[0]) & (moments < end + STEP_SPAN[1])
+        bottom.plot(moments[span] - end, guarded[span], label="guarded")
+        bottom.plot(moments[span] - end, unguarded[span], "--", label="unguarded")
+        # the phase that holds the edge also holds the main loop's tracking error
+        settled = span & ((moments < end - 10) | (moments > end + 1))
+        values = np.concatenate([guarded[settled], unguarded[settled]])
+        if len(values):
+            low, high = min(values.min(), 0.0), max(values.max(), 0.0)
+            bottom.set_ylim(low - 0.1 * (high - low) - 1, high + 0.1 * (high - low) + 1)
+        bottom.set_xlabel("time from the step's end (us)")
+        bottom.set_ylabel("offset, phase window mean (uV)")
+        for axis in (top, bottom):
+            axis.grid(True, alpha=0.3)
+    axes[0, 0].legend(fontsize=7)
+    axes[1, 0].legend(fontsize=7)
+    figure.suptitle(f"Out stepped with ready high, phase-B guard on and off, 20 mV injected\n{label}; model, "
+                    "not transistors", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     import matplotlib.pyplot as pyplot
@@ -343,7 +396,7 @@ def glitch(root, output, label, corner="tt"):
 PLOTS = {"offset_model.png": (model_sweep, "run"), "open_loop.png": (open_loop, "run"), "psrr.png": (psrr, "run"),
          "settling.png": (settling, "run"), "supply_current.png": (supply_current, "run"),
          "overload.png": (overload, "run"), "swing.png": (swing, "sheet"), "glitch.png": (glitch, "sheet"),
-         "model_records.png": (model_records, "records")}
+         "model_records.png": (model_records, "records"), "model_step.png": (model_step, "records")}
 
 
 def main(arguments=None):

@@ -361,7 +361,7 @@ def run_model(tmp_path, injected_mv, cycles=False, **changes):
     if not vvp.exists():
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
                         str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
-    parameters = PLAIN | changes
+    parameters = PLAIN | model.LOOP_TT | changes
     table = tmp_path / f"run{len(list(tmp_path.iterdir()))}.txt"
     subprocess.run(["vvp", "-n", str(vvp), f"+injected_mv={injected_mv}", "+enable_us=43", "+stop_us=303",
                     "+sample_ns=10", f"+table={table}", *[f"+{key}={value}" for key, value in parameters.items()]],
@@ -467,12 +467,13 @@ def test_model_kick_a_decays_in_phase_a(tmp_path):
     assert kicked[1] - plain[1] == pytest.approx(0.4 * -10e-3 * left / (1 - left), rel=0.05)
 
 
-@pytest.mark.parametrize("name", ["c_out_b_ff", "on_a_mv", "rest_b_mv", "kick_a_uv"])
+@pytest.mark.parametrize("name", ["c_out_b_ff", "on_a_mv", "rest_b_mv", "kick_a_uv", "ugb_mhz", "slew_b_mv_us",
+                                  "guard_blank_us"])
 def test_model_each_new_parameter_is_needed(tmp_path, name):
     vvp = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
                     str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
-    given = [f"+{key}={value}" for key, value in PLAIN.items() if key != name]
+    given = [f"+{key}={value}" for key, value in (PLAIN | model.LOOP_TT).items() if key != name]
     result = subprocess.run(["vvp", "-n", str(vvp), "+injected_mv=0", "+enable_us=43", "+stop_us=50",
                              "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", *given],
                             capture_output=True, text=True)
@@ -487,6 +488,186 @@ def test_model_missing_parameter_fails(tmp_path):
                              "+sample_ns=10", f"+table={tmp_path / 'run.txt'}", "+b_m=0.25"],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "is missing" in result.stdout + result.stderr
+
+
+# out's steps and the guard, in Icarus: en at 43 us, phases B from 195 us + k 20 us, ready from 205 us,
+# so the first phase B after a phase A with ready high starts at 235 us
+
+def run_steps(tmp_path, steps, loop=model.LOOP_TT, stop_us=320, extra=(), **changes):
+    """The model's table with out stepped: steps are [(mV, end in us, edge in us)]."""
+    vvp = tmp_path / "model.vvp"
+    if not vvp.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/telzero_model.sv"),
+                        str(ROOT / "model/telzero_model_bench.sv"), str(ROOT / "rtl/sequencer.sv")], check=True)
+    table = tmp_path / f"run{len(list(tmp_path.iterdir()))}.txt"
+    lists = [f"+step_mv={','.join(str(step[0]) for step in steps)}",
+             f"+step_at_us={','.join(str(step[1]) for step in steps)}",
+             f"+step_edge_us={','.join(str(step[2]) for step in steps)}"] if steps else []
+    result = subprocess.run(["vvp", "-n", str(vvp), "+injected_mv=0", "+enable_us=43", f"+stop_us={stop_us}",
+                             "+sample_ns=5", f"+table={table}", *lists, *extra,
+                             *[f"+{key}={value}" for key, value in (PLAIN | loop | changes).items()]],
+                            capture_output=True, text=True)
+    if result.returncode or "FATAL" in result.stdout + result.stderr:
+        raise RuntimeError((result.stdout + result.stderr).strip()[-300:])
+    return read(table)
+
+
+def tracking_area_residual(tau_b_us):
+    """Change of the next phase A's offset per mV of out's step (uV) when phase B takes the main loop's
+    whole tracking error, dV / (2 pi UGB), through a loop of tau_b: against out's move."""
+    return -1e-3 / (2 * math.pi * model.LOOP_TT["ugb_mhz"] * 1e6 * tau_b_us * 1e-6) * 1e6
+
+
+def test_model_step_residual_known_answer(tmp_path):
+    # steps ending 0.9 us before phase B ends, so that no tracking error reaches phase A: a slow
+    # phase-B loop keeps exp(-0.9/50) of the area, and 5 ns time steps take it some 2% short
+    found = model.step_figures(run_steps(tmp_path, [(10, 244.1, 0.1)], model.UNGUARDED, tau_b_us=50), 0)
+    assert found["residual_step1_per_mv_uv"] == pytest.approx(tracking_area_residual(50) * math.exp(-0.9 / 50), rel=0.03)
+    assert found["guard_events"] == 0
+    # a step down moves the offset the other way
+    found = model.step_figures(run_steps(tmp_path, [(-10, 244.1, 0.1)], model.UNGUARDED, tau_b_us=50), 0)
+    assert found["residual_step1_per_mv_uv"] == pytest.approx(tracking_area_residual(50) * math.exp(-0.9 / 50), rel=0.03)
+    assert found["step1_mv"] == pytest.approx(-10)
+
+
+def test_model_guard_cuts_phase_b_and_keeps_cb(tmp_path):
+    steps = [(10, 244.5, 0.1), (-10, 284.5, 0.1)]
+    table = run_steps(tmp_path, steps, tau_b_us=50)
+    found = model.step_figures(table, 0)
+    assert found["guard_events"] == 2 and found["ready_low_us"] == 0
+    # cut phases B leave no step in the last microsecond, and cb keeps most of its level
+    assert "residual_per_mv_uv" not in found
+    assert found["vos_after_step1_uv"] < 0.3 * abs(tracking_area_residual(50)) * 10
+    # phase B's switches open within 30 ns of the guard's rise
+    time, switch_b = table["time"], table["switch_b"]
+    for rise in model.guard_events(table):
+        assert np.interp(rise + 30e-9, time, switch_b) == 0
+
+
+def test_model_step_just_under_the_guard_threshold_is_not_cut(tmp_path):
+    under = 0.9 * model.LOOP_TT["guard_lo_mv"]
+    found = model.step_figures(run_steps(tmp_path, [(under, 244.1, 0.1)], tau_b_us=50), 0)
+    assert found["guard_events"] == 0
+    assert found["residual_step1_per_mv_uv"] == pytest.approx(tracking_area_residual(50) * math.exp(-0.9 / 50),
+                                                              rel=0.03)
+
+
+def test_model_out_slews(tmp_path):
+    table = run_steps(tmp_path, [(600, 224.5, 0.1)], model.UNGUARDED, stop_us=240)
+    slope = np.diff(table["out"]) / np.diff(table["time"]) * 1e-6
+    assert slope.max() == pytest.approx(model.LOOP_TT["slew_v_us"], rel=1e-6)
+    assert table["out"][-1] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_model_two_cut_phases_b_in_a_row_drop_ready(tmp_path):
+    table = run_steps(tmp_path, [(30, 244.5, 0.1), (-30, 264.5, 0.1)], stop_us=280)
+    time, ready = table["time"], table["ready"]
+    rises = model.guard_events(table)
+    assert len(rises) == 2
+    assert np.interp(rises[0] + 1e-6, time, ready) == 1
+    assert np.interp(rises[1] + 1e-6, time, ready) == 0
+
+
+def test_model_without_a_step_keeps_out_and_the_guard_still(tmp_path):
+    table = run_steps(tmp_path, [], stop_us=260)
+    assert not np.any(table["command"]) and not np.any(table["out"])
+    assert len(model.guard_events(table, model.ready_rise(table))) == 0
+
+
+@pytest.mark.parametrize("extra, message", [(("+step_mv=1,2", "+step_at_us=224", "+step_edge_us=0.1"), "differ in length"),
+                                            (("+step_mv=1,x", "+step_at_us=224,230", "+step_edge_us=0.1,0.1"),
+                                             "not a list of numbers")])
+def test_model_bench_step_lists_must_agree(tmp_path, extra, message):
+    with pytest.raises(RuntimeError, match=message):
+        run_steps(tmp_path, [], extra=extra, stop_us=50)
+
+
+# the step measure on tables of known steps (tests/test_step.py), as the model writes them
+
+def model_view(table):
+    """A step bench table as the model writes its own: inp - inn as vos, controls at 0 and 1, out
+    and its command from their levels at the start, the guard low."""
+    from test_step import VDD
+    moved = table["v(lev)"][0] - table["v(lev)"]
+    return {"time": table["time"], "vos": table["v(inp)"] - table["v(inn)"], "switch_a": table["v(xamp.sa)"] / VDD,
+            "switch_b": table["v(xamp.sb)"] / VDD, "command": moved, "out": moved.copy(),
+            "ready": table["v(ready)"] / VDD, "guard": np.zeros_like(moved)}
+
+
+def test_step_figures_known_answer():
+    from test_step import KNOWN, step_table
+    table = model_view(step_table(KNOWN))
+    time = table["time"]
+    # one pulse before ready, one in the first step's edge
+    table["guard"] = np.where(((time > 100e-6) & (time < 100.04e-6)) | ((time > 204.74e-6) & (time < 204.78e-6)), 1.0, 0.0)
+    found = model.step_figures(table, 20)
+    assert found["vos_max_uv"] == pytest.approx(180, abs=0.2)
+    assert found["residual_step1_per_mv_uv"] == pytest.approx(-18.3, abs=0.02)
+    assert found["residual_step2_per_mv_uv"] == pytest.approx(-14.7, abs=0.02)
+    assert found["inject_mv"] == pytest.approx(20)
+    assert found["guard_events"] == 1
+
+
+def test_step_figures_command_of_the_wrong_sign_fails():
+    from test_step import KNOWN, step_table
+    table = model_view(step_table(KNOWN))
+    table["command"] = -table["command"]
+    with pytest.raises(ValueError, match="out moved"):
+        model.step_figures(table, 20)
+
+
+def test_step_figures_without_the_command_fails():
+    from test_step import KNOWN, step_table
+    table = model_view(step_table(KNOWN))
+    del table["command"]
+    with pytest.raises(WaveError, match="command"):
+        model.step_figures(table, 20)
+
+
+def test_step_record_known_answer(tmp_path):
+    from test_step import KNOWN, step_table
+    guarded = model_view(step_table(KNOWN))
+    time = guarded["time"]
+    guarded["guard"] = np.where((time > 204.74e-6) & (time < 204.78e-6), 1.0, 0.0)
+    unguarded = model_view(step_table({205e-6: -2e-3}))
+    rows = model.step_record(guarded, unguarded, 185e-6, 300e-6, step=0.5e-6)
+    moments = np.array([row[0] for row in rows])
+    # the windows run from a gap after each clock edge: the first whole one from 185.04 us
+    assert moments[0] == pytest.approx(0.04, abs=1e-6)
+
+    def at(moment):
+        return rows[int(np.argmin(np.abs(moments - moment)))]
+
+    # inside the phase B from 195 us, before the step ends at 204.8 us: 5 mV guarded, out not yet moved
+    assert at(15.04)[1:] == pytest.approx((0.0, 0.0, 1.0, 0, 5000, -5), abs=0.01)
+    # the phase A after it: out 10 mV up, one guard event, -180 uV guarded against -2 mV
+    assert at(20.54)[1:] == pytest.approx((10e-3, 10e-3, 0.0, 1, -180, -2000), abs=0.01)
+    model.write_step_record(tmp_path, rows)
+    lines = (tmp_path / "model_step.csv").read_text().splitlines()
+    assert lines[1] == model.STEP_RECORD_HEADER and len(lines) == len(rows) + 2
+
+
+def test_step_record_outside_the_phases_fails():
+    from test_step import KNOWN, step_table
+    table = model_view(step_table(KNOWN))
+    with pytest.raises(ValueError, match="no whole phase"):
+        model.step_record(table, table, 1e-6, 2e-6)
+
+
+def test_ready_rise_known_and_never():
+    from test_step import KNOWN, step_table
+    table = model_view(step_table(KNOWN))
+    assert model.ready_rise(table) == pytest.approx(165e-6 + 4e-9, abs=21e-9)
+    table["ready"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError, match="never rises"):
+        model.ready_rise(table)
+
+
+def test_plusargs_need_the_loop_figures():
+    parameters = dict.fromkeys(model.NAMES, 1.0)
+    assert set(model.plusargs(parameters)) == set(model.NAMES) | set(model.LOOP_NAMES)
+    with pytest.raises(ValueError, match="guard_hi_mv"):
+        model.plusargs(parameters, {name: 1.0 for name in model.LOOP_NAMES if name != "guard_hi_mv"})
 
 
 # the bench's own checks

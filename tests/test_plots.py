@@ -124,3 +124,33 @@ def test_model_records_plot_is_small(tmp_path):
     output = tmp_path / "model_records.png"
     plots.model_records(tmp_path, output, "case")
     assert output.stat().st_size < 100_000
+
+
+def test_read_step_record_known_case():
+    moments, command, out, phase_b, events, guarded, unguarded = plots.read_record(CASES / "model_step.csv")
+    assert moments[0] == pytest.approx(0.744) and command[-1] == pytest.approx(0.2955)
+    assert events[-1] == 1 and set(phase_b) == {0, 1}
+    assert guarded[21] == pytest.approx(-3.883) and unguarded[21] == pytest.approx(-1722.3954)
+
+
+def test_model_step_plot_is_small(tmp_path):
+    shutil.copy(CASES / "model_step.csv", tmp_path / "model_step.csv")
+    output = tmp_path / "model_step.png"
+    plots.model_step(tmp_path, output, "case")
+    data = output.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")) == (800, 500)
+    assert len(data) < 100_000
+
+
+def test_model_step_plot_without_a_step_or_with_a_column_short_fails(tmp_path):
+    lines = (CASES / "model_step.csv").read_text().splitlines()
+    still = [line.split(",") for line in lines[2:]]
+    for row in still:
+        row[1] = "0.000000"
+    (tmp_path / "model_step.csv").write_text("\n".join(lines[:2] + [",".join(row) for row in still]) + "\n")
+    with pytest.raises(plots.PlotError, match="never steps"):
+        plots.model_step(tmp_path, tmp_path / "model_step.png", "case")
+    (tmp_path / "model_step.csv").write_text("\n".join(lines[:3] + [lines[3].rsplit(",", 1)[0]]) + "\n")
+    with pytest.raises(plots.PlotError, match=":4:"):
+        plots.model_step(tmp_path, tmp_path / "model_step.png", "case")

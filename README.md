@@ -156,7 +156,8 @@ design notes. `make step-sweep` runs the step bench outside CI over step sizes f
 both edge rates and step ends across phase B at tt, and writes doc/step_sweep.md. `make sheet`
 runs the datasheet's own benches (output glitch, noise, swing), which no row uses and signoff run
 leaves out, at every corner. `make records` writes the model's long settling and drift records
-from the model bench's parameters at tt of the whole run, and `make plots` draws the datasheet's
+and a record of out stepped with and without the phase-B guard from the model bench's parameters at
+tt of the whole run, and `make plots` draws the datasheet's
 plots into doc/ from the whole run, `make sheet` and `make records`.
 
 ## Layout of the repository

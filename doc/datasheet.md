@@ -160,6 +160,15 @@ not from transistors.
 
 ![the model's settling over 50 cycles and its drift with the clock stopped, model only](model_records.png)
 
+The same records hold out stepped with ready high (design notes, Out's steps and the phase-B guard):
+0.3 V up in 100 ns ending 0.7 us before phase B ends, then 4.5 mV down, just under the guard's lower
+threshold, four cycles later. With the guard the model cuts the first step's phase B once and keeps
+the offset within 7 uV after it, against 1722 uV without; the small step passes the guard and moves
+the next phase A by 26 uV, as an unguarded step does. The guard's thresholds are its design figures
+until its transistor block is measured; these curves come from the model, not from transistors.
+
+![out stepped 0.3 V and 4.5 mV with ready high, the model with the phase-B guard and without](model_step.png)
+
 ## Output glitch at the phase changes
 
 The main path is never switched, but each phase change moves out by a fraction of a millivolt:

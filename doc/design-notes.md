@@ -1529,8 +1529,9 @@ one merged device a plate (2 in the layout, parallel ones as one) with the short
 ## Model of the nulling loop
 
 model/telzero_model.sv is a real-number model of the nulling loop in SystemVerilog. It takes the
-four switch controls as the sequencer requests them and the offset injected at the main pair, and
-gives inp - inn at the pins every 5 ns, with each hold and each nulling output. Its parameters are
+four switch controls as the sequencer requests them, the offset injected at the main pair and
+out's commanded move, and gives inp - inn at the pins every 5 ns, with each hold, each nulling
+output, out and the phase-B guard's flag. Its parameters are
 plusargs read at time 0, and a missing one stops the simulation. model/telzero_model_bench.sv
 drives it from the sequencer's RTL with the offset bench's clock and enable.
 
@@ -1565,6 +1566,50 @@ the end of its previous phase, plus V_off + V_on. The switches open open_ns afte
 falls and close gap_ns after the other phase's have opened. With phi_ra or phi_rb high the hold is
 zero. In state R branch a carries the fold current with its switch open, so nout_a rests at the
 nulling amplifier's open-loop level, and nout_b rests where its off branch floats.
+
+### Out's steps and the phase-B guard
+
+The bench commands out's move (+step_mv, +step_at_us, +step_edge_us: a ramp each, ending at
+step_at_us; lists for several steps), and its table gives out's command, out, the guard's flag and
+ready. With no step, command and out stay at 0 and every other column is what it was before: at tt
+the model bench's 162 printed figures and its sweep came out bit for bit the same, and so did the
+logic bench (model_offset_uv 22.14).
+
+    dout/dt = 2 pi UGB (V_cmd - out) / G,  |dout/dt| <= SR;    the pins carry e = (V_cmd - out) / G on top of Vos
+    phase B:  V_CB -> A_N (g (Vos_M - Vinj) + e + Vos_N - B_N V_CA) / (1 + A_N B_M g),  |dV_CB/dt| <= SR_B
+
+SR_B is the nulling amplifier's full current over CB. The guard senses d = (out - inn) - (out - inn as
+phi_b rose), with out less G Vos and inn at -Vos, and raises its flag guard_delay_ns after |d| > V_hi
+while phase B's switches are closed, or |d| > V_lo once they have been closed for the blank; the
+flag goes to the sequencer's guard input. The figures are set at tt (telzero/model.py, LOOP_TT):
+UGB 3.10 MHz (ac, whole run of 4fb2c6f), SR 1.69 V/us (out's steepest rise in the step bench at tt,
+0.6 V in 100 ns), SR_B 67 mV/us fitted to the 0.6 V step with 100 ns edges ending 0.7 us before
+phase B ends (4419 uV at tt in the whole run of 4fb2c6f), and the guard's design figures (5 and 20
+mV, 0.5 us, 5 ns) until its transistor block sets them. The model bench's sweep has no step, so
+these are not fitted at each corner.
+
+Unguarded, with the model bench's parameters at tt (signoff sim on bf12c30, core extracted) against
+the step sweep at tt (doc/step_sweep.md), +20 mV injected, 100 ns edges unless said; the residual is
+the next phase A's change per mV of step:
+
+| Step, end from its phase B's clock edge | Model | Transistors |
+|---|---|---|
+| 10 mV, 9.5 us | -5.81 uV/mV | -5.6 uV/mV (row step_residual: 5.62) |
+| 10 mV, 9.8 us | -5.22 uV/mV | -5.3 uV/mV |
+| 10 mV, 2 us edges, 9.8 us | -5.35 uV/mV | -5.2 uV/mV |
+| 0.1 V, 9.7 us | 562 uV, -5.68 uV/mV | 570 uV, -5.9 uV/mV |
+| 0.3 V, 9.3 us | 1722 uV, -5.76 uV/mV | 1910 uV, -6.5 uV/mV |
+| 0.6 V, 9.3 us (fitted) | 4412 uV, -7.36 uV/mV | 4383 uV, -7.5 uV/mV |
+| 0.6 V, 5 us | 2594 uV | 2589 uV |
+| 0.6 V, 2 us edges, 9.8 us | 3206 uV | 3129 uV |
+| 0.6 V, 9.8 us | 3493 uV, -5.83 uV/mV | 2433 uV, -4.1 uV/mV |
+
+The last row is 44% high: a fast large step whose slewing runs across the end of phase B is where
+the model does worst, and its cause is not found yet. With the guard on, steps of 10 mV to 0.6 V
+ending 5 to 9.3 us into phase B leave at most 34 uV in the model (the guard fires once a step and
+ready stays high); 0.6 V in 100 ns ending at 9.8 us leaves 607 uV, the main loop's own settling in
+the next phase A's window, which the guard cannot remove. These are the model's figures: no
+transistor guard exists yet.
 
 ### Measurement
 
