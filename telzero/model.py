@@ -522,11 +522,11 @@ def step_figures(table, injected_mv):
     """The step bench's figures (figures.step_bench) from a run of the model with out stepped: inp at
     0 V, inn at -vos, the level source at -command (out moves by its change reversed), controls at 0
     and 1; and the guard's events from the first step on."""
-    time, vos, switch_a, switch_b, command, out, ready = need(
-        table, "time", "vos", "switch_a", "switch_b", "command", "out", "ready")
+    time, vos, switch_a, switch_b, command, out, ready, guard = need(
+        table, "time", "vos", "switch_a", "switch_b", "command", "out", "ready", "guard")
     view = {"time": time, "v(inp)": np.zeros_like(time), "v(inn)": -vos,
             "injected": np.full_like(time, injected_mv * 1e-3), "v(out)": out, "v(lev)": -command,
-            "v(ready)": ready, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b}
+            "v(ready)": ready, "v(xamp.sa)": switch_a, "v(xamp.sb)": switch_b, "v(guard)": guard}
     found = bench_figures.step_bench(view, 1.0)
     first = bench_figures.level_steps(time, -command)[0][0]
     found["guard_events"] = float(len(guard_events(table, first)))
