@@ -1961,3 +1961,74 @@ tested on case files of their own in tests/cases/.
 - A bench that no row uses is not run by `signoff run` ("not run, as no row uses them", found with
   a probe configuration outside the project). Fix: `make sheet` runs the four benches at every
   corner, outside CI.
+
+## Phase-B guard
+The guard (design/guard.spice, ports vdd vss vbn vbp out inn phi_b sb flag) senses
+d = (out - inn) minus its value when the reference was taken, and raises flag while sb and phi_b
+are high and |d| passes 20 mV inside the blank or 5 mV after it. It is a first cut on the
+schematic: it is not yet wired into telzero_amp or the sequencer, and no row of signoff runs it.
+
+Topology. inn drives the gate of a pfet follower (w=2 l=0.5, 1 uA from a vbp unit, its well on
+its source), so no switch touches inn: the block adds 2.2 fF to inn (2 fF of it the wire estimate)
+and puts 0.035 fC on it when the reference is taken. out, which is low-impedance, and the
+follower's output each drive a 100 fF MIM plate (bottom plate on the driven side) whose top plate,
+a or b, is reset to a diode level of 0.75 V while phi_b is low. Two nfet pairs (w=4 l=0.5, 1.9 uA
+tail each) read a - b, one for each sign. Each pair's loads are a pfet diode and two vbp units in
+series (0.5 uA), so the diode keeps 0.45 uA and the gain is 3.8 against 2.4 with diodes alone. The
+threshold is built in as a current: a long nfet on vbn sinks from the far side's load, so the near
+side must carry that much more before its diode falls under the other, which sets 5 mV
+(two w=1 l=17 in series); inside the blank a w=1 l=11 sink adds to it for 20 mV. In weak inversion
+the threshold is 2 n Vt atanh(I_off / I_tail), so it goes with absolute temperature: a ratio of vbn
+currents, with no resistor. A second nfet pair (w=0.42 l=0.5, 1.9 uA, pfet mirror) turns each side
+into a logic level through an inverter with a strong nfet, whose threshold lies near the output's
+rest (0.12 V). The blank is a 90 fF MIM that sb's rise lets four vbn units in series (0.24 uA)
+run down from vdd; sb low holds it at vdd. flag is the NAND of the two sides, ANDed with sb and
+phi_b, so it falls 0.7 ns after phi_b.
+
+Bench. benches/guard.sp runs fourteen guards side by side, each with a bias block of its own, on
+PWL sources: slow ramps of d (0.01 mV/ns after the blank, 0.1 mV/ns inside it) for the thresholds,
+ramps of 3 and 0.15 mV/ns from out and from inn for the delays (measured from the crossing of the
+slow ramp's threshold), a 10 mV step before sb for the blank, 14 mV spikes of 5 ns on inn at
+phi_b's rise and just before sb's, 20 mV p-p squares with 20 ns edges on vdd and on vss (out and
+inn held against the outside ground, edges every 200 ns through and after the blank), inn on
+0.7 pF and 0.5 MOhm for the kick, and an .ac run for inn's capacitance.
+`python3 benches/guard.py CORNER FOLDER` writes the deck for the corner, runs it and prints the
+figures. Thresholds in d; a V_hi figure carries about 1 to 2 mV of its ramp's delay.
+
+| Corner | V_lo + / - | V_hi + / - | blank | fast delay + / - | slow delay + / - | current A / B | kick | spikes, vdd, vss squares |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.8 / 5.6 mV | 21.6 / 22.8 mV | 0.47 us | 7.6 / 8.5 ns | 17.0 / 18.2 ns | 7.7 / 8.1 uA | 0.049 mV, 0.034 fC | no flag |
+| ss_hot | 5.1 / 5.8 mV | 22.9 / 23.8 mV | 0.51 us | 8.9 / 10.3 ns | 19.3 / 22.6 ns | 7.7 / 8.1 uA | 0.038 mV, 0.027 fC | no flag |
+
+The kick is inn's peak move on 0.7 pF at phi_b's rise; at phi_b's fall it is 0.06 to 0.09 mV.
+
+### Open
+- The delay at 3 mV/ns is 7.6 to 8.5 ns at tt, not 5 ns: about 1.5 ns in the first stage and
+  5 ns in the second stage's output and its inverter. A third vbn unit in each first-stage tail
+  with one vbp unit as the load source gave 5.6 ns in an exploratory run (about 9.6 uA in all);
+  the second stage's output swing is what is left to take.
+- In the spike case the reference keeps about 1.3 mV of d (1.0 to 1.5 mV of a - b) from the spike
+  at phi_b's rise, against 5 mV.
+- No mismatch samples were run; the first pairs are 2 um^2 each, so their offset is a real part of
+  the 5 mV.
+- The bench is a plain deck outside signoff/telzero.toml.
+
+### Failures
+- Blank timer on vbp: its four pfet units in series collapsed at sb's rise and kicked vbp, which
+  moved the follower's current and so inf and b: 13 mV of d for one guard, and flags on the quiet
+  cases. Fix: the timer runs down from vbn, whose steps only move both sides of each pair alike.
+- High-threshold sink switched off at the blank's end: its l=11 gate charge kicked vbn, and vbp
+  through the bias block, so inf moved 5 mV and recovered over 0.5 us; at tt the spike case flagged
+  for 15 ns and at ss_hot the vss-square case as well. Fix: the sink is steered to vdd, never
+  stopped.
+- Reset gate falling slowly from phi_b (starved inverter alone): the switches passed through a
+  high resistance while the spike on inn came and went, and kept 4.5 mV of it. Fix: a starved delay
+  of about 15 ns, then two inverters, so the switches are fully on until they open at once.
+- A pfet switch for the high-threshold sink: with pb at 0.65 V its gate drive was under the pfet's
+  threshold and the blank threshold barely rose. Fix: an nfet switch on the inverted timer.
+- Cross-coupled pfets across the first stage's diodes (half their size) doubled the gain but
+  halved the load's transconductance, and the first stage lagged 3 ns more: slower at both ramp
+  rates. Removed.
+- A skewed output inverter (weak pfet) to catch the second stage near its high rest took as long
+  again in its own rise. Fix: the second stage's output rests low and a strong-nfet inverter
+  catches its rise.
