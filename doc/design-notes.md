@@ -1999,10 +1999,19 @@ figures. Thresholds in d; a V_hi figure carries about 1 to 2 mV of its ramp's de
 |---|---|---|---|---|---|---|---|---|
 | tt | 4.8 / 5.6 mV | 21.6 / 22.8 mV | 0.47 us | 7.6 / 8.5 ns | 17.0 / 18.2 ns | 7.7 / 8.1 uA | 0.049 mV, 0.034 fC | no flag |
 | ss_hot | 5.1 / 5.8 mV | 22.9 / 23.8 mV | 0.51 us | 8.9 / 10.3 ns | 19.3 / 22.6 ns | 7.7 / 8.1 uA | 0.038 mV, 0.027 fC | no flag |
+| ff_hot | 4.8 / 3.1 mV | 20.6 / 19.4 mV | 0.46 us | 5.6 / 6.6 ns | 11.3 / 13.1 ns | 12.7 / 17.1 uA | 0.059 mV, 0.042 fC | no flag |
+| ss_cold | no flag | no flag | no flag | no flag | no flag | 6.4 / 6.1 uA | 0.032 mV, 0.023 fC | no flag |
 
 The kick is inn's peak move on 0.7 pF at phi_b's rise; at phi_b's fall it is 0.06 to 0.09 mV.
 
 ### Open
+- ss_cold does not work: the guard never flags. The pfet diodes of the first stage need 1.17 V
+  at 1.71 V and -40 C, so pa and pb sit at 0.54 V and the second stage's tail and the first
+  stage's (0.08 V) have no headroom (operating point with a and b forced). The first stage's
+  loads need a lower Vsg, or the second stage another input.
+- ff_hot draws 12.7 uA in phase A and 17.1 uA in phase B, over the 10 uA limit (9.6 uA at the
+  operating point with the blank done); where the rest goes in the transient is not yet found.
+  Its V_lo is 4.8 / 3.1 mV, so about 0.9 mV of systematic offset between the sides.
 - The delay at 3 mV/ns is 7.6 to 8.5 ns at tt, not 5 ns: about 1.5 ns in the first stage and
   5 ns in the second stage's output and its inverter. A third vbn unit in each first-stage tail
   with one vbp unit as the load source gave 5.6 ns in an exploratory run (about 9.6 uA in all);
