@@ -42,6 +42,7 @@ xp_lo1 pb vbn p_lo vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 
 xp_lo2 p_lo vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_hi p_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added during the blank, 20 mV
 xp_hi_sw pb blanking p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp_hi_dump vdd done p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steered, never stopped: a stopped sink kicks vbn, and vbp and inf with it
 * second stage, its output rests low and rises when pa falls under pb
 xp2_a po pa ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp2_b pd2 pb ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,6 +66,7 @@ xn_lo1 na vbn n_lo vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 
 xn_lo2 n_lo vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_hi n_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_hi_sw na blanking n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_hi_dump vdd done n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2_b no nb ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2_a nd2 na ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2_tail1 ns2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
