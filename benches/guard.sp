@@ -23,11 +23,11 @@ vout0 o0 0 dc {o0}
 vinn0 i0 0 dc {i0}
 
 * low thresholds, 0.01 mV/ns from 2 us: out up, then inn up
-vo1 o1 0 pwl(0 {o0} 2u {o0} 3.5u {o0+15m})
+vo1 o1 0 pwl(0 {o0} 2u {o0} 4.5u {o0+25m})
 iref1 vdd iref1 dc 2u
 xbias1 vdd 0 iref1 vbn1 vbnc1 vbp1 vbpc1 vref1 bias
 xg1 vdd 0 vbn1 vbp1 o1 i0 phi_b sb f1 guard
-vi2 i2 0 pwl(0 {i0} 2u {i0} 3.5u {i0+15m})
+vi2 i2 0 pwl(0 {i0} 2u {i0} 4.5u {i0+25m})
 iref2 vdd iref2 dc 2u
 xbias2 vdd 0 iref2 vbn2 vbnc2 vbp2 vbpc2 vref2 bias
 xg2 vdd 0 vbn2 vbp2 o0 i2 phi_b sb f2 guard
@@ -58,8 +58,8 @@ vi8 i8 0 pwl(0 {i0} 2u {i0} 2.2u {i0+30m})
 iref8 vdd iref8 dc 2u
 xbias8 vdd 0 iref8 vbn8 vbnc8 vbp8 vbpc8 vref8 bias
 xg8 vdd 0 vbn8 vbp8 o0 i8 phi_b sb f8 guard
-* blank: a 10 mV step between the reference's sampling and sb's rise
-vo9 o9 0 pwl(0 {o0} 1.02u {o0} 1.025u {o0+10m})
+* blank: a 20 mV step, between the two thresholds, after the reference is taken and before sb rises
+vo9 o9 0 pwl(0 {o0} 1.02u {o0} 1.025u {o0+20m})
 iref9 vdd iref9 dc 2u
 xbias9 vdd 0 iref9 vbn9 vbnc9 vbp9 vbpc9 vref9 bias
 xg9 vdd 0 vbn9 vbp9 o9 i0 phi_b sb f9 guard

@@ -1,21 +1,26 @@
 .subckt guard vdd vss vbn vbp out inn phi_b sb flag
 
 * inn follower: no switch on inn's side, its gate alone loads inn
-xfol vss inn inf inf sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well on its source, gain near 1
-xfol_src inf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 1 uA
+xfol vss inn inf inf sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own well on its source, gain near 1
+xfol_src1 inf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, 2 uA, to drive the 300 fF plate
+xfol_src2 inf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coupling plates, bottom plate on the driven side
-xcout a out sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-xcinn b inf sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcout a out sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 300 fF: a and b keep about 0.6 of d against the pairs' gates
+xcinn b inf sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * reference level, two units in series: 0.5 uA
 xvcm_src1 vcm_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcm_src2 vcm vbp vcm_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvcm_dio vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset, open while phi_b is high; both plates alike, so the injection is common mode
-xrst_a a rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrst_b b rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset, open while phi_b is high; both plates alike, so the injection is common mode. Each plate reaches the level through 2 MOhm, 0.6 us with its 300 fF, so the reference is out - inn
+* averaged over the end of phase A: the 30 ns bounces at the switch edges and the 150 ns responses
+* to supply edges move it by about 1 mV where a plain switch took whatever the edge left
+xrlp_a vcm vcm_a vss sky130_fd_pr__res_high_po_0p35 l=2000
+xrlp_b vcm vcm_b vss sky130_fd_pr__res_high_po_0p35 l=2000
+xrst_a a rst vcm_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrst_b b rst vcm_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the plates sample about 15 ns after phi_b's rise, past the phase change's spike on inn
 xdl_p dly phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdl_n dly phi_b dly_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,52 +32,47 @@ xri_n rst dly_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xri_p rst dly_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * plus side: a above b
-xpa_in pa a ps vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_in pb b ps vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_in pa a ps vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt: the tail keeps 0.26 V at ss_cold
+xpb_in pb b ps vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp_tail1 ps vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 1.9 uA
 xp_tail2 ps vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpa_load pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpa_src1 pa_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, 0.5 uA: the diode keeps 0.45 uA, gain 2.4 to 3.8
+xpa_load pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: pa no lower than 0.87 V at ss_cold
+xpa_src1 pa_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units in series, 0.5 uA: the diode keeps 0.45 uA, gain about 3
 xpa_src2 pa vbp pa_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb_load pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpb_load pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb_src1 pb_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb_src2 pb vbp pb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * built-in offset: pa's side must carry this much more current than pb's
-xp_lo1 pb vbn p_lo vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series, 5 mV
-xp_lo2 p_lo vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_hi p_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added during the blank, 20 mV
+xp_lo pb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12.3 to 13.7 mV of d
+xp_hi p_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added during the blank, 27 to 29 mV
 xp_hi_sw pb blanking p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_hi_dump vdd done p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steered, never stopped: a stopped sink kicks vbn, and vbp and inf with it
-* second stage, its output rests low and rises when pa falls under pb
-xp2_a po pa ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2_b pd2 pb ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2_tail1 ps2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units: 1.9 uA to slew the output
-xp2_tail2 ps2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2_dio pd2 pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2_mir po pd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output, rail to rail: pa's diode current sourced into po against pb's mirrored out of it, so po
+* rests low by the built-in offset and rises once a - b passes the threshold
+xp_ma po pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_mb pm pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_md pm pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_mn po pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * minus side: b above a
-xna_in na a ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb_in nb b ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna_in na a ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb_in nb b ns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn_tail1 ns vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_tail2 ns vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna_load na na vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xna_load na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna_src1 na_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna_src2 na vbp na_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb_load nb nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb_load nb nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb_src1 nb_m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_src2 nb vbp nb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_lo1 na vbn n_lo vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_lo2 n_lo vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_hi n_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_lo na vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_hi n_hi vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_hi_sw na blanking n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_hi_dump vdd done n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2_b no nb ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2_a nd2 na ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2_tail1 ns2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_tail2 ns2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_dio nd2 nd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2_mir no nd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn_mb no nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_ma nm na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_md nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_mn no nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * blank timer: tm held at vdd while sb is low, run down from vbn, not vbp, whose steps the
 * follower would pass to b
@@ -87,10 +87,10 @@ xtm_p done tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 xbl_n blanking done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbl_p blanking done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* trips, low when tripped; strong nfets put the threshold under mid-supply, near the outputs' rest
-xpt_n p_clear po vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* trips, low when tripped
+xpt_n p_clear po vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpt_p p_clear po vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnt_n n_clear no vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnt_n n_clear no vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnt_p n_clear no vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * moved = not (p_clear and n_clear)

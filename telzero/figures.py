@@ -367,8 +367,10 @@ def holds_bench(table, vdd):
 STEP_SLOPE = 10.0
 # moves of the level source less than this apart are one step
 STEP_JOIN = 0.1e-6
-# a step ends in the last microsecond of phase B when phase B's switches open within this of its end
+# a step ends in the last microsecond of phase B when its phase ends within this of the step's end
 STEP_LAST = 1e-6
+# phase A's switches close at most this long after phase B's end (the break-before-make gap)
+STEP_GAP = 0.1e-6
 # out's own change over a step, between like phases before it and at the end of its recovery, must
 # agree with the level source's change reversed within this share of it and this much (out also
 # carries twice the offset's change)
@@ -461,7 +463,7 @@ def step_bench(table, vdd):
              "guard_events": guard_events(time, flag, ready, level)}
 
     closings = crossings(time, phase_b, level, rising=True)
-    openings = crossings(time, phase_b, level, rising=False)
+    starts_a = crossings(time, phase_a, level, rising=True)
     residuals = []
     for number, (start, stop, change) in enumerate(steps, start=1):
         name = f"step{number}"
@@ -486,9 +488,10 @@ def step_bench(table, vdd):
         found[f"{name}_end_b_us"] = (stop - closed[-1]) * 1e6
         found[f"{name}_settled_us"] = (spans[number - 1][1] - stop) * 1e6
 
-        opened = openings[openings > stop]
+        # the phase's end from the next phase A, since a guarded phase B opens its switches early
+        next_a = starts_a[starts_a > stop]
         inside = [window for window in windows if window.start <= stop < window.stop]
-        if not inside or inside[0].phase != "B" or not len(opened) or opened[0] - stop > STEP_LAST:
+        if not inside or inside[0].phase != "B" or not len(next_a) or next_a[0] - stop > STEP_LAST + STEP_GAP:
             continue
         reference = [window for window in earlier if window.phase == "A"]
         following_a = [window for window in windows if window.start >= stop and window.phase == "A"]

@@ -196,6 +196,16 @@ def test_run_ending_while_out_slews_fails():
         figures.step_bench(step_table(stop=445.3e-6), VDD)
 
 
+def test_guarded_phase_b_keeps_its_residual():
+    # the guard opens the first step's phase B switches 9.75 us into it: the step still ends in
+    # the last microsecond of its phase, whose end is the next phase A
+    table = step_table(KNOWN)
+    time = table["time"]
+    table["v(xamp.sb)"] = np.where((time > 204.75e-6) & (time < 205.1e-6), 0.0, table["v(xamp.sb)"])
+    found = figures.step_bench(table, VDD)
+    assert found["residual_step1_per_mv_uv"] == pytest.approx(-18.3, abs=0.02)
+
+
 def test_step_across_b_to_a_has_no_residual():
     found = figures.step_bench(step_table({205e-6: 7e-3, 215e-6: -60e-6}, plan(ends=(10.09e-6,) * 4)), VDD)
     assert found["vos_max_uv"] == pytest.approx(60, abs=0.2)
