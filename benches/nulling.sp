@@ -16,7 +16,7 @@ irefa isup irefa dc 2u
 rirefa isup irefa 100meg
 rina src inpa 1k
 * branch b stays whole and off
-xa vdd 0 inpa inna inpa outa irefa vdd 0 0 vdd overloada nampa ncorea nouta_b nouta_b telzero_amp_break
+xa vdd 0 inpa inna inpa outa irefa vdd 0 0 vdd overloada guarda nampa ncorea nouta_b nouta_b telzero_amp_break
 vza ncorea nampa dc 0 ac 1
 iza 0 ncorea dc 0 ac 0
 xcla outa 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
@@ -28,7 +28,7 @@ irefb1 isup irefb1 dc 2u
 rirefb1 isup irefb1 100meg
 rinb1 src inpb1 1k
 * branch a stays whole and off
-xb1 vdd 0 inpb1 innb1 inpb1 outf irefb1 0 vdd vdd 0 overloadb1 noutb1_a noutb1_a nampb1 ncoreb1 telzero_amp_break
+xb1 vdd 0 inpb1 innb1 inpb1 outf irefb1 0 vdd vdd 0 overloadb1 guardb1 noutb1_a noutb1_a nampb1 ncoreb1 telzero_amp_break
 vzb1 ncoreb1 nampb1 dc 0 ac 1
 izb1 0 ncoreb1 dc 0 ac 0
 xclb1 outf 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
@@ -38,7 +38,7 @@ xrfb1 shifted innb1 0 sky130_fd_pr__res_high_po w=0.35 l=100
 irefb10 isup irefb10 dc 2u
 rirefb10 isup irefb10 100meg
 rinb10 src inpb10 1k
-xb10 vdd 0 inpb10 innb10 inpb10 outb10 irefb10 0 vdd vdd 0 overloadb10 noutb10_a noutb10_a nampb10 ncoreb10 telzero_amp_break
+xb10 vdd 0 inpb10 innb10 inpb10 outb10 irefb10 0 vdd vdd 0 overloadb10 guardb10 noutb10_a noutb10_a nampb10 ncoreb10 telzero_amp_break
 vzb10 ncoreb10 nampb10 dc 0 ac 1
 izb10 0 ncoreb10 dc 0 ac 0
 xclb10 outb10 0 sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55

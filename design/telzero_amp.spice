@@ -8,5 +8,5 @@ xnull vdd vss vbp vbpc vbnc sn fn_p fn_n ca_p ca_n nout_a nout_b
 xdrive vdd vss phi_a phi_b phi_ra phi_rb sa sa_b sb sb_b sra sra_b srb srb_b sz sz_b
 + steer_a steer_a_b steer_b steer_b_b drivers
 xdetect vdd vss vbn vbp out overload overload
-xguard vdd vss vbn vbp out inn phi_b sb guard guard
+xguard vdd vss vbn vbp out inn phi_b guard guard
 .ends telzero_amp

@@ -247,10 +247,12 @@ with the core extracted where marked so, and from the schematic otherwise.
        0.15 V with 1 us edges).
      - serious
      - The phase-B loop is about three times slower (CB 11.8 pF a plate, Cc 4.5 pF, long cycles
-       while acquiring; design notes, Phase-B time constant). The guard is the next step.
-     - step bench: row step_residual 5.62 uV/mV at tt, 5.41 to 6.22 over the corners (met, was
-       22.2 to 26.9); row step 4419 uV at tt, 2987 to 4854 over the corners for 0.6 V steps,
-       pending until the guard (whole run of 4fb2c6f, core extracted).
+       while acquiring; design notes, Phase-B time constant), and the phase-B guard
+       (design/guard.spice) opens phase B's switches once out - inn has moved 12.3 to 13.7 mV since
+       the end of phase A (27 to 29 mV in its first 0.5 us); design notes, Phase-B guard.
+     - step bench: rows step_residual (unguarded steps under the threshold) and step (0.6 V and
+       10 mV steps, 100 ns and 2 us edges, four ends), every corner; figures in the README's
+       table from the whole run.
    * - T3
      - The square supply-edge row was not shown out of reach: the pairs' wells on vdd coupled a vdd
        edge into a high-impedance inn (121.2 uV at ss_hot, core extracted).
@@ -294,14 +296,22 @@ with the core extracted where marked so, and from the schematic otherwise.
        integrates the main loop's tracking error.
      - serious
      - The shared charge that a slower phase-B loop could not reduce is gone (T1), the outputs keep
-       their holds' levels (V1), and the loop is slower (T2). The guard is not in this step.
-     - rows step_residual (met) and step (pending); the guard's step.
+       their holds' levels (V1), and the loop is slower (T2), so the unguarded residual is 5.4 to
+       6.2 uV per mV and a threshold of 12.3 to 13.7 mV both protects and lets the correction settle.
+       The guard is armed only with ready high and senses out - inn, the tracking error's area, not a
+       steered pair.
+     - rows step_residual and step (a 10 mV step just under the threshold among its cases); the
+       sequencer bench's arming cases.
    * - U2
      - A guard can cut every phase B while ready stays high.
      - serious
-     - Not in this step.
-     - the step on in-range output steps (guard-event row with the 1 MOhm network and under each
-       ripple case).
+     - A 0.5 us blank with a threshold of 27 to 29 mV, a reference averaged over 0.6 us at the end of
+       phase A (a plain sample took the ground bounce's level and cut every phase B at ff_hot), and
+       two phases B cut in a row set the overload latch, so ready falls and returns only after
+       phases B that ran whole.
+     - rows guard_events (offset bench, 1.14 MOhm network) and guard_events_ripple_locked,
+       _ripple_square, _ripple_unlocked, _ground_bounce and _ground_square, every corner; the
+       sequencer bench's two-cuts cases.
    * - U3
      - A well filtered to vss would trade supply edges for ground bounce.
      - serious

@@ -37,11 +37,11 @@ LOOP_TT = {
     # and -5.3 (doc/step_sweep.md; row step_residual 5.62 at tt)
     "slew_b_mv_us": 67.0,
     # the guard block's own bench at tt (benches/guard.py, schematic): thresholds 12.5 and 27 mV
-    # (12.3 to 13.7 and 27.0 to 28.8 over the corners), blank 0.48 us, 17 ns from a 3 mV/ns
+    # (12.3 to 13.7 and 27.1 to 28.8 over the corners), blank 0.53 us from sb, 17 ns from a 3 mV/ns
     # crossing to the flag
     "guard_lo_mv": 12.5,
     "guard_hi_mv": 27.0,
-    "guard_blank_us": 0.48,
+    "guard_blank_us": 0.53,
     "guard_delay_ns": 17.0,
 }
 # the guard off: thresholds that no move in range reaches

@@ -26,7 +26,8 @@ output stays valid throughout. The phases come from a sequencer written in Syste
                                    | ca_p, ca_n (4 pF each)
  iref ---> bias (vbn, vbnc, vbp, vbpc, vref_aux)
  out ---> overload detector ---> overload
- clk, en, overload ---> sequencer (d_cosim) ---> drivers (break-before-make, steering)
+ out, inn, phi_b, sb ---> phase-B guard (out - inn against the end of phase A) ---> guard
+ clk, en, overload, guard ---> sequencer (d_cosim) ---> drivers (break-before-make, steering)
                                             |       ---> sa, sb, sz, sra, srb, steer_a, steer_b
                                             \---> ready
 ```

@@ -151,8 +151,8 @@ of two registers that change on the same edge (was_cut rising as armed falls) wo
 flag still high in the 20 ns the guard takes to fall. The arming registers are cleared by en and
 the overload flag but not by the trip, so the flags reach every asynchronous pin through one gate
 and no loop. A flag in phase A, in R, before ready or while the latch is set leaves no state.
-Until the guard block is in design/telzero.spice, the input is tied to vss there and in the
-benches' own instances, and the model bench and the reset test tie it low.
+The guard block drives the input in design/telzero.spice and in the benches' own instances; the
+model bench takes the model's guard, and the reset test ties it low.
 
 flow/run with the guard input: 60 cells after synthesis, 19 of them flip-flops; routed with no DRC
 entry and no antenna violation, 29 hold buffers from CTS repair (the arming registers reach the
@@ -930,8 +930,9 @@ benches use the 100 kOhm network only.
 In a regulation loop out steps with every load change. In phase B the nulling loop integrates the
 main loop's tracking error, whose area is about dVout / (2 pi GBW) whatever the edge rate, so a
 step that ends just before phase B ends is held almost whole into the next phase (reviews T2 and
-U1). The step bench measures it on the design as it stands, before the phase-B loop is slowed and
-before the guard; both of its rows miss by far and stand in signoff/pending.
+U1). The step bench measured it first on the design before the phase-B loop was slowed and
+before the guard, when both of its rows missed by far; the slower loop (Phase-B time constant) met
+step_residual, and the guard (Phase-B guard) the step row.
 
 ### Bench
 
@@ -948,12 +949,15 @@ against 20 ns the figures moved by under 0.4% (10 mV and 0.6 V, both edges, at t
 
 The measure (figures.step_bench) takes the project's phase windows (offset.phase_windows and
 measure: the mean of inp - inn from a phase's switches closing to the other phase's closing) from
-ready's rise, and counts a window when ready is high throughout it and no part of a step's edge
-(where lev moves) lies in it. It prints the worst |offset| of the counted windows (vos_max_uv), the
+ready's rise, and counts a window when ready is high throughout it and no part of a step lies in it: a step
+lasts from the start of lev's edge until out stays within 1 mV of its new level, and at most 1 us
+after the edge's end (Phase-B guard, In the whole circuit, for why the window that opens while out
+slews is not judged; it is printed as slewing_max_uv). It prints the worst |offset| of the counted windows (vos_max_uv), the
 start of that window (worst_at_us) and its phase (worst_phase_b), the worst before the first step
 and after each step, each step's size, edge and end from its phase B's switches closing, and the
 time ready was low after the first step. For a step that ends in the last microsecond of phase B
-(phase B's switches open within 1 us of the edge's end), residual_stepN_per_mv_uv is the next phase
+(its phase ends, at the next phase A's closing less the gap, within 1 us of the edge's end, so that a
+guarded phase B whose switches opened early still counts), residual_stepN_per_mv_uv is the next phase
 A's offset less that of the last phase A before the step, per mV of out's step, signed (negative:
 the offset moves against out); residual_per_mv_uv is the largest magnitude and residual_sign its
 sign. It fails when ready is low at a step's start, when no phase A and phase B count before the
@@ -1584,9 +1588,10 @@ while phase B's switches are closed, or |d| > V_lo once they have been closed fo
 flag goes to the sequencer's guard input. The figures are set at tt (telzero/model.py, LOOP_TT):
 UGB 3.10 MHz (ac, whole run of 4fb2c6f), SR 1.69 V/us (out's steepest rise in the step bench at tt,
 0.6 V in 100 ns), SR_B 67 mV/us fitted to the 0.6 V step with 100 ns edges ending 0.7 us before
-phase B ends (4419 uV at tt in the whole run of 4fb2c6f), and the guard's design figures (5 and 20
-mV, 0.5 us, 5 ns) until its transistor block sets them. The model bench's sweep has no step, so
-these are not fitted at each corner.
+phase B ends (4419 uV at tt in the whole run of 4fb2c6f), and the guard block's own figures at tt
+(12.5 and 27 mV, 0.48 us, 17 ns from a 3 mV/ns crossing; benches/guard.py). The model bench's sweep
+has no step, so these are not fitted at each corner, and the model's guard takes its reference as
+phi_b rises where the block averages it over 0.6 us.
 
 Unguarded, with the model bench's parameters at tt (signoff sim on bf12c30, core extracted) against
 the step sweep at tt (doc/step_sweep.md), +20 mV injected, 100 ns edges unless said; the residual is
@@ -1605,11 +1610,12 @@ the next phase A's change per mV of step:
 | 0.6 V, 9.8 us | 3493 uV, -5.83 uV/mV | 2433 uV, -4.1 uV/mV |
 
 The last row is 44% high: a fast large step whose slewing runs across the end of phase B is where
-the model does worst, and its cause is not found yet. With the guard on, steps of 10 mV to 0.6 V
-ending 5 to 9.3 us into phase B leave at most 34 uV in the model (the guard fires once a step and
-ready stays high); 0.6 V in 100 ns ending at 9.8 us leaves 607 uV, the main loop's own settling in
-the next phase A's window, which the guard cannot remove. These are the model's figures: no
-transistor guard exists yet.
+the model does worst, and its cause is not found yet. With the guard's first design figures (5
+and 20 mV, 5 ns), steps of 10 mV to 0.6 V ending 5 to 9.3 us into phase B left at most 34 uV in the
+model (the guard fires once a step and ready stays high); 0.6 V in 100 ns ending at 9.8 us left
+607 uV, the main loop's own settling in the next phase A's window, which the guard cannot remove
+and the step bench counts as part of the step. These model runs were not repeated with the block's
+figures; the records are (make records).
 
 ### Measurement
 
@@ -2037,63 +2043,110 @@ tested on case files of their own in tests/cases/.
 
 ## Phase-B guard
 The guard (design/guard.spice, ports vdd vss vbn vbp out inn phi_b sb flag) senses
-d = (out - inn) minus its value when the reference was taken, and raises flag while sb and phi_b
-are high and |d| passes 20 mV inside the blank or 5 mV after it. It is a first cut on the
-schematic: it is not yet wired into telzero_amp or the sequencer, and no row of signoff runs it.
+d = (out - inn) less its reference, and raises flag while sb and phi_b are high and |d| passes
+V_hi inside the blank (the first 0.48 to 0.52 us after sb closes) or V_lo after it. The sequencer
+takes the flag only with ready high and phi_b high; a flag opens phase B's switches for the rest
+of that phase, and a flag in the phase B after a cut one sets the overload latch (Guard input,
+under the sequencer).
 
-Topology. inn drives the gate of a pfet follower (w=2 l=0.5, 1 uA from a vbp unit, its well on
-its source), so no switch touches inn: the block adds 2.2 fF to inn (2 fF of it the wire estimate)
-and puts 0.035 fC on it when the reference is taken. out, which is low-impedance, and the
-follower's output each drive a 100 fF MIM plate (bottom plate on the driven side) whose top plate,
-a or b, is reset to a diode level of 0.75 V while phi_b is low. Two nfet pairs (w=4 l=0.5, 1.9 uA
-tail each) read a - b, one for each sign. Each pair's loads are a pfet diode and two vbp units in
-series (0.5 uA), so the diode keeps 0.45 uA and the gain is 3.8 against 2.4 with diodes alone. The
-threshold is built in as a current: a long nfet on vbn sinks from the far side's load, so the near
-side must carry that much more before its diode falls under the other, which sets 5 mV
-(two w=1 l=17 in series); inside the blank a w=1 l=11 sink adds to it for 20 mV. In weak inversion
-the threshold is 2 n Vt atanh(I_off / I_tail), so it goes with absolute temperature: a ratio of vbn
-currents, with no resistor. A second nfet pair (w=0.42 l=0.5, 1.9 uA, pfet mirror) turns each side
-into a logic level through an inverter with a strong nfet, whose threshold lies near the output's
-rest (0.12 V). The blank is a 90 fF MIM that sb's rise lets four vbn units in series (0.24 uA)
-run down from vdd; sb low holds it at vdd. flag is the NAND of the two sides, ANDed with sb and
-phi_b, so it falls 0.7 ns after phi_b.
+### What it senses, and its threshold
+Phase B integrates the main loop's tracking error, whose area up to any instant is out's move so
+far over 2 pi UGB, so out's displacement since phase B began measures what reaches CB. The guard
+senses out - inn rather than out alone: inn carries the error before out moves, so a fast step is
+seen within a few ns, and out - inn is the same against the block's vss and against the outside
+ground, where a single-ended sense of out took the 20 mV ground square as a 20 mV step.
 
-Bench. benches/guard.sp runs fourteen guards side by side, each with a bias block of its own, on
-PWL sources: slow ramps of d (0.01 mV/ns after the blank, 0.1 mV/ns inside it) for the thresholds,
-ramps of 3 and 0.15 mV/ns from out and from inn for the delays (measured from the crossing of the
-slow ramp's threshold), a 10 mV step before sb for the blank, 14 mV spikes of 5 ns on inn at
-phi_b's rise and just before sb's, 20 mV p-p squares with 20 ns edges on vdd and on vss (out and
-inn held against the outside ground, edges every 200 ns through and after the blank), inn on
-0.7 pF and 0.5 MOhm for the kick, and an .ac run for inn's capacitance.
+The threshold is fixed by two figures. A step just under it, ending in the last microsecond of
+phase B, is not cut and leaves the unguarded residual, 5.4 to 6.2 uV per mV (row step_residual),
+on top of the offset of 7 to 15 uV: V_lo must stay under about 13.7 mV. The supply and ground
+cases must not trip it: out - inn, referred to the end of phase A, moved by up to 9.0 mV (ss_hot),
+9.7 mV (ff_hot) and 9.6 mV (ss_cold) under the 20 mV ground square, 8.1 mV under the supply square,
+and by 15 to 18 mV for the first 150 ns and 3 to 5 ns before the clock edge under the 40 mV ground
+bounce (ripple bench with an ideal sense, core extracted). V_lo is 12.3 to 13.7 mV over the corners,
+and V_hi, for the blank that holds the bounce's first 150 ns, 27 to 29 mV. A behavioural guard of
+5 mV (20 mV in a 0.2 us blank) and 5 ns first gave under 30 uV after 0.6 V steps at tt, but would
+have cut every phase B under the ground square.
+
+The reference is out - inn averaged over the end of phase A: each plate reaches the reset level
+through 2 MOhm, 0.6 us with its 300 fF. Sampled through a plain switch 15 ns after phi_b rose, the
+reference took the ground bounce's level at that instant (it lasts from 15 ns before to 15 ns after
+the clock edge), and d kept some 15 mV after the blank: at ff_hot the guard cut the phases B from
+175.8 and 195.8 us, 0.81 us after sb closed, and ready fell (ground bounce -40 mV); the ground square
+did the same at 3.04 us into phase B. With the averaged reference neither case flags (ff_hot,
+ground_bounce 26.1 uV, ground_square 59.2 uV, no guard event). The cost is that a step ending less
+than about 1 us before phase B starts is still partly in the reference's lag, so that phase B may be
+cut: a cut phase B only skips one update.
+
+### Circuit
+inn drives the gate of a pfet follower (w=4 l=0.5, 2 uA, its well on its source), so no switch
+touches inn: the block adds 2.4 fF to inn (2 fF of it the wire estimate). out and the follower's
+output each drive a 300 fF MIM plate (bottom plate on the driven side) whose top plate, a or b,
+reaches a diode level (0.75 V at tt) through 2 MOhm and a transmission gate while phi_b is low;
+the gates open 15 ns after phi_b rises, past the spike that the phase change puts on inn. Two
+nfet_01v8_lvt pairs (w=8 l=2, 1.9 uA tail each) read a - b, one for each sign; a and b keep about
+0.6 of d against the pairs' gates. Each pair's loads are an lvt pfet diode (w=1 l=2) and two vbp
+units in series (0.5 uA), so the diode keeps 0.45 uA. The lvt devices keep the tail at 0.26 V and
+the diodes' nodes at 0.87 V at ss_cold. The threshold is built in as a current: a long nfet
+(w=1 l=17) sinks from the far side's diode, so the near side must carry that much more before its
+diode current passes the other; during the blank a w=1 l=16 sink adds to it, steered to vdd after
+the blank and never stopped. In weak inversion the threshold is 2 n Vt atanh(I_off / I_tail), a
+ratio of bias currents. Each side's output is rail to rail: the near diode's current, mirrored by
+an lvt pfet, is sourced into the output against the far diode's, mirrored twice, so the output
+rests low by the built-in offset and rises once d passes the threshold; an inverter
+turns it into a logic level. The blank is 0.4 pF run down through 1 MOhm once phi_b rises, its
+inverter tripping 0.25 to 0.8 us later over the corners. flag is the OR of the two sides ANDed
+with sb and phi_b, so it falls 0.5 to 0.9 ns after phi_b. The block's bias lines are local copies
+of vbn and vbp through 330 kOhm and 0.5 pF, so the steered sinks' gate charge stays off the
+shared lines.
+
+### Block figures
+benches/guard.sp runs fourteen guards side by side, each with a bias block of its own, on PWL
+sources: slow ramps of d (0.01 mV/ns after the blank, 0.1 mV/ns inside it) for the thresholds, ramps
+of 3 and 0.15 mV/ns from out and from inn for the delays (from the crossing of the slow ramp's
+threshold), a 20 mV step before sb for the blank, 14 mV spikes of 5 ns on inn at phi_b's rise and
+just before sb's, 20 mV p-p squares with 20 ns edges on vdd and on vss (out and inn held against
+the outside ground), inn on 0.7 pF and 0.5 MOhm for the kick, and an .ac run for inn's capacitance.
 `python3 benches/guard.py CORNER FOLDER` writes the deck for the corner, runs it and prints the
-figures. Thresholds in d; a V_hi figure carries about 1 to 2 mV of its ramp's delay.
+figures (kit corners with their res/cap files, schematic). It is a plain deck outside
+signoff/telzero.toml, run while designing; CI does not run it.
 
-| Corner | V_lo + / - | V_hi + / - | blank | fast delay + / - | slow delay + / - | current A / B | kick | spikes, vdd, vss squares |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4.8 / 5.6 mV | 21.6 / 22.8 mV | 0.47 us | 7.6 / 8.5 ns | 17.0 / 18.2 ns | 7.7 / 8.1 uA | 0.049 mV, 0.034 fC | no flag |
-| ss_hot | 5.1 / 5.8 mV | 22.9 / 23.8 mV | 0.51 us | 8.9 / 10.3 ns | 19.3 / 22.6 ns | 7.7 / 8.1 uA | 0.038 mV, 0.027 fC | no flag |
-| ff_hot | 4.8 / 3.1 mV | 20.6 / 19.4 mV | 0.46 us | 5.6 / 6.6 ns | 11.3 / 13.1 ns | 12.7 / 17.1 uA | 0.059 mV, 0.042 fC | no flag |
-| ss_cold | no flag | no flag | no flag | no flag | no flag | 6.4 / 6.1 uA | 0.032 mV, 0.023 fC | no flag |
+| Corner | V_lo + / - | V_hi + / - | blank | delay at 3 mV/ns + / - | at 0.15 mV/ns + / - | current A / B | kick on inn |
+|---|---|---|---|---|---|---|---|
+| tt | 12.5 / 12.8 mV | 27.0 / 27.4 mV | 0.48 us | 17.1 / 18.6 ns | 31.1 / 32.5 ns | 10.3 / 9.7 uA | 0.022 mV, 0.015 fC |
+| ss_cold | 12.3 / 12.5 mV | 27.3 / 27.5 mV | 0.51 us | 16.3 / 17.6 ns | 29.7 / 31.0 ns | 10.6 / 9.9 uA | 0.013 mV, 0.009 fC |
+| ss_hot | 12.8 / 13.0 mV | 27.8 / 28.1 mV | 0.52 us | 19.5 / 21.4 ns | 35.8 / 38.1 ns | 10.0 / 9.5 uA | 0.016 mV, 0.011 fC |
+| ff_hot | 13.5 / 13.7 mV | 28.5 / 28.8 mV | 0.48 us | 19.7 / 21.4 ns | 36.8 / 38.5 ns | 11.9 / 12.5 uA | 0.026 mV, 0.019 fC |
 
-The kick is inn's peak move on 0.7 pF at phi_b's rise; at phi_b's fall it is 0.06 to 0.09 mV.
+V_hi figures carry 1 to 2 mV of their ramp's delay. No case flags on the spikes, on either square or
+in the kick case at any corner.
+
+### In the whole circuit
+Step bench, single runs while designing (core extracted, the other blocks schematic), worst
+counted phase offset for 0.6 V steps: tt 29.3 uV (100 ns edges, three guard events) and 40.6 uV
+(2 us edges, four), before the averaged reference; ss_hot 79.5 uV (100 ns edges) with it, and
+80.0, 58.6, 49.4 and 51.9 uV (0.6 V at 100 ns and 2 us, 10 mV at 2 us and 100 ns) before it, against
+4419 uV (tt) and 4854 uV (ss_hot) unguarded. The figures of every corner are those of the whole run
+in the README.
+
+A window that opens while out still slews after its step is counted as part of the step: out takes
+0.5 to 0.8 us to settle within 1 mV after a 0.6 V edge (the main loop slews at about 1.7 V/us at
+tt), and the window that opens 0.2 us after a step's end holds 0.6 mV of its tracking error whatever
+the guard does. The step bench gives that window's figure as slewing_max_uv (628 uV at tt), not
+judged; a step lasts at most 1 us after its edge, so a lasting offset is never taken for a slew.
 
 ### Open
-- ss_cold does not work: the guard never flags. The pfet diodes of the first stage need 1.17 V
-  at 1.71 V and -40 C, so pa and pb sit at 0.54 V and the second stage's tail and the first
-  stage's (0.08 V) have no headroom (operating point with a and b forced). The first stage's
-  loads need a lower Vsg, or the second stage another input.
-- ff_hot draws 12.7 uA in phase A and 17.1 uA in phase B, over the 10 uA limit (9.6 uA at the
-  operating point with the blank done); where the rest goes in the transient is not yet found.
-  Its V_lo is 4.8 / 3.1 mV, so about 0.9 mV of systematic offset between the sides.
-- The delay at 3 mV/ns is 7.6 to 8.5 ns at tt, not 5 ns: about 1.5 ns in the first stage and
-  5 ns in the second stage's output and its inverter. A third vbn unit in each first-stage tail
-  with one vbp unit as the load source gave 5.6 ns in an exploratory run (about 9.6 uA in all);
-  the second stage's output swing is what is left to take.
-- In the spike case the reference keeps about 1.3 mV of d (1.0 to 1.5 mV of a - b) from the spike
-  at phi_b's rise, against 5 mV.
-- No mismatch samples were run; the first pairs are 2 um^2 each, so their offset is a real part of
-  the 5 mV.
-- The bench is a plain deck outside signoff/telzero.toml.
+- Mismatch: ten samples of the block at tt (mc_mm_switch on, operating point with d = 0) spread
+  pa - pb by 11 mV and nb - na by 8.4 mV (one sigma), 3 to 3.7 mV of d against the nominal 12.5 mV.
+  In the whole run of 5e9a20e one of the 20 offset samples (sample 18) had a side whose threshold
+  fell under the steady d: it flagged in every phase B at the blank's end, two cuts in a row dropped
+  ready, and the sample read 43.3 uV, the worst of the 20.
+  The ripple cases leave about 3 mV between their largest d and V_lo, and a step just under the
+  highest V_lo leaves about 100 uV, so neither margin holds over mismatch. The diodes and mirrors
+  (w=1 l=2) and the pairs (w=8 l=2) take about equal shares; the way out is a comparator whose
+  offset is stored while phi_b is low, not larger devices. No whole-circuit run has mismatch
+  samples of the guard.
+- Delay: 16 to 21 ns at 3 mV/ns, mostly the output mirrors slewing their outputs with the diodes'
+  0.45 uA. It sets the 80 uV of the ss_hot step figure.
 
 ### Failures
 - Blank timer on vbp: its four pfet units in series collapsed at sb's rise and kicked vbp, which
@@ -2112,5 +2165,34 @@ The kick is inn's peak move on 0.7 pF at phi_b's rise; at phi_b's fall it is 0.0
   halved the load's transconductance, and the first stage lagged 3 ns more: slower at both ramp
   rates. Removed.
 - A skewed output inverter (weak pfet) to catch the second stage near its high rest took as long
-  again in its own rise. Fix: the second stage's output rests low and a strong-nfet inverter
-  catches its rise.
+  again in its own rise. Fix then: the second stage's output rested low and a strong-nfet inverter
+  caught its rise (both since replaced, below).
+- Thresholds of 5 and 20 mV, the first cut's: out - inn moves by up to 9.7 mV under the 20 mV
+  ground square and 8.1 mV under the supply square, so every phase B would have been cut. Fix: 12.5
+  and 27 mV, under the 13.7 mV that the step residual allows.
+- ss_cold never flagged: the regular pfet diodes needed 1.17 V at 1.71 V and -40 C, so pa and pb
+  sat at 0.54 V and neither stage's tail had headroom. Fix: lvt pairs and lvt diodes.
+- With the lvt diodes pa rose to 1.53 V at ff_hot, the nfet second stage's tail to 0.76 V and its
+  output's rest to 0.83 V, at its inverter's threshold: every case flagged and the block drew
+  137 uA. Fix: each side's output is the difference of the two diode currents, mirrored, which
+  swings rail to rail whatever the diodes' level.
+- Reference through a plain switch: it took the ground bounce's level at the sampling instant
+  (above). Fix: 2 MOhm in series with each reset switch.
+- An nfet alone as the reset switch: after a 0.6 V step up a plate sits some 0.4 V above its level,
+  and at ss_cold the nfet no longer turned on, so the plates kept the step through phase A and the
+  next phase B was cut at once as well: two cuts in a row, ready fell (step bench, ss_cold, the whole
+  run of 5e9a20e, at 215.06 us with 100 ns edges and at 375.59 us with 2 us edges). Fix: a
+  transmission gate, the pfet driven from the delay chain's inverted output.
+- Blank timed by four vbn units in series discharging 90 fF: their gates took charge from vbn each
+  time the timer was released, and the offset moved by 2 to 7 uV (offset bench at tt, the guard in
+  against a stub: 0.52 / 3.49 / 7.00 / 8.08 uV against 7.34 / 5.03 / 11.74 / 10.05 uV in the four
+  windows; with only the stack's gates on an ideal copy of vbn, 7.48 / 5.45 / 11.88 / 10.48 uV). A
+  330 kOhm and 0.5 pF copy of vbn did not stop it, since the charge still reached the line. The
+  model, which has no such path, read 10.5 to 14.3 uV against the transistors (row model_agreement).
+  Fix: 0.4 pF and 1 MOhm, switched by phi_b.
+- Larger pairs (w=8 l=4), diodes and mirrors (w=4 l=4), long load sources (w=8 l=8) and twice the
+  currents: the spread from ten samples fell only from 3 to 3.7 mV to 2.3 to 3.3 mV of d, and the
+  slower block raised the step row to 89.8 uV at ss_hot and 92.8 uV at ss_cold. Not taken.
+- Output mirrors twice the diodes' width, for a faster output: the step row did not move (88.6 uV at
+  ss_hot, 93.1 uV at ss_cold), and the unequal mirrors moved V_lo to 7.6 mV at ff_hot and 17.8 mV at
+  tt. Not taken.
