@@ -53,8 +53,8 @@ xpb_load pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.
 xpb_src1 pb_m vbp_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb_src2 pb vbp_g pb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * built-in offset: pa's side must carry this much more current than pb's
-xp_lo pb vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12.3 to 13.7 mV of d
-xp_hi p_hi vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added during the blank, 27 to 29 mV
+xp_lo pb vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 24 to 26 mV of d, above the block's offset spread
+xp_hi p_hi vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ added during the blank, 32 to 34 mV
 xp_hi_sw pb blanking p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp_hi_dump vdd done p_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ steered, never stopped: a stopped sink kicked the bias, and inf with it
 * output, rail to rail: pa's diode current sourced into po against pb's mirrored out of it, so po
@@ -75,8 +75,8 @@ xna_src2 na vbp_g na_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xnb_load nb nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb_src1 nb_m vbp_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_src2 nb vbp_g nb_m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_lo na vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=17 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn_hi n_hi vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_lo na vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_hi n_hi vbn_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_hi_sw na blanking n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_hi_dump vdd done n_hi vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn_mb no nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,7 +85,7 @@ xn_md nm nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 xn_mn no nm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * blank timer: tm held at vdd while phi_b is low and run down through 1 MOhm once it rises; done
-* rises 0.25 to 0.8 us after phi_b over the corners. A stack of vbn units timed it first: its gates
+* rises 0.45 to 0.75 us after phi_b over the corners. A stack of vbn units timed it first: its gates
 * took charge from vbn at every phase end, and the offset moved by 2 to 7 uV
 xtm_up tm phi_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtm_r tm tm_r vss sky130_fd_pr__res_high_po_0p35 l=1000

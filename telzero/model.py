@@ -36,11 +36,11 @@ LOOP_TT = {
     # checked: 10 mV ending 0.5 and 0.2 us before, -5.81 and -5.22 uV/mV in the model against -5.6
     # and -5.3 (doc/step_sweep.md; row step_residual 5.62 at tt)
     "slew_b_mv_us": 67.0,
-    # the guard block's own bench at tt (benches/guard.py, schematic): thresholds 12.5 and 27 mV
-    # (12.3 to 13.7 and 27.1 to 28.8 over the corners), blank 0.53 us from sb, 17 ns from a 3 mV/ns
-    # crossing to the flag
-    "guard_lo_mv": 12.5,
-    "guard_hi_mv": 27.0,
+    # the guard block at tt: thresholds 25 and 33 mV (operating points of the block, 24 to 26 and 32
+    # to 34 mV over the corners), blank 0.53 us from sb and 17 ns from a 3 mV/ns crossing to the flag
+    # (benches/guard.py with 12.5 and 27 mV, the same circuit with smaller threshold currents)
+    "guard_lo_mv": 25.0,
+    "guard_hi_mv": 33.0,
     "guard_blank_us": 0.53,
     "guard_delay_ns": 17.0,
 }

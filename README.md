@@ -45,39 +45,40 @@ the project's, from its design review.
 
 | Row | Limit | Typical | Worst (where) | Status |
 |---|---|---|---|---|
-| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 11.7 uV | 15.2 uV (ss_hot) | met |
+| offset after auto-zero, 20 mV injected in both signs | at most 100 uV | 11.9 uV | 15.3 uV (ss_hot) | met |
 | offset after auto-zero, 20 mismatch samples | at most 100 uV | | 28.8 uV (sample 15) | met |
-| offset at typical (stretch) | at most 30 uV | 11.7 uV | | met |
+| offset at typical (stretch) | at most 30 uV | 11.9 uV | | met |
 | raw offset of the main pair, sigma of 20 samples | reported | 6.35 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | met |
-| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.6 uV | 12.1 uV (ss_hot) | met |
-| supply current | at most 180 uA | 87.7 uA | | met |
+| whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.5 uV | 12.1 uV (ss_cold) | met |
+| supply current | at most 180 uA | 97.7 uA | | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 3.10 MHz | 2.54 MHz (ss_hot, 0 V) | met |
-| phase margin, worse of state R and phase B | at least 55 deg | 72.5 deg | 69.4 deg (ff_hot, 0.3 V) | met |
+| phase margin, worse of state R and phase B | at least 55 deg | 72.3 deg | 69.3 deg (ff_hot, 0.3 V) | met |
 | PSRR from vdd at 10 kHz | at least 40 dB | 67.9 dB | 64.3 dB (ss_cold, 0.6 V) | met |
-| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 67.8 dB | 64.3 dB (ss_cold, 0 V) | met |
+| PSRR from vdd at 100 kHz (stretch) | at least 30 dB | 67.6 dB | 64.0 dB (ss_cold, 0.6 V) | met |
 | nulling loop phase margin, phase A and phase B at noise gains 1 and 10 | at least 55 deg | 86.1 deg | 85.5 deg (ss_cold, 0.6 V) | met |
 | DC gain with the drawn core alone extracted (signoff/telzero_core.toml) | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
-| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | met |
-| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.9 uV | 11.7 uV (ss_cold) | met |
+| offset after power-up with en low, en 30 us after vdd and iref (own row) | at most 100 uV | 8.9 uV | 11.8 uV (ss_cold) | met |
+| offset with ready high after out was driven to either rail for 3 us inside phase B, 3 us across the edge from A to B, or 300 us (own row) | at most 100 uV | 8.9 uV | 11.8 uV (ss_cold) | met |
 | overload flag thresholds, bottom edge, entering and leaving (own rows) | 40 to 150 mV | 71.2, 102.1 mV | 68.2 (ff_hot), 118.8 mV (ss_hot) | met |
 | overload flag thresholds, top edge, under vdd, entering and leaving (own rows) | 50 to 200 mV | 86.0, 128.1 mV | 80.5 (ff_hot), 142.2 mV (ss_cold) | met |
 | overload flag with iref removed (own row) | at least 90% of vdd | 100% | 100% | met |
-| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak or trough at the switch openings (own row) | at most 100 uV | 33.3 uV | 46.6 uV (ss_hot) | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vdd, an edge ending at each opening (own row) | at most 100 uV | 28.2 uV | 39.3 uV (ss_hot) | met |
-| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 8.9 uV | 12.1 uV (ss_cold) | met |
-| offset with ready high, vss pulsed 40 mV for 30 ns at each opening (own row) | at most 100 uV | 33.8 uV | 37.7 uV (ss_cold) | met |
-| offset with ready high, 500 kHz square of 20 mV p-p on vss, an edge ending at each opening (own row) | at most 100 uV | 83.6 uV | 94.6 uV (ss_hot) | met |
+| offset with ready high, 20 mV p-p at 2 MHz on vdd locked to the clock, peak at the switch openings (own row) | at most 100 uV | 33.6 uV | 46.9 uV (ss_hot) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vdd, a falling edge ending at each opening (own row) | at most 100 uV | 28.3 uV | 39.6 uV (ss_hot) | met |
+| offset with ready high, 20 mV p-p at 1.9371 MHz on vdd, not locked (own row) | at most 100 uV | 9.1 uV | 12.1 uV (ss_cold) | met |
+| offset with ready high, vss pulsed 40 mV down for 30 ns at each opening (own row) | at most 100 uV | 33.6 uV | 36.5 uV (ss_cold) | met |
+| offset with ready high, 500 kHz square of 20 mV p-p on vss, a falling edge ending at each opening (own row) | at most 100 uV | 83.5 uV | 94.6 uV (ss_hot) | met |
 | each nulling output against its hold when its switch closes (own row) | at most 10 mV | 1.41 mV | 4.94 mV (ff_hot) | met |
 | change of the next phase A's offset per mV of a 10 mV output step with 100 ns edges ending in the last microsecond of phase B (own row) | at most 8 uV/mV | 5.62 uV/mV | 6.22 uV/mV (ss_cold) | met |
-| offset with ready high in every phase window without a step edge, out stepped 0.6 V with 100 ns or 2 us edges ending 0.7 or 0.2 us before phase B ends and across each phase change (own row) | at most 100 uV | 4419 uV | 4854 uV (ss_hot) | missed, pending until the guard |
-| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 0.86 uV | 2.07 uV (ss_hot) | met |
+| offset with ready high in every phase window clear of a step, out stepped 0.6 V or 10 mV with 100 ns edges ending 0.7 or 0.2 us before phase B ends and across each phase change, guarded (own row) | at most 100 uV | 46.7 uV | 87.1 uV (ss_hot, 0.6 V) | met |
+| phase-B guard events with ready high in steady runs and under each supply and ground case (own rows) | 0 | 0 | 0 | met |
+| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 1.05 uV | 2.02 uV (ss_hot) | met |
 | sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
 | outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
 | routed sequencer, DRC and antenna violations | 0 | 0 | | met |
-| worst setup and hold slack with a 5% derate, slow Liberty, routed with extracted parasitics | at least 0 ns | 1.24 ns | | met |
-| worst setup and hold slack with a 5% derate, fast Liberty, routed with extracted parasitics | at least 0 ns | 0.22 ns | | met |
+| worst setup and hold slack with a 5% derate, slow Liberty, routed with extracted parasitics | at least 0 ns | 1.13 ns | | met |
+| worst setup and hold slack with a 5% derate, fast Liberty, routed with extracted parasitics | at least 0 ns | 0.21 ns | | met |
 
 The same run caught all four planted faults (swapped NA drains and swapped MA gates by
 nulling_phase_margin, ready one edge early by logic_bench, and the CB reset switch on sb by the drawn

@@ -2043,8 +2043,8 @@ tested on case files of their own in tests/cases/.
 
 ## Phase-B guard
 The guard (design/guard.spice, ports vdd vss vbn vbp out inn phi_b sb flag) senses
-d = (out - inn) less its reference, and raises flag while sb and phi_b are high and |d| passes
-V_hi inside the blank (the first 0.48 to 0.52 us after sb closes) or V_lo after it. The sequencer
+d = (out - inn) less its reference, and raises flag while phi_b is high and |d| passes V_hi inside
+the blank (timed from phi_b, it ends 0.42 to 0.70 us after sb closes) or V_lo after it. The sequencer
 takes the flag only with ready high and phi_b high; a flag opens phase B's switches for the rest
 of that phase, and a flag in the phase B after a cut one sets the overload latch (Guard input,
 under the sequencer).
@@ -2062,8 +2062,14 @@ on top of the offset of 7 to 15 uV: V_lo must stay under about 13.7 mV. The supp
 cases must not trip it: out - inn, referred to the end of phase A, moved by up to 9.0 mV (ss_hot),
 9.7 mV (ff_hot) and 9.6 mV (ss_cold) under the 20 mV ground square, 8.1 mV under the supply square,
 and by 15 to 18 mV for the first 150 ns and 3 to 5 ns before the clock edge under the 40 mV ground
-bounce (ripple bench with an ideal sense, core extracted). V_lo is 12.3 to 13.7 mV over the corners,
-and V_hi, for the blank that holds the bounce's first 150 ns, 27 to 29 mV. A behavioural guard of
+bounce (ripple bench with an ideal sense, core extracted). The block was built for V_lo of 12.3 to
+13.7 mV over the corners and V_hi, for the blank that holds the bounce's first 150 ns, of 27 to
+29 mV. Its offset spread (Open, below) then cut every phase B in 2 of the 20 offset samples of the
+whole run of bd3d4e3 (samples 4 and 9, four guard events each; offset_mismatch 106.2 uV at sample
+4), so the threshold currents were doubled: V_lo is 24 to 26 mV and V_hi 32 to 34 mV over the
+corners (operating points of the block, d stepped 2 mV apart), and a step of 13 to 25 mV that ends
+in the last microsecond of phase B is not cut and leaves the unguarded 5.4 to 6.2 uV per mV. That
+part stands in signoff/pending (guard-threshold) until the comparator stores its offset. A behavioural guard of
 5 mV (20 mV in a 0.2 us blank) and 5 ns first gave under 30 uV after 0.6 V steps at tt, but would
 have cut every phase B under the ground square.
 
@@ -2094,12 +2100,17 @@ ratio of bias currents. Each side's output is rail to rail: the near diode's cur
 an lvt pfet, is sourced into the output against the far diode's, mirrored twice, so the output
 rests low by the built-in offset and rises once d passes the threshold; an inverter
 turns it into a logic level. The blank is 0.4 pF run down through 1 MOhm once phi_b rises, its
-inverter tripping 0.25 to 0.8 us later over the corners. flag is the OR of the two sides ANDed
-with sb and phi_b, so it falls 0.5 to 0.9 ns after phi_b. The block's bias lines are local copies
+inverter tripping 0.42 to 0.70 us after sb closes over the corners. flag is the OR of the two
+sides ANDed with phi_b, so it falls 0.5 to 0.9 ns after phi_b; it may rise between phi_b and sb
+closing, so a step already under way as phase B starts is cut before its switches close. The block's bias lines are local copies
 of vbn and vbp through 330 kOhm and 0.5 pF, so the steered sinks' gate charge stays off the
 shared lines.
 
 ### Block figures
+The table is the block with 12.5 mV and 27 mV thresholds (xp_lo w=1 l=17, xp_hi l=16), the last
+version that benches/guard.py ran at every corner; the committed block differs only in those two
+currents (l=8 and l=20), and its thresholds come from operating points.
+
 benches/guard.sp runs fourteen guards side by side, each with a bias block of its own, on PWL
 sources: slow ramps of d (0.01 mV/ns after the blank, 0.1 mV/ns inside it) for the thresholds, ramps
 of 3 and 0.15 mV/ns from out and from inn for the delays (from the crossing of the slow ramp's
@@ -2108,25 +2119,31 @@ just before sb's, 20 mV p-p squares with 20 ns edges on vdd and on vss (out and 
 the outside ground), inn on 0.7 pF and 0.5 MOhm for the kick, and an .ac run for inn's capacitance.
 `python3 benches/guard.py CORNER FOLDER` writes the deck for the corner, runs it and prints the
 figures (kit corners with their res/cap files, schematic). It is a plain deck outside
-signoff/telzero.toml, run while designing; CI does not run it.
+signoff/telzero.toml, run while designing; CI does not run it. sb still drives the deck's timing
+(the blank is measured from it) though the block no longer takes it.
 
-| Corner | V_lo + / - | V_hi + / - | blank | delay at 3 mV/ns + / - | at 0.15 mV/ns + / - | current A / B | kick on inn |
+| Corner | V_lo + / - | V_hi + / - | blank from sb | delay at 3 mV/ns + / - | at 0.15 mV/ns + / - | current A / B | kick on inn |
 |---|---|---|---|---|---|---|---|
-| tt | 12.5 / 12.8 mV | 27.0 / 27.4 mV | 0.48 us | 17.1 / 18.6 ns | 31.1 / 32.5 ns | 10.3 / 9.7 uA | 0.022 mV, 0.015 fC |
-| ss_cold | 12.3 / 12.5 mV | 27.3 / 27.5 mV | 0.51 us | 16.3 / 17.6 ns | 29.7 / 31.0 ns | 10.6 / 9.9 uA | 0.013 mV, 0.009 fC |
-| ss_hot | 12.8 / 13.0 mV | 27.8 / 28.1 mV | 0.52 us | 19.5 / 21.4 ns | 35.8 / 38.1 ns | 10.0 / 9.5 uA | 0.016 mV, 0.011 fC |
-| ff_hot | 13.5 / 13.7 mV | 28.5 / 28.8 mV | 0.48 us | 19.7 / 21.4 ns | 36.8 / 38.5 ns | 11.9 / 12.5 uA | 0.026 mV, 0.019 fC |
+| tt | 12.5 / 12.7 mV | 27.1 / 27.3 mV | 0.53 us | 17.2 / 18.6 ns | 31.1 / 32.4 ns | 10.1 / 9.7 uA | 0.025 mV, 0.017 fC |
+| ss_cold | 12.3 / 12.5 mV | 27.4 / 27.5 mV | 0.70 us | 16.3 / 17.6 ns | 29.7 / 31.0 ns | 10.3 / 9.9 uA | 0.018 mV, 0.012 fC |
+| ss_hot | 12.8 / 13.0 mV | 27.9 / 28.0 mV | 0.70 us | 19.5 / 21.3 ns | 36.2 / 37.8 ns | 9.8 / 9.5 uA | 0.018 mV, 0.013 fC |
+| ff_hot | 13.5 / 13.7 mV | 28.6 / 28.8 mV | 0.42 us | 19.9 / 21.4 ns | 36.8 / 38.4 ns | 11.7 / 12.5 uA | 0.028 mV, 0.020 fC |
 
-V_hi figures carry 1 to 2 mV of their ramp's delay. No case flags on the spikes, on either square or
+These are the block as committed but with its flag still gated by sb, the last version the bench
+ran at every corner; gating by phi_b instead changes only when the flag may rise, not the
+thresholds, delays or current. V_hi figures carry 1 to 2 mV of their ramp's delay. No case flags on the spikes, on either square or
 in the kick case at any corner.
 
 ### In the whole circuit
-Step bench, single runs while designing (core extracted, the other blocks schematic), worst
-counted phase offset for 0.6 V steps: tt 29.3 uV (100 ns edges, three guard events) and 40.6 uV
-(2 us edges, four), before the averaged reference; ss_hot 79.5 uV (100 ns edges) with it, and
-80.0, 58.6, 49.4 and 51.9 uV (0.6 V at 100 ns and 2 us, 10 mV at 2 us and 100 ns) before it, against
-4419 uV (tt) and 4854 uV (ss_hot) unguarded. The figures of every corner are those of the whole run
-in the README.
+With the committed 25 mV threshold, single runs: 0.6 V steps 89.4 uV at ss_hot and 26.1 uV at
+ss_cold, 10 mV steps 53.2 uV at ss_cold. Earlier, single runs while designing (core extracted, the other blocks schematic), worst counted
+phase offset for 0.6 V steps with 100 ns edges: 29.3 uV at tt and 80.0 uV at ss_hot with the first
+threshold circuit (whose timer moved the offset by 2 to 7 uV, below); 87.1 uV at ss_hot and 93.1 uV
+at ss_cold as committed but with the flag gated by sb, where the worst at ss_cold was the step across
+the change from A to B, cut only once sb had closed; gated by phi_b, 87.1 uV at ss_hot (the step
+ending 0.7 us before phase B ends) and 26.0 uV at ss_cold, the step across the change leaving
+17.8 uV. Unguarded they were 4419 uV (tt) and 4854 uV (ss_hot). The figures of every corner are
+those of the whole run in the README.
 
 A window that opens while out still slews after its step is counted as part of the step: out takes
 0.5 to 0.8 us to settle within 1 mV after a 0.6 V edge (the main loop slews at about 1.7 V/us at
