@@ -6,6 +6,7 @@ telzero open-loop gain, unity-gain bandwidth, margin and supply rejection
 .include ../design/null_amp.spice
 .include ../design/drivers.spice
 .include ../design/overload.spice
+.include ../design/guard.spice
 .include ../design/telzero_amp.spice
 
 .param vcm=0.3

@@ -6,6 +6,7 @@ telzero input noise in state r and in a static phase b, and the noise of vref_au
 .include ../design/null_amp.spice
 .include ../design/drivers.spice
 .include ../design/overload.spice
+.include ../design/guard.spice
 .include ../design/telzero_amp.spice
 
 .param vcm=0

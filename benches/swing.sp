@@ -6,6 +6,7 @@ telzero output swing: the level source ramped in state r at noise gain 2, 0 V co
 .include ../design/null_amp.spice
 .include ../design/drivers.spice
 .include ../design/overload.spice
+.include ../design/guard.spice
 .include ../design/telzero_amp.spice
 
 vsup vdd 0 dc {vdd}

@@ -349,8 +349,10 @@ with the core extracted where marked so, and from the schematic otherwise.
      - lesser
      - The ground square adds two ripple runs at each corner; the holds bench one run and the
        step rows three runs at each corner (about 11 CPU minutes for the step rows).
-     - CI time of the whole run: 20 min 11 s on 8 cores (146 CPU minutes), .ci/run on a clean
-       clone of commit 4fb2c6f (19 min 58 s and 140 CPU minutes before).
+     - CI time of the whole run: 26 min 0 s on 8 cores, .ci/run on a clean clone of commit a585bd9,
+       with the ripple rows on the worse sign of each case and the step row on 100 ns edges (20 min
+       11 s on 4fb2c6f before the guard, 32 min 35 s on 5e9a20e with every combination); over the
+       25 minutes aimed at, open.
    * - V1
      - The steered outputs do not start their phases at their holds' levels (85 to 154 mV), so
        each phase start kicks its hold, which a slower loop would leave in the offset.

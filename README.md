@@ -34,9 +34,9 @@ output stays valid throughout. The phases come from a sequencer written in Syste
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 4fb2c6f (`make
-signoff`: `signoff run` on signoff/telzero.toml and on signoff/telzero_core.toml), 20 min 11 s on eight
-cores (146 CPU minutes). The drawn core is simulated as extracted from its layout (capacitance only); the other blocks
+Every figure below comes from one run of .ci/run on a clean clone of commit a585bd9 (`make
+signoff`: `signoff run` on signoff/telzero.toml and on signoff/telzero_core.toml), 26 min 0 s on eight
+cores. The core's configuration failed in that run only because three datasheet decks lacked the guard's include, fixed after it (its dc_gain row rerun alone: 103.7 dB at tt). The drawn core is simulated as extracted from its layout (capacitance only); the other blocks
 are schematics with junction areas and estimated wire loads, which is why signoff's own table
 labels these figures schematic. The sequencer acts through d_cosim in every transient. Typical is
 tt, 1.8 V, 27 C. The worst figure is the worst over tt, ss at 1.71 V and -40 C, ss at 1.71 V and
@@ -51,7 +51,7 @@ the project's, from its design review.
 | raw offset of the main pair, sigma of 20 samples | reported | 6.35 mV | | reported |
 | settling of the offset after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | met |
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.5 uV | 12.1 uV (ss_cold) | met |
-| supply current | at most 180 uA | 97.7 uA | | met |
+| supply current | at most 180 uA | 98.3 uA | | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
 | unity-gain bandwidth into 10 pF | at least 1 MHz | 3.10 MHz | 2.54 MHz (ss_hot, 0 V) | met |
 | phase margin, worse of state R and phase B | at least 55 deg | 72.3 deg | 69.3 deg (ff_hot, 0.3 V) | met |
@@ -71,9 +71,9 @@ the project's, from its design review.
 | offset with ready high, 500 kHz square of 20 mV p-p on vss, a falling edge ending at each opening (own row) | at most 100 uV | 83.5 uV | 94.6 uV (ss_hot) | met |
 | each nulling output against its hold when its switch closes (own row) | at most 10 mV | 1.41 mV | 4.94 mV (ff_hot) | met |
 | change of the next phase A's offset per mV of a 10 mV output step with 100 ns edges ending in the last microsecond of phase B (own row) | at most 8 uV/mV | 5.62 uV/mV | 6.22 uV/mV (ss_cold) | met |
-| offset with ready high in every phase window clear of a step, out stepped 0.6 V or 10 mV with 100 ns edges ending 0.7 or 0.2 us before phase B ends and across each phase change, guarded (own row) | at most 100 uV | 46.7 uV | 87.1 uV (ss_hot, 0.6 V) | met |
+| offset with ready high in every phase window clear of a step, out stepped 0.6 V or 10 mV with 100 ns edges ending 0.7 or 0.2 us before phase B ends and across each phase change, guarded (own row) | at most 100 uV | 46.7 uV | 89.3 uV (ss_hot, 0.6 V) | met |
 | phase-B guard events with ready high in steady runs and under each supply and ground case (own rows) | 0 | 0 | 0 | met |
-| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 1.05 uV | 2.02 uV (ss_hot) | met |
+| real-number model against the transistors (core extracted), largest difference over -20 to +20 mV injected, both phases | at most 20 uV | 1.06 uV | 2.04 uV (ss_hot) | met |
 | sequencer bench, RTL around the model with nominal parameters | 0 failures | 0 | | met |
 | outputs unknown after reset, RTL and synthesised gates | 0 | 0 | | met |
 | routed sequencer, DRC and antenna violations | 0 | 0 | | met |
@@ -85,19 +85,21 @@ nulling_phase_margin, ready one edge early by logic_bench, and the CB reset swit
 core's LVS). The datasheet (doc/datasheet.md) gives the pins, every row's figures, the main curves,
 the real-number model, the output glitch, noise estimates and swing, and how to integrate the block.
 
-The phase-B loop is about three times slower than before (tau_B 6.6 to 11.5 us over the corners,
-model bench fits): CB is 11.8 pF a plate, drawn as stacked MIMs, and Cc is 4.5 pF. Each nulling
-output is steered at its cascode tops' gates, so an off output keeps its hold's level and brings
-little charge to its hold at the next closing. While the loops acquire after enable, the sequencer
-runs cycles of phase A and three periods of phase B, so the offset still settles in 10.2 cycles.
-With these the ground square, the step residual and the holds' row are met, and the ground bounce
-is back under its earlier figure (design notes, Phase-B time constant, Nulling output steered per
-hold, Ground square). The in-range step row misses: a 0.6 V step held into the next phase at about
-6 uV per mV still leaves mV, and the guard that stops phase B's update after out moves is the next
-step of the design; it stands in signoff/pending. The 20 mismatch samples are redrawn whenever the
-netlist's device list changes, as it did here, so the raw sigma (6.35 against 4.93 mV) and the worst
-sample compare samples that are not the same. The crossing corners, run outside CI by `make
-crossings` on this design, met every row that they ran (design notes, Crossings of the ranges).
+The phase-B loop is about three times slower than the first design's (tau_B 6.6 to 11.5 us over
+the corners, model bench fits), which holds an unguarded in-range output step to 5.4 to 6.2 uV of
+offset per mV. The phase-B guard (design/guard.spice) compares out - inn with its average over the
+end of phase A and, once it has moved 24 to 26 mV (32 to 34 mV in the first 0.4 to 0.7 us of phase
+B), opens phase B's switches for the rest of that phase, so CB keeps its last good value; two phases
+B cut in a row drop ready. It is armed only while ready is high, draws about 10 uA and adds 2.4 fF
+to inn. A 0.6 V step with 100 ns edges now leaves at most 89.3 uV (4854 uV unguarded), and no guard
+event occurs in steady runs or under any supply or ground case. The threshold is twice what the step
+residual asks for, because the comparator's offset spread (about 3 to 3.7 mV one sigma) cut every
+phase B in two of the 20 mismatch samples at 12.5 mV: steps of 13 to 25 mV ending in the last
+microsecond of phase B are not cut, and that part stands in signoff/pending until the comparator
+stores its offset (design notes, Phase-B guard). To keep CI near its time, the ripple rows run the
+worse sign of each case and the step row 100 ns edges only, the other combinations having given less
+at every corner (figures in each row's description). doc/step_sweep.md is the unguarded sweep, run
+on the design before the guard.
 
 Offset in a transient is the mean of inp minus inn at the pins, taken separately over phase A and
 phase B, each phase from its own switches closing to the other phase's switches closing, so the

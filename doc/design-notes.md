@@ -1589,9 +1589,10 @@ flag goes to the sequencer's guard input. The figures are set at tt (telzero/mod
 UGB 3.10 MHz (ac, whole run of 4fb2c6f), SR 1.69 V/us (out's steepest rise in the step bench at tt,
 0.6 V in 100 ns), SR_B 67 mV/us fitted to the 0.6 V step with 100 ns edges ending 0.7 us before
 phase B ends (4419 uV at tt in the whole run of 4fb2c6f), and the guard block's own figures at tt
-(12.5 and 27 mV, 0.48 us, 17 ns from a 3 mV/ns crossing; benches/guard.py). The model bench's sweep
-has no step, so these are not fitted at each corner, and the model's guard takes its reference as
-phi_b rises where the block averages it over 0.6 us.
+(25 and 33 mV from its operating points, 0.53 us and 17 ns from benches/guard.py). The model bench's sweep
+has no step, so these are not fitted at each corner. The model's guard takes its reference as
+phi_b rises and judges only while phase B's switches are closed, where the block averages its
+reference over 0.6 us and may flag from phi_b's rise.
 
 Unguarded, with the model bench's parameters at tt (signoff sim on bf12c30, core extracted) against
 the step sweep at tt (doc/step_sweep.md), +20 mV injected, 100 ns edges unless said; the residual is
@@ -2151,7 +2152,17 @@ tt), and the window that opens 0.2 us after a step's end holds 0.6 mV of its tra
 the guard does. The step bench gives that window's figure as slewing_max_uv (628 uV at tt), not
 judged; a step lasts at most 1 us after its edge, so a lasting offset is never taken for a slew.
 
+### CI time
+The guard makes every transient slower (the offset bench at tt took 53 s with it against 37 s with
+a stub, alone on the machine), and the step row gained a second step size: .ci/run took 32 min 35 s
+on 5e9a20e (about 245 CPU minutes) against 20 min 11 s before. The ripple rows now run the worse
+sign of each case (the locked sine's peak, the falling supply and ground squares, the bounce down)
+and the step row 100 ns edges only, the other combinations having given less at every corner in
+that run (each row's description gives their figures): 26 min 29 s on bd3d4e3 and 26 min 0 s on
+a585bd9, still over the 25 minutes aimed at.
+
 ### Open
+- CI time, above.
 - Mismatch: ten samples of the block at tt (mc_mm_switch on, operating point with d = 0) spread
   pa - pb by 11 mV and nb - na by 8.4 mV (one sigma), 3 to 3.7 mV of d against the nominal 12.5 mV.
   In the whole run of 5e9a20e one of the 20 offset samples (sample 18) had a side whose threshold
