@@ -154,7 +154,7 @@ Model of the nulling loop, which also say what the agreement does and does not s
 The model is the record for what is too long for CI. From the model alone, with the parameters of
 tt from the whole run of a585bd9 (`make records`): after enable with 20 mV injected the offset
 settles within the first long cycles and stays there over 50 cycles. With the clock stopped in
-phase A (CB held) the model's offset drifts by -18.7 uV over 1 ms: the off output no longer moves
+phase A (CB held) the model's offset drifts by -18.8 uV over 1 ms: the off output no longer moves
 by 150 mV while it waits, so what is left is the holds' leakage as the model bench fits it. No
 transistor run of a stopped clock was made with this design, and the clock watchdog of a later step
 bounds the time that ready can stay high without clock edges. These curves come from the model,
@@ -165,7 +165,11 @@ not from transistors.
 The same records hold out stepped with ready high (design notes, Out's steps and the phase-B guard):
 0.3 V up in 100 ns ending 0.7 us before phase B ends, then 22.5 mV down, just under the guard's lower
 threshold, four cycles later, each with the guard's figures at tt (25 and 33 mV, 17 ns) and without
-the guard. These curves come from the model, not from transistors.
+the guard. The guard cuts the first step's phase B and the model's offset stays within 98 uV after
+it, against 1667 uV without; the 22.5 mV step is not cut and moves the next phase A by 131 uV, the
+part of the guard's threshold that is open (signoff/pending). The model judges its guard only once
+phase B's switches have closed and is not fitted to steps at each corner, so it reads more than the
+transistors' step row. These curves come from the model, not from transistors.
 
 ![out stepped 0.3 V and 22.5 mV with ready high, the model with the phase-B guard and without](model_step.png)
 
