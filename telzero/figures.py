@@ -427,8 +427,9 @@ def step_bench(table, vdd):
     window's start and phase; the worst over the windows clear of the level's edges that hold out's
     slew (not judged); the worst before the first step and after each step (numbered from 1
     in time); each step's size and edge, and where it ends from its phase B's switches closing; the
-    injected offset; the guard's events; how long out took to settle after each edge; and, for each step that ends in
-    the last microsecond of phase B, the change of the next phase A's offset against the last phase A before the step, per mV of out's step
+    injected offset; the guard's events; how long out took to settle after each edge; and, for each
+    step that ends in the last microsecond of phase B, the change of the next phase A's offset
+    against the last phase A before the step, per mV of out's step
     (signed: negative where the offset moves against out), with the largest magnitude and its sign."""
     time, inp, inn, injected, out, lev, ready, phase_a, phase_b, flag = need(
         table, "time", "v(inp)", "v(inn)", "injected", "v(out)", "v(lev)", "v(ready)", "v(xamp.sa)", "v(xamp.sb)",
