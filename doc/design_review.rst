@@ -7,10 +7,11 @@ existed. The second review's cases (S1 to S5) were worked against the first circ
 (L1 to L8) was held on the first landed circuit with short transients of its own, and the fourth
 (P1 to P5) on the plan for the drawn core, the model and the logic. The fifth (T1 to T7) was held on
 the landed specification, the sixth (U1 to U8) on the plan for the guard, the quiet wells,
-sleep, the watchdog and the drawn amplifiers, and the seventh (V1 to V5) on the quiet wells and the
-steered nulling output as landed. Each row names the bench or run that covers it, the
-open item that says it is not covered yet, or the later step that will cover it. Figures come from `make signoff`
-with the core extracted where marked so, and from the schematic otherwise.
+sleep, the watchdog and the drawn amplifiers, the seventh (V1 to V5) on the quiet wells and the
+steered nulling output as landed, and the eighth (W1) on the documents against the circuit. Each
+row names the bench or run that covers it, the open item that says it is not covered yet, or the
+later step that will cover it. Figures come from `make signoff` with the core extracted where
+marked so, and from the schematic otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +392,9 @@ with the core extracted where marked so, and from the schematic otherwise.
        from wn to vdd take it out (design notes, Phase-B time constant and Input pairs' wells).
      - row ground_bounce: 33.8 uV at tt, 11.9 to 37.7 uV over the corners (whole run of 4fb2c6f,
        core extracted).
+   * - W1
+     - Documents overstated settling after power-up, power-down current, sampled noise, and inp's
+       source range.
+     - lesser
+     - Each statement narrowed to what the circuit does (datasheet, README, design notes).
+     - no bench; words only.

@@ -49,7 +49,7 @@ the project's, from its design review.
 | offset after auto-zero, 20 mismatch samples | at most 100 uV | | 28.8 uV (sample 15) | met |
 | offset at typical (stretch) | at most 30 uV | 11.9 uV | | met |
 | raw offset of the main pair, sigma of 20 samples | reported | 6.35 mV | | reported |
-| settling of the offset after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | met |
+| settling of the offset after enable, vdd and iref applied well before en | at most 16 cycles | 10.2 | 10.2 (ss_hot) | met |
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.5 uV | 12.1 uV (ss_cold) | met |
 | supply current | at most 180 uA | 98.3 uA | | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | met |
@@ -124,7 +124,7 @@ gain with the extracted core at every corner.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | input | differential input, common mode 0 to 0.6 V |
+| inp, inn | input | differential input, common mode 0 to 0.6 V; the offset rows are met with inp driven through 1 kOhm, as in every bench, and a 1 MOhm source at inp fails the offset row: in phase B the nulling input's switch charge settles slowly on it |
 | out | output | single-ended, drives 10 pF and the feedback network, linear from 0.15 V to vdd - 0.2 V |
 | iref | input | 2 uA sunk into a diode-connected nfet |
 | clk | input | 100 kHz auto-zero clock, 1.8 V CMOS levels |
@@ -132,8 +132,12 @@ gain with the extracted core at every corner.
 | ready | output | high from the 16th rising clock edge after en is sampled high; low at once when out leaves its linear range, and high again 16 rising edges after the sequencer clears its overload latch |
 
 en must be low whenever vdd or iref is absent, and may rise only after both have settled (30 us
-after iref, for vref_aux). The block is powered down by removing iref, with en low. While en is low
-the corrections are held at zero and the amplifier shows its raw offset.
+after iref). vref_aux is then still settling from vdd's ramp, so after an enable that closely
+follows power-up the offset settles more slowly than the settling row, which holds with vdd and iref
+applied well before en; the power-up row finds it within its limit once ready is high. Removing
+iref with en low turns off every bias current, but the drivers' logic and the sequencer stay on vdd
+and leak, so the supply current does not fall under 1 nA and rises steeply with temperature. While
+en is low the corrections are held at zero and the amplifier shows its raw offset.
 
 ## Running it
 

@@ -20,7 +20,7 @@ settled.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, may be shared with switching logic |
-| inp, inn | input | differential input, common mode 0 to 0.6 V |
+| inp, inn | input | differential input, common mode 0 to 0.6 V; the offset rows are met with inp driven through 1 kOhm, as in every bench, and a 1 MOhm source at inp fails the offset row (see Integration) |
 | out | output | single-ended, drives 10 pF and the feedback network; linear from 0.15 V to vdd - 0.2 V |
 | iref | input | 2 uA sunk from the chip's reference into a diode-connected nfet |
 | clk | input | 100 kHz auto-zero clock, 1.8 V CMOS levels |
@@ -28,8 +28,12 @@ settled.
 | ready | output | high once the offset is within its final value (see Clock, en and ready) |
 
 Power-up rule: en must be low while vdd or iref is absent, and may rise only once both have settled
-(30 us after iref, which vref_aux needs). While en is low the corrections are held at zero and the
-amplifier shows the raw offset of its main pair.
+(30 us after iref). vref_aux, decoupled to vdd by about 9 pF, is then still settling from where vdd's
+ramp pulled it, and the loops follow it, so after an enable that closely follows power-up the offset
+settles more slowly than the settling figure below, which holds with vdd and iref applied well before
+en; the power-up row (en 30 us after vdd and iref) finds the offset within its limit once ready is
+high. While en is low the corrections are held at zero and the amplifier shows the raw offset of
+its main pair.
 
 ## Operation
 
@@ -42,8 +46,8 @@ current from the output branch of the hold that has just opened to the branch of
 about to close; an off branch keeps its hold's level within 5 mV. The first phase after en rises is
 always A. While the loops acquire after en (or after an overload), each cycle that starts more than
 three clock edges before ready is due is long: phase A and then three periods of phase B, so the
-slow phase-B loop settles in about 10 clock periods; the cycles from four edges before ready on are
-the plain two-period cycles.
+slow phase-B loop settles in about 10 clock periods when vdd and iref were applied well before en
+(see the power-up rule); the cycles from four edges before ready on are the plain two-period cycles.
 
 The residual offset is set by the loop gains, by the charge that the switches and each nulling
 output leave on their hold at each phase change, and by what the supply does at the instant that a
@@ -70,7 +74,7 @@ tt, ss at 1.71 V and -40 C (ss_cold), ss at 1.71 V and 125 C (ss_hot) and ff at 
 | offset after auto-zero, 20 mismatch samples at typical | at most 100 uV | | 28.8 uV (sample 15) | whole run, core extracted | met |
 | offset at typical (stretch) | at most 30 uV | 11.9 uV | | whole run, core extracted | met |
 | raw offset of the main pair, sigma of 20 samples (reported) | none | 6.35 mV | | whole run, core extracted | reported |
-| offset within 100 uV of its final value after enable | at most 16 cycles | 10.2 | 10.2 (ss_hot) | whole run, core extracted | met |
+| offset within 100 uV of its final value after enable, vdd and iref applied well before en | at most 16 cycles | 10.2 | 10.2 (ss_hot) | whole run, core extracted | met |
 | whole circuit, offset after ready, common mode 0, 0.3, 0.6 V | at most 100 uV | 9.5 uV | 12.1 uV (ss_cold) | whole run, core extracted | met |
 | supply current, whole cycles after ready | at most 180 uA | 98.3 uA | | whole run, core extracted | met |
 | open-loop DC gain, common mode 0 to 0.6 V | at least 75 dB | 103.7 dB | 94.6 dB (ff_hot, 0 V) | whole run, core extracted | met |
@@ -123,7 +127,7 @@ blocks schematic, or the model.
 
 ![PSRR from vdd in state R and static phase B at each corner, 0 V common mode](psrr.png)
 
-![offset of each phase window after en rises, tt, 20 mV injected in each sign](settling.png)
+![offset of each phase window after en rises, tt, 20 mV injected in each sign, vdd and iref applied from the start of the run](settling.png)
 
 ![output swing: closed-loop input error against out at each corner](swing.png)
 
@@ -241,21 +245,24 @@ as it removes its offset, and replaces it by what the holds sample. The static p
 the nulling amplifier's flicker noise, which its own auto-zero in phase A removes in operation, so
 it overstates the noise below the clock rate.
 
-Sampled noise, an estimate: each hold plate takes kT/C when its switch opens (32 uV rms on CA's 4 pF
-at 27 C, 37 uV at 125 C, and sqrt(4/11.8) of that on CB's 11.8 pF), so a pair holds sqrt(2) kT/C
-differentially, which reaches the input through B_N (0.39) for CA and B_M (0.25) for CB. vref_aux's
-noise above 50 kHz (the static phase B figure, the larger) is sampled on the minus plates in the same
-way. Added in power, with B_N and B_M taken at tt, the estimate is:
+Sampled noise of the holds' kT/C and vref_aux only, an estimate: each hold plate takes kT/C when its
+switch opens (32 uV rms on CA's 4 pF at 27 C, 37 uV at 125 C, and sqrt(4/11.8) of that on CB's
+11.8 pF), so a pair holds sqrt(2) kT/C differentially, which reaches the input through B_N (0.39)
+for CA and B_M (0.25) for CB. vref_aux's noise above 50 kHz (the static phase B figure, the larger)
+is sampled on the minus plates in the same way. Added in power, with B_N and B_M taken at tt, these two terms give the table below. It leaves
+out the amplifiers' own noise, which in each phase the loop integrates onto the hold that it is
+updating and which that hold keeps when its switch opens, so its figures are a lower bound of the
+sampled offset noise, not the sampled offset noise itself.
 
 | Estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | holds, sqrt(2) kT/C through B_N and B_M | 18.9 uV rms | 16.7 uV rms | 21.8 uV rms | 21.8 uV rms |
 | vref_aux above 50 kHz through B_N and B_M | 14.8 uV rms | 13.8 uV rms | 14.6 uV rms | 16.0 uV rms |
-| sampled offset noise, each auto-zero cycle | 24.1 uV rms | 21.6 uV rms | 26.2 uV rms | 27.1 uV rms |
-| on a mean of four cycles (as the offset rows are measured) | 12.0 uV rms | 10.8 uV rms | 13.1 uV rms | 13.5 uV rms |
+| holds' kT/C and vref_aux together, each auto-zero cycle (a lower bound) | 24.1 uV rms | 21.6 uV rms | 26.2 uV rms | 27.1 uV rms |
+| holds' kT/C and vref_aux together, on a mean of four cycles (as the offset rows are measured; a lower bound) | 12.0 uV rms | 10.8 uV rms | 13.1 uV rms | 13.5 uV rms |
 
-The sampled offset is held for a 20 us cycle, which gives a density of about 0.14 to 0.17 uV/rtHz at
-low frequency, close to the main amplifier's own at 10 kHz. These estimates are not simulated:
+Held for a 20 us cycle, these two terms alone give a density of about 0.14 to 0.17 uV/rtHz at low
+frequency; the amplifiers' own sampled noise comes on top. These estimates are not simulated:
 transients carry no device noise, so the offset rows contain none of it.
 
 ## Output swing
@@ -325,7 +332,12 @@ use kit high-resistance poly (about 100 kOhm a unit). Noise gains from 1 to 10 a
 the nulling loop keeps at least 70 deg of margin over them. For 0 V common mode (low-side shunts)
 the network returns to a level below ground, so that out sits inside its linear range. The glitch
 and the coupling of supply edges into inn grow with the impedance at inn. A 1.1 MOhm network at
-noise gain 2 left the offset at 13.8 uV, the worst of tt, ss_hot and ff_hot.
+noise gain 2 left the offset at 13.8 uV, the worst of tt, ss_hot and ff_hot. The source at inp
+matters too: the offset rows are met with inp driven through 1 kOhm, as in every bench. In phase B
+the nulling amplifier's non-inverting input is switched onto inp, the switch's charge settles on
+inp through the source impedance, and phase B integrates the error that it leaves, so the offset
+grows with that impedance; a source of 1 MOhm at inp (a regulation loop's divider or an RC filter)
+fails the offset row. Drive inp from a low impedance, as a low-side shunt does.
 
 Output range and overload. out is linear from 0.15 V to vdd - 0.2 V. The output stage is class A (an
 nfet sinking against a 45 uA pfet load), so out does not reach vss while sinking. When out leaves
@@ -354,9 +366,12 @@ Clock, en and ready. clk is a 100 kHz square at 1.8 V levels, and the switches o
 5 ns of its rising edge. en is sampled through two flip-flops. ready rises at the 16th rising edge
 after en is sampled high (170 us after en), falls at once with en and on an overload, and is high
 only while the offset is within its final value. While the loops acquire, the sequencer runs long
-cycles (phase A and three periods of phase B); the offset settles within 10.2 clock periods of
-enable at every corner, before ready.
+cycles (phase A and three periods of phase B); with vdd and iref applied well before en, the offset
+settles within 10.2 clock periods of enable at every corner, before ready. After an enable that
+closely follows power-up it settles more slowly (see the power-up rule).
 
-Power-down. Every current in the block is mirrored from iref, so removing iref (with en low) powers
-it down to under 1 nA, and the overload flag then holds high, the safe level. Restore iref, wait
-30 us, then raise en.
+Power-down. Every bias current in the block is mirrored from iref, so removing iref (with en low)
+turns off every bias current, and the overload flag then holds high, the safe level. The drivers'
+logic and the sequencer stay on vdd and leak, so the supply current does not fall under 1 nA and
+rises steeply with temperature; no bench of the project measures it. Restore iref, wait 30 us, then
+raise en.

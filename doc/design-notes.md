@@ -60,8 +60,10 @@ dummies on the hold side. Each nulling output meets only its own hold's plus pla
 change moves a hold toward the other hold's level.
 
 ### Bias
-Every current is mirrored from the 2 uA at iref, so the block has no start-up circuit and draws
-under 1 nA with iref removed. vbp is referred to vdd. vref_aux comes from an lvt replica 0.3 V
+Every bias current is mirrored from the 2 uA at iref, so the block has no start-up circuit, and
+removing iref turns off every bias current. The drivers' logic and the sequencer stay on vdd and
+leak, so the supply current with iref removed does not fall under 1 nA and rises steeply with
+temperature; no bench of the project measures it. vbp is referred to vdd. vref_aux comes from an lvt replica 0.3 V
 under vdd, taken straight from the replica node and decoupled to vdd (see Supply ripple at the
 sampling instant): 0.89 V at tt, 0.56 V at ss_cold, 0.82 V at ss_hot, 1.25 V at ff_hot. The block
 draws about 6 uA including iref.
@@ -1981,9 +1983,12 @@ state R (35.6 uV at tt). An earlier estimate of 60 uV above 50 kHz came from a p
 schematic during design. Sampled noise,
 an estimate: sqrt(2) kT/C on each hold pair through B_N (0.39) and B_M (0.25), both taken at tt,
 and vref_aux above 50 kHz on the minus plates through the same, added in power: 28.3 uV rms a
-cycle at tt, 25.9 at ss_cold, 30.2 at ss_hot and 31.4 at ff_hot. The offset's final value, a
-mean of four cycles, then wanders by about half that, 13 to 16 uV rms. Held for a 20 us cycle, the
-same sequence has a low-frequency density of about 0.16 to 0.20 uV/rtHz.
+cycle at tt, 25.9 at ss_cold, 30.2 at ss_hot and 31.4 at ff_hot. On a mean of four cycles, as the
+offset's final value is taken, these two terms give about half that, 13 to 16 uV rms. Held for a
+20 us cycle, the same sequence has a low-frequency density of about 0.16 to 0.20 uV/rtHz. The
+estimate counts the holds' kT/C and vref_aux only: the amplifiers' own noise, which in each phase
+the loop integrates onto the hold that it is updating and which that hold keeps when its switch
+opens, is not included, so these figures are a lower bound of the sampled offset noise.
 
 ### Output swing
 
