@@ -197,8 +197,9 @@ the largest peak to peak of the three.
 
 ![out around the last phase changes of the glitch runs at tt, noise gains 2 and 10](glitch.png)
 
-These are schematic figures with the core extracted, from `make sheet` on the design of this
-release (gate-steered outputs, CB 11.8 pF a plate, Cc 4.5 pF). At noise gain 2 the A-to-B glitch is
+These are schematic figures with the core extracted, from `make sheet` on the design before the
+phase-B guard (gate-steered outputs, CB 11.8 pF a plate, Cc 4.5 pF), not rerun since: the guard
+adds 300 fF to out and 2.4 fF to inn. At noise gain 2 the A-to-B glitch is
 as it was with the source-switched branches (0.63 to 0.70 mV) and the B-to-A one larger (0.38 to
 0.58 mV before); at noise gain 10 the A-to-B glitch halved (0.40 to 0.57 mV before). With 7 pF and
 the gate-steered outputs glitch_gain2 gave 0.54 mV A to B at tt (`signoff sim`, core extracted), so
@@ -234,7 +235,7 @@ referred by the open-loop gain and includes the 1 kOhm source resistance at inp 
 | kT/C of one 4 pF plate (CA) | 32.2 uV rms | 28.4 uV rms | 37.1 uV rms | 37.1 uV rms |
 
 These are schematic figures with the core extracted, from the noise bench of `make sheet` on the
-design of this release (CB 11.8 pF a plate); the bands are integrated over ln f by Simpson's rule.
+design before the phase-B guard, not rerun since (CB 11.8 pF a plate); the bands are integrated over ln f by Simpson's rule.
 vref_aux's noise above 50 kHz fell from 38.6 to 43.0 uV rms with CB at 4 pF: the reset and
 minus-plate switches load vref_aux with CB's minus plate, now 11.8 pF.
 
@@ -284,7 +285,7 @@ These are schematic figures with the core extracted, from the swing bench of `ma
 saturated levels are 9 to 21 mV above vss and 20 to 36 mV under vdd.
 
 The stated linear range, 0.15 V to vdd - 0.2 V, therefore holds with 63 to 122 mV to spare at the
-bottom and 128 to 174 mV at the top (swing bench of `make sheet` on the design of this release). The overload detector flags out at 68 to 82 mV above vss and 80
+bottom and 128 to 174 mV at the top (swing bench of `make sheet` on the design before the phase-B guard, not rerun since). The overload detector flags out at 68 to 82 mV above vss and 80
 to 98 mV under vdd (its own rows), outside the stated range.
 
 ## Layout
@@ -316,7 +317,7 @@ ground bounce for 30 ns at each opening all stay under 47 uV (the worst, 46.9 uV
 extracted; CI runs the worse sign of each case, the other having given less at every corner in the whole run of 5e9a20e). Each input pair's well is
 held at vdd through 1 MOhm and follows its own pair's common source through 1 pF, so a vdd edge no
 longer reaches inn through the wells; the wells lag vdd's ramp at power-up by at most 0.2 V, which
-the power-up rule below covers.
+the power-up rule under Pins covers.
 
 Ground shared with logic. A 500 kHz square of 20 mV p-p on the block's vss, an edge ending at each
 switch opening, gives 83.5 to 94.6 uV over the four corners with a falling edge at the openings (own row, met; whole run of a585bd9,

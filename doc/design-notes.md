@@ -63,8 +63,8 @@ change moves a hold toward the other hold's level.
 Every bias current is mirrored from the 2 uA at iref, so the block has no start-up circuit, and
 removing iref turns off every bias current. The drivers' logic and the sequencer stay on vdd and
 leak, so the supply current with iref removed does not fall under 1 nA and rises steeply with
-temperature; no bench of the project measures it. vbp is referred to vdd. vref_aux comes from an lvt replica 0.3 V
-under vdd, taken straight from the replica node and decoupled to vdd (see Supply ripple at the
+temperature; no bench of the project measures it. vbp is referred to vdd. vref_aux comes from an
+lvt replica 0.3 V under vdd, taken straight from the replica node and decoupled to vdd (see Supply ripple at the
 sampling instant): 0.89 V at tt, 0.56 V at ss_cold, 0.82 V at ss_hot, 1.25 V at ff_hot. The block
 draws about 6 uA including iref.
 
@@ -2164,7 +2164,9 @@ on 5e9a20e (about 245 CPU minutes) against 20 min 11 s before. The ripple rows n
 sign of each case (the locked sine's peak, the falling supply and ground squares, the bounce down)
 and the step row 100 ns edges only, the other combinations having given less at every corner in
 that run (each row's description gives their figures): 26 min 29 s on bd3d4e3 and 26 min 0 s on
-a585bd9, still over the 25 minutes aimed at.
+a585bd9, still over the 25 minutes aimed at, and 24 min 25 s on 9cb1ecc. On a slower machine a later
+run (5707a44, the same circuits and benches) took 38 min 34 s, over the specification's 30-minute
+aim; there the offset bench at tt took 118 s alone against 53 s.
 
 ### Open
 - CI time, above.
